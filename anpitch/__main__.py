@@ -1,0 +1,5 @@
+import sys
+
+from anpitch.cli import main
+
+sys.exit(main())

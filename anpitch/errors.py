@@ -1,0 +1,2 @@
+class AnpitchError(Exception):
+    """An input the synthesiser refuses; the message is one line for the user."""

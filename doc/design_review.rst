@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was given to three reviewers who had no part in it, each looking for
+one kind of failure across the whole design: ordinary operation (O), limits,
+errors and mode changes (L), and the budgets (B). A second review, made by
+reading the plan alone, raised five cases without a severity, so the
+severities given to them here are the project's own. Every case held for the
+plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
+``benches/review`` (see ``review_cases.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 37 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - O1. Stack too short, so the VDD strap meets no vdd band
+     - high
+     - A stack is exactly 180 um and the planner refuses any other sum.
+       anp_down33_x1 is the top slice (y = 120 to 180 um), and its VDD strap
+       joins the Metal3 vdd band at 160 to 178 um.
+     - ``tests/test_template.py`` reads the height and the ring bands from the
+       kit LEF. The stack sum and the strap vias are covered by a later part
+       (the demonstrator and the QA decks).
+   * - O2. Ramp agreement failed by construction
+     - high
+     - The first ramp crossings are compared with the stepped Vt+ and Vt-
+       within one 10 mV step. VIH and VIL keep their guard step against the
+       LVCMOS33 limits.
+     - Covered by a later part (the threshold benches and their tests).
+   * - O3. Pad landing shorts the Metal2 straps
+     - medium
+     - The landing is drawn on Metal3 and above, with a Via2 down to the PAD
+       track.
+     - Covered by a later part (the demonstrator's LVS).
+   * - O4. Two-supply cells not judged at PVT corners
+     - medium
+     - ``bias = {VDDIO = "vddio"}`` is set in ``signoff/cells.toml``, and every
+       corner carries a ``vddio`` parameter.
+     - Sign-off's logic check at the typical and slow corners, which waits for
+       the Liberty views. The other corners are covered by a later part
+       (``make corners``).
+   * - L1. Worst cases never run
+     - high
+     - ``make corners`` runs ss, ff, sf and fs at -40 and 125 C with every
+       pairing of VDD (1.08 V, 1.32 V) and VDDIO (3.0 V, 3.6 V). The
+       switching-margin row runs in CI at VDD 1.08 V and VDDIO 3.6 V, at -40
+       and 125 C.
+     - Covered by a later part (``make corners`` and the switching-margin rows
+       of the up-converters).
+   * - L2. hv voltage stress neither bounded nor checked
+     - medium
+     - The recipe tags each net with its domain, and the planner refuses an hv
+       device on a VDDIO-domain net shorter than 0.6 um (NMOS) or 0.5 um
+       (PMOS). The stress row bounds hv devices too, and the datasheets state
+       that the 3.6 V corner exceeds the 3.3 V gate rating.
+     - In part by the bad-input test of the hv length rule in
+       ``tests/test_plan.py``. The stress rows are covered by a later part (the
+       stress bench).
+   * - L3. Gate-cut fault lost or turned into no catch
+     - medium
+     - The cut is made in the recipe of anp_schmitt33_x1 with its CDL
+       unchanged, and the fault's build only plans and draws.
+     - Covered by a later part (the gate-cut fault, with the threshold
+       benches).
+   * - L4. Rebuilt check compared views with themselves
+     - medium
+     - Views are built under ``build/views/``, only ``make views`` copies them
+       to their committed paths, and each ``[[rebuilt]]`` entry names both.
+     - Sign-off's rebuilt check on the LEF views. The test that edits a
+       committed view in a copy is not written yet and is on the pending list.
+   * - L5. Stack budget does not add up
+     - medium
+     - As O1.
+     - As O1.
+   * - B1. Stack too short
+     - high
+     - As O1.
+     - As O1.
+   * - B2. Keeper behind the isolation resistor collapses the hysteresis
+     - high
+     - The keeper senses the receiver's output on S, so its current widens the
+       hysteresis at the pad. It must hold 25 uA and be overdriven by at most
+       150 uA, and anp_instack has its own threshold rows at PAD.
+     - Covered by a later part (the keeper's rows and the demonstrator's rows
+       at PAD).
+   * - B3. Static-current limit below lv leakage
+     - medium
+     - The static-current row catches contention at 1 uA, and lv leakage is
+       reported in the datasheets.
+     - Covered by a later part (the static-current rows, ``make corners`` and
+       the datasheets).
+   * - B4. Straps against the pad landing and the neighbouring kit cells
+     - medium
+     - The landing is as in O3. No drawn shape enters a 3 um side margin, which
+       clears the kit cells' NWell overhang of 0.62 um plus NW_b1.
+     - ``tests/test_template.py`` checks that no strap or track lies in the
+       side margin. The QA deck's side-margin rule and the DRC of anp_ringseam
+       beside the kit's cells are a later part.
+   * - Case 1. The down-converter inverts, and no row fixes its polarity
+     - high
+     - anp_down33_x1 must give Y = A, with an hv inverter on VDDIO between the
+       trigger and the hv-gate inverter, and anp_instack must give Y = PAD.
+     - Covered by a later part (the logic of anp_down33_x1 and of the
+       demonstrator).
+   * - Case 2. No corner moves the rppd resistor
+     - medium
+     - The rows of anp_secprot and anp_instack run with rppd at res bcs and res
+       wcs, combined with each MOS, temperature and supply corner.
+     - Covered by a later part (the rows of anp_secprot and of the
+       demonstrator, and ``make corners``).
+   * - Case 3. The pad node cannot pass through the Schmitt slice
+     - high
+     - A of anp_schmitt33_x1 has a pin on both the bottom and the top edge,
+       joined by continuous Metal2 on the pad-node track, as set in its recipe.
+     - Sign-off's lvs and lef of anp_schmitt33_x1.
+   * - Case 4. The switching margin tests only the rising output
+     - medium
+     - Both edges must settle within 5 ns, rising to 90 % and falling to 10 %
+       of VDDIO, each from the settled opposite state, with each pull-down at
+       0.8 of its drawn width.
+     - Covered by a later part (the switching-margin rows of anp_up12_x1 and
+       anp_up12dd_x1).
+   * - Case 5. Schmitt, keeper and resistor pass alone while the stack fails
+     - high
+     - anp_schmitt33_x1 alone must hold VIH at most 1.88 V and VIL at least
+       0.92 V, which reserves 105 mV plus one step for the keeper's current
+       through the isolation resistor. The PAD limits are unchanged.
+     - Covered by a later part (the threshold benches).

@@ -5,13 +5,14 @@ from pathlib import Path
 
 from anpitch import ROOT, lef, planner
 from anpitch.errors import AnpitchError
+from anpitch.rules import RuleTable
 
 
-def plan(cell):
-    stale = [ROOT / "build" / "plan" / f"{cell}.json", ROOT / "build" / "gds" / f"{cell}.gds"]
+def plan(cell, root=ROOT, rules=None):
+    stale = [root / "build" / "plan" / f"{cell}.json", root / "build" / "gds" / f"{cell}.gds"]
     for path in stale:
         path.unlink(missing_ok=True)
-    return planner.write(cell)
+    return planner.write(cell, root=root, rules=rules)
 
 
 def draw(cell):
@@ -38,13 +39,18 @@ def draw(cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anpitch")
+    parser.add_argument("--root", type=Path, default=ROOT, help="folder that holds cells/ and build/")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("plan", "draw", "lef"):
+    planning = commands.add_parser("plan")
+    planning.add_argument("cell")
+    planning.add_argument("--rules", type=Path, help="rule table in place of rules/sg13g2_rules.toml")
+    for name in ("draw", "lef"):
         commands.add_parser(name).add_argument("cell")
     args = parser.parse_args(argv)
     try:
         if args.command == "plan":
-            path = plan(args.cell)
+            table = RuleTable.load(args.rules) if args.rules else None
+            path = plan(args.cell, args.root.resolve(), table)
         elif args.command == "draw":
             path = draw(args.cell)
         else:

@@ -531,8 +531,8 @@ def shift_shapes(shapes, dx, dy):
     return moved
 
 
-def write(cell, out=None, root=ROOT):
-    document = Planner(cell, root=root).plan()
+def write(cell, out=None, root=ROOT, rules=None):
+    document = Planner(cell, rules=rules, root=root).plan()
     out = Path(out) if out else Path(root) / "build" / "plan" / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(document, indent=1) + "\n")

@@ -1,9 +1,3 @@
-"""The SG13G2 design-rule values, read from rules/sg13g2_rules.toml.
-
-The table is generated from the kit by rules/read_kit_rules.py; this module
-only looks values up.
-"""
-
 import math
 import tomllib
 from decimal import Decimal
@@ -14,13 +8,11 @@ from .errors import AnpitchError
 
 DEFAULT_PATH = ROOT / "rules" / "sg13g2_rules.toml"
 
-# A length within this many grid steps above a grid point is that grid
-# point (float noise such as 0.30000000001), not the next one up.
-_SNAP_TOLERANCE = 1e-6
+# float noise allowed above a grid point, in grid steps
+SNAP_TOLERANCE = 1e-6
 
 
 def shown_path(path):
-    """A path for messages: relative to ROOT when inside it, else as given."""
     path = Path(path)
     try:
         return path.resolve().relative_to(ROOT).as_posix()
@@ -28,58 +20,50 @@ def shown_path(path):
         return str(path)
 
 
-def snap_up(value, grid):
-    """Round a length up to the next multiple of grid (never down).
+def read_toml(path, what):
+    shown = shown_path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise AnpitchError(f"{what} not found: {shown}") from None
+    except OSError as error:
+        raise AnpitchError(f"cannot read {what} {shown}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise AnpitchError(f"{what} {shown} is not valid TOML: {error}") from None
 
-    A value that is a grid multiple up to float noise stays where it is:
-    snap_up(0.30000000001, 0.005) == 0.3, snap_up(0.301, 0.005) == 0.305.
-    """
+
+def snap_up(value, grid):
+    """Round up to a multiple of grid, but keep a value that is on the grid up to float noise."""
     if not grid > 0:
         raise AnpitchError(f"grid must be positive, not {grid!r}")
     steps = value / grid
-    nearest = round(steps)
-    if abs(steps - nearest) <= _SNAP_TOLERANCE:
-        count = nearest
-    else:
+    count = round(steps)
+    if abs(steps - count) > SNAP_TOLERANCE:
         count = math.ceil(steps)
+
     # multiply in decimal so 61 * 0.005 gives 0.305, not 0.30500000000000005
     return float(Decimal(repr(float(grid))) * count)
 
 
 class RuleTable:
-    """Rule values by name: table["Cnt_b"] -> 0.18."""
-
     def __init__(self, values, path):
-        self._values = dict(values)
+        self.values = dict(values)
         self.path = Path(path)
 
     @classmethod
     def load(cls, path=None):
         path = Path(path) if path is not None else DEFAULT_PATH
-        shown = shown_path(path)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise AnpitchError(f"rule table not found: {shown}") from None
-        except OSError as exc:
-            raise AnpitchError(f"cannot read rule table {shown}: {exc.strerror}") from None
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
-            raise AnpitchError(f"rule table {shown} is not valid TOML: {exc}") from None
-        rules = data.get("rules")
+        rules = read_toml(path, "rule table").get("rules")
         if not isinstance(rules, dict):
-            raise AnpitchError(f"rule table {shown} has no [rules] table")
+            raise AnpitchError(f"rule table {shown_path(path)} has no [rules] table")
         return cls(rules, path)
 
-    def __contains__(self, name):
-        return name in self._values
-
     def __getitem__(self, name):
-        try:
-            value = self._values[name]
-        except KeyError:
+        if name not in self.values:
             raise AnpitchError(
-                f"rule {name!r} is not in the rule table ({shown_path(self.path)})") from None
+                f"rule {name!r} is not in the rule table ({shown_path(self.path)})")
+        value = self.values[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise AnpitchError(
                 f"rule {name!r} has no numeric value in the rule table "
@@ -88,5 +72,4 @@ class RuleTable:
 
     @property
     def grid(self):
-        """The manufacturing grid (the "grid" rule)."""
         return self["grid"]

@@ -145,12 +145,12 @@ def bisect(function, low, high):
     return 0.5 * (low + high)
 
 
-def settle(source, vt_of_source):
-    # source of a follower whose threshold rises with its own source voltage
-    value = source
+def edge_source(gate, threshold):
+    # source voltage at which a device just turns on, its threshold rising with that voltage
+    source = gate
     for _ in range(50):
-        value = source - vt_of_source(value)
-    return value
+        source = gate - threshold(source)
+    return source
 
 
 def formula(kn1, kn3, vtn, kp1, kp3, vtp, vddio):
@@ -175,20 +175,20 @@ def solve_with_body(laws, vddio):
 
     # rising input: MN2 at turn-on, MN3 a follower into n2, MN1 may sit in triode
     def rising(vin):
-        n2 = settle(vin, lambda value: at_bias(laws["XMN1"], value).vt)
+        n2 = edge_source(vin, lambda value: at_bias(laws["XMN1"], value).vt)
         mn3 = at_bias(laws["XMN3"], n2)
         return current(mn1, vin - mn1.vt, n2) - current(mn3, vddio - n2 - mn3.vt, vddio - n2)
 
     # falling input: MP2 at turn-on, MP3 a follower into n1, MP1 may sit in triode
     def falling(vin):
-        n1 = vddio - settle(vddio - vin, lambda value: at_bias(laws["XMP1"], value).vt)
+        n1 = vddio - edge_source(vddio - vin, lambda value: at_bias(laws["XMP1"], value).vt)
         mp3 = at_bias(laws["XMP3"], vddio - n1)
         return current(mp1, vddio - vin - mp1.vt, vddio - n1) - current(mp3, n1 - mp3.vt, n1)
 
     vt_plus = bisect(rising, mn1.vt, vddio)
     vt_minus = bisect(falling, 0.0, vddio - mp1.vt)
-    n2 = settle(vt_plus, lambda value: at_bias(laws["XMN1"], value).vt)
-    n1 = vddio - settle(vddio - vt_minus, lambda value: at_bias(laws["XMP1"], value).vt)
+    n2 = edge_source(vt_plus, lambda value: at_bias(laws["XMN1"], value).vt)
+    n1 = vddio - edge_source(vddio - vt_minus, lambda value: at_bias(laws["XMP1"], value).vt)
     return vt_plus, vt_minus, n2, n1
 
 
@@ -222,8 +222,8 @@ def main(argv=None):
 
     print(f"vddio {VDDIO:g} V, sqrt(Kn1/Kn3) = {math.sqrt(kn1 / kn3):.3f}, sqrt(Kp1/Kp3) = {math.sqrt(kp1 / kp3):.3f}")
     print(f"{'form':<22} {'vt_plus':>7} {'vt_minus':>8} {'hysteresis':>10}")
-    print(f"{'closed, no body bias':<22} {vt_plus:>7.3f} {vt_minus:>8.3f} {vt_plus - vt_minus:>10.3f}")
-    print(f"{'solved, body bias':<22} {body_plus:>7.3f} {body_minus:>8.3f} {body_plus - body_minus:>10.3f}")
+    print(f"{'closed form':<22} {vt_plus:>7.3f} {vt_minus:>8.3f} {vt_plus - vt_minus:>10.3f}")
+    print(f"{'with body bias':<22} {body_plus:>7.3f} {body_minus:>8.3f} {body_plus - body_minus:>10.3f}")
     print(f"n2 = {n2:.3f} V at vt_plus, n1 = {n1:.3f} V at vt_minus")
     return 0
 

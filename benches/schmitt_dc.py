@@ -128,7 +128,7 @@ def spiceinit():
     return path
 
 
-def show(folder):
+def relative(folder):
     try:
         return str(folder.relative_to(Path.cwd()))
     except ValueError:
@@ -161,7 +161,7 @@ def run_point(point, netlist=NETLIST, runs=RUNS):
 
         vt_plus, vt_minus = thresholds(read_sweep(folder / SWEEP), point.vddio)
     except (BenchError, OSError) as error:
-        raise BenchError(f"{show(folder)}: {error}") from None
+        raise BenchError(f"{relative(folder)}: {error}") from None
     return Result(point, vt_plus, vt_minus)
 
 

@@ -16,6 +16,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 1u 20m 0 1u
-wrdata ${sweep} v(a) v(y)
+wrdata ${sweep} v(a) v(y) v(xdut.x) v(xdut.n1) v(xdut.n2)
 .endc
 .end

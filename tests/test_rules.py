@@ -19,10 +19,6 @@ JSON_IN_KIT = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.js
 KIT_JSON = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / JSON_IN_KIT
             if os.environ.get("PDK_ROOT") else None)
 
-needs_kit = pytest.mark.skipif(
-    KIT_JSON is None or not KIT_JSON.is_file(),
-    reason="the IHP SG13G2 kit is not installed under $PDK_ROOT")
-
 
 def run(*args, env=None):
     return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True,
@@ -48,14 +44,12 @@ def make_kit(base, text):
 
 # ------------------------------------------------------------ the committed table
 
-@needs_kit
 def test_committed_table_is_what_the_reader_writes():
     result = run()
     assert result.returncode == 0, result.stderr
     assert result.stdout.encode() == TABLE.read_bytes()
 
 
-@needs_kit
 def test_committed_table_holds_every_kit_rule_in_order():
     kit = json.loads(KIT_JSON.read_text())["drc_rules"]
     table = tomllib.loads(TABLE.read_text())["rules"]

@@ -23,10 +23,6 @@ END = "# end generated\n"
 KIT_LEF = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
            if os.environ.get("PDK_ROOT") else None)
 
-needs_kit = pytest.mark.skipif(
-    KIT_LEF is None or not KIT_LEF.is_file(),
-    reason="the IHP SG13G2 kit is not installed under $PDK_ROOT")
-
 
 def run(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True,
@@ -77,14 +73,12 @@ def load_error(path):
 
 # ------------------------------------------------------------ the committed template
 
-@needs_kit
 def test_committed_block_is_what_the_reader_writes():
     result = run()
     assert result.returncode == 0, result.stderr
     assert result.stdout == committed_block()
 
 
-@needs_kit
 def test_committed_block_holds_every_ring_band_of_the_kit():
     io = tomllib.loads(TEMPLATE.read_text())["io"]
     assert io["lef"] == "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"

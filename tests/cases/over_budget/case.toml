@@ -1,0 +1,1 @@
+expect = "more than its budget of 45.0 um"

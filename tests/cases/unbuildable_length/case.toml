@@ -1,0 +1,1 @@
+expect = "XMN4 l 0.4 um cannot be built"

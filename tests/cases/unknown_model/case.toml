@@ -1,0 +1,1 @@
+expect = "unknown model 'sg13_hv_nfet'"

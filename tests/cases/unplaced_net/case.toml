@@ -1,0 +1,1 @@
+expect = "net n2 is not placed by the recipe"

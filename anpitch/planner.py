@@ -4,7 +4,7 @@ from pathlib import Path
 
 from anpitch import ROOT, cdl, geometry, recipe as recipes
 from anpitch.errors import AnpitchError
-from anpitch.geometry import Rules, Shapes, grow, shift, union
+from anpitch.geometry import Rules, Shapes, shift
 from anpitch.rules import RuleTable
 from anpitch.template import Template
 
@@ -424,7 +424,6 @@ class Planner:
                              x=um(stack.x), y=um(stack.y), w=um(stack.w), lengths=[um(v) for v in stack.lengths],
                              gate_nets=stack.gate_nets, strip_nets=stack.strip_nets, head=entry["head"],
                              strip_vias=[net != group.supply for net in stack.strip_nets])
-                    strip_metal = geometry.mos_dimensions(r, stack.hv)["strip_metal"] // 2
                     for index, net in enumerate(stack.strip_nets):
                         if net != group.supply:
                             continue

@@ -175,3 +175,18 @@ Not covered
 These results are for the schematic alone. Mismatch, extracted layout
 parasitics, the keeper current through the isolation resistor and the
 switching delay were not simulated here.
+
+Layout
+------
+
+The slice is 80 um by 45 um, the budget of a receiver slice. The NMOS devices
+sit in a p+ ring on VSS near the pad edge, the PMOS devices in an n+ ring on
+VDDIO inside their NWell above the routing channel, and both rings lie under
+ThickGateOx. XMN2 and XMN1 share their n2 diffusion and XMN4 is a stack of its
+own, while XMP2, XMP1 and XMP4 share one Activ. A runs on the pad-node track
+(x = 20 um) in one piece of Metal2 from the bottom edge to the top edge, and Y
+leaves on the chain track at the x of the kit's p2c pin.
+
+``signoff run signoff/slices.toml`` passes drc, lvs, pex, lef and original on
+the slice and reports ``anp_schmitt33_x1.area_um2=3334.4`` and
+``anp_schmitt33_x1.wiring_fF=40.217``.

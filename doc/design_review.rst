@@ -116,7 +116,8 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - high
      - A of anp_schmitt33_x1 has a pin on both the bottom and the top edge,
        joined by continuous Metal2 on the pad-node track, as set in its recipe.
-     - Sign-off's lvs and lef of anp_schmitt33_x1.
+     - ``tests/test_plan.py`` (the pad-node track runs the full height with a
+       pin at each edge), and sign-off's lvs and lef of anp_schmitt33_x1.
    * - Case 4. The switching margin tests only the rising output
      - medium
      - Both edges must settle within 5 ns, rising to 90 % and falling to 10 %
@@ -129,4 +130,8 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - anp_schmitt33_x1 alone must hold VIH at most 1.88 V and VIL at least
        0.92 V, which reserves 105 mV plus one step for the keeper's current
        through the isolation resistor. The PAD limits are unchanged.
-     - Covered by a later part (the threshold benches).
+     - The schematic was sized to it at 19 process, temperature and VDDIO
+       points (``python3 benches/schmitt_dc.py --all``, in
+       ``doc/anp_schmitt33_x1.rst``), which is a design run and no pass mark.
+       The rows on the extracted netlist are covered by a later part (the
+       threshold benches).

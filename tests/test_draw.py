@@ -1,5 +1,4 @@
 import json
-import shutil
 import subprocess
 
 import klayout.db as db

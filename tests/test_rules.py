@@ -1,5 +1,3 @@
-"""rules/read_kit_rules.py, the committed rules/sg13g2_rules.toml and anpitch.rules."""
-
 import json
 import os
 import subprocess
@@ -42,7 +40,7 @@ def make_kit(base, text):
     return base / "ihp-sg13g2"
 
 
-# ------------------------------------------------------------ the committed table
+# committed table
 
 def test_committed_table_is_what_the_reader_writes():
     result = run()
@@ -64,7 +62,7 @@ def test_committed_table_names_its_source_without_the_machine_path():
                      "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 
-# ------------------------------------------------------------ the reader
+# kit reader
 
 def test_reader_keeps_order_types_and_non_numbers(tmp_path):
     kit = make_kit(tmp_path, '{"drc_rules": {"grid": 0.005, "Z_a": 4, "A_b": 0.40,'
@@ -101,11 +99,11 @@ def test_reader_fails_on_a_garbled_json(tmp_path):
 
 
 def test_reader_fails_without_pdk_root():
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     assert_fails_with_one_line(run(env=env), "PDK_ROOT")
 
 
-# ------------------------------------------------------------ RuleTable
+# rule lookup
 
 def test_a_rule_present_gives_its_value():
     table = RuleTable.load()
@@ -152,21 +150,21 @@ def test_a_bad_table_file_raises(tmp_path, text, words):
         assert word in message
 
 
-# ------------------------------------------------------------ snap_up
+# grid snapping
 
 @pytest.mark.parametrize("value, expected", [
-    (0.3, 0.3),                   # exactly on the grid
+    (0.3, 0.3),
     (0.0, 0.0),
     (0.305, 0.305),
-    (0.301, 0.305),               # just above a grid point goes up, never down
+    (0.301, 0.305),               # just above a grid point
     (0.3001, 0.305),
     (0.304, 0.305),
     (0.30000000001, 0.3),         # float noise above a grid point
     (0.29999999999, 0.3),         # float noise below a grid point
-    (0.1 + 0.2, 0.3),             # 0.30000000000000004
+    (0.1 + 0.2, 0.3),
     (1.8 * 0.5, 0.9),
     (0.61 * 3, 1.83),
-    (0.18 * 1.1, 0.2),            # 0.198 -> 0.2
+    (0.18 * 1.1, 0.2),
     (-0.001, 0.0),
 ])
 def test_snap_up(value, expected):
@@ -174,7 +172,7 @@ def test_snap_up(value, expected):
 
 
 def test_snap_up_results_are_clean_floats():
-    # 61 * 0.005 in binary floats is 0.30500000000000005; the result must be 0.305
+    # 61 * 0.005 is 0.30500000000000005 in binary
     assert repr(snap_up(0.301, 0.005)) == "0.305"
     assert all(snap_up(k * 0.005, 0.005) == round(k * 0.005, 3) for k in range(2000))
 

@@ -1,6 +1,4 @@
 import importlib.util
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -88,7 +86,6 @@ def test_inverting_output_fails():
 
 
 @pytest.mark.ngspice
-@pytest.mark.skipif(shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ, reason="needs ngspice and the kit")
 def test_typical_point(tmp_path):
     result = schmitt_dc.run_point(schmitt_dc.Point("tt", 27, 3.3), runs=tmp_path)
     assert 0.92 < result.vt_minus < result.vt_plus < 1.88

@@ -104,8 +104,8 @@ def row_of(start, span, size, space, rules):
 
 
 class Shapes:
-    def __init__(self):
-        self.items = []
+    def __init__(self, items=()):
+        self.items = list(items)
 
     def add(self, layer, rect):
         if rect[0] >= rect[2] or rect[1] >= rect[3]:
@@ -145,6 +145,7 @@ def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vi
     size = mos_dimensions(rules, hv)
     cut, enclosure = rules.Cnt_a, rules.Cnt_c
     via, via_half = rules.V1_a, rules.V1_a // 2
+    # Metal2 ends past a Via1 by V1_c1, because the deck's table has no Mn_c1 (0.05 um in the layout rules)
     landing_half = rules.Mn_a // 2
     shapes = Shapes()
     pins = []

@@ -94,10 +94,31 @@ class Planner:
                 raise AnpitchError(f"{self.cell}: recipe places {name}, which the schematic lacks")
             if placed.count(name) > 1:
                 raise AnpitchError(f"{self.cell}: recipe places {name} twice")
+        devices = {device.name: device for device in self.circuit.devices}
+        for group in self.recipe.groups:
+            ring = self.template.rings.get(group.ring)
+            if ring is None:
+                raise AnpitchError(f"{self.cell}: group {group.name} has unknown ring '{group.ring}'")
+            if ring["net"] != "supply" and ring["net"] != group.supply:
+                raise AnpitchError(f"{self.cell}: group {group.name} on {group.supply}, but a {group.ring} ring "
+                                   f"is tied to {ring['net']}")
+            if len({devices[name].hv for name in group.devices}) > 1:
+                raise AnpitchError(f"{self.cell}: group {group.name} mixes thick and thin oxide")
+            for name in group.devices:
+                device = devices[name]
+                if device.kind != group.ring:
+                    raise AnpitchError(f"{self.cell}: {name} is {device.kind} in a {group.ring} group")
+                if device.bulk != group.supply:
+                    raise AnpitchError(f"{self.cell}: bulk of {name} is {device.bulk}, but its group "
+                                       f"{group.name} is tied to {group.supply}")
+
         for device in self.circuit.devices:
             if device.name not in placed:
                 raise AnpitchError(f"{self.cell}: device {device.name} is in no group of the recipe")
-            fingers = self.recipe.fingers.get(device.name, 1) * device.fingers
+            if device.fingers != 1:
+                raise AnpitchError(f"{self.cell}: {device.name} has ng={device.fingers}; "
+                                   f"fingers are set in the recipe")
+            fingers = self.recipe.fingers.get(device.name, 1)
             w, length = nm(device.w), nm(device.l)
             least_w = self.rules.Cnt_a + 2 * self.rules.Cnt_c
             least_l = self.rules.nm(MIN_LENGTH[(device.kind, device.hv)])
@@ -121,7 +142,7 @@ class Planner:
         stacks = []
         for name in group.devices:
             device = devices[name]
-            fingers = self.recipe.fingers.get(name, 1) * device.fingers
+            fingers = self.recipe.fingers.get(name, 1)
             w = nm(device.w) // fingers
             strips = [device.source if index % 2 == 0 else device.drain for index in range(fingers + 1)]
             current = stacks[-1] if stacks else None
@@ -253,7 +274,7 @@ class Planner:
     # routing
 
     def route(self, rows):
-        pins = [pin for placed in rows.values() for entry in placed for pin in self.pins_of(entry, 0)]
+        pins = [pin for placed in rows.values() for entry in placed for pin in self.pins_of(entry)]
         self.pins = pins
 
         reach = self.rules.Mn_a + self.rules.Mn_b
@@ -316,73 +337,74 @@ class Planner:
         self.read()
         self.group_of_stack = {}
         r = self.rules
-        width, height = self.width, self.height
         margin = nm(self.template.side_margin)
         band_width = nm(self.template.edges["band_width"])
-        beyond = nm(self.template.edge_distance("psd_past_edge", self.table))
-        start = max(nm(span[1]) for span in self.template.straps.values()) + r.nm("NW_b1")
+        past = nm(self.template.edge_distance("psd_past_edge", self.table))
+        start = max(nm(span[1]) for span in self.template.straps.values()) + r.NW_b1
 
+        # rows, left to right
         rows = {"bottom": self.place_row("bottom", start)}
-        below = [(pin.x, pin.net) for entry in rows["bottom"] for pin in self.pins_of(entry, 0)]
+        below = [(pin.x, pin.net) for entry in rows["bottom"] for pin in self.pins_of(entry)]
         rows["top"] = self.place_row("top", start, below)
-        for placed in rows.values():
-            for entry in placed:
-                if entry["ring"].bbox()[2] > width - margin:
-                    raise AnpitchError(f"{self.cell}: group {entry['group'].name} runs past the side margin")
+        for entry in rows["bottom"] + rows["top"]:
+            if entry["ring"].bbox()[2] > self.width - margin:
+                raise AnpitchError(f"{self.cell}: group {entry['group'].name} runs past the side margin")
         self.route(rows)
 
-        bottom_band = geometry.band(r, margin, width - margin, 0, band_width, "bottom", beyond)
-        floor = Shapes()
-        floor.items += bottom_band.items
+        # bottom band and bottom row
+        self.bands = {
+            "bottom": geometry.band(r, margin, self.width - margin, 0, band_width, "bottom", past),
+            "top": geometry.band(r, margin, self.width - margin, self.height - band_width, self.height, "top", past),
+        }
+        floor = Shapes(self.bands["bottom"].items)
         for entry in rows["bottom"]:
-            entry["lift"] = r.up(self.clearance_y(floor, self.group_shapes(entry, 0)) or 0)
-            entry["lift"] = max(entry["lift"], self.clearance_y(bottom_band, self.group_shapes(entry, 0)) or 0)
+            self.lift(entry, self.clearance_y(floor, self.group_shapes(entry)))
         for entry in rows["bottom"]:
-            floor.items += self.group_shapes(entry, entry["lift"]).items
+            floor.items += self.group_shapes(entry).items
 
+        # channel
         trunk_width = nm(self.template.route["trunk_width"])
         pitch = nm(self.template.route["track_pitch"])
         if pitch < trunk_width + r.M1_b:
-            raise AnpitchError("template track_pitch is below trunk width plus M1_b")
-        probe = Shapes()
-        probe.add("Metal1", (margin, 0, width - margin, trunk_width))
+            raise AnpitchError("template track_pitch is below trunk_width plus M1_b")
+        probe = Shapes([("Metal1", (margin, 0, self.width - margin, trunk_width))])
         channel = r.up(self.clearance_y(floor, probe) or 0)
-        count = max(self.tracks.values()) + 1 if self.tracks else 0
-        trunks = Shapes()
+        self.trunks = {}
         for net, level in self.tracks.items():
             x0, x1 = self.intervals[net]
-            trunks.add("Metal1", (x0, channel + level * pitch, x1, channel + level * pitch + trunk_width))
-        floor.items += trunks.items
+            self.trunks[net] = (x0, channel + level * pitch, x1, channel + level * pitch + trunk_width)
+            floor.add("Metal1", self.trunks[net])
 
+        # top row, then the top band must still fit
         for entry in rows["top"]:
-            shapes = self.group_shapes(entry, 0)
-            entry["lift"] = r.up(max(self.clearance_y(floor, shapes) or 0, channel + count * pitch))
-        top_band = geometry.band(r, margin, width - margin, height - band_width, height, "top", beyond)
-        nwell_edge = nm(self.template.edge_distance("nwell_from_edge", self.table))
-        everything = Shapes()
-        everything.items += floor.items
+            self.lift(entry, self.clearance_y(floor, self.group_shapes(entry)))
         for entry in rows["top"]:
-            everything.items += self.group_shapes(entry, entry["lift"]).items
-        need = self.clearance_y(everything, shift_shapes(top_band, 0, -(height - band_width)))
-        boxes = everything.layer_boxes()
-        if need is not None and need > height - band_width:
+            floor.items += self.group_shapes(entry).items
+        top = self.bands["top"]
+        need = self.clearance_y(floor, Shapes([(layer, shift(rect, 0, band_width - self.height))
+                                               for layer, rect in top.items]))
+        if need is not None and need > self.height - band_width:
             raise AnpitchError(f"{self.cell}: slice needs {um(need + band_width)} um, "
-                               f"more than its budget of {um(height)} um")
-        for layer in ("NWell",):
-            if layer in boxes and (boxes[layer][3] > height - nwell_edge or boxes[layer][1] < nwell_edge):
-                raise AnpitchError(f"{self.cell}: NWell comes closer than {um(nwell_edge)} um to an edge "
-                                   f"within the budget of {um(height)} um")
+                               f"more than its budget of {um(self.height)} um")
+        nwell_edge = nm(self.template.edge_distance("nwell_from_edge", self.table))
+        nwell = floor.layer_boxes().get("NWell")
+        if nwell and (nwell[3] > self.height - nwell_edge or nwell[1] < nwell_edge):
+            raise AnpitchError(f"{self.cell}: NWell comes closer than {um(nwell_edge)} um to an edge")
 
-        self.emit(rows, bottom_band, top_band, channel, pitch, trunk_width)
+        self.emit(rows)
         return self.document()
 
-    def group_shapes(self, entry, lift):
-        shapes = Shapes()
-        for layer, rect in entry["ring"].items:
-            shapes.add(layer, shift(rect, 0, lift))
+    def lift(self, entry, distance):
+        distance = self.rules.up(distance or 0)
         for stack in entry["stacks"]:
-            for layer, rect in self.mos(stack, entry["head"], y=stack.y + lift)[0].items:
-                shapes.add(layer, rect)
+            stack.y += distance
+        entry["inner"] = shift(entry["inner"], 0, distance)
+        entry["ring"] = Shapes([(layer, shift(rect, 0, distance)) for layer, rect in entry["ring"].items])
+
+    def group_shapes(self, entry):
+        shapes = Shapes(entry["ring"].items)
+        for stack in entry["stacks"]:
+            shapes.items += self.mos(stack, entry["head"])[0].items
         return shapes
 
     # output
@@ -393,74 +415,70 @@ class Planner:
         entry["bbox"] = rect_um(bbox)
         self.primitives.append(entry)
 
-    def emit(self, rows, bottom_band, top_band, channel, pitch, trunk_width):
+    def emit(self, rows):
         r = self.rules
-        margin = nm(self.template.side_margin)
-        width, height = self.width, self.height
-        band_width = nm(self.template.edges["band_width"])
-        beyond = nm(self.template.edge_distance("psd_past_edge", self.table))
-        self.add("band", bottom_band.bbox(), x=um(margin), x1=um(width - margin), y=0.0,
-                 y1=um(band_width), edge="bottom", past=um(beyond))
-        self.add("band", top_band.bbox(), x=um(margin), x1=um(width - margin), y=um(height - band_width),
-                 y1=um(height), edge="top", past=um(beyond))
+        for edge, band in self.bands.items():
+            rect = band.layer_boxes()["Activ"]
+            self.add("band", band.bbox(), x=um(rect[0] - r.pSD_c1), x1=um(rect[2] + r.pSD_c1), y=um(rect[1]),
+                     y1=um(rect[3]), edge=edge, past=um(nm(self.template.edge_distance("psd_past_edge", self.table))))
 
         via_half = r.V1_a // 2
         landing = r.Mn_a // 2
-        trunk_y = {net: channel + level * pitch + trunk_width // 2 for net, level in self.tracks.items()}
+        trunk_y = {net: (rect[1] + rect[3]) // 2 for net, rect in self.trunks.items()}
 
         for row, placed in rows.items():
             for entry in placed:
-                lift = entry["lift"]
-                group = entry["group"]
-                inner = shift(entry["inner"], 0, lift)
-                ring = geometry.ring(r, self.template.rings[group.ring]["kind"], entry["stacks"][0].hv,
-                                     inner, entry["width"])
-                self.add("ring", ring.bbox(), kind=self.template.rings[group.ring]["kind"],
-                         hv=entry["stacks"][0].hv, inner=rect_um(inner), width=um(entry["width"]), net=group.supply)
+                group, inner, width = entry["group"], entry["inner"], entry["width"]
+                hv = entry["stacks"][0].hv
+                kind = self.template.rings[group.ring]["kind"]
+                self.add("ring", entry["ring"].bbox(), kind=kind, hv=hv, inner=rect_um(inner),
+                         width=um(width), net=group.supply)
                 for stack in entry["stacks"]:
-                    stack.y += lift
                     shapes, pins = self.mos(stack, entry["head"])
                     self.add("mos", shapes.bbox(), name="+".join(stack.devices), kind=stack.kind, hv=stack.hv,
                              x=um(stack.x), y=um(stack.y), w=um(stack.w), lengths=[um(v) for v in stack.lengths],
                              gate_nets=stack.gate_nets, strip_nets=stack.strip_nets, head=entry["head"],
                              strip_vias=[net != group.supply for net in stack.strip_nets])
+
+                    # supply strips join the ring on the side away from the channel
+                    strips = [rect for layer, rect in shapes.items if layer == "Metal1"]
                     for index, net in enumerate(stack.strip_nets):
                         if net != group.supply:
                             continue
-                        metal = [rect for layer, rect in shapes.items if layer == "Metal1"][index]
+                        metal = strips[index]
                         if row == "bottom":
-                            rect = (metal[0], inner[1] - entry["width"], metal[2], metal[3])
+                            rect = (metal[0], inner[1] - width, metal[2], metal[3])
                         else:
-                            rect = (metal[0], metal[1], metal[2], inner[3] + entry["width"])
+                            rect = (metal[0], metal[1], metal[2], inner[3] + width)
                         self.add("wire", rect, layer="Metal1", rect=rect_um(rect), net=net)
-                pins = self.pins_of(entry, lift)
+
+                pins = self.pins_of(entry)
                 ring_pin = pins[-1]
                 self.via(ring_pin.x - via_half, ring_pin.y - via_half, ring_pin.x + via_half, ring_pin.y + via_half)
                 for pin in pins:
                     self.branch(pin, trunk_y[pin.net], via_half, landing)
 
-        for net, level in self.tracks.items():
-            x0, x1 = self.intervals[net]
-            rect = (x0, channel + level * pitch, x1, channel + level * pitch + trunk_width)
+        for net, rect in self.trunks.items():
             self.add("wire", rect, layer="Metal1", rect=rect_um(rect), net=net)
 
-        for net, (x0, x1) in self.template.straps.items():
-            x0, x1 = nm(x0), nm(x1)
-            used = any(place.get("strap") == net for place in self.recipe.ports.values())
-            if not used:
+        # straps, with vias to their trunk and to the edge bands
+        height = self.height
+        for port, place in self.recipe.ports.items():
+            if "strap" not in place:
                 continue
-            port = [name for name, place in self.recipe.ports.items() if place.get("strap") == net][0]
+            x0, x1 = (nm(v) for v in self.template.straps[place["strap"]])
             rect = (x0, 0, x1, height)
             self.add("wire", rect, layer="Metal2", rect=rect_um(rect), net=port)
             self.add("pin", rect, layer="Metal2", rect=rect_um(rect), net=port)
-            region = (x0 + r.Mn_c, 0, x1 - r.Mn_c, 0)
             if port in trunk_y:
                 y = trunk_y[port]
-                self.via(region[0], y - via_half, region[2], y + via_half)
+                self.via(x0 + r.Mn_c, y - via_half, x1 - r.Mn_c, y + via_half)
             if port == self.template.edges["band_net"]:
-                for y0, y1 in ((0, band_width), (height - band_width, height)):
-                    self.via(region[0], y0 + r.V1_c1, region[2], y1 - r.V1_c1)
+                for band in self.bands.values():
+                    metal = band.layer_boxes()["Metal1"]
+                    self.via(x0 + r.Mn_c, metal[1] + r.V1_c1, x1 - r.Mn_c, metal[3] - r.V1_c1)
 
+        # signal ports on their tracks
         for port, place in self.recipe.ports.items():
             if "track" not in place:
                 continue
@@ -478,7 +496,7 @@ class Planner:
                 pin = (left, 0, right, pin_length) if edge == "bottom" else (left, height - pin_length, right, height)
                 self.add("pin", pin, layer="Metal2", rect=rect_um(pin), net=port)
 
-    def pins_of(self, entry, lift):
+    def pins_of(self, entry):
         group = entry["group"]
         row = "bottom" if entry["head"] == "top" else "top"
         pins = []
@@ -486,7 +504,7 @@ class Planner:
             for pin in self.mos(stack, entry["head"])[1]:
                 if pin["role"] == "gate" or pin["net"] != group.supply:
                     pins.append(Pin(pin["net"], pin["x"], pin["y"], row))
-        inner, width = shift(entry["inner"], 0, lift), entry["width"]
+        inner, width = entry["inner"], entry["width"]
         x = inner[0] - width // 2
         y = inner[3] + width // 2 if row == "bottom" else inner[1] - width // 2
         pins.append(Pin(group.supply, x, y, row))
@@ -521,13 +539,6 @@ class Planner:
             "ports": list(self.circuit.ports),
             "primitives": self.primitives,
         }
-
-
-def shift_shapes(shapes, dx, dy):
-    moved = Shapes()
-    for layer, rect in shapes.items:
-        moved.add(layer, shift(rect, dx, dy))
-    return moved
 
 
 def write(cell, out=None, root=ROOT, rules=None):

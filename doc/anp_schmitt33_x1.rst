@@ -182,8 +182,8 @@ Layout
 The slice is 80 um by 45 um, the budget of a receiver slice. The NMOS devices
 sit in a p+ ring on VSS near the pad edge, the PMOS devices in an n+ ring on
 VDDIO inside their NWell above the routing channel, and both rings lie under
-ThickGateOx. XMN2 and XMN1 share their n2 diffusion and XMN4 is a stack of its
-own, while XMP2, XMP1 and XMP4 share one Activ. A runs on the pad-node track
+ThickGateOx. XMN2 and XMN1 share their n2 diffusion, XMP2 and XMP1 share n1,
+and every other device has an Activ of its own. A runs on the pad-node track
 (x = 20 um) in one piece of Metal2 from the bottom edge to the top edge, and Y
 leaves on the chain track at the x of the kit's p2c pin.
 

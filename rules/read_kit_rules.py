@@ -7,13 +7,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from anpitch.kit import KIT_NAME, display_path, toml_string  # noqa: E402
+
 SCRIPT = "rules/read_kit_rules.py"
 OUTPUT = ROOT / "rules" / "sg13g2_rules.toml"
-KIT_NAME = "ihp-sg13g2"
 JSON_IN_KIT = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 BARE_KEY = re.compile(r"[A-Za-z0-9_-]+\Z")
-ESCAPES = {'"': '\\"', "\\": "\\\\", "\n": "\\n", "\t": "\\t", "\r": "\\r"}
 # json constants in their toml spelling
 TOML_CONSTANTS = {"NaN": "nan", "Infinity": "inf", "-Infinity": "-inf"}
 
@@ -27,18 +29,6 @@ class Number:
 
     def __init__(self, text):
         self.text = text
-
-
-def toml_string(text):
-    out = []
-    for ch in text:
-        if ch in ESCAPES:
-            out.append(ESCAPES[ch])
-        elif ord(ch) < 0x20 or ord(ch) == 0x7F:
-            out.append("\\u%04X" % ord(ch))
-        else:
-            out.append(ch)
-    return '"' + "".join(out) + '"'
 
 
 def toml_key(name):
@@ -63,23 +53,6 @@ def toml_value(value):
 
     # booleans, null, arrays and objects go in as their json text
     return toml_string(json.dumps(plain(value)))
-
-
-def display_path(path):
-    """Give $PDK_ROOT/... for a file inside the PDK, so no machine path is written."""
-    path = Path(os.path.abspath(path))
-    pdk_root = os.environ.get("PDK_ROOT")
-    if pdk_root:
-        for base, target in ((Path(os.path.abspath(pdk_root)), path),
-                             (Path(pdk_root).resolve(), path.resolve())):
-            try:
-                return "$PDK_ROOT/" + target.relative_to(base).as_posix()
-            except ValueError:
-                pass
-    try:
-        return path.resolve().relative_to(ROOT).as_posix()
-    except ValueError:
-        return path.as_posix()
 
 
 def default_kit():

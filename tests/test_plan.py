@@ -138,3 +138,58 @@ def test_tracks_follow_vertical_constraints_in_either_order():
     intervals = {"P": (0, 1000), "Q": (500, 1500)}
     assert planning.assign_tracks(intervals, {("P", "Q")}) == {"P": 0, "Q": 1}
     assert planning.assign_tracks(intervals, {("Q", "P")}) == {"Q": 0, "P": 1}
+
+
+def copy_cell(tmp_path, edit_cdl=None, edit_recipe=None):
+    folder = tmp_path / "cells" / CELL
+    shutil.copytree(ROOT / "cells" / CELL, folder)
+    for name, edit in ((f"{CELL}.cdl", edit_cdl), (f"{CELL}.toml", edit_recipe)):
+        if edit:
+            path = folder / name
+            path.write_text(edit(path.read_text()))
+    return tmp_path
+
+
+def stacks_of(root):
+    planning = planner.Planner(CELL, root=root)
+    planning.plan()
+    return {item["name"]: item for item in planning.primitives if item["type"] == "mos"}
+
+
+def test_shared_diffusion(plan):
+    stacks = {item["name"]: item for item in plan["primitives"] if item["type"] == "mos"}
+    assert stacks["XMN2+XMN1"]["strip_nets"] == ["X", "n2", "VSS"]
+    assert stacks["XMN2+XMN1"]["gate_nets"] == ["A", "A"]
+
+
+def test_fingers_split_the_width(tmp_path):
+    root = copy_cell(tmp_path, edit_recipe=lambda text: text + "\n[fingers]\nXMP4 = 2\n")
+    stack = stacks_of(root)["XMP4"]
+    assert stack["w"] == 1.0 and stack["gate_nets"] == ["X", "X"]
+    assert stack["strip_nets"] in (["VDDIO", "Y", "VDDIO"], ["Y", "VDDIO", "Y"])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("XMP3 VSS X n1 VDDIO", "XMP3 VSS X n1 n1"), "bulk of XMP3 is n1"),
+    (lambda text: text.replace("XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=1",
+                               "XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=2"), "XMN4 has ng=2"),
+    (lambda text: text.replace("XMN4 Y X VSS VSS sg13_hv_nmos", "XMN4 Y X VSS VSS sg13_hv_pmos"),
+     "XMN4 is pmos in a nmos group"),
+])
+def test_group_mismatch_is_refused(tmp_path, edit, message):
+    root = copy_cell(tmp_path, edit_cdl=edit)
+    with pytest.raises(AnpitchError, match=message):
+        planner.Planner(CELL, root=root).plan()
+
+
+def test_mixed_oxide_group_is_refused(tmp_path):
+    root = copy_cell(tmp_path, edit_cdl=lambda text: text.replace(
+        "XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u", "XMN4 Y X VSS VSS sg13_lv_nmos w=1.0u l=0.6u"))
+    with pytest.raises(AnpitchError, match="group nmos mixes thick and thin oxide"):
+        planner.Planner(CELL, root=root).plan()
+
+
+def test_thin_oxide_on_vddio_is_refused(tmp_path):
+    root = copy_cell(tmp_path, edit_cdl=lambda text: text.replace("sg13_hv_nmos", "sg13_lv_nmos"))
+    with pytest.raises(AnpitchError, match="thin-oxide XMN1 touches a VDDIO-domain net"):
+        planner.Planner(CELL, root=root).plan()

@@ -1,0 +1,46 @@
+import pytest
+
+from anpitch import cdl
+from anpitch.errors import AnpitchError
+
+GOOD = """* title
+.SUBCKT inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMN1 Y A VSS VSS sg13_hv_nmos w=2u
++ l=600n ng=1 m=1
+MP1 Y A VDD VDD sg13_hv_pmos W=4.0E-6 L=0.5u
+.ENDS
+"""
+
+
+def parse(tmp_path, text):
+    path = tmp_path / "inv.cdl"
+    path.write_text(text)
+    return cdl.parse(path)
+
+
+def test_devices_and_units(tmp_path):
+    circuit = parse(tmp_path, GOOD)
+    assert circuit.ports == ["A", "Y", "VDD", "VSS"]
+    assert circuit.directions == {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+    first, second = circuit.devices
+    assert (first.w, first.l, first.kind, first.hv) == (2.0, 0.6, "nmos", True)
+    assert (second.w, second.l, second.kind) == (4.0, 0.5, "pmos")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ENDS\n", "", "has no .ENDS"),
+    ("*.PININFO A:I", "*.PININFO A:X", "pin direction 'A:X'"),
+    ("w=2u\n", "w=2q\n", "cannot read length '2q'"),
+    ("+ l=600n", "+ ng=1", "XMN1 has no l"),
+    ("m=1", "m=2", "m=2"),
+    (".SUBCKT inv", "XBAD", "device outside a .SUBCKT"),
+])
+def test_garbled_schematic_fails(tmp_path, old, new, message):
+    with pytest.raises(AnpitchError, match=message):
+        parse(tmp_path, GOOD.replace(old, new, 1))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(AnpitchError, match="cannot read schematic"):
+        cdl.parse(tmp_path / "none.cdl")

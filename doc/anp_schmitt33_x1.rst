@@ -136,7 +136,11 @@ when the output is missing or not numeric, or when Y does not cross exactly
 once in each direction.
 
 The table was made by ``python3 benches/schmitt_dc.py --all``, with each point
-in its own folder under ``build/bench/schmitt_dc/``.
+in its own folder under ``build/bench/schmitt_dc/``. ``tests/test_schmitt_dc.py``
+runs the tt, 27 C point again beside two ``.dc`` sweeps of the same schematic,
+one up and one down, and requires both thresholds to agree within 5 mV.
+``tests/test_hv_params.py`` compares the square law of XMN1 with a separate
+operating point 0.4 V above its threshold, within 25 %.
 
 ======  ========  =========  ========  ========  ==========
 Corner  Temp (C)  VDDIO (V)  Vt+ (V)   Vt- (V)   Hyst. (V)

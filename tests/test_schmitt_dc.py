@@ -1,4 +1,7 @@
 import importlib.util
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -90,3 +93,48 @@ def test_typical_point(tmp_path):
     result = schmitt_dc.run_point(schmitt_dc.Point("tt", 27, 3.3), runs=tmp_path)
     assert 0.92 < result.vt_minus < result.vt_plus < 1.88
     assert result.hysteresis > 0.3
+
+
+DC_DECK = """* anp_schmitt33_x1 thresholds from two dc sweeps
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include {netlist}
+.temp 27
+vddio vddio 0 3.3
+vss vss 0 0
+va a 0 0
+xdut a y vddio vss anp_schmitt33_x1
+.control
+set num_threads=1
+set wr_singlescale
+option numdgt=7
+dc va 0 3.3 0.5m
+wrdata up.txt v(y)
+dc va 3.3 0 -0.5m
+wrdata down.txt v(y)
+.endc
+.end
+"""
+
+
+def first_crossing(path, rising):
+    for line in path.read_text().splitlines():
+        a, y = (float(word) for word in line.split()[:2])
+        if (y > 1.65) == rising:
+            return a
+    raise AssertionError(f"{path.name}: Y never crosses")
+
+
+@pytest.mark.ngspice
+def test_ramp_agrees_with_dc_sweeps(tmp_path):
+    # a second simulation of another kind, so that a swapped edge or a wrong scale in the bench shows
+    ramp = schmitt_dc.run_point(schmitt_dc.Point("tt", 27, 3.3), runs=tmp_path / "ramp")
+    folder = tmp_path / "dc"
+    folder.mkdir()
+    shutil.copy(schmitt_dc.spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(DC_DECK.format(netlist=schmitt_dc.NETLIST))
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, check=True, capture_output=True)
+    assert first_crossing(folder / "up.txt", True) == pytest.approx(ramp.vt_plus, abs=0.005)
+    assert first_crossing(folder / "down.txt", False) == pytest.approx(ramp.vt_minus, abs=0.005)

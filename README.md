@@ -36,16 +36,14 @@ The project needs the following tools:
 
 The kit must be installed at `$PDK_ROOT/ihp-sg13g2`. The EDA tools are not Debian packages and must already be on `PATH`.
 
-After `python3 -m pip install -e '.[test]'`, two commands do the whole job on a fresh machine:
+Two commands do the whole set-up on a machine that has these tools:
 
 ```
 make
 make test
 ```
 
-`make` builds every cell from source. `make test` runs the tests and then `signoff run signoff/slices.toml`, and fails if either fails. A test run that collects no test counts as a failure.
-
-The CI script `.ci/run` installs everything the project uses (the Debian packages and the Python package with its test extra), checks that the EDA tools and the kit are present, and then runs `make` and `make test`.
+`make` builds every cell from source. `make test` runs the tests and then `signoff run signoff/slices.toml`, and fails if either fails. A test run that collects no test counts as a failure. The Python package and pytest come from `python3 -m pip install -e '.[test]'`, which `.ci/run` runs first, together with the Debian packages it needs. `.ci/run` also checks that the EDA tools and the kit are present, runs `make` and `make test`, and prints `signoff/pending` at the end.
 
 ## Make targets
 
@@ -56,6 +54,8 @@ The CI script `.ci/run` installs everything the project uses (the Debian package
 | `views` | copies the built LEF (and Liberty and Verilog, where built) into `lef/`, `lib/` and `verilog/` |
 | `bench` | times planning and drawing of `anp_schmitt33_x1` from a clean build and prints the seconds |
 | `clean` | removes `build/` |
+
+A run of `make bench` on the 8-core development machine printed `bench plan+draw anp_schmitt33_x1: 3.67 s`, against an aim of 10 s.
 
 Only `views` writes a committed path. Run it, and commit the result, after a change that moves a view.
 

@@ -33,6 +33,7 @@ class Pin:
     x: int
     y: int
     row: str
+    on_ring: bool = False
 
 
 def um(value):
@@ -353,10 +354,14 @@ class Planner:
 
         # bottom band and bottom row
         self.bands = {
-            "bottom": geometry.band(r, margin, self.width - margin, 0, band_width, "bottom", past),
-            "top": geometry.band(r, margin, self.width - margin, self.height - band_width, self.height, "top", past),
+            "bottom": {"x": margin, "x1": self.width - margin, "y": 0, "y1": band_width, "past": past},
+            "top": {"x": margin, "x1": self.width - margin, "y": self.height - band_width, "y1": self.height,
+                    "past": past},
         }
-        floor = Shapes(self.bands["bottom"].items)
+        bands = {edge: geometry.band(r, band["x"], band["x1"], band["y"], band["y1"], edge, band["past"])
+                 for edge, band in self.bands.items()}
+        self.band_shapes = bands
+        floor = Shapes(bands["bottom"].items)
         for entry in rows["bottom"]:
             self.lift(entry, self.clearance_y(floor, self.group_shapes(entry)))
         for entry in rows["bottom"]:
@@ -380,7 +385,7 @@ class Planner:
             self.lift(entry, self.clearance_y(floor, self.group_shapes(entry)))
         for entry in rows["top"]:
             floor.items += self.group_shapes(entry).items
-        top = self.bands["top"]
+        top = bands["top"]
         need = self.clearance_y(floor, Shapes([(layer, shift(rect, 0, band_width - self.height))
                                                for layer, rect in top.items]))
         if need is not None and need > self.height - band_width:
@@ -418,9 +423,7 @@ class Planner:
     def emit(self, rows):
         r = self.rules
         for edge, band in self.bands.items():
-            rect = band.layer_boxes()["Activ"]
-            self.add("band", band.bbox(), x=um(rect[0] - r.pSD_c1), x1=um(rect[2] + r.pSD_c1), y=um(rect[1]),
-                     y1=um(rect[3]), edge=edge, past=um(nm(self.template.edge_distance("psd_past_edge", self.table))))
+            self.add("band", self.band_shapes[edge].bbox(), edge=edge, **{key: um(value) for key, value in band.items()})
 
         via_half = r.V1_a // 2
         landing = r.Mn_a // 2
@@ -452,10 +455,9 @@ class Planner:
                             rect = (metal[0], metal[1], metal[2], inner[3] + width)
                         self.add("wire", rect, layer="Metal1", rect=rect_um(rect), net=net)
 
-                pins = self.pins_of(entry)
-                ring_pin = pins[-1]
-                self.via(ring_pin.x - via_half, ring_pin.y - via_half, ring_pin.x + via_half, ring_pin.y + via_half)
-                for pin in pins:
+                for pin in self.pins_of(entry):
+                    if pin.on_ring:
+                        self.via(pin.x - via_half, pin.y - via_half, pin.x + via_half, pin.y + via_half)
                     self.branch(pin, trunk_y[pin.net], via_half, landing)
 
         for net, rect in self.trunks.items():
@@ -474,7 +476,7 @@ class Planner:
                 y = trunk_y[port]
                 self.via(x0 + r.Mn_c, y - via_half, x1 - r.Mn_c, y + via_half)
             if port == self.template.edges["band_net"]:
-                for band in self.bands.values():
+                for band in self.band_shapes.values():
                     metal = band.layer_boxes()["Metal1"]
                     self.via(x0 + r.Mn_c, metal[1] + r.V1_c1, x1 - r.Mn_c, metal[3] - r.V1_c1)
 
@@ -507,7 +509,7 @@ class Planner:
         inner, width = entry["inner"], entry["width"]
         x = inner[0] - width // 2
         y = inner[3] + width // 2 if row == "bottom" else inner[1] - width // 2
-        pins.append(Pin(group.supply, x, y, row))
+        pins.append(Pin(group.supply, x, y, row, on_ring=True))
         return pins
 
     def branch(self, pin, trunk, via_half, landing):

@@ -1,19 +1,29 @@
 PYTHON ?= python3
+CONFIG := signoff/slices.toml
 CELLS := anp_schmitt33_x1
+TIMED_CELLS := anp_schmitt33_x1
+CORNERS := typical slow
 BENCH_CELL := anp_schmitt33_x1
+KIT := $(PDK_ROOT)/ihp-sg13g2
 
 PLANS := $(CELLS:%=build/plan/%.json)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/views/lef/%.lef)
+EXTRACTED := $(TIMED_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/views/lib/anp_slices_%.lib)
+VERILOG := build/views/verilog/anp_slices.v
+RULES_VIEW := build/views/rules/sg13g2_rules.toml
+TEMPLATE_VIEW := build/views/template/slice.toml
 
 SOURCES := $(wildcard anpitch/*.py)
 MACROS := $(wildcard klayout/*.rb)
 SHARED_INPUTS := template/slice.toml rules/sg13g2_rules.toml
+CELL_SOURCES := $(foreach cell,$(CELLS),$(wildcard cells/$(cell)/$(cell).*))
 
 .PHONY: all views test bench clean
 .DELETE_ON_ERROR:
 
-all: $(LEFS)
+all: $(LEFS) $(LIBS) $(VERILOG) $(RULES_VIEW) $(TEMPLATE_VIEW)
 
 # the cell folder shares its name with the files, so the stem is expanded twice
 .SECONDEXPANSION:
@@ -29,14 +39,30 @@ $(LEFS): build/views/lef/%.lef: build/gds/%.gds build/plan/%.json $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m anpitch lef $*
 
-# committed views
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/cells.toml
+	signoff extract $(CONFIG) $*
+
+# one characterisation a corner, each running its ngspice jobs on every core
+$(LIBS): build/views/lib/anp_slices_%.lib: $(EXTRACTED) $(CELL_SOURCES) $(SHARED_INPUTS) $(SOURCES) $(CONFIG)
+	$(PYTHON) -m anpitch characterise --corner $* $(TIMED_CELLS)
+
+$(VERILOG): $(LIBS) $(CELL_SOURCES) $(SOURCES) $(CONFIG)
+	$(PYTHON) -m anpitch verilog $(CELLS)
+
+# kit readers, rebuilt beside the committed copies
+$(RULES_VIEW): rules/read_kit_rules.py $(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+	$(PYTHON) rules/read_kit_rules.py --out $@
+
+$(TEMPLATE_VIEW): template/read_io_lef.py template/slice.toml $(KIT)/libs.ref/sg13g2_io/lef/sg13g2_io.lef
+	$(PYTHON) template/read_io_lef.py --out $@
+
+# committed views, copied only where they differ so that make does not rebuild the rest
 views: all
-	cp build/views/lef/*.lef lef/
-	@for file in build/views/lib/*.lib; do \
-		if [ -e "$$file" ]; then mkdir -p lib && cp "$$file" lib/ && echo "cp $$file lib/"; fi; \
-	done
-	@for file in build/views/verilog/*.v; do \
-		if [ -e "$$file" ]; then mkdir -p verilog && cp "$$file" verilog/ && echo "cp $$file verilog/"; fi; \
+	@mkdir -p lib verilog
+	@for pair in $(foreach file,$(LEFS),$(file):lef/) $(foreach file,$(LIBS),$(file):lib/) \
+			$(VERILOG):verilog/ $(RULES_VIEW):rules/ $(TEMPLATE_VIEW):template/; do \
+		built=$${pair%%:*}; folder=$${pair#*:}; \
+		cmp -s "$$built" "$$folder$$(basename $$built)" || { cp "$$built" "$$folder" && echo "cp $$built $$folder"; }; \
 	done
 
 # pytest exits 5 when it collects nothing, and make stops on that as on any failure
@@ -44,7 +70,7 @@ test: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/slices.toml
 
-bench:
+bench: build/extracted/$(BENCH_CELL).spice
 	@rm -f build/plan/$(BENCH_CELL).json build/gds/$(BENCH_CELL).gds
 	@mkdir -p build/plan build/gds
 	@start=$$(date +%s.%N) && \
@@ -53,6 +79,7 @@ bench:
 	end=$$(date +%s.%N) && \
 	$(PYTHON) -c 'import sys; print(f"bench plan+draw {sys.argv[1]}: {float(sys.argv[3]) - float(sys.argv[2]):.2f} s")' \
 		$(BENCH_CELL) $$start $$end
+	@$(PYTHON) -m anpitch characterise --out build/bench/lib $(BENCH_CELL)
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from anpitch import ROOT, lef, planner
+from anpitch import ROOT, characterise, lef, liberty, planner, verilog
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -37,6 +37,24 @@ def draw(cell):
     return out
 
 
+def timing_models(cells, out=None):
+    corners = characterise.read_corners(ROOT / characterise.CONFIG)
+    typical = next((corner.name for corner in corners if corner.process == "tt"), corners[0].name)
+    libraries = []
+    for corner in corners:
+        path = ROOT / "build" / "views" / "lib" / f"anp_slices_{corner.name}.lib"
+        if not path.is_file():
+            raise AnpitchError(f"no {path.relative_to(ROOT)}, run 'anpitch characterise' first")
+        libraries.append((corner.name, liberty.read(path)))
+    models = [(cell, ROOT / "cells" / cell / f"{cell}.v") for cell in cells]
+    out = Path(out) if out else ROOT / "build" / "views" / "verilog" / "anp_slices.v"
+    out.unlink(missing_ok=True)
+    text = verilog.render(models, libraries, typical)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anpitch")
     parser.add_argument("--root", type=Path, default=ROOT, help="folder that holds cells/ and build/")
@@ -46,6 +64,14 @@ def main(argv=None):
     planning.add_argument("--rules", type=Path, help="rule table in place of rules/sg13g2_rules.toml")
     for name in ("draw", "lef"):
         commands.add_parser(name).add_argument("cell")
+    timing = commands.add_parser("characterise")
+    timing.add_argument("cells", nargs="+")
+    timing.add_argument("--corner", action="append", help="a corner of signoff/slices.toml (default: all)")
+    timing.add_argument("--out", type=Path, help="folder for the Liberty files (default build/views/lib)")
+    timing.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
+    model = commands.add_parser("verilog")
+    model.add_argument("cells", nargs="+")
+    model.add_argument("--out", type=Path, help="Verilog file (default build/views/verilog/anp_slices.v)")
     args = parser.parse_args(argv)
     try:
         if args.command == "plan":
@@ -53,6 +79,14 @@ def main(argv=None):
             path = plan(args.cell, args.root.resolve(), table)
         elif args.command == "draw":
             path = draw(args.cell)
+        elif args.command == "characterise":
+            for path, runs, seconds in characterise.write(args.cells, args.corner, out_folder=args.out,
+                                                          workers=args.workers):
+                print(f"characterise {path.stem.removeprefix('anp_slices_')}: {len(args.cells)} cells, "
+                      f"{runs} ngspice runs, {seconds:.1f} s")
+            path = path.parent
+        elif args.command == "verilog":
+            path = timing_models(args.cells, args.out)
         else:
             path = lef.write(args.cell)
     except AnpitchError as error:

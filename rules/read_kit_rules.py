@@ -102,13 +102,25 @@ def render(json_path, rules):
     return "\n".join(lines) + "\n"
 
 
+def write_table(path, text):
+    try:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        with open(path, "w", encoding="utf-8", newline="\n") as handle:
+            handle.write(text)
+    except OSError as error:
+        raise ReadError(f"cannot write {display_path(path)}: {error}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Read the SG13G2 DRC rule values into rules/sg13g2_rules.toml")
     parser.add_argument("--kit", metavar="DIR",
                         help=f"kit root (default $PDK_ROOT/{KIT_NAME})")
-    parser.add_argument("--write", action="store_true",
+    target = parser.add_mutually_exclusive_group()
+    target.add_argument("--write", action="store_true",
                         help=f"write {OUTPUT.relative_to(ROOT).as_posix()} instead of printing")
+    target.add_argument("--out", metavar="FILE",
+                        help="write the same table to FILE instead of printing")
     args = parser.parse_args(argv)
 
     try:
@@ -116,14 +128,10 @@ def main(argv=None):
         json_path = kit / JSON_IN_KIT
         rules = read_rules(json_path)
         text = render(json_path, rules)
-        if args.write:
-            try:
-                with open(OUTPUT, "w", encoding="utf-8", newline="\n") as out:
-                    out.write(text)
-            except OSError as error:
-                raise ReadError(f"cannot write {OUTPUT}: {error}")
-            print(f"wrote {OUTPUT.relative_to(ROOT).as_posix()} ({len(rules)} rules)",
-                  file=sys.stderr)
+        if args.write or args.out is not None:
+            path = OUTPUT if args.write else Path(args.out)
+            write_table(path, text)
+            print(f"wrote {display_path(path)} ({len(rules)} rules)", file=sys.stderr)
         else:
             sys.stdout.write(text)
     except ReadError as error:

@@ -254,20 +254,30 @@ def split_template(text, shown):
     return "".join(lines[:first + 1]), "".join(lines[first + 1:last]), "".join(lines[last:])
 
 
-def write_template(block, path=TEMPLATE):
+def fill_template(block, path):
     shown = display_path(path)
     try:
         with open(path, encoding="utf-8", newline="") as handle:
             text = handle.read()
+    except FileNotFoundError:
+        raise ReadError(f"template not found: {shown}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ReadError(f"cannot read {shown}: {error}") from None
     head, _, tail = split_template(text, shown)
+    return head + block + tail
 
+
+def write_file(path, text):
     try:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
         with open(path, "w", encoding="utf-8", newline="") as handle:
-            handle.write(head + block + tail)
+            handle.write(text)
     except OSError as error:
-        raise ReadError(f"cannot write {shown}: {error}") from None
+        raise ReadError(f"cannot write {display_path(path)}: {error}") from None
+
+
+def write_template(block, path=TEMPLATE):
+    write_file(path, fill_template(block, path))
 
 
 def main(argv=None):
@@ -275,16 +285,26 @@ def main(argv=None):
         description=f"Read {CELL} from the IO LEF into the generated block of template/slice.toml")
     parser.add_argument("--lef", metavar="FILE",
                         help=f"IO LEF (default $PDK_ROOT/{KIT_NAME}/{LEF_IN_KIT.as_posix()})")
-    parser.add_argument("--write", action="store_true",
-                        help="replace the generated block in template/slice.toml")
+    parser.add_argument("--template", metavar="FILE", default=TEMPLATE,
+                        help="template read by --write and --out (default template/slice.toml)")
+    target = parser.add_mutually_exclusive_group()
+    target.add_argument("--write", action="store_true",
+                        help="replace the generated block in the template")
+    target.add_argument("--out", metavar="FILE",
+                        help="write the template with a fresh block to FILE, "
+                             "leaving the template as it is")
     args = parser.parse_args(argv)
 
     try:
         lef = Path(args.lef) if args.lef else default_lef()
         block = render(read_io(lef))
         if args.write:
-            write_template(block)
-            print(f"wrote the generated block of {display_path(TEMPLATE)}", file=sys.stderr)
+            write_template(block, args.template)
+            print(f"wrote the generated block of {display_path(args.template)}", file=sys.stderr)
+        elif args.out is not None:
+            write_file(args.out, fill_template(block, args.template))
+            print(f"wrote {display_path(args.out)} from {display_path(args.template)}",
+                  file=sys.stderr)
         else:
             sys.stdout.write(block)
     except ReadError as error:

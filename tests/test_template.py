@@ -25,7 +25,7 @@ def run(*args):
 
 
 def assert_fails_with_one_line(result, *words):
-    assert result.returncode != 0
+    assert result.returncode == 1, result.stderr
     message = result.stderr.strip()
     assert message and "\n" not in message, result.stderr
     assert "Traceback" not in message
@@ -99,6 +99,79 @@ def test_write_replaces_only_the_block(tmp_path):
     path.write_bytes((BEGIN + "[io]\nold = 1\n" + END + chosen).encode())
     read_io_lef.write_template("[io]\nnew = 2\n", path)
     assert path.read_bytes() == (BEGIN + "[io]\nnew = 2\n" + END + chosen).encode()
+
+
+# template written elsewhere
+
+def test_out_writes_the_committed_template_and_leaves_it_alone(tmp_path):
+    before = TEMPLATE.read_bytes()
+    path = tmp_path / "views" / "template" / "slice.toml"
+    result = run("--out", str(path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+    assert path.read_bytes() == before
+    assert TEMPLATE.read_bytes() == before
+
+
+def test_out_rebuilds_a_block_edited_by_hand(tmp_path):
+    before = TEMPLATE.read_bytes()
+    copy = template_copy(tmp_path, "y = [127.5, 132.5]", "y = [127.5, 133.0]")
+    edited = copy.read_bytes()
+    path = tmp_path / "views" / "slice.toml"
+    result = run("--template", str(copy), "--out", str(path))
+    assert result.returncode == 0, result.stderr
+    assert path.read_bytes() != edited
+    assert path.read_bytes() == before
+    assert copy.read_bytes() == edited
+    assert TEMPLATE.read_bytes() == before
+
+
+def test_out_fails_on_a_missing_lef_without_writing(tmp_path):
+    path = tmp_path / "views" / "slice.toml"
+    assert_fails_with_one_line(
+        run("--lef", str(tmp_path / "none.lef"), "--out", str(path)), "not found")
+    assert not path.parent.exists()
+
+
+def test_out_fails_on_a_missing_template(tmp_path):
+    path = tmp_path / "views" / "slice.toml"
+    result = run("--template", str(tmp_path / "none.toml"), "--out", str(path))
+    assert_fails_with_one_line(result, "template not found", "none.toml")
+    assert not path.parent.exists()
+
+
+@pytest.mark.parametrize("old, new", [
+    (END, ""),
+    (END, END + END),
+    (BEGIN, ""),
+    (BEGIN, BEGIN + BEGIN),
+])
+def test_out_fails_on_a_template_with_bad_markers(tmp_path, old, new):
+    before = TEMPLATE.read_bytes()
+    copy = template_copy(tmp_path, old, new)
+    path = tmp_path / "views" / "slice.toml"
+    result = run("--template", str(copy), "--out", str(path))
+    assert_fails_with_one_line(result, "slice.toml", "# end generated")
+    assert not path.parent.exists()
+    assert TEMPLATE.read_bytes() == before
+
+
+def test_out_fails_on_an_unwritable_path(tmp_path):
+    blocker = tmp_path / "views"
+    blocker.write_text("")
+    assert_fails_with_one_line(run("--out", str(blocker / "slice.toml")), "cannot write", "views")
+    assert blocker.read_text() == ""
+
+
+def test_write_and_out_together_are_refused(tmp_path):
+    before = TEMPLATE.read_bytes()
+    path = tmp_path / "slice.toml"
+    result = run("--write", "--out", str(path))
+    assert result.returncode == 2
+    assert "not allowed with argument" in result.stderr
+    assert result.stdout == ""
+    assert not path.exists()
+    assert TEMPLATE.read_bytes() == before
 
 
 # LEF reader

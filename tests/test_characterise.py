@@ -1,0 +1,303 @@
+from pathlib import Path
+
+import pytest
+
+from anpitch import ROOT, characterise
+from anpitch.characterise import CharacteriseError, Corner
+
+NAMES = ["v(a)", "v(y)", "i(v_a)", "i(v_vddio)", "i(v_vss)"]
+TYPICAL = Corner("typical", "tt", 27.0, 1.2, 3.3)
+
+
+def ramp_wave(start, ramp, swing, rising, times):
+    values = []
+    for time in times:
+        share = min(max((time - start) / ramp, 0.0), 1.0)
+        values.append(swing * share if rising else swing * (1 - share))
+    return values
+
+
+def buffer_waves(delay, output_ramp, input_ramp=1e-9, swing=3.3, start=1e-9, stop=12e-9, step=1e-12,
+                 input_rises=True, output_rises=True, supply=-1e-4):
+    count = round((stop - start) / step) + 1
+    times = [start + index * step for index in range(count)]
+    input_wave = ramp_wave(start, input_ramp, swing, input_rises, times)
+    # the output ramp is centred on the input's half-swing time plus the delay
+    centre = start + input_ramp / 2 + delay
+    output_wave = ramp_wave(centre - output_ramp / 2, output_ramp, swing, output_rises, times)
+    return {"time": times, "v(a)": input_wave, "v(y)": output_wave, "i(v_a)": [-1e-5] * count,
+            "i(v_vddio)": [supply] * count, "i(v_vss)": [0.0] * count}
+
+
+def measure(waves, input_rises=True, output_rises=True, stop=12e-9):
+    return characterise.measure_edge(waves, NAMES, 3.3, 3.3, 1e-9, stop, input_rises, output_rises)
+
+
+def write_waves(path, waves, names=NAMES):
+    lines = [" ".join(["time", *names])]
+    for index in range(len(waves["time"])):
+        lines.append(" ".join(f"{waves[name][index]:.9e}" for name in ["time", *names]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# one edge
+
+def test_delay_and_slew_of_a_known_edge():
+    edge = measure(buffer_waves(delay=300e-12, output_ramp=250e-12))
+    assert edge["delay"] == pytest.approx(300e-12, abs=0.5e-12)
+    assert edge["slew"] == pytest.approx(0.8 * 250e-12, abs=0.5e-12)
+
+
+def test_falling_edges_keep_their_own_delay():
+    rise = measure(buffer_waves(delay=300e-12, output_ramp=250e-12))
+    fall = measure(buffer_waves(delay=500e-12, output_ramp=400e-12, input_rises=False, output_rises=False),
+                   input_rises=False, output_rises=False)
+    assert rise["delay"] == pytest.approx(300e-12, abs=0.5e-12)
+    assert fall["delay"] == pytest.approx(500e-12, abs=0.5e-12)
+    assert fall["slew"] == pytest.approx(320e-12, abs=0.5e-12)
+
+
+def test_inverting_edge():
+    edge = measure(buffer_waves(delay=200e-12, output_ramp=100e-12, output_rises=False), output_rises=False)
+    assert edge["delay"] == pytest.approx(200e-12, abs=0.5e-12)
+
+
+def test_output_that_never_crosses_fails():
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12)
+    waves["v(y)"] = [0.0] * len(waves["time"])
+    with pytest.raises(CharacteriseError):
+        measure(waves)
+
+
+def test_output_that_stops_just_short_of_half_fails():
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12)
+    waves["v(y)"] = [min(value, 1.6499) for value in waves["v(y)"]]
+    with pytest.raises(CharacteriseError):
+        measure(waves)
+
+
+def test_output_moving_the_wrong_way_fails():
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12, output_rises=False)
+    with pytest.raises(CharacteriseError, match="before the edge"):
+        measure(waves)
+
+
+def test_glitch_fails():
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12)
+    times = waves["time"]
+    waves["v(y)"] = [3.3 if 1.3e-9 < time < 1.35e-9 else value for time, value in zip(times, waves["v(y)"])]
+    with pytest.raises(CharacteriseError, match="crossings"):
+        measure(waves)
+
+
+def test_output_not_settled_at_the_end_fails():
+    # 1 % of 3.3 V is 33 mV; the output ends 40 mV short
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12)
+    waves["v(y)"] = [value * (3.26 / 3.3) for value in waves["v(y)"]]
+    with pytest.raises(CharacteriseError, match="end of the edge"):
+        measure(waves)
+
+
+def test_output_settled_just_inside_the_limit_passes():
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12)
+    waves["v(y)"] = [value * (3.27 / 3.3) for value in waves["v(y)"]]
+    measure(waves)
+
+
+def test_charges_of_a_constant_current():
+    edge = measure(buffer_waves(delay=300e-12, output_ramp=250e-12, supply=-2e-4))
+    assert edge["charges"]["i(v_vddio)"] == pytest.approx(-2e-4 * 11e-9, rel=1e-6)
+    assert edge["window"] == pytest.approx(11e-9)
+
+
+def test_integral_of_a_triangle():
+    times = [0.0, 1e-9, 2e-9, 4e-9]
+    values = [0.0, 1e-3, 0.0, 0.0]
+    assert characterise.integral(times, values, 0.0, 4e-9) == pytest.approx(1e-12)
+    assert characterise.integral(times, values, 0.5e-9, 1e-9) == pytest.approx(0.375e-12)
+
+
+# simulator output
+
+def test_waves_round_trip(tmp_path):
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12, step=10e-12)
+    write_waves(tmp_path / "waves.txt", waves)
+    read = characterise.read_waves(tmp_path / "waves.txt", NAMES)
+    assert read["v(y)"][-1] == pytest.approx(3.3)
+    assert len(read["time"]) == len(waves["time"])
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no simulator output"):
+        characterise.read_waves(tmp_path / "waves.txt", NAMES)
+
+
+def test_garbled_number_fails(tmp_path):
+    write_waves(tmp_path / "waves.txt", buffer_waves(delay=300e-12, output_ramp=250e-12, step=10e-12))
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    lines[50] = lines[50].replace("e-", "x-", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(CharacteriseError, match="line 51"):
+        characterise.read_waves(tmp_path / "waves.txt", NAMES)
+
+
+def test_truncated_output_fails(tmp_path):
+    write_waves(tmp_path / "waves.txt", buffer_waves(delay=300e-12, output_ramp=250e-12, step=10e-12))
+    text = (tmp_path / "waves.txt").read_text()
+    (tmp_path / "waves.txt").write_text(text[: len(text) // 2 + 7])
+    with pytest.raises(CharacteriseError, match="fields"):
+        characterise.read_waves(tmp_path / "waves.txt", NAMES)
+
+
+def test_wrong_columns_fail(tmp_path):
+    write_waves(tmp_path / "waves.txt", buffer_waves(delay=300e-12, output_ramp=250e-12, step=10e-12))
+    with pytest.raises(CharacteriseError, match="columns"):
+        characterise.read_waves(tmp_path / "waves.txt", ["v(a)", "v(y)", "i(v_vddio)", "i(v_a)", "i(v_vss)"])
+
+
+def test_output_cut_before_the_edge_ends_fails():
+    waves = buffer_waves(delay=300e-12, output_ramp=250e-12, stop=6e-9)
+    with pytest.raises(CharacteriseError, match="no sample"):
+        measure(waves, stop=12e-9)
+
+
+# tables
+
+def full_grid(value=1.0):
+    return {(slew, load): value for slew in range(len(characterise.SLEWS)) for load in range(len(characterise.LOADS))}
+
+
+def test_grid_with_a_missing_point_fails():
+    values = full_grid()
+    del values[2, 3]
+    with pytest.raises(CharacteriseError, match="slew 1.5 ns and load 20 fF"):
+        characterise.grid(values, "anp_test cell_rise")
+
+
+def test_worst_over_side_states_in_both_orders():
+    first = [[1.0, 5.0], [3.0, 2.0]]
+    second = [[2.0, 4.0], [3.5, 1.0]]
+    assert characterise.worst([first, second]) == [[2.0, 5.0], [3.5, 2.0]]
+    assert characterise.worst([second, first]) == [[2.0, 5.0], [3.5, 2.0]]
+
+
+# energy
+
+def cell_view(functions=None, inputs=("A",)):
+    ports = [*inputs, "Y", "VDDIO", "VSS"]
+    directions = {**{pin: "I" for pin in inputs}, "Y": "O", "VDDIO": "B", "VSS": "B"}
+    domains = {**{pin: "vddio" for pin in inputs}, "Y": "vddio", "VDDIO": "vddio", "VSS": "ground"}
+    return characterise.CellView("anp_test", ports, directions, domains, functions or {"Y": "A"}, 3600.0,
+                                 Path("unused.spice"))
+
+
+def test_load_energy_comes_off_the_rising_edge_only():
+    cell = cell_view()
+    arc = characterise.arcs_of(cell)[0]
+    edge = {"charges": {"i(v_vddio)": -100e-15 / 3.3}, "window": 10e-9}
+    static = {"VDDIO": 0.0, "VSS": 0.0}
+    rise = characterise.energies(cell, TYPICAL, arc, edge, True, 10e-15, static)
+    fall = characterise.energies(cell, TYPICAL, arc, edge, False, 10e-15, static)
+    assert fall["VDDIO"] == pytest.approx(100e-15)
+    assert rise["VDDIO"] == pytest.approx(100e-15 - 10e-15 * 3.3 ** 2)
+
+
+def test_static_current_comes_off_over_the_window():
+    cell = cell_view()
+    arc = characterise.arcs_of(cell)[0]
+    edge = {"charges": {"i(v_vddio)": -100e-15 / 3.3}, "window": 10e-9}
+    joules = characterise.energies(cell, TYPICAL, arc, edge, False, 0.0, {"VDDIO": -1e-6, "VSS": 1e-6})
+    assert joules["VDDIO"] == pytest.approx(100e-15 - 3.3 * 1e-6 * 10e-9)
+
+
+# arcs from the function
+
+def test_buffer_is_positive_unate():
+    arcs = characterise.arcs_of(cell_view())
+    assert [(arc.related, arc.output, arc.sense, arc.sides) for arc in arcs] == [("A", "Y", "positive_unate", ((),))]
+
+
+def test_inverter_is_negative_unate():
+    assert characterise.arcs_of(cell_view({"Y": "!A"}))[0].sense == "negative_unate"
+
+
+def test_and_not_keeps_the_enabling_side_state():
+    cell = cell_view({"Y": "A & !ISO"}, inputs=("A", "ISO"))
+    arcs = {arc.related: arc for arc in characterise.arcs_of(cell)}
+    assert arcs["A"].sides == ((("ISO", 0),),) and arcs["A"].sense == "positive_unate"
+    assert arcs["ISO"].sides == ((("A", 1),),) and arcs["ISO"].sense == "negative_unate"
+
+
+def test_non_unate_arc_fails():
+    with pytest.raises(CharacteriseError, match="not unate"):
+        characterise.arcs_of(cell_view({"Y": "A ^ B"}, inputs=("A", "B")))
+
+
+def test_function_naming_no_input_fails():
+    with pytest.raises(CharacteriseError, match="no input"):
+        characterise.arcs_of(cell_view({"Y": "A & EN"}))
+
+
+def test_function_from_the_verilog_model(tmp_path):
+    model = tmp_path / "anp_test.v"
+    model.write_text("module anp_test (A, ISO, Y);\n    input A, ISO;\n    output Y;\n"
+                     "    // assign Y = A;\n    assign Y = A & ~ISO;\nendmodule\n")
+    assert characterise.read_functions(model) == {"Y": "A & !ISO"}
+
+
+def test_garbled_function_fails(tmp_path):
+    model = tmp_path / "anp_test.v"
+    model.write_text("module anp_test (A, Y);\n    assign Y = A + 1'b1;\nendmodule\n")
+    with pytest.raises(CharacteriseError, match="cannot read the function"):
+        characterise.read_functions(model)
+
+
+# corners and runs
+
+def test_corners_of_the_sign_off_configuration():
+    corners = characterise.read_corners(ROOT / "signoff" / "slices.toml")
+    assert [(corner.name, corner.process, corner.vdd, corner.vddio, corner.temp) for corner in corners] == [
+        ("typical", "tt", 1.2, 3.3, 27.0), ("slow", "ss", 1.08, 3.0, 125.0)]
+
+
+def test_corner_without_vddio_fails(tmp_path):
+    config = tmp_path / "slices.toml"
+    config.write_text('[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(CharacteriseError, match="params.vddio"):
+        characterise.read_corners(config)
+
+
+def test_missing_extraction_fails(tmp_path):
+    for name in ("cdl", "toml", "v"):
+        source = ROOT / "cells" / "anp_schmitt33_x1" / f"anp_schmitt33_x1.{name}"
+        target = tmp_path / "cells" / "anp_schmitt33_x1" / source.name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(source.read_text())
+    with pytest.raises(CharacteriseError, match="signoff extract"):
+        characterise.load_cell("anp_schmitt33_x1", tmp_path)
+
+
+def leakage_run(tmp_path):
+    cell = cell_view()
+    return characterise.Run(TYPICAL, cell, tmp_path / "leakage_A0", state={"A": 0})
+
+
+def test_leakage_deck_sets_every_port(tmp_path):
+    deck = characterise.leakage_deck(leakage_run(tmp_path))
+    assert "v_vddio VDDIO 0 3.3" in deck and "v_vss VSS 0 0" in deck and "v_a A 0 0" in deck
+    assert "print i(v_vddio)" in deck
+
+
+@pytest.mark.ngspice
+def test_failed_ngspice_run_names_its_folder(tmp_path):
+    folder = tmp_path / "broken_run"
+    with pytest.raises(CharacteriseError, match="broken_run"):
+        characterise.simulate(folder, "* broken\nv1 a 0 1\nxdut a nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+@pytest.mark.ngspice
+def test_unreadable_leakage_names_its_folder(tmp_path, monkeypatch):
+    deck = "* no print\nv_vddio VDDIO 0 3.3\nv_vss VSS 0 0\nr1 VDDIO VSS 1meg\n.control\nop\n.endc\n.end\n"
+    monkeypatch.setattr(characterise, "leakage_deck", lambda run: deck)
+    with pytest.raises(CharacteriseError, match="leakage_A0.*cannot read"):
+        characterise.leakage(leakage_run(tmp_path))

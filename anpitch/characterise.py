@@ -66,7 +66,7 @@ class CellView:
     def supplies(self):
         return [port for port in self.ports if self.directions.get(port) == "B"]
 
-    def supply_of(self, pin, corner=None):
+    def supply_of(self, pin):
         domain = self.domains[pin]
         found = [port for port in self.supplies if self.domains[port] == domain]
         if len(found) != 1:

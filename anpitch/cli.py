@@ -82,8 +82,8 @@ def main(argv=None):
         elif args.command == "characterise":
             for path, runs, seconds in characterise.write(args.cells, args.corner, out_folder=args.out,
                                                           workers=args.workers):
-                print(f"characterise {path.stem.removeprefix('anp_slices_')}: {len(args.cells)} cells, "
-                      f"{runs} ngspice runs, {seconds:.1f} s")
+                print(f"characterise {path.stem.removeprefix('anp_slices_')}: {runs} ngspice runs for "
+                      f"{' '.join(args.cells)}, {seconds:.1f} s")
             path = path.parent
         elif args.command == "verilog":
             path = timing_models(args.cells, args.out)

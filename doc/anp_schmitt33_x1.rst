@@ -177,8 +177,9 @@ Not covered
 -----------
 
 These results are for the schematic alone. Mismatch, extracted layout
-parasitics, the keeper current through the isolation resistor and the
-switching delay were not simulated here.
+parasitics and the keeper current through the isolation resistor were not
+simulated here. The delays, slews, input capacitance, leakage and switching
+energy of the extracted slice are given in ``doc/characterisation.rst``.
 
 Layout
 ------

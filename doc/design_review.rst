@@ -40,9 +40,10 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - medium
      - ``bias = {VDDIO = "vddio"}`` is set in ``signoff/cells.toml``, and every
        corner carries a ``vddio`` parameter.
-     - Sign-off's logic check at the typical and slow corners, which waits for
-       the Liberty views. The other corners are covered by a later part
-       (``make corners``).
+     - Sign-off's logic and arcs checks of anp_schmitt33_x1 at the typical and
+       slow corners, which drive A and judge Y at VDDIO through the bias and
+       the related power pin in Liberty. The other corners are covered by a
+       later part (``make corners``).
    * - L1. Worst cases never run
      - high
      - ``make corners`` runs ss, ff, sf and fs at -40 and 125 C with every
@@ -70,8 +71,10 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - medium
      - Views are built under ``build/views/``, only ``make views`` copies them
        to their committed paths, and each ``[[rebuilt]]`` entry names both.
-     - Sign-off's rebuilt check on the LEF views. The test that edits a
-       committed view in a copy is not written yet and is on the pending list.
+     - Sign-off's rebuilt check on the LEF, Liberty and Verilog views, the rule
+       table and the template, and the fault ``stale_liberty`` in
+       ``signoff/slices.toml``. Its patch edits the area in the committed
+       Liberty of a copy, and rebuilt must fail there.
    * - L5. Stack budget does not add up
      - medium
      - As O1.

@@ -1,0 +1,161 @@
+Characterisation
+================
+
+The timing and power views of every slice with logic are measured by
+``python3 -m anpitch characterise`` (``anpitch/characterise.py``) on the
+netlist that ``signoff extract signoff/slices.toml CELL`` writes to
+``build/extracted/CELL.spice``, at each corner of ``signoff/slices.toml``. The
+models are the kit's ``mos_PROCESS`` sections of ``cornerMOShv.lib`` and
+``cornerMOSlv.lib`` with ``res_typ``, and the supplies are set by the domain of
+each port in the recipe: VDDIO at the corner's ``vddio`` parameter, VDD at its
+``vdd`` and VSS at 0 V. One Liberty file a corner is written to
+``build/views/lib/anp_slices_CORNER.lib``, and ``make views`` copies it to
+``lib/``. ``python3 -m anpitch verilog`` then joins the Verilog models of the
+cells into ``build/views/verilog/anp_slices.v`` and adds a specify block of
+each arc.
+
+Arcs and runs
+-------------
+
+The function of each output is read from the ``assign`` statements of the
+cell's Verilog model. An arc is made for each input on which an output
+depends, with its unateness from the function, and an arc that is not unate
+stops the characteriser. Where an arc has several side states (the other
+inputs at levels that let the input through), each is simulated and every
+table keeps the greatest value over them.
+
+Each grid point of an arc is one transient run. The input ramps from 0 V to
+its supply and back, and both output edges are measured in the same run.
+
+==========================  ==================================================
+Item                        Value
+==========================  ==================================================
+input slew (index_1)        0.2, 0.5, 1.5, 4 and 10 ns, 10 to 90 %
+load (index_2)              1, 3, 8, 20 and 50 fF
+input waveform              a straight ramp over slew / 0.8 from rail to rail
+delay                       input at 50 % to output at 50 % of its own supply
+transition                  output 10 to 90 % (rising) or 90 to 10 % (falling)
+settling                    10 ns after each ramp; the output must be within
+                            1 % of its rail before and after each edge
+time step                   at most 2 ps (``tran 1p ... 0 2p``), gear, reltol
+                            1e-4
+max_capacitance             the last load, 50 fF
+==========================  ==================================================
+
+The slews reach 10 ns because the input of a receiver slice is the pad node
+after the isolation resistor, whose edges are slow. The loads stop at 50 fF
+because an output drives the next slice of the stack on the chain track, a
+few gates and under 200 um of Metal2.
+
+Leakage is an operating point (``op``) in each input state, and its power is
+the current from each supply times its voltage, one ``leakage_power`` group a
+state and supply. ``cell_leakage_power`` is the mean over the states.
+
+Input capacitance is the charge that the input source delivers over a whole
+edge divided by the swing, taken from the run at the fastest slew and the
+lightest load (``rise_capacitance`` from the rising edge,
+``fall_capacitance`` from the falling one, ``capacitance`` their mean).
+
+Switching energy is given for each supply in ``internal_power`` groups under
+the output. For each edge it is the charge drawn from the supply over the
+window from the start of the ramp to the end of the settling time, times the
+supply voltage, less the static current of the state after the edge over the
+same window. On a rising output the load's CV² is taken off the energy of the
+output's own supply, because that supply charges the load. A rise plus a fall
+is therefore the energy of one cycle less CV² of the load.
+
+Every ngspice run has its own folder under
+``build/char/CORNER/CELL/``, with the deck, the kit's ``.spiceinit``,
+``ngspice.log`` and ``waves.txt``. Runs go in parallel, one ngspice thread a
+run and one run a core. The characteriser stops with an error that names the
+run folder when ngspice exits with an error or prints one, when ``waves.txt``
+is missing, truncated, not numeric or lacks a column, when an edge does not
+cross a threshold exactly once in its own direction, when the output has not
+settled, and when a grid point, a leakage current or a function is missing.
+A Liberty file is only written when every run of its corner has been read.
+
+Results of anp_schmitt33_x1
+---------------------------
+
+The figures come from ``make`` at the commit that added this note, which ran
+``python3 -m anpitch characterise --corner typical anp_schmitt33_x1`` and the
+same for ``slow`` (27 ngspice runs a corner: 25 transient runs and two
+operating points). They are read from ``lib/anp_slices_typical.lib`` and
+``lib/anp_slices_slow.lib``.
+
+================================  ==============  ==============
+Figure                            typical         slow
+================================  ==============  ==============
+corner                            tt, 27 C,       ss, 125 C,
+                                  VDDIO 3.3 V     VDDIO 3.0 V
+A to Y rise, 0.2 ns, 8 fF         284 ps          421 ps
+A to Y fall, 0.2 ns, 8 fF         453 ps          693 ps
+A to Y rise, 4 ns, 20 fF          684 ps          1069 ps
+A to Y fall, 4 ns, 20 fF          1576 ps         1890 ps
+Y transition rise, 0.2 ns, 8 fF   184 ps          288.5 ps
+Y transition fall, 0.2 ns, 8 fF   189 ps          299 ps
+A capacitance                     43.5 fF         42.1 fF
+leakage, A low / A high           1.46 / 1.19 pW  205 / 286 pW
+energy rise + fall, 0.2 ns, 1 fF  667 fJ          540 fJ
+================================  ==============  ==============
+
+The falling delay grows with the input slew much faster than the rising one.
+In the DC sweep of the schematic at tt and 27 C (``doc/anp_schmitt33_x1.rst``)
+Vt- lies 0.47 V below half of VDDIO and Vt+ 0.05 V below it, so a slow falling
+input reaches Vt- well after its 50 % point. The
+input capacitance is large for a single input. It holds the gates of XMP1,
+XMP2, XMN1 and XMN2 (12 um of hv gate) and the 45 um Metal2 of the pad-node
+track, which runs through the slice for the slice above. Most of the energy
+at fast slews is the charge of these gates, drawn from VDDIO when the PMOS
+pair turns on, and it grows at slow slews from the current through the
+trigger while the input sits between its thresholds.
+
+Sign-off's arcs check of the same run simulated each of these kinds again and
+agreed within 1 % on delays and slews (for example 284.1 ps against 284.2 ps
+for the rise at 0.2 ns and 8 fF, typical) and within 1 % on capacitance,
+leakage and energy.
+
+Second opinions
+---------------
+
+``tests/test_characterise_ngspice.py`` holds two comparisons that do not use
+the characteriser's own measurement code.
+
+================================  ============  ============  =========
+Comparison (typical corner)       Liberty       Second value  Tolerance
+================================  ============  ============  =========
+rise delay, 0.5 ns, 8 fF          349.5 ps      349.5 ps      2 %
+fall delay, 0.5 ns, 8 fF          550.4 ps      550.4 ps      2 %
+rise transition, 0.5 ns, 8 fF     190.1 ps      190.1 ps      2 %
+fall transition, 0.5 ns, 8 fF     189.5 ps      189.5 ps      2 %
+rise delay, 1 to 50 fF, 0.2 ns    233.8 ps      231.2 ps      25 %
+fall delay, 1 to 50 fF, 0.2 ns    225.7 ps      199.5 ps      25 %
+================================  ============  ============  =========
+
+The first four rows are a separate deck with ngspice's ``.meas`` at a 0.5 ps
+step, a quarter of the characteriser's. The fall delay exceeds the rise delay
+by more than 20 %, so a swap of the two tables is caught as well as a factor
+of 2. The last two rows are a hand calculation of the output inverter: the
+added delay is ln 2 times the equivalent resistance of XMP4 (rise) or XMN4
+(fall) times the added 49 fF, where the resistance is the mean of V/I of the
+device with its gate at the rail while its drain moves from the rail to half
+of VDDIO (6.81 kOhm for XMP4 and 5.87 kOhm for XMN4, from a DC sweep of each
+device at tt, 27 C). The tolerance of a quarter either way is too wide to
+tell these two resistances apart, so the swap is left to the first rows. The
+values in this table were printed by the functions of that test file in a run
+at the same commit.
+
+Against the kit
+---------------
+
+The kit's sg13g2_IOPadIn has no Schmitt stage, and its pad-to-p2c arc also
+holds the level-down converter to VDD, so it is a bound on the whole input
+path rather than a cell of the same function. Its typical Liberty
+(``sg13g2_io_typ_1p2V_3p3V_25C.lib``) gives a rise of 83 ps and a fall of
+450 ps at 0.12 ns and 24 fF, and a fall of 2.22 ns at 3.5 ns. Its rise delay
+changes by less than 0.01 ps over input slews from 0.12 to 3.5 ns. At the
+same load anp_schmitt33_x1 alone rises in 342 ps and falls in 511 ps at
+0.2 ns (typical, 20 fF), and falls in 1.58 ns at 4 ns. The pad capacitance of
+the kit cell is 221 fF, which includes its primary protection and the pad.
+A comparison of the full receiver with the kit's converter comes with
+anp_down33_x1.

@@ -301,3 +301,106 @@ def test_unreadable_leakage_names_its_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "leakage_deck", lambda run: deck)
     with pytest.raises(CharacteriseError, match="leakage_A0.*cannot read"):
         characterise.leakage(leakage_run(tmp_path))
+
+
+# assembly of a two-supply cell from run results
+
+def two_supply_cell():
+    ports = ["A", "Y", "Z", "VDDIO", "VDD", "VSS"]
+    directions = {"A": "I", "Y": "O", "Z": "O", "VDDIO": "B", "VDD": "B", "VSS": "B"}
+    domains = {"A": "vddio", "Y": "vdd", "Z": "vddio", "VDDIO": "vddio", "VDD": "vdd", "VSS": "ground"}
+    return characterise.CellView("anp_test", ports, directions, domains, {"Y": "A", "Z": "!A"}, 3600.0,
+                                 Path("unused.spice"))
+
+
+def assembled(tmp_path, input_farads):
+    cell = two_supply_cell()
+    transients, leaks = characterise.plan_runs(cell, TYPICAL, tmp_path)
+    results = []
+    for run in transients:
+        slew_index, load_index = characterise.SLEWS.index(run.slew), characterise.LOADS.index(run.load)
+        base = 100e-12 * (1 + slew_index) + 10e-12 * load_index
+        charge = -input_farads[run.arc.output] * 3.3
+        edges = []
+        for offset in (0.0, 50e-12):
+            edges.append({"delay": base + offset, "slew": base / 2 + offset, "window": 10e-9,
+                          "charges": {"i(v_a)": charge, "i(v_vddio)": -30e-15, "i(v_vdd)": -20e-15, "i(v_vss)": 50e-15}})
+        results.append(edges)
+    leak_results = [{"VDDIO": -1e-12, "VDD": -2e-12, "VSS": 3e-12} for _ in leaks]
+    return characterise.assemble(cell, TYPICAL, transients, results, leaks, leak_results)
+
+
+def test_two_supply_cell_ties_each_pin_to_its_own_supply(tmp_path):
+    entry = assembled(tmp_path, {"Y": 40e-15, "Z": 40e-15})
+    pins = {pin["name"]: pin for pin in entry["pins"]}
+    assert (pins["A"]["power"], pins["Y"]["power"], pins["Z"]["power"]) == ("VDDIO", "VDD", "VDDIO")
+    assert {pin["ground"] for pin in pins.values()} == {"VSS"}
+    assert [(pin["name"], pin["type"]) for pin in entry["pg_pins"]] == [
+        ("VDDIO", "primary_power"), ("VDD", "primary_power"), ("VSS", "primary_ground")]
+    assert sorted((item["when"], item["pg_pin"]) for item in entry["leakage"]) == [
+        ("!A", "VDD"), ("!A", "VDDIO"), ("A", "VDD"), ("A", "VDDIO")]
+    assert {item["pg_pin"]: item["watts"] for item in entry["leakage"]} == {
+        "VDDIO": pytest.approx(3.3e-12), "VDD": pytest.approx(2.4e-12)}
+
+
+def test_load_energy_comes_off_the_output_supply_only(tmp_path):
+    entry = assembled(tmp_path, {"Y": 40e-15, "Z": 40e-15})
+    pins = {pin["name"]: pin for pin in entry["pins"]}
+    load = characterise.LOADS[3]
+    static = {"VDDIO": 1e-12 * 10e-9 * 3.3, "VDD": 2e-12 * 10e-9 * 1.2}
+    drawn = {"VDDIO": 30e-15 * 3.3 - static["VDDIO"], "VDD": 20e-15 * 1.2 - static["VDD"]}
+    y_energy = {item["pg_pin"]: item for item in pins["Y"]["arcs"][0]["energy"]}
+    assert y_energy["VDD"]["rise"][0][3] == pytest.approx(drawn["VDD"] - load * 1.2 ** 2)
+    assert y_energy["VDDIO"]["rise"][0][3] == pytest.approx(drawn["VDDIO"])
+    assert y_energy["VDD"]["fall"][0][3] == pytest.approx(drawn["VDD"])
+    z_energy = {item["pg_pin"]: item for item in pins["Z"]["arcs"][0]["energy"]}
+    assert z_energy["VDDIO"]["rise"][0][3] == pytest.approx(drawn["VDDIO"] - load * 3.3 ** 2)
+    assert z_energy["VDD"]["rise"][0][3] == pytest.approx(drawn["VDD"])
+
+
+def test_negative_unate_tables_take_their_own_edges(tmp_path):
+    entry = assembled(tmp_path, {"Y": 40e-15, "Z": 40e-15})
+    pins = {pin["name"]: pin for pin in entry["pins"]}
+    # the rising input comes first in each run, the falling one 50 ps later
+    y_arc, z_arc = pins["Y"]["arcs"][0], pins["Z"]["arcs"][0]
+    assert y_arc["sense"] == "positive_unate" and z_arc["sense"] == "negative_unate"
+    assert y_arc["cell_rise"][0][0] == pytest.approx(100e-12)
+    assert y_arc["cell_fall"][0][0] == pytest.approx(150e-12)
+    assert z_arc["cell_fall"][0][0] == pytest.approx(100e-12)
+    assert z_arc["cell_rise"][0][0] == pytest.approx(150e-12)
+    assert y_arc["cell_rise"][4][2] == pytest.approx(520e-12)
+
+
+@pytest.mark.parametrize("farads", [{"Y": 40e-15, "Z": 50e-15}, {"Y": 50e-15, "Z": 40e-15}])
+def test_input_capacitance_is_the_greatest_over_the_arcs(tmp_path, farads):
+    entry = assembled(tmp_path, farads)
+    pin = next(pin for pin in entry["pins"] if pin["name"] == "A")
+    assert pin["rise_capacitance"] == pytest.approx(50e-15)
+    assert pin["capacitance"] == pytest.approx(50e-15)
+
+
+@pytest.mark.parametrize("current, fails", [(0.29e-15, False), (0.31e-15, True)])
+def test_supply_taking_power_back_at_rest_fails(tmp_path, current, fails):
+    # 1 fW is the limit, and 0.3 fA at 3.3 V lies either side of it
+    cell = cell_view()
+    transients, leaks = characterise.plan_runs(cell, TYPICAL, tmp_path)
+    edge = {"delay": 1e-10, "slew": 1e-10, "window": 1e-8,
+            "charges": {"i(v_a)": -1e-13, "i(v_vddio)": -1e-13, "i(v_vss)": 1e-13}}
+    results = [[edge, edge] for _ in transients]
+    leak_results = [{"VDDIO": current, "VSS": 0.0} for _ in leaks]
+    if fails:
+        with pytest.raises(CharacteriseError, match="takes back"):
+            characterise.assemble(cell, TYPICAL, transients, results, leaks, leak_results)
+    else:
+        characterise.assemble(cell, TYPICAL, transients, results, leaks, leak_results)
+
+
+def test_missing_run_leaves_a_hole_that_fails(tmp_path):
+    cell = cell_view()
+    transients, leaks = characterise.plan_runs(cell, TYPICAL, tmp_path)
+    edge = {"delay": 1e-10, "slew": 1e-10, "window": 1e-8,
+            "charges": {"i(v_a)": -1e-13, "i(v_vddio)": -1e-13, "i(v_vss)": 1e-13}}
+    kept = transients[:7] + transients[8:]
+    with pytest.raises(CharacteriseError, match="no value at slew"):
+        characterise.assemble(cell, TYPICAL, kept, [[edge, edge] for _ in kept], leaks,
+                              [{"VDDIO": -1e-12, "VSS": 0.0} for _ in leaks])

@@ -19,7 +19,8 @@ from anpitch.template import Template
 # the pad side drives slow edges, the core side loads Y with a gate or two and the chain track
 SLEWS = (0.2e-9, 0.5e-9, 1.5e-9, 4e-9, 10e-9)
 LOADS = (1e-15, 3e-15, 8e-15, 20e-15, 50e-15)
-LOWER, UPPER = 0.1, 0.9
+LOWER, UPPER = liberty.SLEW_LOWER / 100, liberty.SLEW_UPPER / 100
+MIDDLE = liberty.THRESHOLD / 100
 LEAD = 1e-9
 SETTLE = 10e-9
 STEP = 2e-12
@@ -368,8 +369,8 @@ def measure_edge(waves, names, input_swing, output_swing, start, stop, input_ris
             raise CharacteriseError(f"the output is at {value_at(times, out, when):.4g} V {what}, "
                                     f"not within {SETTLED:.0%} of {level:g} V")
     sense_in, sense_out = (1 if input_rises else -1), (1 if output_rises else -1)
-    input_at = one_crossing(times, pin, input_swing / 2, sense_in, start, stop, "the input")
-    output_at = one_crossing(times, out, output_swing / 2, sense_out, start, stop, "the output")
+    input_at = one_crossing(times, pin, MIDDLE * input_swing, sense_in, start, stop, "the input")
+    output_at = one_crossing(times, out, MIDDLE * output_swing, sense_out, start, stop, "the output")
     first, last = (LOWER, UPPER) if output_rises else (UPPER, LOWER)
     begin = one_crossing(times, out, first * output_swing, sense_out, start, stop, "the output")
     end = one_crossing(times, out, last * output_swing, sense_out, start, stop, "the output")

@@ -13,6 +13,10 @@ PW = 1e12
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
+# thresholds in percent, which the characteriser measures by too
+THRESHOLD = 50
+SLEW_LOWER, SLEW_UPPER = 10, 90
+
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 TOKEN = re.compile(r"""
@@ -413,8 +417,8 @@ def render(library):
         'pulling_resistance_unit : "1kohm";',
     ]
     for edge in ("rise", "fall"):
-        lines += [f"input_threshold_pct_{edge} : 50;", f"output_threshold_pct_{edge} : 50;",
-                  f"slew_lower_threshold_pct_{edge} : 10;", f"slew_upper_threshold_pct_{edge} : 90;"]
+        lines += [f"input_threshold_pct_{edge} : {THRESHOLD};", f"output_threshold_pct_{edge} : {THRESHOLD};",
+                  f"slew_lower_threshold_pct_{edge} : {SLEW_LOWER};", f"slew_upper_threshold_pct_{edge} : {SLEW_UPPER};"]
     lines += [
         "slew_derate_from_library : 1;",
         "nom_process : 1;",

@@ -584,6 +584,11 @@ def characterise(cell_names, corners, root=ROOT, workers=None, runs_root=None):
     return libraries, count
 
 
+def library_path(corner_name, folder=None, root=ROOT):
+    folder = Path(folder) if folder else Path(root) / "build" / "views" / "lib"
+    return folder / f"anp_slices_{corner_name}.lib"
+
+
 def write(cell_names, corner_names=None, root=ROOT, out_folder=None, workers=None):
     root = Path(root)
     corners = read_corners(root / CONFIG)
@@ -592,15 +597,14 @@ def write(cell_names, corner_names=None, root=ROOT, out_folder=None, workers=Non
         if unknown:
             raise CharacteriseError(f"{CONFIG} has no corner {unknown[0]}")
         corners = [corner for corner in corners if corner.name in corner_names]
-    out_folder = Path(out_folder) if out_folder else root / "build" / "views" / "lib"
     written = []
     for corner in corners:
-        path = out_folder / f"anp_slices_{corner.name}.lib"
+        path = library_path(corner.name, out_folder, root)
         path.unlink(missing_ok=True)
         started = time.monotonic()
         libraries, count = characterise(cell_names, [corner], root, workers)
         text = liberty.render(libraries[corner.name])
-        out_folder.mkdir(parents=True, exist_ok=True)
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-        written.append((path, count, time.monotonic() - started))
+        written.append((corner.name, path, count, time.monotonic() - started))
     return written

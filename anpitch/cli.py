@@ -42,7 +42,7 @@ def timing_models(cells, out=None):
     typical = next((corner.name for corner in corners if corner.process == "tt"), corners[0].name)
     libraries = []
     for corner in corners:
-        path = ROOT / "build" / "views" / "lib" / f"anp_slices_{corner.name}.lib"
+        path = characterise.library_path(corner.name)
         if not path.is_file():
             raise AnpitchError(f"no {path.relative_to(ROOT)}, run 'anpitch characterise' first")
         libraries.append((corner.name, liberty.read(path)))
@@ -80,10 +80,9 @@ def main(argv=None):
         elif args.command == "draw":
             path = draw(args.cell)
         elif args.command == "characterise":
-            for path, runs, seconds in characterise.write(args.cells, args.corner, out_folder=args.out,
-                                                          workers=args.workers):
-                print(f"characterise {path.stem.removeprefix('anp_slices_')}: {runs} ngspice runs for "
-                      f"{' '.join(args.cells)}, {seconds:.1f} s")
+            for corner, path, runs, seconds in characterise.write(args.cells, args.corner, out_folder=args.out,
+                                                                  workers=args.workers):
+                print(f"characterise {corner}: {runs} ngspice runs for {' '.join(args.cells)}, {seconds:.1f} s")
             path = path.parent
         elif args.command == "verilog":
             path = timing_models(args.cells, args.out)

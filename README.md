@@ -60,7 +60,7 @@ make test
 | `bench` | times planning and drawing of `anp_schmitt33_x1` from a clean build, then characterises it at each corner, and prints the seconds and the number of ngspice runs |
 | `clean` | removes `build/` |
 
-A run of `make bench` on the 8-core development machine printed `bench plan+draw anp_schmitt33_x1: 3.96 s`, against an aim of 10 s, and `characterise typical: 27 ngspice runs for anp_schmitt33_x1, 7.5 s` and `characterise slow: 27 ngspice runs for anp_schmitt33_x1, 7.0 s`.
+A run of `make bench` on the 8-core development machine, at the commit that added the characteriser's bench line, printed `bench plan+draw anp_schmitt33_x1: 2.94 s`, against an aim of 10 s, and `characterise typical: 27 ngspice runs for anp_schmitt33_x1, 8.5 s` and `characterise slow: 27 ngspice runs for anp_schmitt33_x1, 8.8 s`.
 
 Only `views` writes a committed path. Run it, and commit the result, after a change that moves a view. Sign-off's rebuilt check compares every committed view with the one just built, and the fault `stale_liberty` (`tests/faults/stale_liberty.patch`) shows that a view edited by hand fails it.
 

@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/slices.toml
 CELLS := anp_schmitt33_x1
 TIMED_CELLS := anp_schmitt33_x1
+THRESHOLD_CELLS := anp_schmitt33_x1
 CORNERS := typical slow
 BENCH_CELL := anp_schmitt33_x1
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -14,16 +15,17 @@ LIBS := $(CORNERS:%=build/views/lib/anp_slices_%.lib)
 VERILOG := build/views/verilog/anp_slices.v
 RULES_VIEW := build/views/rules/sg13g2_rules.toml
 TEMPLATE_VIEW := build/views/template/slice.toml
+WINDOWS_VIEW := build/views/benches/windows.toml
 
 SOURCES := $(wildcard anpitch/*.py)
 MACROS := $(wildcard klayout/*.rb)
 SHARED_INPUTS := template/slice.toml rules/sg13g2_rules.toml
 CELL_SOURCES := $(foreach cell,$(CELLS),$(wildcard cells/$(cell)/$(cell).*))
 
-.PHONY: all views test bench clean
+.PHONY: all views test bench corners clean
 .DELETE_ON_ERROR:
 
-all: $(LEFS) $(LIBS) $(VERILOG) $(RULES_VIEW) $(TEMPLATE_VIEW)
+all: $(LEFS) $(LIBS) $(VERILOG) $(RULES_VIEW) $(TEMPLATE_VIEW) $(WINDOWS_VIEW)
 
 # the cell folder shares its name with the files, so the stem is expanded twice
 .SECONDEXPANSION:
@@ -49,6 +51,10 @@ $(LIBS): build/views/lib/anp_slices_%.lib: $(EXTRACTED) $(CELL_SOURCES) $(SHARED
 $(VERILOG): $(LIBS) $(CELL_SOURCES) $(SOURCES) $(CONFIG)
 	$(PYTHON) -m anpitch verilog $(CELLS)
 
+# typical thresholds, the centres of the windows that the other corners step through
+$(WINDOWS_VIEW): $(THRESHOLD_CELLS:%=build/extracted/%.spice) $(CELL_SOURCES) $(SOURCES) $(CONFIG)
+	$(PYTHON) -m anpitch thresholds --windows $(THRESHOLD_CELLS)
+
 # kit readers, rebuilt beside the committed copies
 $(RULES_VIEW): rules/read_kit_rules.py $(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 	$(PYTHON) rules/read_kit_rules.py --out $@
@@ -60,7 +66,7 @@ $(TEMPLATE_VIEW): template/read_io_lef.py template/slice.toml $(KIT)/libs.ref/sg
 views: all
 	@mkdir -p lib verilog
 	@for pair in $(foreach file,$(LEFS),$(file):lef/) $(foreach file,$(LIBS),$(file):lib/) \
-			$(VERILOG):verilog/ $(RULES_VIEW):rules/ $(TEMPLATE_VIEW):template/; do \
+			$(VERILOG):verilog/ $(RULES_VIEW):rules/ $(TEMPLATE_VIEW):template/ $(WINDOWS_VIEW):benches/; do \
 		built=$${pair%%:*}; folder=$${pair#*:}; \
 		cmp -s "$$built" "$$folder$$(basename $$built)" || { cp "$$built" "$$folder" && echo "cp $$built $$folder"; }; \
 	done

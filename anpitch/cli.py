@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from anpitch import ROOT, characterise, lef, liberty, planner, verilog
+from anpitch import ROOT, characterise, lef, liberty, planner, thresholds, verilog
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -55,6 +55,25 @@ def timing_models(cells, out=None):
     return out
 
 
+def threshold_figures(args):
+    if args.windows:
+        out = ROOT / "build" / "views" / thresholds.WINDOWS
+        print(thresholds.write_windows(args.cells, out).relative_to(ROOT))
+        return 0
+    if args.signoff and len(args.cells) != 1:
+        raise AnpitchError("a sign-off bench measures one cell")
+    for cell in args.cells:
+        if args.signoff:
+            bench, folder = thresholds.bench_from_signoff(cell)
+        else:
+            bench, folder = thresholds.bench_from_build(cell, args.corner)
+        lines = thresholds.measure(bench, folder / ("bounce" if args.bounce else "quiet"), bounce=args.bounce)
+        if len(args.cells) > 1:
+            lines = [f"{cell}: {line}" for line in lines]
+        print("\n".join(lines), flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anpitch")
     parser.add_argument("--root", type=Path, default=ROOT, help="folder that holds cells/ and build/")
@@ -72,8 +91,18 @@ def main(argv=None):
     model = commands.add_parser("verilog")
     model.add_argument("cells", nargs="+")
     model.add_argument("--out", type=Path, help="Verilog file (default build/views/verilog/anp_slices.v)")
+    levels = commands.add_parser("thresholds")
+    levels.add_argument("cells", nargs="+")
+    levels.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
+    levels.add_argument("--signoff", action="store_true",
+                        help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
+    levels.add_argument("--bounce", action="store_true", help="the stepped run with the aggressor currents on")
+    levels.add_argument("--windows", action="store_true",
+                        help="write the typical thresholds that centre the windows of the other corners")
     args = parser.parse_args(argv)
     try:
+        if args.command == "thresholds":
+            return threshold_figures(args)
         if args.command == "plan":
             table = RuleTable.load(args.rules) if args.rules else None
             path = plan(args.cell, args.root.resolve(), table)

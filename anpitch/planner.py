@@ -62,8 +62,8 @@ class Planner:
 
     def read(self):
         folder = self.root / "cells" / self.cell
-        self.circuit = cdl.parse(folder / f"{self.cell}.cdl", self.cell)
         self.recipe = recipes.load(folder / f"{self.cell}.toml", self.cell)
+        self.circuit = cdl.parse(folder / self.recipe.netlist, self.cell)
         if self.recipe.kind not in self.template.budget:
             raise AnpitchError(f"{self.cell}: unknown slice kind '{self.recipe.kind}'")
         self.height = nm(self.template.budget[self.recipe.kind])

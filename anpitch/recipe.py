@@ -27,6 +27,7 @@ class Recipe:
     groups: list
     fingers: dict = field(default_factory=dict)
     path: str = ""
+    netlist: str = ""
 
 
 def need(table, key, where, kind=None):
@@ -47,7 +48,7 @@ def load(path, cell):
     except tomllib.TOMLDecodeError as error:
         raise AnpitchError(f"{path.name}: garbled recipe ({error})")
     where = path.name
-    unknown = set(data) - {"kind", "ports", "nets", "group", "fingers"}
+    unknown = set(data) - {"kind", "ports", "nets", "group", "fingers", "netlist"}
     if unknown:
         raise AnpitchError(f"{where}: unknown key '{sorted(unknown)[0]}'")
 
@@ -80,4 +81,8 @@ def load(path, cell):
     for name, count in fingers.items():
         if not isinstance(count, int) or count < 1:
             raise AnpitchError(f"{where}: fingers of {name} must be a whole number from 1")
-    return Recipe(cell, need(data, "kind", where, str), ports, nets, groups, fingers, str(path))
+    # the schematic that is drawn, a file of the cell's folder
+    netlist = data.get("netlist", f"{cell}.cdl")
+    if not isinstance(netlist, str) or Path(netlist).name != netlist or not netlist.endswith(".cdl"):
+        raise AnpitchError(f"{where}: netlist must name a .cdl file in the cell's folder")
+    return Recipe(cell, need(data, "kind", where, str), ports, nets, groups, fingers, str(path), netlist)

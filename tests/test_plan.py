@@ -193,3 +193,26 @@ def test_thin_oxide_on_vddio_is_refused(tmp_path):
     root = copy_cell(tmp_path, edit_cdl=lambda text: text.replace("sg13_hv_nmos", "sg13_lv_nmos"))
     with pytest.raises(AnpitchError, match="thin-oxide XMN1 touches a VDDIO-domain net"):
         planner.Planner(CELL, root=root).plan()
+
+
+# the netlist a recipe draws
+
+def test_recipe_draws_the_netlist_it_names(tmp_path):
+    root = copy_cell(tmp_path, edit_recipe=lambda text: text.replace(
+        'kind = "receiver"', 'kind = "receiver"\nnetlist = "split.cdl"').replace('X = "vddio"', 'X = "vddio"\nxf = "vddio"'))
+    folder = root / "cells" / CELL
+    text = (folder / f"{CELL}.cdl").read_text()
+    (folder / "split.cdl").write_text(text.replace("XMP3 VSS X n1", "XMP3 VSS xf n1"))
+    stacks = stacks_of(root)
+    assert stacks["XMP3"]["gate_nets"] == ["xf"]
+    assert stacks["XMN3"]["gate_nets"] == ["X"]
+
+
+@pytest.mark.parametrize("name, message", [("../other/anp_schmitt33_x1.cdl", "in the cell's folder"),
+                                           ("anp_schmitt33_x1.sp", "in the cell's folder"),
+                                           ("absent.cdl", "absent.cdl")])
+def test_recipe_netlist_outside_the_folder_or_missing_is_refused(tmp_path, name, message):
+    root = copy_cell(tmp_path, edit_recipe=lambda text: text.replace(
+        'kind = "receiver"', f'kind = "receiver"\nnetlist = "{name}"'))
+    with pytest.raises(AnpitchError, match=message):
+        planner.Planner(CELL, root=root).plan()

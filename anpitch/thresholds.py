@@ -1,0 +1,471 @@
+import math
+import os
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from anpitch import ROOT, characterise
+from anpitch import recipe as recipes
+from anpitch.errors import AnpitchError
+
+STEP_MV = 10
+PERIOD = 20e-9
+HOLD = 2 * PERIOD
+WINDOW_MV = 300
+EDGE = 0.2e-9
+LARGEST_STEP = 0.5e-9
+TYPICAL = "typical"
+WINDOWS = "benches/windows.toml"
+WAVES = "waves.txt"
+COLUMNS = ("v(a)", "v(y)", "v(vss_chip)", "v(vddio_chip)")
+
+# package of each supply pin and the aggressor of the bounce run
+PIN_RESISTANCE = 0.2
+PIN_INDUCTANCE = 5e-9
+DECOUPLING = 100e-12
+DECOUPLING_RESISTANCE = 1.0
+AGGRESSOR = 20e-3
+AGGRESSOR_EDGE = 1e-9
+LOAD = 20e-15
+RSHUNT = 1e12
+
+
+class ThresholdError(AnpitchError):
+    pass
+
+
+class OutsideSweep(ThresholdError):
+    """The threshold lies before the first step or beyond the last one."""
+
+
+@dataclass(frozen=True)
+class Sweep:
+    name: str
+    levels: tuple
+    start: float
+
+    @property
+    def rises(self):
+        return self.levels[-1] > self.levels[0]
+
+    @property
+    def end(self):
+        return self.start + len(self.levels) * HOLD
+
+    def volts(self, index):
+        return self.levels[index] / 1000
+
+
+@dataclass(frozen=True)
+class Toggles:
+    sweep: Sweep
+    steps: tuple
+
+    @property
+    def first(self):
+        return self.sweep.volts(self.steps[0])
+
+    @property
+    def beyond(self):
+        return self.sweep.volts(self.steps[-1] + 1)
+
+
+@dataclass(frozen=True)
+class Figures:
+    vt_plus: float
+    vt_minus: float
+    vih: float
+    vil: float
+    ramp_plus: float = None
+    ramp_minus: float = None
+
+    @property
+    def hysteresis(self):
+        return self.vt_plus - self.vt_minus
+
+    @property
+    def ramp_gap_rise(self):
+        return abs(self.ramp_plus - self.vt_plus)
+
+    @property
+    def ramp_gap_fall(self):
+        return abs(self.ramp_minus - self.vt_minus)
+
+    def lines(self, suffix=""):
+        names = {"vih": self.vih, "vil": self.vil, "vt_plus": self.vt_plus, "vt_minus": self.vt_minus,
+                 "hysteresis": self.hysteresis}
+        if self.ramp_plus is not None:
+            names |= {"ramp_vt_plus": self.ramp_plus, "ramp_vt_minus": self.ramp_minus,
+                      "ramp_gap_rise": self.ramp_gap_rise, "ramp_gap_fall": self.ramp_gap_fall}
+        return [f"{name}{suffix} = {value:.4f}" for name, value in names.items()]
+
+
+# staircase
+
+def millivolts(volts):
+    return round(volts * 1000)
+
+
+def window(centre, supply_mv):
+    middle = round(millivolts(centre) / STEP_MV) * STEP_MV
+    low, high = max(0, middle - WINDOW_MV), min(supply_mv, middle + WINDOW_MV)
+    return list(range(low, high + STEP_MV, STEP_MV))
+
+
+def sweeps(supply, centres=None):
+    """The rising and the falling sweep, each after one hold at its starting rail."""
+    supply_mv = millivolts(supply)
+    if supply_mv % STEP_MV:
+        raise ThresholdError(f"supply {supply:g} V is not on the {STEP_MV} mV grid of the staircase")
+    if centres is None:
+        up = list(range(0, supply_mv + STEP_MV, STEP_MV))
+        down = up[::-1]
+    else:
+        up = window(centres[0], supply_mv)
+        down = window(centres[1], supply_mv)[::-1]
+    rising = Sweep("rising", tuple(up), HOLD)
+    falling = Sweep("falling", tuple(down), rising.end + HOLD)
+    return rising, falling
+
+
+def stepped_wave(rising, falling, supply):
+    points = [(0.0, 0.0)]
+    rails = {id(rising): 0.0, id(falling): supply}
+    for sweep in (rising, falling):
+        settle = sweep.start - HOLD
+        previous = points[-1][1]
+        if previous != rails[id(sweep)]:
+            points += [(settle, previous), (settle + EDGE, rails[id(sweep)])]
+        previous = rails[id(sweep)]
+        for index in range(len(sweep.levels)):
+            when = sweep.start + index * HOLD
+            level = sweep.volts(index)
+            points += [(when, previous), (when + EDGE, level)]
+            previous = level
+    points.append((falling.end, points[-1][1]))
+    return points
+
+
+def ramp_wave(rising, falling, supply):
+    """Each sweep holds its first level for one step, then ramps by one step a hold to its last level."""
+    points = [(0.0, 0.0)]
+    rails = {id(rising): 0.0, id(falling): supply}
+    for sweep in (rising, falling):
+        settle = sweep.start - HOLD
+        previous = points[-1][1]
+        if previous != rails[id(sweep)]:
+            if points[-1][0] < settle:
+                points.append((settle, previous))
+            points.append((settle + EDGE, rails[id(sweep)]))
+            previous = rails[id(sweep)]
+        points += [(sweep.start, previous), (sweep.start + EDGE, sweep.volts(0)),
+                   (sweep.start + HOLD, sweep.volts(0)), (sweep.end, sweep.volts(len(sweep.levels) - 1))]
+    return points
+
+
+def pwl(points):
+    pairs = [f"{when:.7g} {volts:.4f}" for when, volts in points]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "pwl(\n+ " + "\n+ ".join(rows) + ")"
+
+
+# measurement
+
+def output_crossings(waves, half, start, stop):
+    times = waves["time"]
+    level = [y - ground for y, ground in zip(waves["v(y)"], waves["v(vss_chip)"])]
+    return characterise.crossings(times, level, half, start, stop)
+
+
+def toggles(waves, sweep, half, inverting=False):
+    """The steps of a stepped sweep on which the output crosses half its supply."""
+    if waves["time"][-1] < sweep.end:
+        raise ThresholdError(f"the {sweep.name} sweep ends at {sweep.end * 1e6:.4g} us, "
+                             f"the run at {waves['time'][-1] * 1e6:.4g} us")
+    found = output_crossings(waves, half, sweep.start - HOLD, sweep.end)
+    if not found:
+        raise OutsideSweep(f"no toggle on the {sweep.name} sweep")
+    before = [when for when, _ in found if when < sweep.start]
+    if before:
+        raise ThresholdError(f"the output toggles at {before[0] * 1e6:.4g} us, before the {sweep.name} sweep")
+    steps = [min(int((when - sweep.start) / HOLD), len(sweep.levels) - 1) for when, _ in found]
+    if len(found) % 2 == 0:
+        raise ThresholdError(f"the output toggles {len(found)} times on the {sweep.name} sweep and ends "
+                             f"where it started")
+    expected = 1 if sweep.rises != inverting else -1
+    if found[-1][1] != expected:
+        raise ThresholdError(f"the output moves against the input on the {sweep.name} sweep")
+    if steps[0] == 0:
+        raise OutsideSweep(f"toggle on the first step of the {sweep.name} sweep "
+                             f"({sweep.volts(0):.3f} V), so the threshold lies outside it")
+    if steps[-1] == len(sweep.levels) - 1:
+        raise OutsideSweep(f"toggle on the last step of the {sweep.name} sweep "
+                             f"({sweep.volts(steps[-1]):.3f} V), so no step lies beyond it")
+    return Toggles(sweep, tuple(steps))
+
+
+def ramp_crossing(waves, sweep, half, inverting=False):
+    """The input at the first output crossing of a ramp sweep."""
+    if waves["time"][-1] < sweep.end:
+        raise ThresholdError(f"the {sweep.name} ramp ends at {sweep.end * 1e6:.4g} us, "
+                             f"the run at {waves['time'][-1] * 1e6:.4g} us")
+    found = output_crossings(waves, half, sweep.start - HOLD, sweep.end)
+    if not found:
+        raise OutsideSweep(f"no output crossing on the {sweep.name} ramp")
+    when, direction = found[0]
+    if when < sweep.start + HOLD:
+        raise OutsideSweep(f"the output crosses at {when * 1e6:.4g} us, before the {sweep.name} ramp moves")
+    if direction != (1 if sweep.rises != inverting else -1):
+        raise ThresholdError(f"the output moves against the input on the {sweep.name} ramp")
+    return characterise.value_at(waves["time"], waves["v(a)"], when)
+
+
+def figures(stepped, half, ramp=None, inverting=False, rising=None, falling=None):
+    up = toggles(stepped, rising, half, inverting)
+    down = toggles(stepped, falling, half, inverting)
+    ramp_plus = ramp_minus = None
+    if ramp is not None:
+        ramp_plus = ramp_crossing(ramp, rising, half, inverting)
+        ramp_minus = ramp_crossing(ramp, falling, half, inverting)
+    return Figures(up.first, down.first, up.beyond, down.beyond, ramp_plus, ramp_minus)
+
+
+def worst(results):
+    """The worst of several runs: highest VIH and Vt+, lowest VIL, Vt- and hysteresis, widest ramp gaps."""
+    if not results:
+        raise ThresholdError("no results to pick the worst from")
+    picked = {"vih": max(result.vih for result in results),
+              "vil": min(result.vil for result in results),
+              "vt_plus": max(result.vt_plus for result in results),
+              "vt_minus": min(result.vt_minus for result in results),
+              "hysteresis": min(result.hysteresis for result in results)}
+    ramps = [result for result in results if result.ramp_plus is not None]
+    if ramps:
+        picked["ramp_gap_rise"] = max(result.ramp_gap_rise for result in ramps)
+        picked["ramp_gap_fall"] = max(result.ramp_gap_fall for result in ramps)
+    return picked
+
+
+def read_waves(path):
+    try:
+        return characterise.read_waves(path, COLUMNS)
+    except characterise.CharacteriseError as error:
+        raise ThresholdError(str(error)) from None
+
+
+# windows of the other corners
+
+def read_windows(cell, path=None):
+    path = Path(path) if path else ROOT / WINDOWS
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError:
+        raise ThresholdError(f"no {path.name}, which centres the windows of the other corners")
+    except tomllib.TOMLDecodeError as error:
+        raise ThresholdError(f"{path.name} is garbled ({error})")
+    entry = data.get(cell)
+    if not isinstance(entry, dict):
+        raise ThresholdError(f"{path.name} has no typical thresholds of {cell}")
+    values = [entry.get("vt_plus"), entry.get("vt_minus")]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+        raise ThresholdError(f"{path.name}: {cell} needs numbers vt_plus and vt_minus")
+    centres = tuple(float(value) for value in values)
+    if not all(math.isfinite(value) and value > 0 for value in centres):
+        raise ThresholdError(f"{path.name}: the thresholds of {cell} are not positive numbers")
+    return centres
+
+
+def render_windows(results, command):
+    lines = [f"# typical Vt+ and Vt- that centre the {WINDOW_MV} mV windows of the other corners",
+             f"# written by {command}, do not edit"]
+    for cell, result in sorted(results.items()):
+        lines += ["", f"[{cell}]", f"vt_plus = {result.vt_plus:.3f}", f"vt_minus = {result.vt_minus:.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+# fixture
+
+@dataclass
+class Bench:
+    cell: str
+    ports: list
+    domains: dict
+    header: str
+    netlist: Path
+    corner: str
+    vdd: float
+    vddio: float
+
+    @property
+    def half(self):
+        return self.volts("Y") / 2
+
+    def volts(self, net):
+        return {"vddio": self.vddio, "vdd": self.vdd, "ground": 0.0}[self.domains[net]]
+
+
+def subckt_ports(netlist, cell):
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError:
+        raise ThresholdError(f"no netlist {netlist}")
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not found:
+        raise ThresholdError(f"{Path(netlist).name} holds no subcircuit {cell}")
+    return found.group(1).split()
+
+
+def connection(bench, port):
+    domain = bench.domains.get(port)
+    if port in ("A", "Y"):
+        return port.lower()
+    if domain == "vddio":
+        return "vddio_chip"
+    if domain == "ground":
+        return "vss_chip"
+    if domain == "vdd":
+        return "vdd"
+    raise ThresholdError(f"{bench.cell}: port {port} has no place in the threshold fixture")
+
+
+def deck(bench, points, bounce):
+    aggressor = AGGRESSOR if bounce else 0.0
+    width = PERIOD / 2 - 2 * AGGRESSOR_EDGE
+    lines = [f"* thresholds of {bench.cell} at {bench.corner}, {'bounce' if bounce else 'quiet'}",
+             bench.header, f".include {bench.netlist}",
+             f".option method=gear reltol=1e-4 rshunt={RSHUNT:g}",
+             "",
+             "* package of the VDDIO and VSS pins",
+             f"vio vddio_board 0 {bench.vddio:g}",
+             f"rio vddio_board vddio_bond {PIN_RESISTANCE:g}",
+             f"lio vddio_bond vddio_chip {PIN_INDUCTANCE:g}",
+             f"rss 0 vss_bond {PIN_RESISTANCE:g}",
+             f"lss vss_bond vss_chip {PIN_INDUCTANCE:g}",
+             f"cdec vddio_chip decoupling {DECOUPLING:g}",
+             f"rdec decoupling vss_chip {DECOUPLING_RESISTANCE:g}",
+             f"vcore vdd 0 {bench.vdd:g}",
+             "",
+             "* aggressors: an output charging its load from VDDIO, then discharging it into VSS",
+             f"iagg_io vddio_chip 0 pulse(0 {aggressor:g} {PERIOD / 4:g} {AGGRESSOR_EDGE:g} {AGGRESSOR_EDGE:g} "
+             f"{width:g} {PERIOD:g})",
+             f"iagg_ss 0 vss_chip pulse(0 {aggressor:g} {3 * PERIOD / 4:g} {AGGRESSOR_EDGE:g} {AGGRESSOR_EDGE:g} "
+             f"{width:g} {PERIOD:g})",
+             "",
+             f"va a 0 {pwl(points)}",
+             f"cload y vss_chip {LOAD:g}",
+             f"xdut {' '.join(connection(bench, port) for port in bench.ports)} {bench.cell}",
+             "",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=12",
+             f"tran {EDGE / 2:g} {points[-1][0]:.7g} 0 {LARGEST_STEP:g}",
+             f"wrdata {WAVES} {' '.join(COLUMNS)}",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text):
+    try:
+        characterise.simulate(folder, text)
+    except characterise.CharacteriseError as error:
+        raise ThresholdError(str(error)) from None
+    return read_waves(folder / WAVES)
+
+
+def run(bench, folder, centres=None, ramp=True, bounce=False):
+    """The stepped run and the ramp run side by side, with the aggressors off or on.
+
+    A window that misses a threshold fails the window runs, which are counted in the result, and the
+    full staircase is run in their place so that the figures still come out."""
+    supply = bench.volts("A")
+    try:
+        return measure_sweeps(bench, Path(folder), sweeps(supply, centres), ramp, bounce) + (0,)
+    except OutsideSweep:
+        if centres is None:
+            raise
+    return measure_sweeps(bench, Path(folder) / "full", sweeps(supply), ramp, bounce) + (1,)
+
+
+def measure_sweeps(bench, folder, sweep_pair, ramp, bounce):
+    rising, falling = sweep_pair
+    supply = bench.volts("A")
+    jobs = {"stepped": deck(bench, stepped_wave(rising, falling, supply), bounce)}
+    if ramp:
+        jobs["ramp"] = deck(bench, ramp_wave(rising, falling, supply), bounce)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        waves = dict(zip(jobs, pool.map(lambda name: simulate(folder / name, jobs[name]), jobs)))
+
+    result = figures(waves["stepped"], bench.half, waves.get("ramp"), rising=rising, falling=falling)
+    peak = max(abs(value) for value in waves["stepped"]["v(vss_chip)"])
+    return result, peak
+
+
+# benches
+
+def load_bench(cell, corner, header, netlist, root=ROOT):
+    recipe = recipes.load(Path(root) / "cells" / cell / f"{cell}.toml", cell)
+    ports = subckt_ports(netlist, cell)
+    for port in ("A", "Y"):
+        if port not in ports:
+            raise ThresholdError(f"{cell} has no port {port}")
+    missing = [port for port in ports if port not in recipe.nets]
+    if missing:
+        raise ThresholdError(f"{cell}: the recipe gives no domain of port {missing[0]}")
+    return Bench(cell, ports, recipe.nets, header, Path(netlist).resolve(), corner.name, corner.vdd, corner.vddio)
+
+
+def signoff_corner():
+    try:
+        return characterise.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                                   float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
+                                   float(os.environ["SIGNOFF_VDDIO"]))
+    except KeyError as error:
+        raise ThresholdError(f"{error.args[0]} is not set; sign-off runs this bench") from None
+    except ValueError as error:
+        raise ThresholdError(f"a sign-off corner value is not a number ({error})") from None
+
+
+def bench_from_signoff(cell):
+    corner = signoff_corner()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        raise ThresholdError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    return load_bench(cell, corner, f".include {Path(header).resolve()}", netlist), Path(folder) / "runs"
+
+
+def bench_from_build(cell, corner_name, root=ROOT):
+    corners = {corner.name: corner for corner in characterise.read_corners(Path(root) / characterise.CONFIG)}
+    if corner_name not in corners:
+        raise ThresholdError(f"no corner {corner_name} in {characterise.CONFIG}")
+    corner = corners[corner_name]
+    netlist = Path(root) / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise ThresholdError(f"no {netlist.relative_to(root)}, run 'signoff extract' first")
+    header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
+    return load_bench(cell, corner, header, netlist, root), Path(root) / "build" / "thresholds" / corner.name / cell
+
+
+def measure(bench, folder, windows=None, bounce=False):
+    centres = None if bench.corner == TYPICAL else read_windows(bench.cell, windows)
+    result, peak, missed = run(bench, folder, centres, ramp=not bounce, bounce=bounce)
+    return result.lines() + [f"ground_bounce = {peak:.4f}", f"windows_missed = {missed}"]
+
+
+def write_windows(cells, out, root=ROOT):
+    results = {}
+    for cell in cells:
+        bench, folder = bench_from_build(cell, TYPICAL, root)
+        results[cell] = run(bench, folder / "windows", ramp=False)[0]
+    command = "python3 -m anpitch thresholds --windows " + " ".join(cells)
+    out = Path(out)
+    out.unlink(missing_ok=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render_windows(results, command))
+    return out

@@ -1,0 +1,49 @@
+import pytest
+
+from anpitch import ROOT, characterise, thresholds
+
+CELL = "anp_schmitt33_x1"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+CENTRES = (1.61, 1.17)
+STEP = 0.001
+
+pytestmark = pytest.mark.ngspice
+
+
+def typical_corner():
+    return next(corner for corner in characterise.read_corners() if corner.name == thresholds.TYPICAL)
+
+
+def dc_vt_plus(folder, corner):
+    ports = thresholds.subckt_ports(NETLIST, CELL)
+    deck = "\n".join([f"* dc sweep of {CELL} at {corner.name}", characterise.models(corner),
+                      f".include {NETLIST}", f".temp {corner.temp:g}",
+                      f"vddio vddio 0 {corner.vddio:g}", "vss vss 0 0", "va a 0 0",
+                      f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+                      f"dc va 0 {corner.vddio:g} {STEP:g}", "wrdata dc.txt v(a) v(y)", ".endc", ".end"]) + "\n"
+    characterise.simulate(folder, deck)
+
+    rows = [[float(text) for text in line.split()] for line in (folder / "dc.txt").read_text().splitlines()[1:]]
+    assert len(rows) == round(corner.vddio / STEP) + 1
+    inputs, outputs = [row[1] for row in rows], [row[2] for row in rows]
+    found = characterise.crossings(inputs, outputs, corner.vddio / 2, 0.0, corner.vddio + STEP)
+    assert len(found) == 1 and found[0][1] == 1, found
+    return found[0][0]
+
+
+# second opinion: a slow dc sweep against the stepped window
+
+def test_stepped_vt_plus_agrees_with_a_dc_sweep(tmp_path):
+    assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run make first"
+    corner = typical_corner()
+    bench, _ = thresholds.bench_from_build(CELL, corner.name)
+    stepped, _, missed = thresholds.run(bench, tmp_path / "window", centres=CENTRES, ramp=False)
+    assert missed == 0
+    dc = dc_vt_plus(tmp_path / "dc", corner)
+
+    # the stepped Vt+ is the first 10 mV step at or above the true threshold
+    assert dc <= stepped.vt_plus <= dc + 0.010 + 0.002, (dc, stepped.vt_plus)
+
+    # a swapped edge would land on Vt- instead
+    assert abs(stepped.vt_plus - stepped.vt_minus) > 0.2

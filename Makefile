@@ -87,5 +87,10 @@ bench: build/extracted/$(BENCH_CELL).spice
 		$(BENCH_CELL) $$start $$end
 	@$(PYTHON) -m anpitch characterise --out build/bench/lib $(BENCH_CELL)
 
+# sign-off at every corner, reported even when it fails
+corners: all
+	signoff run signoff/slices_pvt.toml; status=$$?; \
+	$(PYTHON) -m anpitch report signoff/slices_pvt.toml && exit $$status
+
 clean:
 	rm -rf build

@@ -1,9 +1,10 @@
 import argparse
 import subprocess
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
-from anpitch import ROOT, characterise, lef, liberty, planner, thresholds, verilog
+from anpitch import ROOT, characterise, lef, liberty, planner, report, thresholds, verilog
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -74,6 +75,32 @@ def threshold_figures(args):
     return 0
 
 
+def commit_name():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60)
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                                 timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        raise AnpitchError("git cannot name the commit of the run")
+    if head.returncode != 0 or not head.stdout.strip():
+        raise AnpitchError("git cannot name the commit of the run")
+    name = head.stdout.strip()
+    if changes.returncode == 0 and changes.stdout.strip():
+        name += " with uncommitted changes"
+    return name
+
+
+def corner_report(config, run=None, out=None):
+    run = Path(run) if run else ROOT / "build" / "signoff" / Path(config).stem
+    out = Path(out) if out else ROOT / "doc" / "corners.rst"
+    today = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    text = report.render(run, config, commit_name(), today)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anpitch")
     parser.add_argument("--root", type=Path, default=ROOT, help="folder that holds cells/ and build/")
@@ -99,6 +126,10 @@ def main(argv=None):
     levels.add_argument("--bounce", action="store_true", help="the stepped run with the aggressor currents on")
     levels.add_argument("--windows", action="store_true",
                         help="write the typical thresholds that centre the windows of the other corners")
+    summary = commands.add_parser("report")
+    summary.add_argument("config", type=Path, help="sign-off configuration, such as signoff/slices_pvt.toml")
+    summary.add_argument("--run", type=Path, help="run folder (default build/signoff/<config stem>)")
+    summary.add_argument("--out", type=Path, help="report file (default doc/corners.rst)")
     args = parser.parse_args(argv)
     try:
         if args.command == "thresholds":
@@ -115,6 +146,8 @@ def main(argv=None):
             path = path.parent
         elif args.command == "verilog":
             path = timing_models(args.cells, args.out)
+        elif args.command == "report":
+            path = corner_report(args.config, args.run, args.out)
         else:
             path = lef.write(args.cell)
     except AnpitchError as error:

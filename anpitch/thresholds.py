@@ -15,6 +15,7 @@ PERIOD = 20e-9
 HOLD = 2 * PERIOD
 WINDOW_MV = 300
 EDGE = 0.2e-9
+JUMP_SLEW = 0.5e9
 LARGEST_STEP = 0.5e-9
 TYPICAL = "typical"
 WINDOWS = "benches/windows.toml"
@@ -130,6 +131,12 @@ def sweeps(supply, centres=None):
     return rising, falling
 
 
+def edge(before, after):
+    """Rise time of an input move: a 10 mV step is sharp, a jump between windows is slowed to
+    0.5 V/ns, because a sharp jump rings the package inductance against the slice's few fF."""
+    return max(EDGE, abs(after - before) / JUMP_SLEW)
+
+
 def stepped_wave(rising, falling, supply):
     points = [(0.0, 0.0)]
     rails = {id(rising): 0.0, id(falling): supply}
@@ -137,12 +144,12 @@ def stepped_wave(rising, falling, supply):
         settle = sweep.start - HOLD
         previous = points[-1][1]
         if previous != rails[id(sweep)]:
-            points += [(settle, previous), (settle + EDGE, rails[id(sweep)])]
+            points += [(settle, previous), (settle + edge(previous, rails[id(sweep)]), rails[id(sweep)])]
         previous = rails[id(sweep)]
         for index in range(len(sweep.levels)):
             when = sweep.start + index * HOLD
             level = sweep.volts(index)
-            points += [(when, previous), (when + EDGE, level)]
+            points += [(when, previous), (when + edge(previous, level), level)]
             previous = level
     points.append((falling.end, points[-1][1]))
     return points
@@ -158,9 +165,9 @@ def ramp_wave(rising, falling, supply):
         if previous != rails[id(sweep)]:
             if points[-1][0] < settle:
                 points.append((settle, previous))
-            points.append((settle + EDGE, rails[id(sweep)]))
+            points.append((settle + edge(previous, rails[id(sweep)]), rails[id(sweep)]))
             previous = rails[id(sweep)]
-        points += [(sweep.start, previous), (sweep.start + EDGE, sweep.volts(0)),
+        points += [(sweep.start, previous), (sweep.start + edge(previous, sweep.volts(0)), sweep.volts(0)),
                    (sweep.start + HOLD, sweep.volts(0)), (sweep.end, sweep.volts(len(sweep.levels) - 1))]
     return points
 
@@ -401,8 +408,12 @@ def measure_sweeps(bench, folder, sweep_pair, ramp, bounce):
         waves = dict(zip(jobs, pool.map(lambda name: simulate(folder / name, jobs[name]), jobs)))
 
     result = figures(waves["stepped"], bench.half, waves.get("ramp"), rising=rising, falling=falling)
-    peak = max(abs(value) for value in waves["stepped"]["v(vss_chip)"])
-    return result, peak
+    return result, bounce_peak(waves["stepped"])
+
+
+def bounce_peak(waves):
+    """The largest excursion of the chip's ground from the board's, either way."""
+    return max(abs(value) for value in waves["v(vss_chip)"])
 
 
 # benches

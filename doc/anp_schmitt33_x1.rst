@@ -104,15 +104,22 @@ sqrt(Kn1/Kn3) is 1.899 and sqrt(Kp1/Kp3) is 1.349.
 Formula and simulation at tt, 27 C
 ----------------------------------
 
-=================================  ========  ========  ==========  ==========================================
+=================================  ========  ========  ==========  =====================================================
 Source                             Vt+ (V)   Vt- (V)   Hyst. (V)   Command
-=================================  ========  ========  ==========  ==========================================
+=================================  ========  ========  ==========  =====================================================
 Formula, closed form               1.546     1.547     −0.000      ``python3 benches/hv_params.py``
 Formula, with body bias            1.583     1.529     0.054       ``python3 benches/hv_params.py``
 DC sweep of the schematic          1.600     1.177     0.423       ``python3 benches/schmitt_dc.py``
-=================================  ========  ========  ==========  ==========================================
+Staircase, extracted, quiet        1.61      1.17      0.44        ``signoff run signoff/slices.toml``, typical
+Ramp, extracted, quiet             1.603     1.174     0.428       ``signoff run signoff/slices.toml``, typical
+=================================  ========  ========  ==========  =====================================================
 
-The formulas guide the sizing and are never a pass mark.
+The formulas guide the sizing and are never a pass mark. The staircase and
+the ramp rows are the figures ``vt_plus``, ``vt_minus``, ``ramp_vt_plus`` and
+``ramp_vt_minus`` of the bench ``schmitt33_thresholds`` on the extracted
+slice (``doc/thresholds.rst``). The staircase gives the first 10 mV step at
+or above the threshold, and the extracted slice switches within 10 mV of the
+schematic.
 
 The formula places Vt+ within 55 mV of the sweep but misses Vt- by 0.35 to
 0.37 V. The sweep file of the tt run
@@ -173,13 +180,20 @@ The least hysteresis is 0.373 V (ff, 125 C, 3.0 V).
 The 3.6 V rows put 3.6 V across the gates, above the 3.3 V rating of the
 process specification, and are run for the thresholds only.
 
-Not covered
------------
+Thresholds after extraction
+---------------------------
 
-These results are for the schematic alone. Mismatch, extracted layout
-parasitics and the keeper current through the isolation resistor were not
-simulated here. The delays, slews, input capacitance, leakage and switching
-energy of the extracted slice are given in ``doc/characterisation.rst``.
+The sign-off rows hold the extracted slice to VIH at most 1.88 V and VIL at
+least 0.92 V, the budget that leaves room for the keeper in the stack, and to
+a hysteresis of at least 0.2 V. ``make corners`` ran the bench at all 35
+corners of ``signoff/slices_pvt.toml`` (``doc/corners.rst``). The highest VIH
+was 1.77 V (sf, 125 C, VDD 1.08 V, VDDIO 3.6 V), the lowest VIL 1.02 V (fs,
+−40 C, VDDIO 3.0 V) and the least hysteresis 0.39 V (ff, 125 C, VDDIO 3.0 V),
+which leaves 110 mV and 100 mV to the budget. VDD does not reach this slice,
+so the two VDD values of each corner give the same figures. Mismatch and the
+keeper current through the isolation resistor were not simulated. The
+delays, slews, input capacitance, leakage and switching energy of the
+extracted slice are given in ``doc/characterisation.rst``.
 
 Layout
 ------

@@ -30,7 +30,9 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - The first ramp crossings are compared with the stepped Vt+ and Vt-
        within one 10 mV step. VIH and VIL keep their guard step against the
        LVCMOS33 limits.
-     - Covered by a later part (the threshold benches and their tests).
+     - The rows ``schmitt33_ramp_gap_rise`` and ``schmitt33_ramp_gap_fall`` of
+       anp_schmitt33_x1 at both CI corners and at every corner of ``make
+       corners``, and the ramp tests in ``tests/test_thresholds.py``.
    * - O3. Pad landing shorts the Metal2 straps
      - medium
      - The landing is drawn on Metal3 and above, with a Via2 down to the PAD
@@ -39,19 +41,23 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
    * - O4. Two-supply cells not judged at PVT corners
      - medium
      - ``bias = {VDDIO = "vddio"}`` is set in ``signoff/cells.toml``, and every
-       corner carries a ``vddio`` parameter.
-     - Sign-off's logic and arcs checks of anp_schmitt33_x1 at the typical and
-       slow corners, which drive A and judge Y at VDDIO through the bias and
-       the related power pin in Liberty. The other corners are covered by a
-       later part (``make corners``).
+       corner carries a ``vddio`` parameter. The bias alone was not enough. At
+       the corners without Liberty the logic check drove A to VDD, below Vt+,
+       and failed 33 of 38 items, so the cell also carries ``levels`` that
+       drive A to VDDIO and judge Y against VDDIO.
+     - Sign-off's logic check of anp_schmitt33_x1, which passed all 38 items
+       at the 35 corners of ``make corners`` (``doc/corners.rst``), and its
+       arcs check at the typical and slow corners.
    * - L1. Worst cases never run
      - high
      - ``make corners`` runs ss, ff, sf and fs at -40 and 125 C with every
        pairing of VDD (1.08 V, 1.32 V) and VDDIO (3.0 V, 3.6 V). The
        switching-margin row runs in CI at VDD 1.08 V and VDDIO 3.6 V, at -40
        and 125 C.
-     - Covered by a later part (``make corners`` and the switching-margin rows
-       of the up-converters).
+     - ``make corners`` ran every row of anp_schmitt33_x1 at the 35 corners
+       (``doc/corners.rst``), where the highest VIH was 1.77 V at sf, 125 C,
+       VDDIO 3.6 V. The switching-margin rows of the up-converters are a later
+       part.
    * - L2. hv voltage stress neither bounded nor checked
      - medium
      - The recipe tags each net with its domain, and the planner refuses an hv
@@ -65,8 +71,12 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - medium
      - The cut is made in the recipe of anp_schmitt33_x1 with its CDL
        unchanged, and the fault's build only plans and draws.
-     - Covered by a later part (the gate-cut fault, with the threshold
-       benches).
+     - The fault ``schmitt_gate_cut`` in ``signoff/slices.toml``, caught by
+       the row ``schmitt33_hysteresis`` (0.01 V at the typical corner and
+       0.00 V at the slow corner in the faulted copy). The recipe names the
+       netlist that the slice is drawn from, which the patch points at a copy
+       with the feedback gates on a net of their own
+       (``tests/test_plan.py`` covers that key).
    * - L4. Rebuilt check compared views with themselves
      - medium
      - Views are built under ``build/views/``, only ``make views`` copies them
@@ -133,8 +143,8 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - anp_schmitt33_x1 alone must hold VIH at most 1.88 V and VIL at least
        0.92 V, which reserves 105 mV plus one step for the keeper's current
        through the isolation resistor. The PAD limits are unchanged.
-     - The schematic was sized to it at 19 process, temperature and VDDIO
-       points (``python3 benches/schmitt_dc.py --all``, in
-       ``doc/anp_schmitt33_x1.rst``), which is a design run and no pass mark.
-       The rows on the extracted netlist are covered by a later part (the
-       threshold benches).
+     - The rows ``schmitt33_vih_budget`` and ``schmitt33_vil_budget`` on the
+       extracted netlist at both CI corners, and at the 35 corners of ``make
+       corners``, which reached 1.77 V and 1.02 V. The schematic was sized to
+       them at 19 points with ``python3 benches/schmitt_dc.py --all``, a design
+       run and no pass mark.

@@ -83,7 +83,8 @@ input-level table of the input receiver lesson.
      - Limit
    * - VIH, VIL, hysteresis
      - anp_schmitt33_x1
-     - VIH at most 1.88 V, VIL at least 0.92 V, hysteresis at least 0.2 V. The trigger alone keeps
+     - VIH at most 2.0 V, VIL at least 0.8 V (LVCMOS33), and within those VIH at most 1.88 V and
+       VIL at least 0.92 V, hysteresis at least 0.2 V. The trigger alone keeps
        105 mV and one 10 mV step inside the LVCMOS33 limits, which is the widening that the keeper
        (at most 150 uA) can cause through the isolation resistor (at most 700 Ohm) in the stack.
    * - VIH, VIL, hysteresis
@@ -127,6 +128,9 @@ input-level table of the input receiver lesson.
      - every cell with logic
      - sign-off's logic check at the typical and the slow corner
 
-Rows of cells that are not built, and rows whose benches are not written, stand in
+The rows of built cells are ``[[spec]]`` entries of ``signoff/cells.toml``. The VIH, VIL,
+hysteresis and ramp rows of anp_schmitt33_x1 are measured by the threshold benches of
+``thresholds.rst``, which add a row that allows no missed window and stretch rows under ground
+bounce. Rows of cells that are not built, and rows whose benches are not written, stand in
 ``signoff/pending``. The simulations behind the rules for anp_down33_x1, the rppd corners and the
 switching margin are in ``doc/review_cases.rst``.

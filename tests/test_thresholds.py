@@ -592,3 +592,11 @@ def test_command_bench_outside_signoff_fails_in_one_line():
     assert done.returncode == 1
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("anpitch: error:"), done.stderr
+
+
+# ground bounce
+
+@pytest.mark.parametrize("ground", [[0.0, 0.08, -0.11, 0.0], [0.0, -0.11, 0.08, 0.0],
+                                    [0.0, 0.11, -0.08, 0.0], [0.0, -0.08, 0.11, 0.0]])
+def test_bounce_peak_takes_the_larger_swing_either_way(ground):
+    assert thresholds.bounce_peak({"v(vss_chip)": ground}) == pytest.approx(0.11)

@@ -47,3 +47,18 @@ def test_stepped_vt_plus_agrees_with_a_dc_sweep(tmp_path):
 
     # a swapped edge would land on Vt- instead
     assert abs(stepped.vt_plus - stepped.vt_minus) > 0.2
+
+
+# hand check of the fixture: the VSS pin's L di/dt under the aggressor edge
+
+def test_ground_bounce_of_the_fixture_is_l_di_dt(tmp_path):
+    assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run make first"
+    bench, _ = thresholds.bench_from_build(CELL, thresholds.TYPICAL)
+    quiet_input = [(0.0, 0.0), (4 * thresholds.PERIOD, 0.0)]
+    bounced = thresholds.simulate(tmp_path / "bounce", thresholds.deck(bench, quiet_input, True))
+    quiet = thresholds.simulate(tmp_path / "quiet", thresholds.deck(bench, quiet_input, False))
+
+    # most of the aggressor's edge flows through the VSS pin, the decoupling carries the rest
+    hand = thresholds.PIN_INDUCTANCE * thresholds.AGGRESSOR / thresholds.AGGRESSOR_EDGE
+    assert thresholds.bounce_peak(bounced) == pytest.approx(hand, rel=0.3)
+    assert thresholds.bounce_peak(quiet) < 0.01 * hand

@@ -1,0 +1,275 @@
+import csv
+import json
+import math
+import os
+import re
+import textwrap
+import tomllib
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from anpitch import ROOT
+from anpitch.characterise import read_corners
+from anpitch.errors import AnpitchError
+from anpitch.rules import shown_path
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+STRETCH_NOTE = re.compile(r"stretch row (\S+), ([^:]+): (.*)")
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    cell: str
+    unit: str
+    stretch: bool
+
+
+# configuration
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise AnpitchError(f"{shown_path(path)}: cannot read ({error.strerror})")
+    except tomllib.TOMLDecodeError as error:
+        raise AnpitchError(f"{shown_path(path)}: garbled ({error})")
+
+
+def sources(config, root=ROOT):
+    """The configuration and the files it includes, which sign-off reads from the project's root."""
+    names = read_toml(config).get("include", [])
+    names = [names] if isinstance(names, str) else names
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise AnpitchError(f"{shown_path(config)}: include is neither a file name nor a list of them")
+    return [Path(config), *(Path(root) / name for name in names)]
+
+
+def read_rows(paths):
+    rows = {}
+    for path in paths:
+        for entry in read_toml(path).get("spec", []):
+            if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) \
+                    or not isinstance(entry.get("figure"), str) or "." not in entry["figure"]:
+                raise AnpitchError(f"{shown_path(path)}: each [[spec]] needs a name and a figure BENCH.FIGURE")
+            cell = entry.get("cell") or entry["figure"].split(".")[0]
+            rows[entry["name"]] = Row(entry["name"], str(cell), str(entry.get("unit", "")),
+                                      bool(entry.get("stretch", False)))
+    if not rows:
+        raise AnpitchError(f"no [[spec]] in {', '.join(shown_path(path) for path in paths)}")
+    return rows
+
+
+# sign-off run
+
+def read_report(run):
+    path = Path(run) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise AnpitchError(f"{shown_path(path)}: missing, so the run did not finish")
+    except OSError as error:
+        raise AnpitchError(f"{shown_path(path)}: cannot read ({error.strerror})")
+    except ValueError:
+        raise AnpitchError(f"{shown_path(path)}: not JSON")
+    if not isinstance(report, dict) or "verdict" not in report or not isinstance(report.get("checks"), dict):
+        raise AnpitchError(f"{shown_path(path)}: no verdict or no checks")
+    for name, check in report["checks"].items():
+        items = check.get("items") if isinstance(check, dict) else None
+        if not isinstance(items, list) or "status" not in check or not all(
+                isinstance(item, dict) and {"name", "status", "text"} <= item.keys() for item in items):
+            raise AnpitchError(f"{shown_path(path)}: check {name} lacks a status or has garbled items")
+    return report
+
+
+def read_values(run, corners, rows):
+    path = Path(run) / "spec" / "values.csv"
+    where = shown_path(path)
+    values = {}
+    try:
+        with open(path, newline="") as stream:
+            table = csv.reader(stream)
+            if next(table, None) != HEADER:
+                raise AnpitchError(f"{where}: the header is not {','.join(HEADER)}")
+            for line in table:
+                at = f"{where} line {table.line_num}"
+                if len(line) != len(HEADER):
+                    raise AnpitchError(f"{at}: {len(line)} fields, not {len(HEADER)}")
+                name, corner, value = line[:3]
+                try:
+                    number = float(value)
+                except ValueError:
+                    number = math.nan
+                if not math.isfinite(number):
+                    raise AnpitchError(f"{at}: the value '{value}' is not a number")
+                if name not in rows:
+                    raise AnpitchError(f"{at}: {name} is no [[spec]] of the configuration")
+                if corner not in corners:
+                    raise AnpitchError(f"{at}: {corner} is no corner of the configuration")
+                if (name, corner) in values:
+                    raise AnpitchError(f"{at}: a second value of {name} at {corner}")
+                values[name, corner] = value
+    except FileNotFoundError:
+        raise AnpitchError(f"{where}: missing, so the spec check wrote no values")
+    except OSError as error:
+        raise AnpitchError(f"{where}: cannot read ({error.strerror})")
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise AnpitchError(f"{where}: garbled ({error})")
+    return values
+
+
+# reStructuredText
+
+def escape(text):
+    text = re.sub(r"([\\*`|])", r"\\\1", str(text))
+    return re.sub(r"_(?=\W|$)", r"\\_", text)
+
+
+def literal(text):
+    return f"``{text}``"
+
+
+def listed(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def paragraph(text):
+    # keep each literal on one line, so that a command reads whole in the source
+    text = re.sub(r"``.+?``", lambda found: found[0].replace(" ", "\0"), text)
+    text = textwrap.fill(text, 79, break_long_words=False, break_on_hyphens=False)
+    return text.replace("\0", " ").splitlines() + [""]
+
+
+def heading(title, mark):
+    return [title, mark * len(title), ""]
+
+
+def table(header, body):
+    widths = [max(len(text) for text in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(header), rule, *(line(cells) for cells in body), rule, ""]
+
+
+def short_names(names):
+    prefix = os.path.commonprefix(names)
+    prefix = prefix[:prefix.rfind("_") + 1]
+    shortened = [name[len(prefix):] for name in names]
+    return (prefix, shortened) if all(shortened) else ("", list(names))
+
+
+def units_sentence(rows, shortened):
+    counts = Counter(row.unit for row in rows)
+    main = counts.most_common(1)[0][0]
+    others = {}
+    for row, name in zip(rows, shortened):
+        if row.unit != main:
+            others.setdefault(row.unit, []).append(literal(name))
+    if not others:
+        return f"All values are in {main}." if main else "No value has a unit."
+    parts = [f"{listed(names)} in {unit}" if unit else f"{listed(names)}, which {'has' if len(names) == 1 else 'have'} "
+             "no unit" for unit, names in others.items()]
+    opening = f"Values are in {main}" if main else "Values have no unit"
+    return f"{opening}, except {listed(parts)}."
+
+
+def cell_section(cell, rows, corners, values):
+    prefix, shortened = short_names([row.name for row in rows])
+    header = ["corner", "process", "temp (C)", "VDD (V)", "VDDIO (V)", *(escape(name) for name in shortened)]
+    body = [[escape(corner.name), escape(corner.process), f"{corner.temp:g}", f"{corner.vdd:.2f}",
+             f"{corner.vddio:.2f}", *(values.get((row.name, corner.name), "none") for row in rows)]
+            for corner in corners]
+    notes = []
+    if prefix:
+        notes.append(f"The columns after VDDIO are the rows {literal(prefix + '*')}, with the values that sign-off "
+                     "printed in ``spec/values.csv``.")
+    notes.append(units_sentence(rows, shortened))
+    stretch = [literal(name) for row, name in zip(rows, shortened) if row.stretch]
+    if stretch:
+        notes.append(f"{listed(stretch)} " + ("is a stretch row, which gates" if len(stretch) == 1 else
+                                              "are stretch rows, which gate") + " nothing.")
+    return [*heading(escape(cell), "-"), *table(header, body), *paragraph(" ".join(notes))]
+
+
+def misses(report, rows, corners, values):
+    lines = []
+    for check, result in report["checks"].items():
+        for item in result["items"]:
+            if item["status"] == "pass":
+                continue
+            line = f"- {literal(check)} {literal(item['name'])}, {item['status']}: {escape(item['text'])}"
+            if "pending" in item:
+                line += f" (open in ``signoff/pending``: {escape(item['pending'])})"
+            lines.append(line)
+
+    # sign-off reports stretch rows only in its notes
+    noted = set()
+    for note in report["checks"].get("spec", {}).get("notes", []):
+        found = STRETCH_NOTE.fullmatch(str(note))
+        if not found:
+            continue
+        noted.add(found[1])
+        if found[2] not in ("met", "measured"):
+            lines.append(f"- ``spec`` stretch row {literal(found[1])}, {found[2]}: {escape(found[3])}")
+    unnoted = [row.name for row in rows.values() if row.stretch and row.name not in noted]
+    if unnoted:
+        raise AnpitchError(f"the spec check has no note of the stretch row {unnoted[0]}")
+
+    for row in rows.values():
+        absent = [literal(corner.name) for corner in corners if (row.name, corner.name) not in values]
+        if len(absent) == len(corners):
+            lines.append(f"- {literal(row.name)} has no value at any corner.")
+        elif absent:
+            lines.append(f"- {literal(row.name)} has no value at {listed(absent)}.")
+    if not lines:
+        return paragraph("There were none: every item of every check passed, and every row has a value at every "
+                         "corner.")
+    return lines + [""]
+
+
+def render(run, config, commit, date, rows=None, root=ROOT):
+    run = Path(run)
+    if not run.is_dir():
+        raise AnpitchError(f"{shown_path(run)}: no such sign-off run folder")
+    corners = read_corners(config)
+    rows = read_rows(rows if rows is not None else sources(config, root))
+    report = read_report(run)
+    values = read_values(run, {corner.name for corner in corners}, rows)
+
+    # header
+    command = f"python3 -m anpitch report {shown_path(config)}"
+    lines = [*heading("Corner runs", "=")]
+    lines += paragraph(f"This page is written by ``make corners`` ({literal(command)}) from the run of "
+                       f"``signoff run {shown_path(config)}``. Do not edit it: run ``make corners`` again "
+                       "and commit the new page.")
+    lines += [f":Sign-off: version {escape(report.get('version', 'unknown'))}",
+              f":Configuration: {literal(report.get('name') or Path(config).stem)}",
+              f":Commit: {escape(commit)}", f":Date: {escape(date)}", f":Verdict: {escape(report['verdict'])}"]
+    if report.get("not_run"):
+        lines.append(f":Not run: {', '.join(escape(name) for name in report['not_run'])}")
+    lines.append("")
+
+    # checks
+    lines += heading("Checks", "-")
+    body = []
+    for name, check in report["checks"].items():
+        items = check["items"]
+        passed = sum(item["status"] == "pass" for item in items)
+        body.append([escape(name), escape(check["status"]), f"{passed} of {len(items)}" if items else "no items"])
+    lines += table(["check", "status", "items passed"], body)
+
+    # one table a cell
+    cells = {}
+    for row in rows.values():
+        cells.setdefault(row.cell, []).append(row)
+    for cell, cell_rows in cells.items():
+        lines += cell_section(cell, cell_rows, corners, values)
+
+    lines += heading("Misses", "-")
+    lines += misses(report, rows, corners, values)
+    return "\n".join(lines[:-1]) + "\n"

@@ -1,0 +1,90 @@
+Corner runs
+===========
+
+This page is written by ``make corners``
+(``python3 -m anpitch report signoff/slices_pvt.toml``) from the run of
+``signoff run signoff/slices_pvt.toml``. Do not edit it: run ``make corners``
+again and commit the new page.
+
+:Sign-off: version 1.6c
+:Configuration: ``slices_pvt``
+:Commit: 2431f59 with uncommitted changes
+:Date: 2026-12-20
+:Verdict: PASS
+
+Checks
+------
+
+========  ======  ============
+check     status  items passed
+========  ======  ============
+lock      n/a     no items
+drc       pass    1 of 1
+abutment  n/a     no items
+lvs       pass    2 of 2
+pex       pass    1 of 1
+lef       pass    3 of 3
+original  pass    1 of 1
+routed    n/a     no items
+logic     pass    38 of 38
+liberty   pass    19 of 19
+arcs      pass    18 of 18
+spec      pass    8 of 8
+rebuilt   pass    7 of 7
+goals     n/a     no items
+faults    n/a     no items
+========  ======  ============
+
+anp_schmitt33_x1
+----------------
+
+================  =======  ========  =======  =========  ====  ====  ==========  ==========  ==========  =============  =============  ==============  ==========  ==========  =================
+corner            process  temp (C)  VDD (V)  VDDIO (V)  vih   vil   hysteresis  vih_budget  vil_budget  ramp_gap_rise  ramp_gap_fall  windows_missed  vih_bounce  vil_bounce  hysteresis_bounce
+================  =======  ========  =======  =========  ====  ====  ==========  ==========  ==========  =============  =============  ==============  ==========  ==========  =================
+tt_m40            tt       -40       1.20     3.30       1.6   1.14  0.44        1.6         1.14        0.0049         0.0023         0.0             1.56        1.18        0.36
+typical           tt       27        1.20     3.30       1.62  1.16  0.44        1.62        1.16        0.0074         0.0044         0.0             1.58        1.2         0.36
+tt_125            tt       125       1.20     3.30       1.63  1.19  0.42        1.63        1.19        0.0025         0.0043         0.0             1.6         1.22        0.36
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.52  1.05  0.45        1.52        1.05        0.003          0.0074         0.0             1.48        1.09        0.37
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.71  1.23  0.46        1.71        1.23        0.002          0.0005         0.0             1.67        1.27        0.38
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       1.52  1.05  0.45        1.52        1.05        0.003          0.0074         0.0             1.48        1.09        0.37
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       1.71  1.23  0.46        1.71        1.23        0.002          0.0005         0.0             1.67        1.27        0.38
+slow              ss       125       1.08     3.00       1.53  1.09  0.42        1.53        1.09        0.0024         0.006          0.0             1.5         1.12        0.36
+ss_125_1v08_3v60  ss       125       1.08     3.60       1.76  1.29  0.45        1.76        1.29        0.0062         0.0026         0.0             1.73        1.31        0.4
+ss_125_1v32_3v00  ss       125       1.32     3.00       1.53  1.09  0.42        1.53        1.09        0.0024         0.006          0.0             1.5         1.12        0.36
+ss_125_1v32_3v60  ss       125       1.32     3.60       1.76  1.29  0.45        1.76        1.29        0.0062         0.0026         0.0             1.73        1.31        0.4
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       1.48  1.04  0.42        1.48        1.04        0.006          0.0077         0.0             1.43        1.08        0.33
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       1.68  1.22  0.44        1.68        1.22        0.0037         0.0056         0.0             1.64        1.26        0.36
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       1.48  1.04  0.42        1.48        1.04        0.006          0.0077         0.0             1.43        1.08        0.33
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       1.68  1.22  0.44        1.68        1.22        0.0037         0.0056         0.0             1.64        1.26        0.36
+ff_125_1v08_3v00  ff       125       1.08     3.00       1.5   1.09  0.39        1.5         1.09        0.0064         0.0048         0.0             1.47        1.12        0.33
+ff_125_1v08_3v60  ff       125       1.08     3.60       1.73  1.29  0.42        1.73        1.29        0.0011         0.0023         0.0             1.7         1.32        0.36
+ff_125_1v32_3v00  ff       125       1.32     3.00       1.5   1.09  0.39        1.5         1.09        0.0064         0.0048         0.0             1.47        1.12        0.33
+ff_125_1v32_3v60  ff       125       1.32     3.60       1.73  1.29  0.42        1.73        1.29        0.0011         0.0023         0.0             1.7         1.32        0.36
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       1.52  1.08  0.42        1.52        1.08        0.0014         0.0032         0.0             1.48        1.12        0.34
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.72  1.26  0.44        1.72        1.26        0.0006         0.0057         0.0             1.68        1.3         0.36
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       1.52  1.08  0.42        1.52        1.08        0.0014         0.0032         0.0             1.48        1.12        0.34
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       1.72  1.26  0.44        1.72        1.26        0.0006         0.0057         0.0             1.68        1.3         0.36
+sf_125_1v08_3v00  sf       125       1.08     3.00       1.54  1.12  0.4         1.54        1.12        0.0034         0.007          0.0             1.51        1.15        0.34
+sf_125_1v08_3v60  sf       125       1.08     3.60       1.77  1.33  0.42        1.77        1.33        0.0025         0.0019         0.0             1.74        1.36        0.36
+sf_125_1v32_3v00  sf       125       1.32     3.00       1.54  1.12  0.4         1.54        1.12        0.0034         0.007          0.0             1.51        1.15        0.34
+sf_125_1v32_3v60  sf       125       1.32     3.60       1.77  1.33  0.42        1.77        1.33        0.0025         0.0019         0.0             1.74        1.36        0.36
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       1.48  1.02  0.44        1.48        1.02        0.0069         0.002          0.0             1.43        1.06        0.35
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       1.67  1.19  0.46        1.67        1.19        0.0048         0.0009         0.0             1.63        1.23        0.38
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       1.48  1.02  0.44        1.48        1.02        0.0069         0.002          0.0             1.43        1.06        0.35
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       1.67  1.19  0.46        1.67        1.19        0.0048         0.0009         0.0             1.63        1.23        0.38
+fs_125_1v08_3v00  fs       125       1.08     3.00       1.49  1.06  0.41        1.49        1.06        0.0045         0.004          0.0             1.46        1.09        0.35
+fs_125_1v08_3v60  fs       125       1.08     3.60       1.71  1.25  0.44        1.71        1.25        0.002          0.0026         0.0             1.68        1.28        0.38
+fs_125_1v32_3v00  fs       125       1.32     3.00       1.49  1.06  0.41        1.49        1.06        0.0045         0.004          0.0             1.46        1.09        0.35
+fs_125_1v32_3v60  fs       125       1.32     3.60       1.71  1.25  0.44        1.71        1.25        0.002          0.0026         0.0             1.68        1.28        0.38
+================  =======  ========  =======  =========  ====  ====  ==========  ==========  ==========  =============  =============  ==============  ==========  ==========  =================
+
+The columns after VDDIO are the rows ``schmitt33_*``, with the values that
+sign-off printed in ``spec/values.csv``. Values are in V, except
+``windows_missed``, which has no unit. ``vih_bounce``, ``vil_bounce`` and
+``hysteresis_bounce`` are stretch rows, which gate nothing.
+
+Misses
+------
+
+There were none: every item of every check passed, and every row has a value at
+every corner.

@@ -8,7 +8,7 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: 2431f59 with uncommitted changes
+:Commit: ee476d3
 :Date: 2026-12-20
 :Verdict: PASS
 

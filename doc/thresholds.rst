@@ -92,8 +92,8 @@ Results
 -------
 
 The table gives the quiet and the bounce figures at the two CI corners of
-``signoff run signoff/slices.toml``, as the two benches printed them there
-(``build/signoff/slices/spec/*/CORNER/command.log``). The other corners are in
+``signoff run signoff/slices.toml`` at commit c9d382d, as the two benches
+printed them there (``build/signoff/slices/spec/*/CORNER/command.log``). The other corners are in
 ``doc/corners.rst``.
 
 =================  ========  ========  ==============  ============
@@ -108,7 +108,7 @@ ramp_vt_plus       1.6026    1.5176
 ramp_vt_minus      1.1744    1.1060
 ramp_gap_rise      0.0074    0.0024
 ramp_gap_fall      0.0044    0.0060
-ground_bounce      0.0006    0.0040    0.1111          0.1023
+ground_bounce      0.0006    0.0040    0.1111          0.1031
 =================  ========  ========  ==============  ============
 
 Under bounce both thresholds move toward each other by 40 mV, so the
@@ -146,8 +146,8 @@ The fault ``schmitt_gate_cut`` in ``signoff/slices.toml`` applies
 points the recipe of anp_schmitt33_x1 at a netlist in which the gates of the
 feedback devices XMP3 and XMN3 sit on a net of their own, so the slice is
 drawn without the wire from X to those gates, while the CDL of LVS stays as it
-is. The fault's build only plans and draws the cell. In the copy the quiet
-bench gave a hysteresis of 0.01 V at the typical corner and 0.00 V at the slow
+is. The fault's build only plans and draws the cell. In the copy, in the same
+run, the quiet bench gave a hysteresis of 0.01 V at the typical corner and 0.00 V at the slow
 corner, where both thresholds fell below the window and the whole staircase
 was run, and sign-off counted the fault as caught by the row
 ``schmitt33_hysteresis``.

@@ -137,15 +137,21 @@ def edge(before, after):
     return max(EDGE, abs(after - before) / JUMP_SLEW)
 
 
+def settle(points, sweep, rail):
+    """Moves the input to the rail that a sweep starts from, one hold before it."""
+    when, previous = points[-1]
+    start = sweep.start - HOLD
+    if previous != rail:
+        if when < start:
+            points.append((start, previous))
+        points.append((start + edge(previous, rail), rail))
+
+
 def stepped_wave(rising, falling, supply):
     points = [(0.0, 0.0)]
-    rails = {id(rising): 0.0, id(falling): supply}
-    for sweep in (rising, falling):
-        settle = sweep.start - HOLD
-        previous = points[-1][1]
-        if previous != rails[id(sweep)]:
-            points += [(settle, previous), (settle + edge(previous, rails[id(sweep)]), rails[id(sweep)])]
-        previous = rails[id(sweep)]
+    for sweep, rail in ((rising, 0.0), (falling, supply)):
+        settle(points, sweep, rail)
+        previous = rail
         for index in range(len(sweep.levels)):
             when = sweep.start + index * HOLD
             level = sweep.volts(index)
@@ -158,17 +164,11 @@ def stepped_wave(rising, falling, supply):
 def ramp_wave(rising, falling, supply):
     """Each sweep holds its first level for one step, then ramps by one step a hold to its last level."""
     points = [(0.0, 0.0)]
-    rails = {id(rising): 0.0, id(falling): supply}
-    for sweep in (rising, falling):
-        settle = sweep.start - HOLD
-        previous = points[-1][1]
-        if previous != rails[id(sweep)]:
-            if points[-1][0] < settle:
-                points.append((settle, previous))
-            points.append((settle + edge(previous, rails[id(sweep)]), rails[id(sweep)]))
-            previous = rails[id(sweep)]
-        points += [(sweep.start, previous), (sweep.start + edge(previous, sweep.volts(0)), sweep.volts(0)),
-                   (sweep.start + HOLD, sweep.volts(0)), (sweep.end, sweep.volts(len(sweep.levels) - 1))]
+    for sweep, rail in ((rising, 0.0), (falling, supply)):
+        settle(points, sweep, rail)
+        first, last = sweep.volts(0), sweep.volts(len(sweep.levels) - 1)
+        points += [(sweep.start, rail), (sweep.start + edge(rail, first), first),
+                   (sweep.start + HOLD, first), (sweep.end, last)]
     return points
 
 
@@ -180,18 +180,23 @@ def pwl(points):
 
 # measurement
 
-def output_crossings(waves, half, start, stop):
+def output_crossings(waves, sweep, half, what):
+    """Crossings of half the output supply by Y against the chip's VSS, from the hold before a sweep to its end."""
     times = waves["time"]
+    if times[-1] < sweep.end:
+        raise ThresholdError(f"the {sweep.name} {what} ends at {sweep.end * 1e6:.4g} us, "
+                             f"the run at {times[-1] * 1e6:.4g} us")
     level = [y - ground for y, ground in zip(waves["v(y)"], waves["v(vss_chip)"])]
-    return characterise.crossings(times, level, half, start, stop)
+    return characterise.crossings(times, level, half, sweep.start - HOLD, sweep.end)
+
+
+def direction(sweep, inverting):
+    return 1 if sweep.rises != inverting else -1
 
 
 def toggles(waves, sweep, half, inverting=False):
     """The steps of a stepped sweep on which the output crosses half its supply."""
-    if waves["time"][-1] < sweep.end:
-        raise ThresholdError(f"the {sweep.name} sweep ends at {sweep.end * 1e6:.4g} us, "
-                             f"the run at {waves['time'][-1] * 1e6:.4g} us")
-    found = output_crossings(waves, half, sweep.start - HOLD, sweep.end)
+    found = output_crossings(waves, sweep, half, "sweep")
     if not found:
         raise OutsideSweep(f"no toggle on the {sweep.name} sweep")
     before = [when for when, _ in found if when < sweep.start]
@@ -201,30 +206,26 @@ def toggles(waves, sweep, half, inverting=False):
     if len(found) % 2 == 0:
         raise ThresholdError(f"the output toggles {len(found)} times on the {sweep.name} sweep and ends "
                              f"where it started")
-    expected = 1 if sweep.rises != inverting else -1
-    if found[-1][1] != expected:
+    if found[-1][1] != direction(sweep, inverting):
         raise ThresholdError(f"the output moves against the input on the {sweep.name} sweep")
     if steps[0] == 0:
         raise OutsideSweep(f"toggle on the first step of the {sweep.name} sweep "
-                             f"({sweep.volts(0):.3f} V), so the threshold lies outside it")
+                           f"({sweep.volts(0):.3f} V), so the threshold lies outside it")
     if steps[-1] == len(sweep.levels) - 1:
         raise OutsideSweep(f"toggle on the last step of the {sweep.name} sweep "
-                             f"({sweep.volts(steps[-1]):.3f} V), so no step lies beyond it")
+                           f"({sweep.volts(steps[-1]):.3f} V), so no step lies beyond it")
     return Toggles(sweep, tuple(steps))
 
 
 def ramp_crossing(waves, sweep, half, inverting=False):
     """The input at the first output crossing of a ramp sweep."""
-    if waves["time"][-1] < sweep.end:
-        raise ThresholdError(f"the {sweep.name} ramp ends at {sweep.end * 1e6:.4g} us, "
-                             f"the run at {waves['time'][-1] * 1e6:.4g} us")
-    found = output_crossings(waves, half, sweep.start - HOLD, sweep.end)
+    found = output_crossings(waves, sweep, half, "ramp")
     if not found:
         raise OutsideSweep(f"no output crossing on the {sweep.name} ramp")
-    when, direction = found[0]
+    when, sense = found[0]
     if when < sweep.start + HOLD:
         raise OutsideSweep(f"the output crosses at {when * 1e6:.4g} us, before the {sweep.name} ramp moves")
-    if direction != (1 if sweep.rises != inverting else -1):
+    if sense != direction(sweep, inverting):
         raise ThresholdError(f"the output moves against the input on the {sweep.name} ramp")
     return characterise.value_at(waves["time"], waves["v(a)"], when)
 
@@ -237,22 +238,6 @@ def figures(stepped, half, ramp=None, inverting=False, rising=None, falling=None
         ramp_plus = ramp_crossing(ramp, rising, half, inverting)
         ramp_minus = ramp_crossing(ramp, falling, half, inverting)
     return Figures(up.first, down.first, up.beyond, down.beyond, ramp_plus, ramp_minus)
-
-
-def worst(results):
-    """The worst of several runs: highest VIH and Vt+, lowest VIL, Vt- and hysteresis, widest ramp gaps."""
-    if not results:
-        raise ThresholdError("no results to pick the worst from")
-    picked = {"vih": max(result.vih for result in results),
-              "vil": min(result.vil for result in results),
-              "vt_plus": max(result.vt_plus for result in results),
-              "vt_minus": min(result.vt_minus for result in results),
-              "hysteresis": min(result.hysteresis for result in results)}
-    ramps = [result for result in results if result.ramp_plus is not None]
-    if ramps:
-        picked["ramp_gap_rise"] = max(result.ramp_gap_rise for result in ramps)
-        picked["ramp_gap_fall"] = max(result.ramp_gap_fall for result in ramps)
-    return picked
 
 
 def read_waves(path):

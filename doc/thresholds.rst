@@ -135,8 +135,10 @@ corner. ``tests/test_thresholds.py`` checks the arithmetic by hand on a
 staircase that toggles at 1.61 V and 1.17 V (VIH 1.62 V, VIL 1.16 V,
 hysteresis 0.44 V), and covers a toggle on the first and on the last step,
 a sweep with no toggle, several bounce toggles, both sweep directions, the
-worst of unequal results in both orders, windows that miss on either side,
-the rerun after a miss, and truncated or garbled simulator output.
+larger of unequal ground excursions either way in both orders, windows that
+miss on either side, the rerun after a miss, and truncated or garbled
+simulator output. The benches pick no worst value across corners, which the
+spec table of sign-off does.
 
 Gate-cut fault
 --------------

@@ -345,28 +345,6 @@ def test_ramp_without_a_crossing_fails(direction):
         thresholds.ramp_crossing(waves(switches, ramp=True), sweep_named(direction), HALF)
 
 
-# worst of several runs
-
-@pytest.mark.parametrize("flip", [False, True])
-def test_worst_takes_the_bad_side_in_either_order(flip):
-    first = Figures(vt_plus=1.61, vt_minus=1.17, vih=1.62, vil=1.16, ramp_plus=1.615, ramp_minus=1.21)
-    second = Figures(vt_plus=1.65, vt_minus=1.10, vih=1.70, vil=1.05, ramp_plus=1.64, ramp_minus=1.13)
-    results = [second, first] if flip else [first, second]
-    found = thresholds.worst(results)
-    assert found["vih"] == pytest.approx(1.70)
-    assert found["vt_plus"] == pytest.approx(1.65)
-    assert found["vil"] == pytest.approx(1.05)
-    assert found["vt_minus"] == pytest.approx(1.10)
-    assert found["hysteresis"] == pytest.approx(0.44)
-    assert found["ramp_gap_rise"] == pytest.approx(0.01)
-    assert found["ramp_gap_fall"] == pytest.approx(0.04)
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(ThresholdError):
-        thresholds.worst([])
-
-
 # printed figures
 
 def test_lines_name_each_figure_with_its_suffix():

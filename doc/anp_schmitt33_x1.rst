@@ -117,7 +117,7 @@ Ramp, extracted, quiet             1.603     1.174     0.428       ``signoff run
 The formulas guide the sizing and are never a pass mark. The staircase and
 the ramp rows are the figures ``vt_plus``, ``vt_minus``, ``ramp_vt_plus`` and
 ``ramp_vt_minus`` of the bench ``schmitt33_thresholds`` on the extracted
-slice (``doc/thresholds.rst``). The staircase gives the first 10 mV step at
+slice, from the sign-off run at commit c9d382d (``doc/thresholds.rst``). The staircase gives the first 10 mV step at
 or above the threshold, and the extracted slice switches within 10 mV of the
 schematic.
 
@@ -186,7 +186,7 @@ Thresholds after extraction
 The sign-off rows hold the extracted slice to VIH at most 1.88 V and VIL at
 least 0.92 V, the budget that leaves room for the keeper in the stack, and to
 a hysteresis of at least 0.2 V. ``make corners`` ran the bench at all 35
-corners of ``signoff/slices_pvt.toml`` (``doc/corners.rst``). The highest VIH
+corners of ``signoff/slices_pvt.toml`` at commit ee476d3 (``doc/corners.rst``). The highest VIH
 was 1.77 V (sf, 125 C, VDD 1.08 V, VDDIO 3.6 V), the lowest VIL 1.02 V (fs,
 −40 C, VDDIO 3.0 V) and the least hysteresis 0.39 V (ff, 125 C, VDDIO 3.0 V),
 which leaves 110 mV and 100 mV to the budget. VDD does not reach this slice,

@@ -58,6 +58,8 @@ def timing_models(cells, out=None):
 
 def threshold_figures(args):
     if args.windows:
+        if args.signoff or args.bounce or args.corner != thresholds.TYPICAL:
+            raise AnpitchError("--windows writes the quiet thresholds of the typical corner only")
         out = ROOT / "build" / "views" / thresholds.WINDOWS
         print(thresholds.write_windows(args.cells, out).relative_to(ROOT))
         return 0

@@ -578,3 +578,12 @@ def test_command_bench_outside_signoff_fails_in_one_line():
                                     [0.0, 0.11, -0.08, 0.0], [0.0, -0.08, 0.11, 0.0]])
 def test_bounce_peak_takes_the_larger_swing_either_way(ground):
     assert thresholds.bounce_peak({"v(vss_chip)": ground}) == pytest.approx(0.11)
+
+
+@pytest.mark.parametrize("extra", [["--corner", "slow"], ["--bounce"], ["--signoff"]])
+def test_windows_come_from_the_quiet_typical_run_only(extra):
+    done = subprocess.run([sys.executable, "-m", "anpitch", "thresholds", "--windows", *extra, CELL], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert "typical corner only" in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1

@@ -22,7 +22,7 @@ MACROS := $(wildcard klayout/*.rb)
 SHARED_INPUTS := template/slice.toml rules/sg13g2_rules.toml
 CELL_SOURCES := $(foreach cell,$(CELLS),$(wildcard cells/$(cell)/$(cell).*))
 
-.PHONY: all views test bench corners clean
+.PHONY: all views qa test bench corners clean
 .DELETE_ON_ERROR:
 
 all: $(LEFS) $(LIBS) $(VERILOG) $(RULES_VIEW) $(TEMPLATE_VIEW) $(WINDOWS_VIEW)
@@ -71,8 +71,12 @@ views: all
 		cmp -s "$$built" "$$folder$$(basename $$built)" || { cp "$$built" "$$folder" && echo "cp $$built $$folder"; }; \
 	done
 
+# template conventions of every drawn slice, which the kit's DRC does not know
+qa: $(LAYOUTS)
+	$(PYTHON) -m anpitch qa $(CELLS)
+
 # pytest exits 5 when it collects nothing, and make stops on that as on any failure
-test: all
+test: all qa
 	$(PYTHON) -m pytest -q
 	signoff run signoff/slices.toml
 

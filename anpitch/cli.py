@@ -4,7 +4,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from anpitch import ROOT, characterise, lef, liberty, planner, report, thresholds, verilog
+from anpitch import ROOT, characterise, lef, liberty, planner, qa, report, thresholds, verilog
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -77,6 +77,22 @@ def threshold_figures(args):
     return 0
 
 
+def slice_qa(args):
+    if (args.gds or args.report) and len(args.cells) != 1:
+        raise AnpitchError("--gds and --report name the files of one cell")
+    failures = []
+    for cell in args.cells:
+        try:
+            path = qa.check(cell, args.gds, args.report, args.root.resolve())
+        except AnpitchError as error:
+            failures.append(str(error))
+            continue
+        print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+    for failure in failures:
+        print(f"anpitch: error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def commit_name():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -128,6 +144,10 @@ def main(argv=None):
     levels.add_argument("--bounce", action="store_true", help="the stepped run with the aggressor currents on")
     levels.add_argument("--windows", action="store_true",
                         help="write the typical thresholds that centre the windows of the other corners")
+    checks = commands.add_parser("qa")
+    checks.add_argument("cells", nargs="+")
+    checks.add_argument("--gds", type=Path, help="layout in place of build/gds/CELL.gds")
+    checks.add_argument("--report", type=Path, help="report in place of build/qa/CELL.lyrdb")
     summary = commands.add_parser("report")
     summary.add_argument("config", type=Path, help="sign-off configuration, such as signoff/slices_pvt.toml")
     summary.add_argument("--run", type=Path, help="run folder (default build/signoff/<config stem>)")
@@ -136,6 +156,8 @@ def main(argv=None):
     try:
         if args.command == "thresholds":
             return threshold_figures(args)
+        if args.command == "qa":
+            return slice_qa(args)
         if args.command == "plan":
             table = RuleTable.load(args.rules) if args.rules else None
             path = plan(args.cell, args.root.resolve(), table)

@@ -23,8 +23,10 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        anp_down33_x1 is the top slice (y = 120 to 180 um), and its VDD strap
        joins the Metal3 vdd band at 160 to 178 um.
      - ``tests/test_template.py`` reads the height and the ring bands from the
-       kit LEF. The stack sum and the strap vias are covered by a later part
-       (the demonstrator and the QA decks).
+       kit LEF. The ``strap`` check of the slice QA deck holds every strap on
+       its template column over the full slice height (``tests/test_qa.py``).
+       The stack sum and the strap vias to the bands are covered by a later
+       part (the demonstrator and its own QA rule).
    * - O2. Ramp agreement failed by construction
      - high
      - The first ramp crossings are compared with the stepped Vt+ and Vt-
@@ -64,9 +66,11 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        device on a VDDIO-domain net shorter than 0.6 um (NMOS) or 0.5 um
        (PMOS). The stress row bounds hv devices too, and the datasheets state
        that the 3.6 V corner exceeds the 3.3 V gate rating.
-     - In part by the bad-input test of the hv length rule in
-       ``tests/test_plan.py``. The stress rows are covered by a later part (the
-       stress bench).
+     - In part by the bad-input cases ``short_hv_nmos_on_vddio`` (0.59 um)
+       and ``short_hv_pmos_on_vddio`` (0.49 um) in ``tests/cases``, and by
+       ``test_hv_length_at_the_vddio_limit_is_accepted`` in
+       ``tests/test_plan.py`` (0.6 um and 0.5 um). The stress rows are covered
+       by a later part (the stress bench).
    * - L3. Gate-cut fault lost or turned into no catch
      - medium
      - The cut is made in the recipe of anp_schmitt33_x1 with its CDL
@@ -111,8 +115,11 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - The landing is as in O3. No drawn shape enters a 3 um side margin, which
        clears the kit cells' NWell overhang of 0.62 um plus NW_b1.
      - ``tests/test_template.py`` checks that no strap or track lies in the
-       side margin. The QA deck's side-margin rule and the DRC of anp_ringseam
-       beside the kit's cells are a later part.
+       side margin. The ``side_margin`` check of the slice QA deck
+       (``klayout/qa/slice_qa.lydrc``) runs on every drawn slice in ``make
+       test``, and ``tests/test_qa.py`` holds its cases 5 nm into and exactly
+       at the margin on both sides. The DRC of anp_ringseam beside the kit's
+       cells is a later part.
    * - Case 1. The down-converter inverts, and no row fixes its polarity
      - high
      - anp_down33_x1 must give Y = A, with an hv inverter on VDDIO between the

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -46,7 +47,7 @@ def test_bad_input_stops_with_one_line(name, tmp_path):
 
 def test_every_bad_input_kind_has_a_case():
     assert set(BAD) >= {"cdl_garbled", "unknown_model", "unbuildable_length", "unbuildable_width",
-                        "short_hv_on_vddio", "unplaced_net", "missing_rule", "over_budget"}
+                        "short_hv_nmos_on_vddio", "short_hv_pmos_on_vddio", "unplaced_net", "missing_rule", "over_budget"}
 
 
 @pytest.fixture(scope="module")
@@ -187,6 +188,16 @@ def test_mixed_oxide_group_is_refused(tmp_path):
         "XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u", "XMN4 Y X VSS VSS sg13_lv_nmos w=1.0u l=0.6u"))
     with pytest.raises(AnpitchError, match="group nmos mixes thick and thin oxide"):
         planner.Planner(CELL, root=root).plan()
+
+
+@pytest.mark.parametrize("device, length", [("XMN4", 0.6), ("XMP4", 0.5)])
+def test_hv_length_at_the_vddio_limit_is_accepted(tmp_path, device, length):
+    def edit(text):
+        changed, count = re.subn(rf"^({device} .* l=)\S+", rf"\g<1>{length}u", text, flags=re.MULTILINE)
+        assert count == 1
+        return changed
+    root = copy_cell(tmp_path, edit_cdl=edit)
+    assert stacks_of(root)[device]["lengths"] == [length]
 
 
 def test_thin_oxide_on_vddio_is_refused(tmp_path):

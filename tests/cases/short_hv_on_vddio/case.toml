@@ -1,1 +1,0 @@
-expect = "XMN4 l 0.45 um is shorter than 0.6 um on a VDDIO-domain net"

@@ -18,6 +18,7 @@ The flow runs in these steps, each a subcommand of `python3 -m anpitch` or a `si
 |---|---|---|
 | `plan CELL` | `build/plan/CELL.json` | checks the inputs, places the devices in guard-ringed groups, routes the channel and lists every primitive with the box it reserves |
 | `draw CELL` | `build/gds/CELL.gds` | runs `klayout -zz` on `klayout/draw_slice.rb`, which draws each primitive from the rule table and stops when a drawn box differs from the reserved one |
+| `qa CELL...` | `build/qa/CELL.lyrdb` | runs the slice QA deck `klayout/qa/slice_qa.lydrc` with `klayout -b` on the GDS and fails on any violation of the template's conventions (`doc/slice_qa.rst`) |
 | `lef CELL` | `build/views/lef/CELL.lef` | writes the CLASS BLOCK abstract |
 | `signoff extract signoff/slices.toml CELL` | `build/extracted/CELL.spice` | extracts the layout with Magic, the netlist that is characterised and signed off |
 | `characterise CELL...` | `build/views/lib/anp_slices_CORNER.lib` | runs ngspice on the extracted netlists at each corner of `signoff/slices.toml` and writes one Liberty file a corner (`doc/characterisation.rst`) |
@@ -49,14 +50,15 @@ make
 make test
 ```
 
-`make` builds every cell from source. `make test` runs the tests and then `signoff run signoff/slices.toml`, and fails if either fails. A test run that collects no test counts as a failure. The Python package and pytest come from `python3 -m pip install -e '.[test]'`, which `.ci/run` runs first, together with the Debian packages it needs. `.ci/run` also checks that the EDA tools and the kit are present, runs `make` and `make test`, and prints `signoff/pending` at the end.
+`make` builds every cell from source. `make test` runs the slice QA deck on every cell, then the tests and `signoff run signoff/slices.toml`, and fails if either fails. A test run that collects no test counts as a failure. The Python package and pytest come from `python3 -m pip install -e '.[test]'`, which `.ci/run` runs first, together with the Debian packages it needs. `.ci/run` also checks that the EDA tools and the kit are present, runs `make` and `make test`, and prints `signoff/pending` at the end.
 
 ## Make targets
 
 | target | action |
 |---|---|
 | `all` | plans, draws, abstracts, extracts and characterises every cell whose sources changed, writes the Verilog views and rebuilds the rule table and the template from the kit under `build/views/` (default) |
-| `test` | `all`, then pytest and the sign-off run |
+| `qa` | draws every cell whose sources changed and runs the slice QA deck on each |
+| `test` | `all` and `qa`, then pytest and the sign-off run |
 | `views` | copies each built view that differs from its committed copy into `lef/`, `lib/`, `verilog/`, `rules/`, `template/` and `benches/` |
 | `corners` | `all`, then `signoff run signoff/slices_pvt.toml` at every process, temperature and supply corner, and writes its report `doc/corners.rst` |
 | `bench` | times planning and drawing of `anp_schmitt33_x1` from a clean build, then characterises it at each corner, and prints the seconds and the number of ngspice runs |
@@ -70,6 +72,14 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 Two configurations include the cells, benches and rows of `signoff/cells.toml`. `signoff/slices.toml` holds the typical and slow corners and the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` holds all 35 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst` run as command benches in both.
 
+The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here:
+
+| fault | patch | caught by |
+|---|---|---|
+| `stale_liberty` | the area in the committed typical Liberty edited by hand | rebuilt |
+| `schmitt_gate_cut` | anp_schmitt33_x1 drawn from a netlist whose feedback gates are cut from X | the row `schmitt33_hysteresis` |
+| `rule_spacing` | Cnt_b lowered from the kit's 0.18 um to 0.15 um in the rule table, planned and drawn for anp_schmitt33_x1 | drc, the kit's Cnt.b |
+
 The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, one row for each open item with its reason. CI prints that list at the end of every run. Rows keyed `slices:` or `slices_pvt:` are items that sign-off judges in the configuration of that name, among them specification rows whose benches are not written yet. Rows keyed `anpitch:` are the project's own (cells, benches and faults not built yet), which sign-off does not read.
 
 ## Repository
@@ -77,7 +87,7 @@ The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed o
 | folder | contents |
 |---|---|
 | `anpitch/` | the Python package: netlist and recipe readers, planner, drawing driver, LEF writer, characteriser, Liberty and Verilog writers, threshold benches and the corner report |
-| `klayout/` | the Ruby macro that draws a plan |
+| `klayout/` | the Ruby macro that draws a plan, and the slice QA deck in `klayout/qa/` |
 | `rules/` | the SG13G2 rule table and its generator |
 | `template/` | the slice template and the reader of the kit's I/O LEF |
 | `cells/` | one folder for each cell, with its netlist, recipe and Verilog model |

@@ -65,10 +65,13 @@ def variables(cell, root=ROOT, rules=None, template=None):
             pins.append(f"{port}:{column(x - width // 2, x + width // 2)}:{edge}")
         used_tracks.add(place["track"])
 
-    free = [column(x - width // 2, x + width // 2) for name, (x, width) in
-            ((name, tuple(nm(value) for value in track)) for name, track in template.tracks.items())
-            if name not in used_tracks]
-    free += [column(nm(x0), nm(x1)) for name, (x0, x1) in template.straps.items() if name not in used_straps]
+    free = []
+    for name, (x, width) in template.tracks.items():
+        if name not in used_tracks:
+            free.append(column(nm(x) - nm(width) // 2, nm(x) + nm(width) // 2))
+    for name, (x0, x1) in template.straps.items():
+        if name not in used_straps:
+            free.append(column(nm(x0), nm(x1)))
 
     return {
         "cell": cell,

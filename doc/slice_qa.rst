@@ -20,6 +20,10 @@ cause, when the GDS, the deck or a rule value is missing, when the deck stops
 on a missing or garbled variable, and when the report lacks a check or cannot
 be read.
 
+anp_schmitt33_x1 passes every check. In the run of ``.ci/run`` on a clean
+clone at commit 6ec253a, ``make qa`` reported no marker for it, and CI fails
+on the first marker of any cell.
+
 Checks
 ------
 

@@ -2,10 +2,9 @@ import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from anpitch import ROOT, cdl, recipe as recipes
+from anpitch import ROOT
 from anpitch.errors import AnpitchError
-from anpitch.rules import RuleTable
-from anpitch.template import Template
+from anpitch.planner import Planner
 
 DECK = ROOT / "klayout" / "qa" / "slice_qa.lydrc"
 CHECKS = ("guard_ring", "ring_metal", "ring_net", "thick_oxide", "nwell_edge", "edge_band", "side_margin",
@@ -25,41 +24,29 @@ def column(x0, x1):
 
 
 def variables(cell, root=ROOT, rules=None, template=None):
-    table = rules or RuleTable.load()
-    template = template or Template.load()
-    folder = Path(root) / "cells" / cell
-    recipe = recipes.load(folder / f"{cell}.toml", cell)
-    circuit = cdl.parse(folder / recipe.netlist, cell)
-    if recipe.kind not in template.budget:
-        raise AnpitchError(f"unknown slice kind '{recipe.kind}'")
-    devices = {device.name: device for device in circuit.devices}
+    # the planner's reader checks the recipe against the netlist, the template and the rule table
+    planning = Planner(cell, rules=rules, template=template, root=root)
+    planning.read()
+    table, template, recipe = planning.table, planning.template, planning.recipe
+    devices = {device.name: device for device in planning.circuit.devices}
 
     # gates a finger each
     gates = {True: 0, False: 0}
-    for device in circuit.devices:
+    for device in devices.values():
         gates[device.hv] += recipe.fingers.get(device.name, device.fingers)
 
     rings = []
     for group in recipe.groups:
-        if group.ring not in template.rings:
-            raise AnpitchError(f"group {group.name} has unknown ring '{group.ring}'")
-        oxides = {devices[name].hv for name in group.devices if name in devices}
-        if len(oxides) != 1:
-            raise AnpitchError(f"group {group.name} needs devices of one oxide")
-        thickness = "hv" if oxides.pop() else "lv"
+        thickness = "hv" if devices[group.devices[0]].hv else "lv"
         rings.append(f"{template.rings[group.ring]['kind']}:{thickness}:{group.supply}")
 
     straps, pins, used_tracks, used_straps = [], [], set(), set()
     for port, place in recipe.ports.items():
         if "strap" in place:
-            if place["strap"] not in template.straps:
-                raise AnpitchError(f"port {port} on unknown strap '{place['strap']}'")
             x0, x1 = (nm(value) for value in template.straps[place["strap"]])
             straps.append(f"{port}:{column(x0, x1)}")
             used_straps.add(place["strap"])
             continue
-        if place["track"] not in template.tracks:
-            raise AnpitchError(f"port {port} on unknown track '{place['track']}'")
         x, width = (nm(value) for value in template.tracks[place["track"]])
         for edge in place["edges"]:
             pins.append(f"{port}:{column(x - width // 2, x + width // 2)}:{edge}")
@@ -77,7 +64,7 @@ def variables(cell, root=ROOT, rules=None, template=None):
         "cell": cell,
         "grid": f"{table.grid:.3f}",
         "width": um(nm(template.width)),
-        "height": um(nm(template.budget[recipe.kind])),
+        "height": um(planning.height),
         "margin": um(nm(template.side_margin)),
         "nwell_edge": um(nm(template.edge_distance("nwell_from_edge", table))),
         "band_width": um(nm(template.edges["band_width"])),

@@ -75,6 +75,8 @@ def load(path, cell):
                       need(table, "devices", here, list))
         if group.row not in ROWS:
             raise AnpitchError(f"{here}: unknown row '{group.row}'")
+        if not group.devices:
+            raise AnpitchError(f"{here}: no devices")
         groups.append(group)
 
     fingers = data.get("fingers", {})

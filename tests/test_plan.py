@@ -10,6 +10,7 @@ import pytest
 from anpitch import ROOT, geometry, planner
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
+from cell_copy import copy_cell
 
 CASES = ROOT / "tests" / "cases"
 BAD = sorted(path.name for path in CASES.iterdir() if (path / "case.toml").exists())
@@ -141,16 +142,6 @@ def test_tracks_follow_vertical_constraints_in_either_order():
     assert planning.assign_tracks(intervals, {("Q", "P")}) == {"Q": 0, "P": 1}
 
 
-def copy_cell(tmp_path, edit_cdl=None, edit_recipe=None):
-    folder = tmp_path / "cells" / CELL
-    shutil.copytree(ROOT / "cells" / CELL, folder)
-    for name, edit in ((f"{CELL}.cdl", edit_cdl), (f"{CELL}.toml", edit_recipe)):
-        if edit:
-            path = folder / name
-            path.write_text(edit(path.read_text()))
-    return tmp_path
-
-
 def stacks_of(root):
     planning = planner.Planner(CELL, root=root)
     planning.plan()
@@ -198,6 +189,13 @@ def test_hv_length_at_the_vddio_limit_is_accepted(tmp_path, device, length):
         return changed
     root = copy_cell(tmp_path, edit_cdl=edit)
     assert stacks_of(root)[device]["lengths"] == [length]
+
+
+def test_empty_group_is_refused(tmp_path):
+    root = copy_cell(tmp_path, edit_recipe=lambda text: text + '\n[[group]]\nname = "spare"\nrow = "top"\n'
+                                                               'ring = "pmos"\nsupply = "VDDIO"\ndevices = []\n')
+    with pytest.raises(AnpitchError, match="group 3: no devices"):
+        planner.Planner(CELL, root=root).plan()
 
 
 def test_thin_oxide_on_vddio_is_refused(tmp_path):

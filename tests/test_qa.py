@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ from anpitch import ROOT, planner, qa
 from anpitch.errors import AnpitchError
 from anpitch.geometry import LAYERS
 from anpitch.rules import RuleTable
+from cell_copy import copy_cell
 
 CELL = "anp_schmitt33_x1"
 STEP = 0.005
@@ -368,15 +368,6 @@ def test_variables_come_from_template_rules_and_recipe(values):
     assert values["free"] == "55.850:56.150,63.850:64.150,9.500:11.500"
 
 
-def copy_cell(tmp_path, edit_cdl=None, edit_recipe=None):
-    folder = tmp_path / "cells" / CELL
-    shutil.copytree(ROOT / "cells" / CELL, folder)
-    for name, edit in ((f"{CELL}.cdl", edit_cdl), (f"{CELL}.toml", edit_recipe)):
-        if edit:
-            (folder / name).write_text(edit((folder / name).read_text()))
-    return tmp_path
-
-
 def test_gate_counts_follow_the_recipe_fingers(tmp_path):
     root = copy_cell(tmp_path, edit_recipe=lambda text: text + "\n[fingers]\nXMP4 = 2\n")
     assert qa.variables(CELL, root=root)["hv_gates"] == "9"
@@ -384,7 +375,7 @@ def test_gate_counts_follow_the_recipe_fingers(tmp_path):
 
 def test_lv_gates_and_rings_are_counted_apart(tmp_path):
     def thin(text):
-        return text.replace("XMN3 VDDIO X n2 VSS sg13_hv_nmos", "XMN3 VDDIO X n2 VSS sg13_lv_nmos")
+        return text.replace("XMN3 VDDIO X n2 VSS sg13_hv_nmos", "XMN3 VSS VSS VSS VSS sg13_lv_nmos")
 
     def split(text):
         return text.replace('devices = ["XMN2", "XMN1", "XMN4", "XMN3"]',
@@ -398,7 +389,7 @@ def test_lv_gates_and_rings_are_counted_apart(tmp_path):
 def test_group_of_mixed_oxide_is_refused(tmp_path):
     root = copy_cell(tmp_path, edit_cdl=lambda text: text.replace("XMN3 VDDIO X n2 VSS sg13_hv_nmos",
                                                                   "XMN3 VDDIO X n2 VSS sg13_lv_nmos"))
-    with pytest.raises(AnpitchError, match="group nmos needs devices of one oxide"):
+    with pytest.raises(AnpitchError, match="group nmos mixes thick and thin oxide"):
         qa.variables(CELL, root=root)
 
 

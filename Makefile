@@ -3,9 +3,15 @@ CONFIG := signoff/slices.toml
 CELLS := anp_schmitt33_x1
 TIMED_CELLS := anp_schmitt33_x1
 THRESHOLD_CELLS := anp_schmitt33_x1
-CORNERS := typical slow
+CONFIG_FILES := $(CONFIG) signoff/slices.limits.toml signoff/cells.toml
 BENCH_CELL := anp_schmitt33_x1
 KIT := $(PDK_ROOT)/ihp-sg13g2
+
+# the Liberty corners are those of the sign-off configuration and the files it includes
+CORNERS := $(shell $(PYTHON) -m anpitch corners $(CONFIG))
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot read the corners of $(CONFIG))
+endif
 
 PLANS := $(CELLS:%=build/plan/%.json)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -41,18 +47,18 @@ $(LEFS): build/views/lef/%.lef: build/gds/%.gds build/plan/%.json $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m anpitch lef $*
 
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/cells.toml
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG_FILES)
 	signoff extract $(CONFIG) $*
 
 # one characterisation a corner, each running its ngspice jobs on every core
-$(LIBS): build/views/lib/anp_slices_%.lib: $(EXTRACTED) $(CELL_SOURCES) $(SHARED_INPUTS) $(SOURCES) $(CONFIG)
+$(LIBS): build/views/lib/anp_slices_%.lib: $(EXTRACTED) $(CELL_SOURCES) $(SHARED_INPUTS) $(SOURCES) $(CONFIG_FILES)
 	$(PYTHON) -m anpitch characterise --corner $* $(TIMED_CELLS)
 
-$(VERILOG): $(LIBS) $(CELL_SOURCES) $(SOURCES) $(CONFIG)
+$(VERILOG): $(LIBS) $(CELL_SOURCES) $(SOURCES) $(CONFIG_FILES)
 	$(PYTHON) -m anpitch verilog $(CELLS)
 
 # typical thresholds, the centres of the windows that the other corners step through
-$(WINDOWS_VIEW): $(THRESHOLD_CELLS:%=build/extracted/%.spice) $(CELL_SOURCES) $(SOURCES) $(CONFIG)
+$(WINDOWS_VIEW): $(THRESHOLD_CELLS:%=build/extracted/%.spice) $(CELL_SOURCES) $(SOURCES) $(CONFIG_FILES)
 	$(PYTHON) -m anpitch thresholds --windows $(THRESHOLD_CELLS)
 
 # kit readers, rebuilt beside the committed copies

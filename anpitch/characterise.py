@@ -5,12 +5,12 @@ import re
 import shutil
 import subprocess
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from anpitch import ROOT, cdl, liberty
+from anpitch.configuration import Corner, read_corners
 from anpitch import recipe as recipes
 from anpitch.errors import AnpitchError
 from anpitch.kit import KIT_NAME
@@ -31,18 +31,6 @@ WAVES = "waves.txt"
 
 class CharacteriseError(AnpitchError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    vddio: float
-
-    def volts(self, domain):
-        return {"vddio": self.vddio, "vdd": self.vdd, "ground": 0.0}[domain]
 
 
 @dataclass
@@ -101,28 +89,7 @@ class Run:
     state: dict = None
 
 
-# corners and cells
-
-def read_corners(config=None):
-    config = Path(config) if config else ROOT / CONFIG
-    try:
-        data = tomllib.loads(config.read_text())
-    except OSError as error:
-        raise CharacteriseError(f"{config}: cannot read ({error.strerror})")
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{config.name}: garbled ({error})")
-    corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                                  float(entry["params"]["vddio"])))
-        except (KeyError, TypeError, ValueError):
-            raise CharacteriseError(f"{config.name}: corner {entry.get('name', '?')} needs name, process, temp, vdd "
-                                    "and params.vddio")
-    if not corners:
-        raise CharacteriseError(f"{config.name}: no [[corner]]")
-    return corners
-
+# cells
 
 def liberty_function(expression, where):
     if not re.fullmatch(r"[\w\s~&|^()!]+", expression):
@@ -198,7 +165,7 @@ def load_cell(name, root=ROOT):
 
 def models(corner):
     return "\n".join([f".lib cornerMOShv.lib mos_{corner.process}", f".lib cornerMOSlv.lib mos_{corner.process}",
-                      ".lib cornerRES.lib res_typ"])
+                      f".lib cornerRES.lib res_{corner.res}"])
 
 
 def source_name(port):
@@ -575,7 +542,8 @@ def characterise(cell_names, corners, root=ROOT, workers=None, runs_root=None):
         libraries[corner.name] = {
             "name": f"anp_slices_{corner.name}",
             "source": "build/extracted/*.spice",
-            "corner": {"name": corner.name, "process": corner.process, "temp": corner.temp, "vdd": corner.vdd},
+            "corner": {"name": corner.name, "process": corner.process, "res": corner.res, "temp": corner.temp,
+                       "vdd": corner.vdd},
             "voltages": supplies,
             "slews": list(SLEWS),
             "loads": list(LOADS),
@@ -591,7 +559,7 @@ def library_path(corner_name, folder=None, root=ROOT):
 
 def write(cell_names, corner_names=None, root=ROOT, out_folder=None, workers=None):
     root = Path(root)
-    corners = read_corners(root / CONFIG)
+    corners = read_corners(root / CONFIG, root)
     if corner_names:
         unknown = [name for name in corner_names if name not in {corner.name for corner in corners}]
         if unknown:

@@ -4,7 +4,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from anpitch import ROOT, characterise, lef, liberty, planner, qa, report, thresholds, verilog
+from anpitch import ROOT, characterise, configuration, lef, liberty, planner, qa, report, thresholds, verilog
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -152,8 +152,14 @@ def main(argv=None):
     summary.add_argument("config", type=Path, help="sign-off configuration, such as signoff/slices_pvt.toml")
     summary.add_argument("--run", type=Path, help="run folder (default build/signoff/<config stem>)")
     summary.add_argument("--out", type=Path, help="report file (default doc/corners.rst)")
+    listing = commands.add_parser("corners", help="print the corner names of a sign-off configuration")
+    listing.add_argument("config", type=Path, nargs="?", default=ROOT / characterise.CONFIG,
+                         help=f"sign-off configuration (default {characterise.CONFIG})")
     args = parser.parse_args(argv)
     try:
+        if args.command == "corners":
+            print(" ".join(corner.name for corner in configuration.read_corners(args.config)))
+            return 0
         if args.command == "thresholds":
             return threshold_figures(args)
         if args.command == "qa":

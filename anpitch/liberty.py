@@ -407,7 +407,7 @@ def render(library):
     vdd = written(finite("corner vdd", corner["vdd"]))
 
     lines = [
-        f'comment : "corner {corner["name"]}, process {corner["process"]}";',
+        f'comment : "corner {corner["name"]}, process {corner["process"]}, resistors res_{corner["res"]}";',
         "delay_model : table_lookup;",
         'time_unit : "1ns";',
         'voltage_unit : "1V";',

@@ -4,13 +4,11 @@ import math
 import os
 import re
 import textwrap
-import tomllib
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT
-from anpitch.characterise import read_corners
+from anpitch import ROOT, configuration
 from anpitch.errors import AnpitchError
 from anpitch.rules import shown_path
 
@@ -28,36 +26,17 @@ class Row:
 
 # configuration
 
-def read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise AnpitchError(f"{shown_path(path)}: cannot read ({error.strerror})")
-    except tomllib.TOMLDecodeError as error:
-        raise AnpitchError(f"{shown_path(path)}: garbled ({error})")
-
-
-def sources(config, root=ROOT):
-    """The configuration and the files it includes, which sign-off reads from the project's root."""
-    names = read_toml(config).get("include", [])
-    names = [names] if isinstance(names, str) else names
-    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-        raise AnpitchError(f"{shown_path(config)}: include is neither a file name nor a list of them")
-    return [Path(config), *(Path(root) / name for name in names)]
-
-
-def read_rows(paths):
+def read_rows(config, root=ROOT):
     rows = {}
-    for path in paths:
-        for entry in read_toml(path).get("spec", []):
-            if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) \
-                    or not isinstance(entry.get("figure"), str) or "." not in entry["figure"]:
-                raise AnpitchError(f"{shown_path(path)}: each [[spec]] needs a name and a figure BENCH.FIGURE")
-            cell = entry.get("cell") or entry["figure"].split(".")[0]
-            rows[entry["name"]] = Row(entry["name"], str(cell), str(entry.get("unit", "")),
-                                      bool(entry.get("stretch", False)))
+    for path, entry in configuration.rows(config, root):
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) \
+                or not isinstance(entry.get("figure"), str) or "." not in entry["figure"]:
+            raise AnpitchError(f"{shown_path(path)}: each [[spec]] needs a name and a figure BENCH.FIGURE")
+        cell = entry.get("cell") or entry["figure"].split(".")[0]
+        rows[entry["name"]] = Row(entry["name"], str(cell), str(entry.get("unit", "")),
+                                  bool(entry.get("stretch", False)))
     if not rows:
-        raise AnpitchError(f"no [[spec]] in {', '.join(shown_path(path) for path in paths)}")
+        raise AnpitchError(f"no [[spec]] in {shown_path(config)} or its included files")
     return rows
 
 
@@ -196,7 +175,13 @@ def cell_section(cell, rows, corners, values):
     return [*heading(escape(cell), "-"), *table(header, body), *paragraph(" ".join(notes))]
 
 
-def misses(report, rows, corners, values):
+def unmeasured_section(cells):
+    body = [[escape(cell), ", ".join(escape(row.name) for row in cell_rows)] for cell, cell_rows in cells.items()]
+    text = "No row of these cells has a value at any corner of the run."
+    return [*heading("Cells without values", "-"), *paragraph(text), *table(["cell", "rows"], body)]
+
+
+def misses(report, rows, corners, values, unmeasured):
     lines = []
     for check, result in report["checks"].items():
         for item in result["items"]:
@@ -221,6 +206,8 @@ def misses(report, rows, corners, values):
         raise AnpitchError(f"the spec check has no note of the stretch row {unnoted[0]}")
 
     for row in rows.values():
+        if row.cell in unmeasured:
+            continue
         absent = [literal(corner.name) for corner in corners if (row.name, corner.name) not in values]
         if len(absent) == len(corners):
             lines.append(f"- {literal(row.name)} has no value at any corner.")
@@ -232,12 +219,12 @@ def misses(report, rows, corners, values):
     return lines + [""]
 
 
-def render(run, config, commit, date, rows=None, root=ROOT):
+def render(run, config, commit, date, root=ROOT):
     run = Path(run)
     if not run.is_dir():
         raise AnpitchError(f"{shown_path(run)}: no such sign-off run folder")
-    corners = read_corners(config)
-    rows = read_rows(rows if rows is not None else sources(config, root))
+    corners = configuration.read_corners(config, root)
+    rows = read_rows(config, root)
     report = read_report(run)
     values = read_values(run, {corner.name for corner in corners}, rows)
 
@@ -263,13 +250,18 @@ def render(run, config, commit, date, rows=None, root=ROOT):
         body.append([escape(name), escape(check["status"]), f"{passed} of {len(items)}" if items else "no items"])
     lines += table(["check", "status", "items passed"], body)
 
-    # one table a cell
+    # one table a cell that has a value
     cells = {}
     for row in rows.values():
         cells.setdefault(row.cell, []).append(row)
+    unmeasured = {cell: cell_rows for cell, cell_rows in cells.items()
+                  if not any((row.name, corner.name) in values for row in cell_rows for corner in corners)}
     for cell, cell_rows in cells.items():
-        lines += cell_section(cell, cell_rows, corners, values)
+        if cell not in unmeasured:
+            lines += cell_section(cell, cell_rows, corners, values)
+    if unmeasured:
+        lines += unmeasured_section(unmeasured)
 
     lines += heading("Misses", "-")
-    lines += misses(report, rows, corners, values)
+    lines += misses(report, rows, corners, values, unmeasured)
     return "\n".join(lines[:-1]) + "\n"

@@ -437,7 +437,7 @@ def bench_from_signoff(cell):
 
 
 def bench_from_build(cell, corner_name, root=ROOT):
-    corners = {corner.name: corner for corner in characterise.read_corners(Path(root) / characterise.CONFIG)}
+    corners = {corner.name: corner for corner in characterise.read_corners(Path(root) / characterise.CONFIG, root)}
     if corner_name not in corners:
         raise ThresholdError(f"no corner {corner_name} in {characterise.CONFIG}")
     corner = corners[corner_name]

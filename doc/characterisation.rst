@@ -4,9 +4,11 @@ Characterisation
 The timing and power views of every slice with logic are measured by
 ``python3 -m anpitch characterise`` (``anpitch/characterise.py``) on the
 netlist that ``signoff extract signoff/slices.toml CELL`` writes to
-``build/extracted/CELL.spice``, at each corner of ``signoff/slices.toml``. The
-models are the kit's ``mos_PROCESS`` sections of ``cornerMOShv.lib`` and
-``cornerMOSlv.lib`` with ``res_typ``, and the supplies are set by the domain of
+``build/extracted/CELL.spice``, at each corner of ``signoff/slices.toml`` and
+the files it includes. The models are the kit's ``mos_PROCESS`` sections of
+``cornerMOShv.lib`` and ``cornerMOSlv.lib`` and the corner's resistor section
+of ``cornerRES.lib`` (``res_wcs`` at the slow corner, ``res_typ`` where a
+corner names none), and the supplies are set by the domain of
 each port in the recipe: VDDIO at the corner's ``vddio`` parameter, VDD at its
 ``vdd`` and VSS at 0 V. One Liberty file a corner is written to
 ``build/views/lib/anp_slices_CORNER.lib``, and ``make views`` copies it to

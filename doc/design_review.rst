@@ -128,10 +128,13 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        demonstrator).
    * - Case 2. No corner moves the rppd resistor
      - medium
-     - The rows of anp_secprot and anp_instack run with rppd at res bcs and res
-       wcs, combined with each MOS, temperature and supply corner.
-     - Covered by a later part (the rows of anp_secprot and of the
-       demonstrator, and ``make corners``).
+     - The anp_secprot bench prints its resistance at res_bcs, res_typ and
+       res_wcs whatever the corner loads, and the slow corner loads res_wcs,
+       at which the stack's thresholds are worst (Lock L2 below).
+     - The locked rows ``secprot_resistance_bcs``, ``secprot_resistance_typ``
+       and ``secprot_resistance_wcs``, and the demonstrator's rows at the slow
+       corner. Both cells are not built, so their rows stand in
+       ``signoff/pending``.
    * - Case 3. The pad node cannot pass through the Schmitt slice
      - high
      - A of anp_schmitt33_x1 has a pin on both the bottom and the top edge,
@@ -155,3 +158,64 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        corners``, which reached 1.77 V and 1.02 V. The schematic was sized to
        them at 19 points with ``python3 benches/schmitt_dc.py --all``, a design
        run and no pass mark.
+
+Review of the locked rows
+-------------------------
+
+The locked file ``signoff/slices.limits.toml`` was reviewed once more before it
+was handed on, against the specification and sign-off's rules, with each row
+worked at its worst corner ("Design review of the first plan", section
+"Review of the locked rows"). Its findings are named L1 to L5 there, and are
+prefixed with "Lock" here to keep them apart from the findings above. The file
+was fixed before it was copied into the project, so each fix below is in the
+locked rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 37 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - Lock L1. The margin rows never ran at a corner's own supplies
+     - medium
+     - The margin rows run at every corner's own temperature and supplies, and
+       the contention rows on the same figures keep the points VDD 1.08 V and
+       VDDIO 3.6 V at -40 and 125 C.
+     - The rows ``up12_margin_rise``, ``up12_margin_fall``,
+       ``up12_contention_rise`` and ``up12_contention_fall`` and their
+       ``up12dd`` pairs. The cells are not built, so each row stands in
+       ``signoff/pending`` (``slices:spec:up12_margin_rise`` and the rest).
+   * - Lock L2. The low resistor corner was never loaded
+     - medium
+     - The protection bench prints the resistance at res_bcs, res_typ and
+       res_wcs itself, one row each. The slow corner loads res_wcs, at which
+       the stack's thresholds are worst.
+     - The rows ``secprot_resistance_bcs``, ``secprot_resistance_typ`` and
+       ``secprot_resistance_wcs``, pending while anp_secprot is not built. Every
+       deck of the characteriser and the threshold benches loads its corner's
+       resistor section, and ``tests/test_configuration.py`` simulates an rppd
+       of 1 by 2 um at each section against the kit's sheet resistances
+       (within 2 %, with the sections about 10 % apart).
+   * - Lock L3. The hv half of the stress rule had no row
+     - medium
+     - Every two-supply cell and the stack have an ``hv_over_v`` row, the
+       largest terminal-pair voltage of any hv device less the corner's VDDIO,
+       in whole mV, at most 0.
+     - The rows ``down33_stress_hv``, ``up12_stress_hv``,
+       ``up12dd_stress_hv`` and ``instack_stress_hv``, pending with the device
+       stress bench (``anpitch:bench:stress``).
+   * - Lock L4. Liberty paths were locked
+     - low
+     - The locked corners name no Liberty file, and ``signoff/slices.toml``
+       adds ``lib`` to each by a corner entry of the same name.
+     - ``signoff/slices.toml`` and ``signoff/slices_pvt.toml``, sign-off's lock
+       and rebuilt checks, and ``tests/test_configuration.py``, which holds a
+       Liberty file added to an included corner and refuses any other key.
+   * - Lock L5. Healthy leakage fails the unit check of the static rows
+     - low
+     - The static benches list their figures in ``as_printed``.
+     - The static-current rows of anp_down33_x1, anp_up12_x1 and anp_up12dd_x1,
+       pending while their benches are not written
+       (``slices:spec:down33_static_vddio`` and the rest).

@@ -68,69 +68,133 @@ Cells
      - not built
      - PAD (bottom), Y (top)
 
-Rows
-----
+Corners and rows
+----------------
+
+The CI corners and every row below that a bench measures are locked in
+``signoff/slices.limits.toml``, a copy of the specification's locked file that is committed as it
+is and never edited. Sign-off's lock check compares the copy with the specification's file, and
+both ``signoff/slices.toml`` and ``signoff/slices_pvt.toml`` include it. This section is the reading
+of the locked file. A limit that a cell cannot meet stays failing, with its figure in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 10 10 14 32
+
+   * - Corner
+     - Process
+     - Temp
+     - VDD
+     - VDDIO
+     - Resistors
+     - Run
+   * - typical
+     - tt
+     - 27 C
+     - 1.2 V
+     - 3.3 V
+     - res_typ
+     - CI and ``make corners``
+   * - slow
+     - ss
+     - 125 C
+     - 1.08 V
+     - 3.0 V
+     - res_wcs
+     - CI and ``make corners``
+
+The locked corners name no Liberty file, so the configurations add ``lib`` to each by a corner
+entry of the same name. ``signoff/slices_pvt.toml`` adds the other 33 corners of ``make corners``:
+tt at -40 and 125 C at nominal supplies, and each of ss, ff, sf and fs at -40 and 125 C with each
+pairing of VDD (1.08 V, 1.32 V) and VDDIO (3.0 V, 3.6 V), all at res_typ. Every deck that anpitch
+writes loads the resistor section of its corner from ``cornerRES.lib``.
 
 Each row holds at every corner that is run, on extracted netlists. The LVCMOS33 limits come from the
 input-level table of the input receiver lesson.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 20 20 35 25
 
    * - Row
      - Cell
      - Limit
+     - Locked rows
    * - VIH, VIL, hysteresis
      - anp_schmitt33_x1
      - VIH at most 2.0 V, VIL at least 0.8 V (LVCMOS33), and within those VIH at most 1.88 V and
        VIL at least 0.92 V, hysteresis at least 0.2 V. The trigger alone keeps
        105 mV and one 10 mV step inside the LVCMOS33 limits, which is the widening that the keeper
        (at most 150 uA) can cause through the isolation resistor (at most 700 Ohm) in the stack.
+     - ``schmitt33_vih``, ``schmitt33_vil``, ``schmitt33_vih_budget``, ``schmitt33_vil_budget``,
+       ``schmitt33_hysteresis``
    * - VIH, VIL, hysteresis
      - anp_down33_x1
      - VIH at most 2.0 V, VIL at least 0.8 V, hysteresis at least 0.2 V
+     - ``down33_vih``, ``down33_vil``, ``down33_hysteresis``
    * - VIH, VIL, hysteresis at PAD
      - anp_instack
-     - VIH at most 2.0 V, VIL at least 0.8 V, hysteresis at least 0.2 V, with rppd at its low
-       (res_bcs) and high (res_wcs) corner combined with each MOS, temperature and supply corner
+     - VIH at most 2.0 V, VIL at least 0.8 V, hysteresis at least 0.2 V, with the keeper in place.
+       The thresholds are worst at res_wcs, which the slow corner loads.
+     - ``instack_vih``, ``instack_vil``, ``instack_hysteresis``
    * - ramp agreement
      - anp_schmitt33_x1, anp_down33_x1
      - the first crossings of a 10 mV per 2T ramp within 10 mV of the stepped Vt+ and Vt-
+     - ``schmitt33_ramp_gap_rise``, ``schmitt33_ramp_gap_fall``, ``down33_ramp_gap_rise``,
+       ``down33_ramp_gap_fall``
    * - DC resistance
      - anp_secprot
-     - 400 Ohm to 700 Ohm from PAD to Y, at res_bcs, res_typ and res_wcs
+     - 400 Ohm to 700 Ohm from PAD to Y at res_bcs, res_typ and res_wcs. The bench prints all
+       three, whatever section the corner loads, because no CI corner loads res_bcs.
+     - ``secprot_resistance_bcs``, ``secprot_resistance_typ``, ``secprot_resistance_wcs``
    * - switching margin
      - anp_up12_x1, anp_up12dd_x1
      - both edges within 5 ns, the output rising to 90 % and falling to 10 % of VDDIO, each from the
-       settled opposite state, with each pull-down at 0.8 of its drawn width, at VDD 1.08 V and
-       VDDIO 3.6 V, at -40 C and 125 C
+       settled opposite state, with each pull-down at 0.8 of its drawn width, at every corner's own
+       temperature and supplies
+     - ``up12_margin_rise``, ``up12_margin_fall``, ``up12dd_margin_rise``, ``up12dd_margin_fall``
+   * - contention
+     - anp_up12_x1, anp_up12dd_x1
+     - the same edges within 5 ns at the contention points, VDD 1.08 V and VDDIO 3.6 V at -40 C and
+       at 125 C, at each corner
+     - ``up12_contention_rise``, ``up12_contention_fall``, ``up12dd_contention_rise``,
+       ``up12dd_contention_fall``
    * - hold current
      - anp_keeper33
-     - at least 25 uA sunk at 0.8 V and sourced at 2.0 V, at most 150 uA to overdrive
+     - at least 25 uA sunk at 0.8 V and sourced at 2.0 V with S following A, at most 150 uA to
+       overdrive
+     - ``keeper33_sink``, ``keeper33_source``, ``keeper33_overdrive``
    * - pull resistance
      - anp_pullup33, anp_pulldown33
-     - 50 kOhm to 200 kOhm at the pad
+     - 50 kOhm to 200 kOhm at the pad, from the pad current at 0 V and at VDDIO
+     - ``pullup33_resistance``, ``pulldown33_resistance``
    * - leakage
      - anp_secprot
-     - at most 1 nA from Y at VDDIO and at 0 V
+     - at most 1 nA into Y, held at VDDIO and at 0 V
+     - ``secprot_leakage``
    * - static current
      - anp_up12_x1, anp_up12dd_x1, anp_down33_x1
      - at most 1 uA from each supply with the input held at either level
+     - ``*_static_vddio``, ``*_static_vdd``
    * - device stress
-     - every cell with lv devices on a two-supply slice
-     - no lv device above 1.65 V gate to source or gate to drain, no hv device above the corner's
-       VDDIO on any terminal pair
+     - every cell with lv devices on a two-supply slice, and anp_instack
+     - no lv device above 1.65 V gate to source or gate to drain over a full input swing, and no hv
+       device above the corner's VDDIO on any terminal pair. The hv figure is the largest
+       terminal-pair voltage less the corner's VDDIO in whole mV, at most 0.
+     - ``*_stress_lv``, ``*_stress_hv``
    * - VIH, VIL, hysteresis
      - anp_schmitt12_x1
      - VIH at most 0.65 VDD, VIL at least 0.35 VDD, hysteresis at least 0.1 V
+     - ``schmitt12_vih``, ``schmitt12_vil``, ``schmitt12_hysteresis``
    * - logic
      - every cell with logic
      - sign-off's logic check at the typical and the slow corner
+     - none, because logic is a check of its own
 
-The rows of built cells are ``[[spec]]`` entries of ``signoff/cells.toml``. The VIH, VIL,
-hysteresis and ramp rows of anp_schmitt33_x1 are measured by the threshold benches of
-``thresholds.rst``, which add a row that allows no missed window and stretch rows under ground
-bounce. Rows of cells that are not built, and rows whose benches are not written, stand in
-``signoff/pending``. The simulations behind the rules for anp_down33_x1, the rppd corners and the
-switching margin are in ``doc/review_cases.rst``.
+``signoff/cells.toml`` lists the cells, their benches and the project's own rows, which the locked
+file does not hold: the row that allows no missed threshold window and the stretch rows under
+ground bounce of ``thresholds.rst``. Locked rows of cells and benches that are not built yet stand
+in ``signoff/pending`` under ``slices:spec:ROW`` and ``slices_pvt:spec:ROW``. The simulations behind
+the rules for anp_down33_x1, the rppd corners and the switching margin are in
+``doc/review_cases.rst``.

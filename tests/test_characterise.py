@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from anpitch import ROOT, characterise
-from anpitch.characterise import CharacteriseError, Corner
+from anpitch.characterise import CharacteriseError
+from anpitch.configuration import Corner
 
 NAMES = ["v(a)", "v(y)", "i(v_a)", "i(v_vddio)", "i(v_vss)"]
 TYPICAL = Corner("typical", "tt", 27.0, 1.2, 3.3)
@@ -254,19 +255,6 @@ def test_garbled_function_fails(tmp_path):
 
 # corners and runs
 
-def test_corners_of_the_sign_off_configuration():
-    corners = characterise.read_corners(ROOT / "signoff" / "slices.toml")
-    assert [(corner.name, corner.process, corner.vdd, corner.vddio, corner.temp) for corner in corners] == [
-        ("typical", "tt", 1.2, 3.3, 27.0), ("slow", "ss", 1.08, 3.0, 125.0)]
-
-
-def test_corner_without_vddio_fails(tmp_path):
-    config = tmp_path / "slices.toml"
-    config.write_text('[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
-    with pytest.raises(CharacteriseError, match="params.vddio"):
-        characterise.read_corners(config)
-
-
 def test_missing_extraction_fails(tmp_path):
     for name in ("cdl", "toml", "v"):
         source = ROOT / "cells" / "anp_schmitt33_x1" / f"anp_schmitt33_x1.{name}"
@@ -286,6 +274,17 @@ def test_leakage_deck_sets_every_port(tmp_path):
     deck = characterise.leakage_deck(leakage_run(tmp_path))
     assert "v_vddio VDDIO 0 3.3" in deck and "v_vss VSS 0 0" in deck and "v_a A 0 0" in deck
     assert "print i(v_vddio)" in deck
+
+
+def test_decks_of_the_slow_corner_load_res_wcs(tmp_path):
+    slow = Corner("slow", "ss", 125.0, 1.08, 3.0, "wcs")
+    cell = cell_view()
+    arc = characterise.arcs_of(cell)[0]
+    decks = [characterise.leakage_deck(characterise.Run(slow, cell, tmp_path / "leak", state={"A": 0})),
+             characterise.transient_deck(characterise.Run(slow, cell, tmp_path / "edge", arc, {}, 0.2e-9, 1e-15))]
+    for deck in decks:
+        assert ".lib cornerRES.lib res_wcs" in deck.splitlines()
+        assert "res_typ" not in deck
 
 
 @pytest.mark.ngspice

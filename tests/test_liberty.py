@@ -27,7 +27,7 @@ def sample():
     return {
         "name": "anp_slices_typical",
         "source": "build/extracted/*.spice",
-        "corner": {"name": "typical", "process": "tt", "temp": 27.0, "vdd": 1.2},
+        "corner": {"name": "typical", "process": "tt", "res": "typ", "temp": 27.0, "vdd": 1.2},
         "voltages": {"VDDIO": 3.3, "VDD": 1.2, "VSS": 0.0},
         "slews": list(SLEWS),
         "loads": list(LOADS),

@@ -67,7 +67,9 @@ def test_checks_in_report_order(run):
 
 
 def test_rows_come_from_the_included_file():
-    assert report.sources(CONFIG) == [CONFIG, FIXTURES / "cells.toml"]
+    assert [path for path, _ in report.configuration.files(CONFIG)] == [FIXTURES / "cells.toml", CONFIG]
+    assert set(report.read_rows(CONFIG)) == {"schmitt33_vih", "schmitt33_vil_budget", "schmitt33_windows_missed",
+                                             "schmitt33_hysteresis_bounce"}
 
 
 # corner tables
@@ -89,6 +91,20 @@ def test_missing_corner_shows_none_and_is_listed(run):
     text = render(run)
     assert corner_lines(text)[2][5:] == ["none", "1.09", "0.0", "0.36"]
     assert "- ``schmitt33_vih`` has no value at ``slow``." in section(text, "Misses")
+
+
+def test_cell_without_values_gets_no_table(run, tmp_path):
+    config = tmp_path / "unbuilt.toml"
+    config.write_text('include = "tests/fixtures/corners/corners.toml"\n'
+                      '[[spec]]\nname = "down33_vih"\nfigure = "down33_thresholds.vih"\ncell = "anp_down33_x1"\n'
+                      'max = 2.0\nunit = "V"\n')
+    text = report.render(run, config, COMMIT, DATE)
+    assert "anp_down33_x1\n-------------" not in text
+    assert section(text, "Cells without values")[1:] == [
+        "=============  ==========", "cell           rows", "=============  ==========",
+        "anp_down33_x1  down33_vih", "=============  =========="]
+    assert not any("down33" in line for line in section(text, "Misses"))
+    assert len(corner_lines(text)) == 3
 
 
 # misses

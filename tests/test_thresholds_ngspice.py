@@ -62,3 +62,10 @@ def test_ground_bounce_of_the_fixture_is_l_di_dt(tmp_path):
     hand = thresholds.PIN_INDUCTANCE * thresholds.AGGRESSOR / thresholds.AGGRESSOR_EDGE
     assert thresholds.bounce_peak(bounced) == pytest.approx(hand, rel=0.3)
     assert thresholds.bounce_peak(quiet) < 0.01 * hand
+
+
+def test_bench_of_the_slow_corner_loads_res_wcs():
+    assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run make first"
+    bench, _ = thresholds.bench_from_build(CELL, "slow")
+    assert ".lib cornerRES.lib res_wcs" in bench.header.splitlines()
+    assert "res_typ" not in bench.header

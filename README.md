@@ -21,7 +21,7 @@ The flow runs in these steps, each a subcommand of `python3 -m anpitch` or a `si
 | `qa CELL...` | `build/qa/CELL.lyrdb` | runs the slice QA deck `klayout/qa/slice_qa.lydrc` with `klayout -b` on the GDS and fails on any violation of the template's conventions (`doc/slice_qa.rst`) |
 | `lef CELL` | `build/views/lef/CELL.lef` | writes the CLASS BLOCK abstract |
 | `signoff extract signoff/slices.toml CELL` | `build/extracted/CELL.spice` | extracts the layout with Magic, the netlist that is characterised and signed off |
-| `characterise CELL...` | `build/views/lib/anp_slices_CORNER.lib` | runs ngspice on the extracted netlists at each corner of `signoff/slices.toml` and writes one Liberty file a corner (`doc/characterisation.rst`) |
+| `characterise CELL...` | `build/views/lib/anp_slices_CORNER.lib` | runs ngspice on the extracted netlists at each corner of `signoff/slices.toml` and its included files, and writes one Liberty file a corner (`doc/characterisation.rst`) |
 | `verilog CELL...` | `build/views/verilog/anp_slices.v` | joins the Verilog models and adds a specify block of each arc, with delays from the Liberty tables |
 | `thresholds --windows CELL...` | `build/views/benches/windows.toml` | runs the staircase on the extracted netlists at the typical corner and writes the thresholds that centre the windows of the other corners (`doc/thresholds.rst`) |
 | sign-off | `build/signoff/slices/` | `signoff run signoff/slices.toml` |
@@ -70,7 +70,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 ## Sign-off
 
-Two configurations include the cells, benches and rows of `signoff/cells.toml`. `signoff/slices.toml` holds the typical and slow corners and the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` holds all 35 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst` run as command benches in both.
+The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst` run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
 The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here:
 
@@ -80,7 +80,7 @@ The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that 
 | `schmitt_gate_cut` | anp_schmitt33_x1 drawn from a netlist whose feedback gates are cut from X | the row `schmitt33_hysteresis` |
 | `rule_spacing` | Cnt_b lowered from the kit's 0.18 um to 0.15 um in the rule table, planned and drawn for anp_schmitt33_x1 | drc, the kit's Cnt.b |
 
-The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, one row for each open item with its reason. CI prints that list at the end of every run. Rows keyed `slices:` or `slices_pvt:` are items that sign-off judges in the configuration of that name, among them specification rows whose benches are not written yet. Rows keyed `anpitch:` are the project's own (cells, benches and faults not built yet), which sign-off does not read.
+The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, one row for each open item with its reason. CI prints that list at the end of every run. Rows keyed `slices:` or `slices_pvt:` are items that sign-off judges in the configuration of that name, among them the locked rows of cells and benches not built yet (`slices:spec:ROW`). Rows keyed `anpitch:` are the project's own (cells, benches and faults not built yet), which sign-off does not read.
 
 ## Repository
 

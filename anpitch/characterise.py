@@ -10,8 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from anpitch import ROOT, cdl, liberty
-from anpitch.configuration import Corner, read_corners
 from anpitch import recipe as recipes
+from anpitch.configuration import Corner, read_corners
 from anpitch.errors import AnpitchError
 from anpitch.kit import KIT_NAME
 from anpitch.template import Template

@@ -39,7 +39,7 @@ def draw(cell):
 
 
 def timing_models(cells, out=None):
-    corners = characterise.read_corners(ROOT / characterise.CONFIG)
+    corners = configuration.read_corners(ROOT / characterise.CONFIG)
     typical = next((corner.name for corner in corners if corner.process == "tt"), corners[0].name)
     libraries = []
     for corner in corners:

@@ -58,9 +58,11 @@ def files(config, root=ROOT, parents=()):
             raise ConfigurationError(f"{shown_path(config)}: the included file {name} cannot be read")
         branch = files(path, root, (*parents, config.resolve()))
         (limits if any(part.name.endswith(".limits.toml") for part, _ in branch) else others).append(branch)
-    merged = []
-    for branch in limits + others:
-        merged += [(path, table) for path, table in branch if path.resolve() not in {seen.resolve() for seen, _ in merged}]
+    merged, seen = [], set()
+    for path, table in [part for branch in limits + others for part in branch]:
+        if path.resolve() not in seen:
+            seen.add(path.resolve())
+            merged.append((path, table))
     return merged + [(config, data)]
 
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise
+from anpitch import ROOT, characterise, configuration
 from anpitch import recipe as recipes
 from anpitch.errors import AnpitchError
 
@@ -417,7 +417,7 @@ def load_bench(cell, corner, header, netlist, root=ROOT):
 
 def signoff_corner():
     try:
-        return characterise.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+        return configuration.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
                                    float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
                                    float(os.environ["SIGNOFF_VDDIO"]))
     except KeyError as error:
@@ -437,7 +437,8 @@ def bench_from_signoff(cell):
 
 
 def bench_from_build(cell, corner_name, root=ROOT):
-    corners = {corner.name: corner for corner in characterise.read_corners(Path(root) / characterise.CONFIG, root)}
+    corners = configuration.read_corners(Path(root) / characterise.CONFIG, root)
+    corners = {corner.name: corner for corner in corners}
     if corner_name not in corners:
         raise ThresholdError(f"no corner {corner_name} in {characterise.CONFIG}")
     corner = corners[corner_name]

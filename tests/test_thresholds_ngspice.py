@@ -1,6 +1,6 @@
 import pytest
 
-from anpitch import ROOT, characterise, thresholds
+from anpitch import ROOT, characterise, configuration, thresholds
 
 CELL = "anp_schmitt33_x1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
@@ -11,7 +11,8 @@ pytestmark = pytest.mark.ngspice
 
 
 def typical_corner():
-    return next(corner for corner in characterise.read_corners() if corner.name == thresholds.TYPICAL)
+    corners = configuration.read_corners(ROOT / characterise.CONFIG)
+    return next(corner for corner in corners if corner.name == thresholds.TYPICAL)
 
 
 def dc_vt_plus(folder, corner):

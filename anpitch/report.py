@@ -176,9 +176,12 @@ def cell_section(cell, rows, corners, values):
 
 
 def unmeasured_section(cells):
-    body = [[escape(cell), ", ".join(escape(row.name) for row in cell_rows)] for cell, cell_rows in cells.items()]
-    text = "No row of these cells has a value at any corner of the run."
-    return [*heading("Cells without values", "-"), *paragraph(text), *table(["cell", "rows"], body)]
+    lines = [*heading("Cells without values", "-"), *paragraph("No row of these cells has a value at any corner of "
+                                                                  "the run.")]
+    for cell, cell_rows in cells.items():
+        text = f"- {escape(cell)}: {', '.join(literal(row.name) for row in cell_rows)}"
+        lines += textwrap.wrap(text, 79, subsequent_indent="  ", break_long_words=False, break_on_hyphens=False)
+    return lines + [""]
 
 
 def misses(report, rows, corners, values, unmeasured):

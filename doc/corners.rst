@@ -8,9 +8,9 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: ee476d3
+:Commit: b78630a
 :Date: 2026-12-20
-:Verdict: PASS
+:Verdict: OPEN
 
 Checks
 ------
@@ -18,7 +18,7 @@ Checks
 ========  ======  ============
 check     status  items passed
 ========  ======  ============
-lock      n/a     no items
+lock      pass    1 of 1
 drc       pass    1 of 1
 abutment  n/a     no items
 lvs       pass    2 of 2
@@ -29,7 +29,7 @@ routed    n/a     no items
 logic     pass    38 of 38
 liberty   pass    19 of 19
 arcs      pass    18 of 18
-spec      pass    8 of 8
+spec      open    8 of 50
 rebuilt   pass    7 of 7
 goals     n/a     no items
 faults    n/a     no items
@@ -41,14 +41,14 @@ anp_schmitt33_x1
 ================  =======  ========  =======  =========  ====  ====  ==========  ==========  ==========  =============  =============  ==============  ==========  ==========  =================
 corner            process  temp (C)  VDD (V)  VDDIO (V)  vih   vil   hysteresis  vih_budget  vil_budget  ramp_gap_rise  ramp_gap_fall  windows_missed  vih_bounce  vil_bounce  hysteresis_bounce
 ================  =======  ========  =======  =========  ====  ====  ==========  ==========  ==========  =============  =============  ==============  ==========  ==========  =================
-tt_m40            tt       -40       1.20     3.30       1.6   1.14  0.44        1.6         1.14        0.0049         0.0023         0.0             1.56        1.18        0.36
 typical           tt       27        1.20     3.30       1.62  1.16  0.44        1.62        1.16        0.0074         0.0044         0.0             1.58        1.2         0.36
+slow              ss       125       1.08     3.00       1.53  1.09  0.42        1.53        1.09        0.0024         0.006          0.0             1.5         1.12        0.36
+tt_m40            tt       -40       1.20     3.30       1.6   1.14  0.44        1.6         1.14        0.0049         0.0023         0.0             1.56        1.18        0.36
 tt_125            tt       125       1.20     3.30       1.63  1.19  0.42        1.63        1.19        0.0025         0.0043         0.0             1.6         1.22        0.36
 ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.52  1.05  0.45        1.52        1.05        0.003          0.0074         0.0             1.48        1.09        0.37
 ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.71  1.23  0.46        1.71        1.23        0.002          0.0005         0.0             1.67        1.27        0.38
 ss_m40_1v32_3v00  ss       -40       1.32     3.00       1.52  1.05  0.45        1.52        1.05        0.003          0.0074         0.0             1.48        1.09        0.37
 ss_m40_1v32_3v60  ss       -40       1.32     3.60       1.71  1.23  0.46        1.71        1.23        0.002          0.0005         0.0             1.67        1.27        0.38
-slow              ss       125       1.08     3.00       1.53  1.09  0.42        1.53        1.09        0.0024         0.006          0.0             1.5         1.12        0.36
 ss_125_1v08_3v60  ss       125       1.08     3.60       1.76  1.29  0.45        1.76        1.29        0.0062         0.0026         0.0             1.73        1.31        0.4
 ss_125_1v32_3v00  ss       125       1.32     3.00       1.53  1.09  0.42        1.53        1.09        0.0024         0.006          0.0             1.5         1.12        0.36
 ss_125_1v32_3v60  ss       125       1.32     3.60       1.76  1.29  0.45        1.76        1.29        0.0062         0.0026         0.0             1.73        1.31        0.4
@@ -83,8 +83,67 @@ sign-off printed in ``spec/values.csv``. Values are in V, except
 ``windows_missed``, which has no unit. ``vih_bounce``, ``vil_bounce`` and
 ``hysteresis_bounce`` are stretch rows, which gate nothing.
 
+Cells without values
+--------------------
+
+No row of these cells has a value at any corner of the run.
+
+================  ==================================================================================================================================================================
+cell              rows
+================  ==================================================================================================================================================================
+anp_down33_x1     down33_vih, down33_vil, down33_hysteresis, down33_ramp_gap_rise, down33_ramp_gap_fall, down33_static_vddio, down33_static_vdd, down33_stress_lv, down33_stress_hv
+anp_up12_x1       up12_margin_rise, up12_margin_fall, up12_contention_rise, up12_contention_fall, up12_static_vddio, up12_static_vdd, up12_stress_lv, up12_stress_hv
+anp_up12dd_x1     up12dd_margin_rise, up12dd_margin_fall, up12dd_contention_rise, up12dd_contention_fall, up12dd_static_vddio, up12dd_static_vdd, up12dd_stress_lv, up12dd_stress_hv
+anp_keeper33      keeper33_sink, keeper33_source, keeper33_overdrive
+anp_pullup33      pullup33_resistance
+anp_pulldown33    pulldown33_resistance
+anp_schmitt12_x1  schmitt12_vih, schmitt12_vil, schmitt12_hysteresis
+anp_secprot       secprot_resistance_bcs, secprot_resistance_typ, secprot_resistance_wcs, secprot_leakage
+anp_instack       instack_vih, instack_vil, instack_hysteresis, instack_stress_lv, instack_stress_hv
+================  ==================================================================================================================================================================
+
 Misses
 ------
 
-There were none: every item of every check passed, and every row has a value at
-every corner.
+- ``spec`` ``down33_vih``, fail: there is no [[bench]] named down33_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``down33_vil``, fail: there is no [[bench]] named down33_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``down33_hysteresis``, fail: there is no [[bench]] named down33_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``down33_ramp_gap_rise``, fail: there is no [[bench]] named down33_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``down33_ramp_gap_fall``, fail: there is no [[bench]] named down33_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``down33_static_vddio``, fail: there is no [[bench]] named down33_static yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``down33_static_vdd``, fail: there is no [[bench]] named down33_static yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``down33_stress_lv``, fail: there is no [[bench]] named down33_stress yet (open in ``signoff/pending``: The cell and the device stress bench are not built yet.)
+- ``spec`` ``down33_stress_hv``, fail: there is no [[bench]] named down33_stress yet (open in ``signoff/pending``: The cell and the device stress bench are not built yet.)
+- ``spec`` ``up12_margin_rise``, fail: there is no [[bench]] named up12_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12_margin_fall``, fail: there is no [[bench]] named up12_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12_contention_rise``, fail: there is no [[bench]] named up12_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12_contention_fall``, fail: there is no [[bench]] named up12_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12_static_vddio``, fail: there is no [[bench]] named up12_static yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12_static_vdd``, fail: there is no [[bench]] named up12_static yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12_stress_lv``, fail: there is no [[bench]] named up12_stress yet (open in ``signoff/pending``: The cell and the device stress bench are not built yet.)
+- ``spec`` ``up12_stress_hv``, fail: there is no [[bench]] named up12_stress yet (open in ``signoff/pending``: The cell and the device stress bench are not built yet.)
+- ``spec`` ``up12dd_margin_rise``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12dd_margin_fall``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12dd_contention_rise``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12dd_contention_fall``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12dd_static_vddio``, fail: there is no [[bench]] named up12dd_static yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12dd_static_vdd``, fail: there is no [[bench]] named up12dd_static yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``up12dd_stress_lv``, fail: there is no [[bench]] named up12dd_stress yet (open in ``signoff/pending``: The cell and the device stress bench are not built yet.)
+- ``spec`` ``up12dd_stress_hv``, fail: there is no [[bench]] named up12dd_stress yet (open in ``signoff/pending``: The cell and the device stress bench are not built yet.)
+- ``spec`` ``keeper33_sink``, fail: there is no [[bench]] named keeper33_hold yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``keeper33_source``, fail: there is no [[bench]] named keeper33_hold yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``keeper33_overdrive``, fail: there is no [[bench]] named keeper33_hold yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``pullup33_resistance``, fail: there is no [[bench]] named pullup33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``pulldown33_resistance``, fail: there is no [[bench]] named pulldown33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``schmitt12_vih``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``schmitt12_vil``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``schmitt12_hysteresis``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``secprot_resistance_bcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``secprot_resistance_typ``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``secprot_resistance_wcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``secprot_leakage``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``instack_vih``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
+- ``spec`` ``instack_vil``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
+- ``spec`` ``instack_hysteresis``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
+- ``spec`` ``instack_stress_lv``, fail: there is no [[bench]] named instack_stress yet (open in ``signoff/pending``: The demonstrator and the device stress bench are not built yet.)
+- ``spec`` ``instack_stress_hv``, fail: there is no [[bench]] named instack_stress yet (open in ``signoff/pending``: The demonstrator and the device stress bench are not built yet.)

@@ -100,11 +100,25 @@ def test_cell_without_values_gets_no_table(run, tmp_path):
                       'max = 2.0\nunit = "V"\n')
     text = report.render(run, config, COMMIT, DATE)
     assert "anp_down33_x1\n-------------" not in text
-    assert section(text, "Cells without values")[1:] == [
-        "=============  ==========", "cell           rows", "=============  ==========",
-        "anp_down33_x1  down33_vih", "=============  =========="]
+    assert section(text, "Cells without values")[1:] == ["- anp_down33_x1: ``down33_vih``"]
     assert not any("down33" in line for line in section(text, "Misses"))
     assert len(corner_lines(text)) == 3
+
+
+def test_one_value_keeps_the_table(run):
+    edit_values(run, lambda lines: [line for line in lines if not line.startswith("schmitt33_")
+                                    or line.startswith("schmitt33_vih,slow,")])
+    text = render(run)
+    assert "Cells without values" not in text
+    assert corner_lines(text)[2][5:] == ["1.53", "none", "none", "none"]
+    assert "- ``schmitt33_vil_budget`` has no value at any corner." in section(text, "Misses")
+
+
+def test_no_value_moves_the_cell_out_of_the_tables(run):
+    edit_values(run, lambda lines: [line for line in lines if not line.startswith("schmitt33_")])
+    text = render(run)
+    assert corner_lines(text) == []
+    assert section(text, "Cells without values")[1].startswith("- anp_schmitt33_x1: ``schmitt33_vih``")
 
 
 # misses

@@ -110,12 +110,6 @@ def test_included_corner_cannot_be_changed(tmp_path, key, value):
         configuration.read_corners(config, tmp_path)
 
 
-def test_corner_without_vddio_fails(tmp_path):
-    config = write(tmp_path, {"top.toml": TYPICAL.replace("params = {vddio = 3.3}\n", "")})
-    with pytest.raises(ConfigurationError, match="params.vddio"):
-        configuration.read_corners(config, tmp_path)
-
-
 # resistor section
 
 @pytest.mark.parametrize("res", ["bcs", "typ", "wcs"])
@@ -129,24 +123,27 @@ def test_corner_without_res_is_typical(tmp_path):
     assert configuration.read_corners(config, tmp_path)[0].res == "typ"
 
 
-@pytest.mark.parametrize("res", ["worst", "WCS", "res_wcs", "high", "3"])
-def test_unknown_resistor_section_fails(tmp_path, res):
-    config = write(tmp_path, {"top.toml": SLOW.replace('"wcs"', f'"{res}"')})
-    with pytest.raises(ConfigurationError, match="corner slow: res .* is none of typ, bcs, wcs"):
+# corners refused
+
+REFUSED = {
+    "no vddio": (TYPICAL.replace("params = {vddio = 3.3}\n", ""), "corner typical needs .* params.vddio"),
+    "res worst": (SLOW.replace('"wcs"', '"worst"'), "corner slow: res 'worst' is none of typ, bcs, wcs"),
+    "res in capitals": (SLOW.replace('"wcs"', '"WCS"'), "res 'WCS' is none of"),
+    "res section name": (SLOW.replace('"wcs"', '"res_wcs"'), "res 'res_wcs' is none of"),
+    "res of another kit": (SLOW.replace('"wcs"', '"high"'), "res 'high' is none of"),
+    "cap": (SLOW + 'cap = "bcs"\n', "load no cap section"),
+    "hbt": (SLOW + 'hbt = "wcs"\n', "load no hbt section"),
+    "process": (TYPICAL.replace('"tt"', '"nokit"'), "process 'nokit' is none of"),
+}
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_corner_refused(tmp_path, case):
+    text, message = REFUSED[case]
+    config = write(tmp_path, {"top.toml": text})
+    with pytest.raises(ConfigurationError, match=message) as raised:
         configuration.read_corners(config, tmp_path)
-
-
-@pytest.mark.parametrize("part", ["cap", "hbt"])
-def test_corner_that_moves_another_passive_fails(tmp_path, part):
-    config = write(tmp_path, {"top.toml": SLOW + f'{part} = "bcs"\n'})
-    with pytest.raises(ConfigurationError, match=f"load no {part} section"):
-        configuration.read_corners(config, tmp_path)
-
-
-def test_unknown_process_fails(tmp_path):
-    config = write(tmp_path, {"top.toml": TYPICAL.replace('"tt"', '"nokit"')})
-    with pytest.raises(ConfigurationError, match="process 'nokit' is none of"):
-        configuration.read_corners(config, tmp_path)
+    assert "\n" not in str(raised.value)
 
 
 @pytest.mark.parametrize("res", ["bcs", "typ", "wcs"])

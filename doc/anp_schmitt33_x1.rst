@@ -186,7 +186,10 @@ Thresholds after extraction
 The sign-off rows hold the extracted slice to VIH at most 1.88 V and VIL at
 least 0.92 V, the budget that leaves room for the keeper in the stack, and to
 a hysteresis of at least 0.2 V. ``make corners`` ran the bench at all 35
-corners of ``signoff/slices_pvt.toml`` at commit ee476d3 (``doc/corners.rst``). The highest VIH
+corners of ``signoff/slices_pvt.toml`` at commit ee476d3, and again at commit
+3a62145 (``doc/corners.rst``) with the locked corners, where the slow corner
+loads res_wcs. Both runs gave the same figures, because the slice holds no
+resistor. The highest VIH
 was 1.77 V (sf, 125 C, VDD 1.08 V, VDDIO 3.6 V), the lowest VIL 1.02 V (fs,
 −40 C, VDDIO 3.0 V) and the least hysteresis 0.39 V (ff, 125 C, VDDIO 3.0 V),
 which leaves 110 mV and 100 mV to the budget. VDD does not reach this slice,

@@ -8,7 +8,7 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: b78630a
+:Commit: 3a62145
 :Date: 2026-12-20
 :Verdict: OPEN
 
@@ -88,19 +88,25 @@ Cells without values
 
 No row of these cells has a value at any corner of the run.
 
-================  ==================================================================================================================================================================
-cell              rows
-================  ==================================================================================================================================================================
-anp_down33_x1     down33_vih, down33_vil, down33_hysteresis, down33_ramp_gap_rise, down33_ramp_gap_fall, down33_static_vddio, down33_static_vdd, down33_stress_lv, down33_stress_hv
-anp_up12_x1       up12_margin_rise, up12_margin_fall, up12_contention_rise, up12_contention_fall, up12_static_vddio, up12_static_vdd, up12_stress_lv, up12_stress_hv
-anp_up12dd_x1     up12dd_margin_rise, up12dd_margin_fall, up12dd_contention_rise, up12dd_contention_fall, up12dd_static_vddio, up12dd_static_vdd, up12dd_stress_lv, up12dd_stress_hv
-anp_keeper33      keeper33_sink, keeper33_source, keeper33_overdrive
-anp_pullup33      pullup33_resistance
-anp_pulldown33    pulldown33_resistance
-anp_schmitt12_x1  schmitt12_vih, schmitt12_vil, schmitt12_hysteresis
-anp_secprot       secprot_resistance_bcs, secprot_resistance_typ, secprot_resistance_wcs, secprot_leakage
-anp_instack       instack_vih, instack_vil, instack_hysteresis, instack_stress_lv, instack_stress_hv
-================  ==================================================================================================================================================================
+- anp_down33_x1: ``down33_vih``, ``down33_vil``, ``down33_hysteresis``,
+  ``down33_ramp_gap_rise``, ``down33_ramp_gap_fall``, ``down33_static_vddio``,
+  ``down33_static_vdd``, ``down33_stress_lv``, ``down33_stress_hv``
+- anp_up12_x1: ``up12_margin_rise``, ``up12_margin_fall``,
+  ``up12_contention_rise``, ``up12_contention_fall``, ``up12_static_vddio``,
+  ``up12_static_vdd``, ``up12_stress_lv``, ``up12_stress_hv``
+- anp_up12dd_x1: ``up12dd_margin_rise``, ``up12dd_margin_fall``,
+  ``up12dd_contention_rise``, ``up12dd_contention_fall``,
+  ``up12dd_static_vddio``, ``up12dd_static_vdd``, ``up12dd_stress_lv``,
+  ``up12dd_stress_hv``
+- anp_keeper33: ``keeper33_sink``, ``keeper33_source``, ``keeper33_overdrive``
+- anp_pullup33: ``pullup33_resistance``
+- anp_pulldown33: ``pulldown33_resistance``
+- anp_schmitt12_x1: ``schmitt12_vih``, ``schmitt12_vil``,
+  ``schmitt12_hysteresis``
+- anp_secprot: ``secprot_resistance_bcs``, ``secprot_resistance_typ``,
+  ``secprot_resistance_wcs``, ``secprot_leakage``
+- anp_instack: ``instack_vih``, ``instack_vil``, ``instack_hysteresis``,
+  ``instack_stress_lv``, ``instack_stress_hv``
 
 Misses
 ------

@@ -417,13 +417,16 @@ def load_bench(cell, corner, header, netlist, root=ROOT):
 
 def signoff_corner():
     try:
-        return configuration.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                                   float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
-                                   float(os.environ["SIGNOFF_VDDIO"]))
+        corner = configuration.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                                      float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
+                                      float(os.environ["SIGNOFF_VDDIO"]), os.environ["SIGNOFF_RES"])
     except KeyError as error:
         raise ThresholdError(f"{error.args[0]} is not set; sign-off runs this bench") from None
     except ValueError as error:
         raise ThresholdError(f"a sign-off corner value is not a number ({error})") from None
+    if corner.res not in configuration.RESISTOR_SECTIONS:
+        raise ThresholdError(f"SIGNOFF_RES {corner.res!r} is none of {', '.join(configuration.RESISTOR_SECTIONS)}")
+    return corner
 
 
 def bench_from_signoff(cell):

@@ -15,7 +15,7 @@ HALF = SUPPLY / 2
 LAST = 330
 CENTRES = (1.61, 1.17)
 NUDGE = 1e-12
-SIGNOFF = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDIO",
+SIGNOFF = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_RES",
            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
@@ -535,7 +535,7 @@ def signoff_environment(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     values = {"SIGNOFF_CORNER": "typical", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2",
-              "SIGNOFF_VDDIO": "3.3", "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_VDDIO": "3.3", "SIGNOFF_RES": "typ", "SIGNOFF_HEADER": str(header),
               "SIGNOFF_NETLIST": str(tmp_path / f"{CELL}.spice"), "SIGNOFF_DIR": str(tmp_path / "signoff")}
     for name, value in values.items():
         monkeypatch.setenv(name, value)
@@ -560,6 +560,19 @@ def test_corner_with_a_garbled_number_fails(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setenv("SIGNOFF_TEMP", "warm")
     with pytest.raises(ThresholdError, match="not a number"):
+        thresholds.signoff_corner()
+
+
+def test_corner_of_the_slow_run_keeps_its_resistor_section(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_RES", "wcs")
+    assert thresholds.signoff_corner().res == "wcs"
+
+
+def test_corner_with_an_unknown_resistor_section_fails(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_RES", "high")
+    with pytest.raises(ThresholdError, match="SIGNOFF_RES 'high' is none of typ, bcs, wcs"):
         thresholds.signoff_corner()
 
 

@@ -1,18 +1,13 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from anpitch import ROOT
 from anpitch.errors import AnpitchError
-from anpitch.rules import shown_path
+from anpitch.rules import read_toml, shown_path
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTOR_SECTIONS = ("typ", "bcs", "wcs")
 CORNER_FILES = {"lib", "extra_lib", "rcx"}
-
-
-class ConfigurationError(AnpitchError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -28,15 +23,6 @@ class Corner:
         return {"vddio": self.vddio, "vdd": self.vdd, "ground": 0.0}[domain]
 
 
-def read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ConfigurationError(f"{shown_path(path)}: cannot read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ConfigurationError(f"{shown_path(path)}: garbled ({error})") from None
-
-
 def files(config, root=ROOT, parents=()):
     """The configuration and every file it includes, each as (path, table), in the order that sign-off merges them.
 
@@ -44,18 +30,18 @@ def files(config, root=ROOT, parents=()):
     before the others."""
     config = Path(config)
     if config.resolve() in parents:
-        raise ConfigurationError(f"{shown_path(config)} includes itself")
-    data = read_toml(config)
+        raise AnpitchError(f"{shown_path(config)} includes itself")
+    data = read_toml(config, "sign-off configuration")
     names = data.get("include", [])
     names = [names] if isinstance(names, str) else names
     if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-        raise ConfigurationError(f"{shown_path(config)}: include is neither a file name nor a list of them")
+        raise AnpitchError(f"{shown_path(config)}: include is neither a file name nor a list of them")
 
     limits, others = [], []
     for name in names:
         path = Path(root) / name
         if not path.is_file():
-            raise ConfigurationError(f"{shown_path(config)}: the included file {name} cannot be read")
+            raise AnpitchError(f"{shown_path(config)}: the included file {name} cannot be read")
         branch = files(path, root, (*parents, config.resolve()))
         (limits if any(part.name.endswith(".limits.toml") for part, _ in branch) else others).append(branch)
     merged, seen = [], set()
@@ -72,21 +58,21 @@ def read_corners(config, root=ROOT):
     for path, data in files(config, root):
         table = data.get("corner", [])
         if not isinstance(table, list) or not all(isinstance(entry, dict) for entry in table):
-            raise ConfigurationError(f"{shown_path(path)}: corner is not an array of tables")
+            raise AnpitchError(f"{shown_path(path)}: corner is not an array of tables")
         for entry in table:
             name = entry.get("name")
             if not isinstance(name, str):
-                raise ConfigurationError(f"{shown_path(path)}: a corner has no name")
+                raise AnpitchError(f"{shown_path(path)}: a corner has no name")
             if name not in entries:
                 entries[name], origins[name] = dict(entry), path
                 continue
             added = set(entry) - {"name"} - CORNER_FILES
             if added:
-                raise ConfigurationError(f"{shown_path(path)}: corner {name} is set in {shown_path(origins[name])}, "
+                raise AnpitchError(f"{shown_path(path)}: corner {name} is set in {shown_path(origins[name])}, "
                                          f"and only lib, extra_lib and rcx may be added to it, not {min(added)}")
             entries[name].update(entry)
     if not entries:
-        raise ConfigurationError(f"{shown_path(config)}: no [[corner]] in it or its included files")
+        raise AnpitchError(f"{shown_path(config)}: no [[corner]] in it or its included files")
     return [corner(entry, origins[name]) for name, entry in entries.items()]
 
 
@@ -96,16 +82,16 @@ def corner(entry, origin):
         found = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
                        float(entry["params"]["vddio"]), entry.get("res", "typ"))
     except (KeyError, TypeError, ValueError):
-        raise ConfigurationError(f"{where} needs name, process, temp, vdd and params.vddio") from None
+        raise AnpitchError(f"{where} needs name, process, temp, vdd and params.vddio") from None
     if found.process not in PROCESSES:
-        raise ConfigurationError(f"{where}: process {found.process!r} is none of {', '.join(PROCESSES)}")
+        raise AnpitchError(f"{where}: process {found.process!r} is none of {', '.join(PROCESSES)}")
     if found.res not in RESISTOR_SECTIONS:
-        raise ConfigurationError(f"{where}: res {found.res!r} is none of {', '.join(RESISTOR_SECTIONS)}")
+        raise AnpitchError(f"{where}: res {found.res!r} is none of {', '.join(RESISTOR_SECTIONS)}")
 
     # the decks load no capacitor or bipolar models, so a corner that moves them is not one they can run
     for part in ("cap", "hbt"):
         if entry.get(part, "typ") != "typ":
-            raise ConfigurationError(f"{where}: {part} = {entry[part]!r}, and the anpitch decks load no {part} section")
+            raise AnpitchError(f"{where}: {part} = {entry[part]!r}, and the anpitch decks load no {part} section")
     return found
 
 
@@ -115,6 +101,6 @@ def rows(config, root=ROOT):
     for path, data in files(config, root):
         table = data.get("spec", [])
         if not isinstance(table, list):
-            raise ConfigurationError(f"{shown_path(path)}: spec is not an array of tables")
+            raise AnpitchError(f"{shown_path(path)}: spec is not an array of tables")
         found += [(path, entry) for entry in table]
     return found

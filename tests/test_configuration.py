@@ -1,7 +1,8 @@
 import pytest
 
 from anpitch import ROOT, characterise, cli, configuration
-from anpitch.configuration import ConfigurationError, Corner
+from anpitch.configuration import Corner
+from anpitch.errors import AnpitchError
 
 TYPICAL = '[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\nparams = {vddio = 3.3}\n'
 SLOW = '[[corner]]\nname = "slow"\nprocess = "ss"\nvdd = 1.08\ntemp = 125\nres = "wcs"\nparams = {vddio = 3.0}\n'
@@ -60,37 +61,37 @@ def test_nested_include_and_a_file_read_once(tmp_path):
 
 def test_missing_include_fails(tmp_path):
     config = write(tmp_path, {"top.toml": 'include = ["absent.limits.toml"]\n' + TYPICAL})
-    with pytest.raises(ConfigurationError, match="the included file absent.limits.toml cannot be read") as raised:
+    with pytest.raises(AnpitchError, match="the included file absent.limits.toml cannot be read") as raised:
         configuration.read_corners(config, tmp_path)
     assert "\n" not in str(raised.value)
 
 
 def test_garbled_include_fails(tmp_path):
     config = write(tmp_path, {"top.toml": 'include = "part.toml"\n', "part.toml": "[[corner]\nname = \n"})
-    with pytest.raises(ConfigurationError, match="part.toml: garbled"):
+    with pytest.raises(AnpitchError, match="sign-off configuration .*part.toml is not valid TOML"):
         configuration.read_corners(config, tmp_path)
 
 
 def test_include_that_is_no_name_fails(tmp_path):
     config = write(tmp_path, {"top.toml": "include = 3\n" + TYPICAL})
-    with pytest.raises(ConfigurationError, match="neither a file name nor a list"):
+    with pytest.raises(AnpitchError, match="neither a file name nor a list"):
         configuration.read_corners(config, tmp_path)
 
 
 def test_file_that_includes_itself_fails(tmp_path):
     config = write(tmp_path, {"top.toml": 'include = "part.toml"\n', "part.toml": 'include = "top.toml"\n'})
-    with pytest.raises(ConfigurationError, match="includes itself"):
+    with pytest.raises(AnpitchError, match="includes itself"):
         configuration.read_corners(config, tmp_path)
 
 
 def test_missing_configuration_fails(tmp_path):
-    with pytest.raises(ConfigurationError, match="cannot read"):
+    with pytest.raises(AnpitchError, match="sign-off configuration not found: .*absent.toml"):
         configuration.read_corners(tmp_path / "absent.toml", tmp_path)
 
 
 def test_no_corner_anywhere_fails(tmp_path):
     config = write(tmp_path, {"top.toml": 'include = "part.toml"\n', "part.toml": 'kind = "cells"\n'})
-    with pytest.raises(ConfigurationError, match="no \\[\\[corner\\]\\]"):
+    with pytest.raises(AnpitchError, match="no \\[\\[corner\\]\\]"):
         configuration.read_corners(config, tmp_path)
 
 
@@ -106,7 +107,7 @@ def test_liberty_added_to_an_included_corner(tmp_path):
 def test_included_corner_cannot_be_changed(tmp_path, key, value):
     config = write(tmp_path, {"top.toml": f'include = "spec.limits.toml"\n[[corner]]\nname = "slow"\n{key} = {value}\n',
                               "spec.limits.toml": SLOW})
-    with pytest.raises(ConfigurationError, match=f"corner slow is set in .*spec.limits.toml, .* not {key}$"):
+    with pytest.raises(AnpitchError, match=f"corner slow is set in .*spec.limits.toml, .* not {key}$"):
         configuration.read_corners(config, tmp_path)
 
 
@@ -141,7 +142,7 @@ REFUSED = {
 def test_corner_refused(tmp_path, case):
     text, message = REFUSED[case]
     config = write(tmp_path, {"top.toml": text})
-    with pytest.raises(ConfigurationError, match=message) as raised:
+    with pytest.raises(AnpitchError, match=message) as raised:
         configuration.read_corners(config, tmp_path)
     assert "\n" not in str(raised.value)
 

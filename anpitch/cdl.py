@@ -142,7 +142,9 @@ def device(words, where):
         multiplier = int(params.get("m", "1"))
     except ValueError:
         raise AnpitchError(f"{where}: {words[0]} has a garbled ng or m")
+    if fingers < 1:
+        raise AnpitchError(f"{where}: {words[0]} has ng={fingers}")
     if multiplier != 1:
-        raise AnpitchError(f"{where}: {words[0]} has m={multiplier}; write fingers in the recipe instead")
+        raise AnpitchError(f"{where}: {words[0]} has m={multiplier}; write the fingers as ng instead")
     return Device(words[0], model, drain, gate, source, bulk,
                   length_um(params["w"], where), length_um(params["l"], where), fingers, multiplier)

@@ -122,15 +122,17 @@ class Shapes:
         return boxes
 
 
-def mos_dimensions(rules, hv):
-    end = max(rules.Act_c, rules.Cnt_c + rules.Cnt_a + rules.Cnt_f)
-    inner = max(2 * rules.Cnt_f + rules.Cnt_a, rules.Gat_b1 if hv else rules.Gat_b)
+def mos_dimensions(rules, hv, lengths):
+    # beside a short gate the strip's Metal2 branch passes the gate's Metal2 landing, so the contacts keep clear of it
+    gap = max(rules.Cnt_f, rules.up(rules.Mn_a + rules.Mn_b - rules.Cnt_a // 2 - rules.down(min(lengths) // 2)))
+    end = max(rules.Act_c, rules.Cnt_c + rules.Cnt_a + gap)
+    inner = max(2 * gap + rules.Cnt_a, rules.Gat_b1 if hv else rules.Gat_b)
     pad_high = rules.Cnt_a + 2 * rules.Cnt_d
     via_pad = rules.V1_a + 2 * rules.V1_c1
     # the gate's Metal1 pad must clear the strips' Metal1, which ends past the last contact
     head_gap = max(rules.Gat_c, rules.Cnt_e - rules.Cnt_d,
                    rules.M1_b + rules.M1_c1 - rules.Cnt_c - (rules.Cnt_d + rules.Cnt_a // 2 - via_pad // 2))
-    return {"end": end, "inner": inner, "pad_high": pad_high, "via_pad": via_pad,
+    return {"gap": gap, "end": end, "inner": inner, "pad_high": pad_high, "via_pad": via_pad,
             "head_gap": rules.up(head_gap), "strip_metal": rules.Cnt_a + 2 * rules.M1_c1}
 
 
@@ -142,7 +144,7 @@ def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vi
     if len(strip_nets) != len(lengths) + 1 or len(gate_nets) != len(lengths):
         raise AnpitchError("mos: strips must be one more than gates")
     strip_vias = strip_vias or [True] * len(strip_nets)
-    size = mos_dimensions(rules, hv)
+    size = mos_dimensions(rules, hv, lengths)
     cut, enclosure = rules.Cnt_a, rules.Cnt_c
     via, via_half = rules.V1_a, rules.V1_a // 2
     # Metal2 ends past a Via1 by V1_c1, because the deck's table has no Mn_c1 (0.05 um in the layout rules)
@@ -166,9 +168,9 @@ def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vi
     strip_bottom = min(cuts[0] - rules.M1_c1, strip_top - rules.length_for_area("M1_d", size["strip_metal"]))
     for index, net in enumerate(strip_nets):
         if index == 0:
-            left = size["end"] - rules.Cnt_f - cut
+            left = size["end"] - size["gap"] - cut
         elif index == len(lengths):
-            left = lefts[-1] + lengths[-1] + rules.Cnt_f
+            left = lefts[-1] + lengths[-1] + size["gap"]
         else:
             right_of_gate = lefts[index - 1] + lengths[index - 1]
             left = right_of_gate + rules.down((size["inner"] - cut) // 2)
@@ -222,7 +224,7 @@ def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vi
 
 
 def mos_width(rules, hv, lengths):
-    size = mos_dimensions(rules, hv)
+    size = mos_dimensions(rules, hv, lengths)
     return 2 * size["end"] + sum(lengths) + (len(lengths) - 1) * size["inner"]
 
 

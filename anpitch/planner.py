@@ -116,10 +116,7 @@ class Planner:
         for device in self.circuit.devices:
             if device.name not in placed:
                 raise AnpitchError(f"{self.cell}: device {device.name} is in no group of the recipe")
-            if device.fingers != 1:
-                raise AnpitchError(f"{self.cell}: {device.name} has ng={device.fingers}; "
-                                   f"fingers are set in the recipe")
-            fingers = self.recipe.fingers.get(device.name, 1)
+            fingers = device.fingers
             w, length = nm(device.w), nm(device.l)
             least_w = self.rules.Cnt_a + 2 * self.rules.Cnt_c
             least_l = self.rules.nm(MIN_LENGTH[(device.kind, device.hv)])
@@ -133,6 +130,9 @@ class Planner:
             if device.hv and "vddio" in domains and length < VDDIO_LENGTH[device.kind]:
                 raise AnpitchError(f"{self.cell}: {device.name} l {device.l} um is shorter than "
                                    f"{um(VDDIO_LENGTH[device.kind])} um on a VDDIO-domain net")
+            if not device.hv and self.recipe.nets[device.gate] == "vddio":
+                raise AnpitchError(f"{self.cell}: thin-oxide {device.name} has its gate on {device.gate}, "
+                                   f"a VDDIO-domain net")
             if not device.hv and "vddio" in domains:
                 raise AnpitchError(f"{self.cell}: thin-oxide {device.name} touches a VDDIO-domain net")
 
@@ -143,7 +143,7 @@ class Planner:
         stacks = []
         for name in group.devices:
             device = devices[name]
-            fingers = self.recipe.fingers.get(name, 1)
+            fingers = device.fingers
             w = nm(device.w) // fingers
             strips = [device.source if index % 2 == 0 else device.drain for index in range(fingers + 1)]
             current = stacks[-1] if stacks else None
@@ -225,13 +225,14 @@ class Planner:
                 shapes, pins = self.mos(stack, head, x=0)
                 if previous is None:
                     margins = self.ring_margins(stacks, head, group)
-                    x = cursor + margins[0] + ring_width
+                    x = cursor + self.ring_reach(group, stack.hv, ring_width) + ring_width + margins[0] \
+                        - shapes.bbox()[0]
                 else:
                     x = self.clearance_x(self.mos(previous, head)[0], shapes)
                 while True:
                     xs = [(pin["x"] + x, pin["net"]) for pin in pins]
                     if previous is None:
-                        xs.append((x - margins[0] - ring_width // 2, group.supply))
+                        xs.append((x + shapes.bbox()[0] - margins[0] - ring_width // 2, group.supply))
                     needed = self.column_shift(xs, avoid)
                     if not needed:
                         break
@@ -245,6 +246,11 @@ class Planner:
                            "width": ring_width, "head": head})
             cursor = ring.bbox()[2] + self.rules.nm("NW_b1")
         return placed
+
+    def ring_reach(self, group, hv, width):
+        """How far the ring's well, implant or oxide reaches past its outer edge."""
+        probe = geometry.ring(self.rules, self.template.rings[group.ring]["kind"], hv, (0, 0, 10000, 10000), width)
+        return -width - probe.bbox()[0]
 
     def ring_margins(self, stacks, head, group):
         """Distances from the stacks' layer boxes to the ring's inner edge: left, bottom, right, top."""
@@ -286,6 +292,8 @@ class Planner:
                         and abs(low.x - high.x) < reach:
                     below.add((low.net, high.net))
 
+        below |= self.shared_tracks()
+
         spans = {}
         for pin in pins:
             spans.setdefault(pin.net, []).append(pin.x)
@@ -299,6 +307,25 @@ class Planner:
         intervals = {net: (min(xs) - half, max(xs) + half) for net, xs in spans.items()}
         self.tracks = self.assign_tracks(intervals, below)
         self.intervals = intervals
+
+    def shared_tracks(self):
+        """Two ports may share a track when one leaves by the bottom edge and the other by the top, and then
+        the bottom one's trunk must lie lower so that their Metal2 pieces do not meet."""
+        order = set()
+        on_track = {}
+        for port, place in self.recipe.ports.items():
+            if "track" in place:
+                on_track.setdefault(place["track"], []).append(port)
+        for track, ports in on_track.items():
+            if len(ports) == 1:
+                continue
+            edges = {port: tuple(self.recipe.ports[port]["edges"]) for port in ports}
+            if len(ports) > 2 or sorted(edges.values()) != [("bottom",), ("top",)]:
+                raise AnpitchError(f"{self.cell}: ports {' and '.join(ports)} share the {track} track, "
+                                   f"which only one port leaving by each edge can")
+            low, high = sorted(ports, key=lambda port: edges[port] != ("bottom",))
+            order.add((low, high))
+        return order
 
     def assign_tracks(self, intervals, below):
         space = self.rules.M1_b

@@ -33,7 +33,7 @@ def variables(cell, root=ROOT, rules=None, template=None):
     # gates a finger each
     gates = {True: 0, False: 0}
     for device in devices.values():
-        gates[device.hv] += recipe.fingers.get(device.name, device.fingers)
+        gates[device.hv] += device.fingers
 
     rings = []
     for group in recipe.groups:

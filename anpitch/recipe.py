@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from anpitch.errors import AnpitchError
@@ -25,7 +25,6 @@ class Recipe:
     ports: dict
     nets: dict
     groups: list
-    fingers: dict = field(default_factory=dict)
     path: str = ""
     netlist: str = ""
 
@@ -48,7 +47,7 @@ def load(path, cell):
     except tomllib.TOMLDecodeError as error:
         raise AnpitchError(f"{path.name}: garbled recipe ({error})")
     where = path.name
-    unknown = set(data) - {"kind", "ports", "nets", "group", "fingers", "netlist"}
+    unknown = set(data) - {"kind", "ports", "nets", "group", "netlist"}
     if unknown:
         raise AnpitchError(f"{where}: unknown key '{sorted(unknown)[0]}'")
 
@@ -79,12 +78,8 @@ def load(path, cell):
             raise AnpitchError(f"{here}: no devices")
         groups.append(group)
 
-    fingers = data.get("fingers", {})
-    for name, count in fingers.items():
-        if not isinstance(count, int) or count < 1:
-            raise AnpitchError(f"{where}: fingers of {name} must be a whole number from 1")
     # the schematic that is drawn, a file of the cell's folder
     netlist = data.get("netlist", f"{cell}.cdl")
     if not isinstance(netlist, str) or Path(netlist).name != netlist or not netlist.endswith(".cdl"):
         raise AnpitchError(f"{where}: netlist must name a .cdl file in the cell's folder")
-    return Recipe(cell, need(data, "kind", where, str), ports, nets, groups, fingers, str(path), netlist)
+    return Recipe(cell, need(data, "kind", where, str), ports, nets, groups, str(path), netlist)

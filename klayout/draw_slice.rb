@@ -164,15 +164,17 @@ module DrawSlice
     (0...count).map { |index| first + index * (size + space) }
   end
 
-  def self.mos_dimensions(rules, hv)
+  def self.mos_dimensions(rules, hv, lengths)
     r = rules
-    end_length = [r["Act_c"], r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"]].max
-    inner = [2 * r["Cnt_f"] + r["Cnt_a"], hv ? r["Gat_b1"] : r["Gat_b"]].max
+    # beside a short gate the strip's Metal2 branch passes the gate's Metal2 landing, so the contacts keep clear of it
+    gap = [r["Cnt_f"], r.up(r["Mn_a"] + r["Mn_b"] - r["Cnt_a"] / 2 - r.down(lengths.min / 2))].max
+    end_length = [r["Act_c"], r["Cnt_c"] + r["Cnt_a"] + gap].max
+    inner = [2 * gap + r["Cnt_a"], hv ? r["Gat_b1"] : r["Gat_b"]].max
     pad_high = r["Cnt_a"] + 2 * r["Cnt_d"]
     via_pad = r["V1_a"] + 2 * r["V1_c1"]
     head_gap = [r["Gat_c"], r["Cnt_e"] - r["Cnt_d"],
                 r["M1_b"] + r["M1_c1"] - r["Cnt_c"] - (r["Cnt_d"] + r["Cnt_a"] / 2 - via_pad / 2)].max
-    {end: end_length, inner: inner, pad_high: pad_high, via_pad: via_pad,
+    {gap: gap, end: end_length, inner: inner, pad_high: pad_high, via_pad: via_pad,
      head_gap: r.up(head_gap), strip_metal: r["Cnt_a"] + 2 * r["M1_c1"]}
   end
 
@@ -182,7 +184,7 @@ module DrawSlice
       stop("strips must be one more than gates")
     end
     stop("strip_vias must name every strip") if strip_vias.length != strip_nets.length
-    size = mos_dimensions(r, hv)
+    size = mos_dimensions(r, hv, lengths)
     cut, enclosure = r["Cnt_a"], r["Cnt_c"]
     via, via_half = r["V1_a"], r["V1_a"] / 2
     landing_half = r["Mn_a"] / 2
@@ -203,9 +205,9 @@ module DrawSlice
     strip_bottom = [cuts[0] - r["M1_c1"], strip_top - r.length_for_area("M1_d", size[:strip_metal])].min
     strip_nets.each_index do |index|
       if index == 0
-        left = size[:end] - r["Cnt_f"] - cut
+        left = size[:end] - size[:gap] - cut
       elsif index == lengths.length
-        left = lefts[-1] + lengths[-1] + r["Cnt_f"]
+        left = lefts[-1] + lengths[-1] + size[:gap]
       else
         right_of_gate = lefts[index - 1] + lengths[index - 1]
         left = right_of_gate + r.down((size[:inner] - cut) / 2)

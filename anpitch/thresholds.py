@@ -30,7 +30,8 @@ DECOUPLING_RESISTANCE = 1.0
 AGGRESSOR = 20e-3
 AGGRESSOR_EDGE = 1e-9
 LOAD = 20e-15
-RSHUNT = 1e12
+# 1 Tohm left a gate cut by the gate-cut fault too loose for ngspice at slow (timestep too small)
+RSHUNT = 1e9
 
 
 class ThresholdError(AnpitchError):

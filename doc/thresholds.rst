@@ -36,7 +36,7 @@ VDD                 ideal, from the board
 Y load              20 fF to the chip's VSS
 aggressor on VDDIO  20 mA trapezoid out of the chip's VDDIO, 1 ns edges, at T/4 of each period
 aggressor on VSS    20 mA trapezoid into the chip's VSS, 1 ns edges, at 3T/4 of each period
-``rshunt``          1e12 Ohm on every node, so that a floating gate still simulates
+``rshunt``          1e9 Ohm on every node, so that a floating gate still simulates
 ==================  ===========================================================
 
 The two aggressors stand for an output that charges its load from VDDIO and

@@ -26,6 +26,12 @@ def test_devices_and_units(tmp_path):
     first, second = circuit.devices
     assert (first.w, first.l, first.kind, first.hv) == (2.0, 0.6, "nmos", True)
     assert (second.w, second.l, second.kind) == (4.0, 0.5, "pmos")
+    assert (first.fingers, second.fingers) == (1, 1)
+
+
+def test_ng_gives_the_fingers(tmp_path):
+    first, _ = parse(tmp_path, GOOD.replace("ng=1", "ng=2")).devices
+    assert (first.fingers, first.w) == (2, 2.0)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -34,6 +40,10 @@ def test_devices_and_units(tmp_path):
     ("w=2u\n", "w=2q\n", "cannot read length '2q'"),
     ("+ l=600n", "+ ng=1", "XMN1 has no l"),
     ("m=1", "m=2", "m=2"),
+    ("ng=1", "ng=0", "XMN1 has ng=0"),
+    ("ng=1", "ng=-1", "XMN1 has ng=-1"),
+    ("ng=1", "ng=two", "XMN1 has a garbled ng or m"),
+    ("ng=1", "ng=1.5", "XMN1 has a garbled ng or m"),
     (".SUBCKT inv", "XBAD", "device outside a .SUBCKT"),
 ])
 def test_garbled_schematic_fails(tmp_path, old, new, message):

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -7,24 +8,28 @@ import tomllib
 
 import pytest
 
-from anpitch import ROOT, geometry, planner
+from anpitch import ROOT, cdl, geometry, planner
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
+from anpitch.template import Template
 from cell_copy import copy_cell
 
 CASES = ROOT / "tests" / "cases"
 BAD = sorted(path.name for path in CASES.iterdir() if (path / "case.toml").exists())
 CELL = "anp_schmitt33_x1"
+DOWN = "anp_down33_x1"
+RULES = geometry.Rules(RuleTable.load())
 
 
-def run_plan(root, *extra):
-    command = [sys.executable, "-m", "anpitch", "--root", str(root), "plan", CELL, *extra]
+def run_plan(root, *extra, cell=CELL):
+    command = [sys.executable, "-m", "anpitch", "--root", str(root), "plan", cell, *extra]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
 @pytest.mark.parametrize("name", BAD)
 def test_bad_input_stops_with_one_line(name, tmp_path):
     case = tomllib.loads((CASES / name / "case.toml").read_text())
+    cell = case.get("cell", CELL)
     shutil.copytree(CASES / name / "cells", tmp_path / "cells")
     extra = []
     if "drop_rule" in case:
@@ -34,21 +39,22 @@ def test_bad_input_stops_with_one_line(name, tmp_path):
         (tmp_path / "rules.toml").write_text("".join(kept))
         extra = ["--rules", str(tmp_path / "rules.toml")]
     (tmp_path / "build" / "gds").mkdir(parents=True)
-    (tmp_path / "build" / "gds" / f"{CELL}.gds").write_text("stale")
+    (tmp_path / "build" / "gds" / f"{cell}.gds").write_text("stale")
 
-    result = run_plan(tmp_path, *extra)
+    result = run_plan(tmp_path, *extra, cell=cell)
 
     assert result.returncode == 1
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("anpitch: error:")
     assert case["expect"] in lines[0]
-    assert not (tmp_path / "build" / "plan" / f"{CELL}.json").exists()
-    assert not (tmp_path / "build" / "gds" / f"{CELL}.gds").exists()
+    assert not (tmp_path / "build" / "plan" / f"{cell}.json").exists()
+    assert not (tmp_path / "build" / "gds" / f"{cell}.gds").exists()
 
 
 def test_every_bad_input_kind_has_a_case():
     assert set(BAD) >= {"cdl_garbled", "unknown_model", "unbuildable_length", "unbuildable_width",
-                        "short_hv_nmos_on_vddio", "short_hv_pmos_on_vddio", "unplaced_net", "missing_rule", "over_budget"}
+                        "short_hv_nmos_on_vddio", "short_hv_pmos_on_vddio", "unplaced_net", "missing_rule", "over_budget",
+                        "lv_gate_on_vddio"}
 
 
 @pytest.fixture(scope="module")
@@ -142,8 +148,8 @@ def test_tracks_follow_vertical_constraints_in_either_order():
     assert planning.assign_tracks(intervals, {("Q", "P")}) == {"Q": 0, "P": 1}
 
 
-def stacks_of(root):
-    planning = planner.Planner(CELL, root=root)
+def stacks_of(root, cell=CELL):
+    planning = planner.Planner(cell, root=root)
     planning.plan()
     return {item["name"]: item for item in planning.primitives if item["type"] == "mos"}
 
@@ -154,17 +160,41 @@ def test_shared_diffusion(plan):
     assert stacks["XMN2+XMN1"]["gate_nets"] == ["A", "A"]
 
 
+def fingers(device, count):
+    def edit(text):
+        changed, found = re.subn(rf"^({device} .*) ng=1", rf"\g<1> ng={count}", text, flags=re.MULTILINE)
+        assert found == 1
+        return changed
+    return edit
+
+
 def test_fingers_split_the_width(tmp_path):
-    root = copy_cell(tmp_path, edit_recipe=lambda text: text + "\n[fingers]\nXMP4 = 2\n")
+    root = copy_cell(tmp_path, edit_cdl=fingers("XMP4", 2))
     stack = stacks_of(root)["XMP4"]
     assert stack["w"] == 1.0 and stack["gate_nets"] == ["X", "X"]
     assert stack["strip_nets"] in (["VDDIO", "Y", "VDDIO"], ["Y", "VDDIO", "Y"])
 
 
+def test_recipe_fingers_are_refused(tmp_path):
+    root = copy_cell(tmp_path, edit_recipe=lambda text: text + "\n[fingers]\nXMP4 = 2\n")
+    with pytest.raises(AnpitchError, match="unknown key 'fingers'"):
+        planner.Planner(CELL, root=root).plan()
+
+
+@pytest.mark.parametrize("device, count, message", [
+    ("XMP4", 3, r"XMP4 w 2.0 um in 3 fingers cannot be built"),
+    ("XMN4", 4, r"XMN4 w 1.0 um in 4 fingers cannot be built"),
+])
+def test_width_that_does_not_split_into_fingers_is_refused(tmp_path, device, count, message):
+    root = copy_cell(tmp_path, edit_cdl=fingers(device, count))
+    with pytest.raises(AnpitchError, match=message):
+        planner.Planner(CELL, root=root).plan()
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("XMP3 VSS X n1 VDDIO", "XMP3 VSS X n1 n1"), "bulk of XMP3 is n1"),
-    (lambda text: text.replace("XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=1",
-                               "XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=2"), "XMN4 has ng=2"),
+    (lambda text: text.replace("XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=1 m=1",
+                               "XMN4 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.6u ng=1 m=2"), "XMN4 has m=2"),
     (lambda text: text.replace("XMN4 Y X VSS VSS sg13_hv_nmos", "XMN4 Y X VSS VSS sg13_hv_pmos"),
      "XMN4 is pmos in a nmos group"),
 ])
@@ -200,8 +230,14 @@ def test_empty_group_is_refused(tmp_path):
 
 def test_thin_oxide_on_vddio_is_refused(tmp_path):
     root = copy_cell(tmp_path, edit_cdl=lambda text: text.replace("sg13_hv_nmos", "sg13_lv_nmos"))
-    with pytest.raises(AnpitchError, match="thin-oxide XMN1 touches a VDDIO-domain net"):
+    with pytest.raises(AnpitchError, match="thin-oxide XMN1 has its gate on A, a VDDIO-domain net"):
         planner.Planner(CELL, root=root).plan()
+
+
+def test_thin_oxide_drain_on_vddio_is_refused(tmp_path):
+    root = copy_cell(tmp_path, edit_cdl=lambda text: text.replace("XMN6 Y C VSS", "XMN6 B C VSS"), cell=DOWN)
+    with pytest.raises(AnpitchError, match="thin-oxide XMN6 touches a VDDIO-domain net"):
+        planner.Planner(DOWN, root=root).plan()
 
 
 # the netlist a recipe draws
@@ -225,3 +261,212 @@ def test_recipe_netlist_outside_the_folder_or_missing_is_refused(tmp_path, name,
         'kind = "receiver"', f'kind = "receiver"\nnetlist = "{name}"'))
     with pytest.raises(AnpitchError, match=message):
         planner.Planner(CELL, root=root).plan()
+
+
+# two supplies
+
+@pytest.fixture(scope="module")
+def down33():
+    return planner.Planner(DOWN).plan()
+
+
+@pytest.fixture(scope="module")
+def down33_shapes(down33):
+    return shapes_of(down33)
+
+
+def gap(first, second):
+    dx = max(0, second[0] - first[2], first[0] - second[2])
+    dy = max(0, second[1] - first[3], first[1] - second[3])
+    return math.hypot(dx, dy)
+
+
+def least_gap(firsts, seconds):
+    return min(gap(first, second) for first in firsts for second in seconds)
+
+
+def rects_on(found, layer):
+    return [rect for _, shapes in found for name, rect in shapes.items if name == layer]
+
+
+def inside(box, frame):
+    return frame[0] <= box[0] and frame[1] <= box[1] and box[2] <= frame[2] and box[3] <= frame[3]
+
+
+def test_least_gap_takes_the_nearest_box_in_either_order():
+    near, far = (2795, 0, 3795, 1000), (4000, 0, 5000, 1000)
+    here = [(0, 0, 1000, 1000)]
+    assert least_gap(here, [near, far]) == least_gap(here, [far, near]) == 1795
+    assert least_gap([near, far], here) == least_gap([far, near], here) == 1795
+    assert least_gap(here, [(1300, 1400, 2000, 2000)]) == 500
+
+
+def test_nwells_just_below_nw_b1_are_caught():
+    assert least_gap([(0, 0, 1000, 1000)], [(2795, 0, 3795, 1000)]) < RULES.NW_b1
+    assert least_gap([(0, 0, 1000, 1000)], [(2800, 0, 3800, 1000)]) >= RULES.NW_b1
+
+
+def test_each_lv_group_has_its_own_thin_oxide_ring(down33_shapes):
+    rings = [(item, shapes) for item, shapes in down33_shapes if item["type"] == "ring"]
+    stacks = [item for item, _ in down33_shapes if item["type"] == "mos"]
+    thin = [item for item in stacks if not item["hv"]]
+    assert sorted(item["name"] for item in thin) == ["XMN6", "XMP6"]
+    for stack in thin:
+        around = [(ring, shapes) for ring, shapes in rings if inside(stack["bbox"], ring["inner"])]
+        assert len(around) == 1, stack["name"]
+        ring, shapes = around[0]
+        assert not ring["hv"]
+        assert "ThickGateOx" not in {layer for layer, _ in shapes.items}
+        assert [item["name"] for item in stacks if inside(item["bbox"], ring["inner"])] == [stack["name"]]
+
+
+def test_thin_oxide_keeps_clear_of_thick_oxide(down33_shapes):
+    thick = rects_on(down33_shapes, "ThickGateOx")
+    thin = [(item, shapes) for item, shapes in down33_shapes if item["type"] in ("mos", "ring") and not item["hv"]]
+    activ, poly = rects_on(thin, "Activ"), rects_on(thin, "GatPoly")
+    assert thick and activ and poly
+    assert least_gap(thick, activ) >= RULES.TGO_b
+    assert least_gap(thick, poly) >= RULES.TGO_d
+
+
+def test_each_supply_has_its_own_nwell(down33_shapes):
+    wells = {}
+    for item, shapes in down33_shapes:
+        if item["type"] == "ring":
+            wells.setdefault(item["net"], []).extend(rect for layer, rect in shapes.items if layer == "NWell")
+    wells = {net: rects for net, rects in wells.items() if rects}
+    assert sorted(wells) == ["VDD", "VDDIO"]
+    assert least_gap(wells["VDDIO"], wells["VDD"]) >= RULES.NW_b1
+
+
+def test_vdd_strap_is_a_full_height_pin(down33):
+    left, right = Template.load().straps["VDD"]
+    pins = [item for item in down33["primitives"] if item["type"] == "pin" and item["net"] == "VDD"]
+    assert [(pin["layer"], pin["rect"]) for pin in pins] == [("Metal2", [left, 0.0, right, down33["height"]])]
+
+
+@pytest.mark.parametrize("name", ["XMP5", "XMP6", "XMN6"])
+def test_ng_is_drawn_as_fingers(down33_shapes, name):
+    device = next(device for device in cdl.parse(ROOT / "cells" / DOWN / f"{DOWN}.cdl", DOWN).devices
+                  if device.name == name)
+    stack, shapes = next((item, shapes) for item, shapes in down33_shapes
+                         if item["type"] == "mos" and item["name"] == name)
+    count = device.fingers
+    assert count >= 2
+    assert round(stack["w"] * 1000) == round(device.w * 1000) // count
+    assert stack["lengths"] == [device.l] * count
+    assert stack["gate_nets"] == [device.gate] * count
+    assert stack["strip_nets"] in ([(device.source, device.drain)[index % 2] for index in range(count + 1)],
+                                   [(device.drain, device.source)[index % 2] for index in range(count + 1)])
+
+    (activ,) = [rect for layer, rect in shapes.items if layer == "Activ"]
+    across = [rect for layer, rect in shapes.items if layer == "GatPoly" and rect[1] < activ[1] and rect[3] > activ[3]]
+    assert [rect[2] - rect[0] for rect in across] == [round(device.l * 1000)] * count
+
+
+def chain_pieces(plan):
+    x = Template.load().tracks["chain"][0]
+    pieces = {}
+    for item in plan["primitives"]:
+        if item["type"] == "wire" and item["layer"] == "Metal2" and item["rect"][0] < x < item["rect"][2]:
+            pieces.setdefault(item["net"], []).append([round(v * 1000) for v in item["rect"]])
+    return pieces
+
+
+PORT_A = 'A = { track = "chain", edges = ["bottom"] }\n'
+PORT_Y = 'Y = { track = "chain", edges = ["top"] }\n'
+
+
+@pytest.mark.parametrize("first", ["A", "Y"])
+@pytest.mark.parametrize("low", ["A", "Y"])
+def test_a_and_y_share_the_chain_track(tmp_path, low, first):
+    high = "Y" if low == "A" else "A"
+    lines = {low: f'{low} = {{ track = "chain", edges = ["bottom"] }}\n',
+             high: f'{high} = {{ track = "chain", edges = ["top"] }}\n'}
+
+    def order(text):
+        assert PORT_A + PORT_Y in text
+        return text.replace(PORT_A + PORT_Y, lines[first] + lines["Y" if first == "A" else "A"])
+
+    planning = planner.Planner(DOWN, root=copy_cell(tmp_path, edit_recipe=order, cell=DOWN))
+    plan = planning.plan()
+    assert next(iter(planning.recipe.ports)) == first
+
+    pieces = chain_pieces(plan)
+    assert sorted(pieces) == ["A", "Y"]
+    (bottom,), (top,) = pieces[low], pieces[high]
+    assert bottom[1] == 0 and top[3] == round(plan["height"] * 1000)
+    assert top[1] - bottom[3] >= RULES.Mn_b
+
+
+@pytest.mark.parametrize("port, edges", [("A", '["top"]'), ("A", '["bottom", "top"]'), ("Y", '["bottom", "top"]'),
+                                         ("Y", '["bottom"]')])
+def test_other_sharing_of_a_track_is_refused(tmp_path, port, edges):
+    line = PORT_A if port == "A" else PORT_Y
+    root = copy_cell(tmp_path, edit_recipe=lambda text: text.replace(
+        line, f'{port} = {{ track = "chain", edges = {edges} }}\n'), cell=DOWN)
+    with pytest.raises(AnpitchError, match="ports A and Y share the chain track"):
+        planner.Planner(DOWN, root=root).plan()
+
+
+def metal2_by_net(found):
+    nm = lambda value: round(value * 1000)
+    metal = []
+    for item, shapes in found:
+        if item["type"] == "mos":
+            _, pins = geometry.mos(RULES, item["kind"], item["hv"], nm(item["x"]), nm(item["y"]), nm(item["w"]),
+                                   [nm(v) for v in item["lengths"]], item["gate_nets"], item["strip_nets"],
+                                   item["head"], item["strip_vias"])
+            rects = [rect for layer, rect in shapes.items if layer == "Metal2"]
+            assert len(rects) == len(pins), item["name"]
+            for rect, pin in zip(rects, pins):
+                assert rect[0] <= pin["x"] <= rect[2] and rect[1] <= pin["y"] <= rect[3]
+                metal.append((pin["net"], rect))
+        elif item["type"] in ("wire", "pin") and item["layer"] == "Metal2":
+            metal.extend((item["net"], rect) for _, rect in shapes.items)
+    return metal
+
+
+def test_metal2_of_different_nets_keeps_mn_b(down33_shapes):
+    metal = metal2_by_net(down33_shapes)
+    assert {net for net, _ in metal} >= {"A", "Y", "B", "C", "X", "VDD", "VDDIO", "VSS"}
+    close = [(first, second) for index, first in enumerate(metal) for second in metal[index + 1:]
+             if first[0] != second[0] and gap(first[1], second[1]) < RULES.Mn_b]
+    assert close == []
+
+
+def contact_gap(shapes):
+    (activ,) = [rect for layer, rect in shapes.items if layer == "Activ"]
+    contacts = [rect for layer, rect in shapes.items if layer == "Cont" and activ[1] <= rect[1] and rect[3] <= activ[3]]
+    gates = [rect for layer, rect in shapes.items if layer == "GatPoly" and rect[1] < activ[1] and rect[3] > activ[3]]
+    return min(rect[0] for rect in gates) - min(rect[2] for rect in contacts)
+
+
+def test_contact_gap_in_the_plan(down33_shapes):
+    for item, shapes in down33_shapes:
+        if item["type"] != "mos":
+            continue
+        lengths = [round(v * 1000) for v in item["lengths"]]
+        if item["hv"]:
+            assert contact_gap(shapes) == RULES.Cnt_f, item["name"]
+        else:
+            assert contact_gap(shapes) == geometry.mos_dimensions(RULES, False, lengths)["gap"] > RULES.Cnt_f
+
+
+@pytest.mark.parametrize("lengths", [[450], [500], [600], [500, 600], [600, 500]])
+def test_hv_gates_keep_the_contact_gap(lengths):
+    assert geometry.mos_dimensions(RULES, True, lengths)["gap"] == RULES.Cnt_f
+
+
+@pytest.mark.parametrize("lengths", [[130], [130, 500], [500, 130]])
+def test_short_lv_gate_widens_the_contact_gap(lengths):
+    size = geometry.mos_dimensions(RULES, False, lengths)
+    assert size["gap"] > RULES.Cnt_f
+    assert size["gap"] == geometry.mos_dimensions(RULES, False, [130])["gap"]
+
+    # a strip's Metal2 branch passes the gate's Metal2 landing beside it
+    _, pins = geometry.mos(RULES, "nmos", False, 0, 0, 1000, lengths, ["G"] * len(lengths),
+                           ["S", "D", "S"][:len(lengths) + 1], "top")
+    strips = [pin["x"] for pin in pins if pin["role"] == "strip"]
+    gates = [pin["x"] for pin in pins if pin["role"] == "gate"]
+    assert min(abs(strip - gate) for strip in strips for gate in gates) >= RULES.Mn_a + RULES.Mn_b

@@ -19,15 +19,19 @@ STEP = 0.005
 far = 1000.0
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("drawn")
-    plan = planner.write(CELL, out=folder / "plan.json")
-    gds = folder / f"{CELL}.gds"
+def draw(cell, folder):
+    plan = planner.write(cell, out=folder / "plan.json")
+    gds = folder / f"{cell}.gds"
     result = subprocess.run(["klayout", "-zz", "-rd", f"plan={plan}", "-rd", f"rules={ROOT / 'rules' / 'sg13g2_rules.toml'}",
                              "-rd", f"out={gds}", "-r", str(ROOT / "klayout" / "draw_slice.rb")],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
+    return gds
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    gds = draw(CELL, tmp_path_factory.mktemp("drawn"))
     document = planner.Planner(CELL).plan()
     return gds, document
 
@@ -359,6 +363,11 @@ def test_drawn_slice_passes_every_check(drawn, tmp_path, values):
     assert run(drawn[0], tmp_path, values) == dict.fromkeys(qa.CHECKS, 0)
 
 
+def test_two_supply_slice_passes_every_check(tmp_path):
+    gds = draw("anp_down33_x1", tmp_path)
+    assert run(gds, tmp_path, qa.variables("anp_down33_x1")) == dict.fromkeys(qa.CHECKS, 0)
+
+
 def test_variables_come_from_template_rules_and_recipe(values):
     assert values["margin"] == "3.000" and values["nwell_edge"] == "0.900" and values["psd_past"] == "0.030"
     assert values["rings"] == "ptap:hv:VSS,ntap:hv:VDDIO"
@@ -368,9 +377,15 @@ def test_variables_come_from_template_rules_and_recipe(values):
     assert values["free"] == "55.850:56.150,63.850:64.150,9.500:11.500"
 
 
-def test_gate_counts_follow_the_recipe_fingers(tmp_path):
-    root = copy_cell(tmp_path, edit_recipe=lambda text: text + "\n[fingers]\nXMP4 = 2\n")
+def test_gate_counts_follow_ng(tmp_path):
+    root = copy_cell(tmp_path, edit_cdl=lambda text: text.replace("w=2.0u l=0.5u ng=1", "w=2.0u l=0.5u ng=2"))
     assert qa.variables(CELL, root=root)["hv_gates"] == "9"
+
+
+def test_two_supply_cell_counts_its_fingers_and_rings():
+    values = qa.variables("anp_down33_x1")
+    assert (values["hv_gates"], values["lv_gates"]) == ("13", "4")
+    assert values["rings"] == "ptap:hv:VSS,ptap:lv:VSS,ntap:hv:VDDIO,ntap:hv:VDD,ntap:lv:VDD"
 
 
 def test_lv_gates_and_rings_are_counted_apart(tmp_path):

@@ -4,7 +4,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from anpitch import ROOT, characterise, configuration, lef, liberty, planner, qa, report, thresholds, verilog
+from anpitch import ROOT, characterise, configuration, lef, liberty, planner, qa, report, static, thresholds, verilog
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -71,6 +71,21 @@ def threshold_figures(args):
         else:
             bench, folder = thresholds.bench_from_build(cell, args.corner)
         lines = thresholds.measure(bench, folder / ("bounce" if args.bounce else "quiet"), bounce=args.bounce)
+        if len(args.cells) > 1:
+            lines = [f"{cell}: {line}" for line in lines]
+        print("\n".join(lines), flush=True)
+    return 0
+
+
+def static_figures(args):
+    if args.signoff and len(args.cells) != 1:
+        raise AnpitchError("a sign-off bench measures one cell")
+    for cell in args.cells:
+        if args.signoff:
+            bench, folder = static.bench_from_signoff(cell)
+        else:
+            bench, folder = static.bench_from_build(cell, args.corner)
+        lines = static.measure(bench, folder)
         if len(args.cells) > 1:
             lines = [f"{cell}: {line}" for line in lines]
         print("\n".join(lines), flush=True)
@@ -144,6 +159,11 @@ def main(argv=None):
     levels.add_argument("--bounce", action="store_true", help="the stepped run with the aggressor currents on")
     levels.add_argument("--windows", action="store_true",
                         help="write the typical thresholds that centre the windows of the other corners")
+    leakage = commands.add_parser("static", help="supply currents with the input held low, then high")
+    leakage.add_argument("cells", nargs="+")
+    leakage.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
+    leakage.add_argument("--signoff", action="store_true",
+                         help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
     checks = commands.add_parser("qa")
     checks.add_argument("cells", nargs="+")
     checks.add_argument("--gds", type=Path, help="layout in place of build/gds/CELL.gds")
@@ -162,6 +182,8 @@ def main(argv=None):
             return 0
         if args.command == "thresholds":
             return threshold_figures(args)
+        if args.command == "static":
+            return static_figures(args)
         if args.command == "qa":
             return slice_qa(args)
         if args.command == "plan":

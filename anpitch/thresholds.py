@@ -320,7 +320,7 @@ def connection(bench, port):
         return "vss_chip"
     if domain == "vdd":
         return "vdd"
-    raise ThresholdError(f"{bench.cell}: port {port} has no place in the threshold fixture")
+    raise ThresholdError(f"{bench.cell}: port {port} has no place in the fixture of the bench")
 
 
 def deck(bench, points, bounce):

@@ -1,0 +1,141 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from anpitch import ROOT, characterise, thresholds
+from anpitch.errors import AnpitchError
+
+# each level is held 1 ms, because n1 of the trigger reaches its level through subthreshold
+# current alone, and its tail keeps the VDDIO current far above its leakage for hundreds of us at 27 C
+HOLD = 1e-3
+WINDOW = 100e-6
+EDGE = 1e-9
+LARGEST_STEP = 10e-6
+STOP = 2 * HOLD + EDGE
+ABSTOL = 1e-15
+SETTLED = 0.01
+WAVES = "waves.txt"
+SUPPLIES = ("vddio", "vdd")
+COLUMNS = ("v(a)", *(f"i(v_{domain})" for domain in SUPPLIES))
+
+
+class StaticError(AnpitchError):
+    pass
+
+
+@dataclass(frozen=True)
+class Currents:
+    low: float
+    high: float
+
+    @property
+    def worst(self):
+        return max(self.low, self.high)
+
+
+# timing
+
+def windows():
+    """The averaging window at the end of each hold, as (level, start, stop)."""
+    return [("low", HOLD - WINDOW, HOLD), ("high", STOP - WINDOW, STOP)]
+
+
+def input_points(rail):
+    return [(0.0, 0.0), (HOLD, 0.0), (HOLD + EDGE, rail), (STOP, rail)]
+
+
+# deck
+
+def supply_nodes(bench):
+    """The node and voltage of each supply domain, which every port of that domain is tied to."""
+    nodes = {}
+    for port in bench.ports:
+        if port not in ("A", "Y"):
+            nodes.setdefault(bench.domains[port], (thresholds.connection(bench, port), bench.volts(port)))
+    missing = [domain for domain in (*SUPPLIES, "ground") if domain not in nodes]
+    if missing:
+        raise StaticError(f"{bench.cell} has no supply port in the {missing[0]} domain")
+    return nodes
+
+
+def deck(bench):
+    nodes = supply_nodes(bench)
+    lines = [f"* static supply current of {bench.cell} at {bench.corner}",
+             bench.header, f".include {bench.netlist}",
+             # abstol is cut to 1 fA and rshunt left out, because leakage at 27 C is a few pA and 1 Tohm at
+             # 3.3 V would add as much on every node
+             f".option method=gear reltol=1e-4 abstol={ABSTOL:g}",
+             "",
+             "* ideal supplies"]
+    lines += [f"v_{domain} {node} 0 {volts:g}" for domain, (node, volts) in nodes.items()]
+    lines += ["",
+              f"va a 0 {thresholds.pwl(input_points(bench.volts('A')))}",
+              f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              f"tran {EDGE / 10:g} {STOP:.7g} 0 {LARGEST_STEP:g}",
+              f"wrdata {WAVES} {' '.join(COLUMNS)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# measurement
+
+def read_waves(path):
+    try:
+        return characterise.read_waves(path, COLUMNS)
+    except characterise.CharacteriseError as error:
+        raise StaticError(str(error)) from None
+
+
+def currents(waves, rail):
+    """The current of each supply averaged over the end of each hold, as a magnitude in amperes."""
+    times = waves["time"]
+    if times[-1] < STOP * (1 - 1e-9):
+        raise StaticError(f"the run ends at {times[-1] * 1e6:.4g} us, before the high hold ends at "
+                          f"{STOP * 1e6:.4g} us")
+    found = {domain: {} for domain in SUPPLIES}
+    for level, start, stop in windows():
+        expected = rail if level == "high" else 0.0
+        for when in (start, stop):
+            volts = characterise.value_at(times, waves["v(a)"], when)
+            if abs(volts - expected) > SETTLED * rail:
+                raise StaticError(f"A is at {volts:.4g} V at {when * 1e6:.4g} us, not held {level} at {expected:g} V")
+
+        # a supply that takes current back still has a static path through the cell, so both signs count
+        for domain in SUPPLIES:
+            average = characterise.integral(times, waves[f"i(v_{domain})"], start, stop) / (stop - start)
+            found[domain][level] = abs(average)
+    return {domain: Currents(**levels) for domain, levels in found.items()}
+
+
+def lines(found):
+    figures = {f"{domain}_ua": found[domain].worst for domain in SUPPLIES}
+    for domain in SUPPLIES:
+        figures |= {f"{domain}_low_ua": found[domain].low, f"{domain}_high_ua": found[domain].high}
+    return [f"{name} = {amperes * 1e6:.6g}" for name, amperes in figures.items()]
+
+
+def measure(bench, folder):
+    folder = Path(folder)
+    try:
+        characterise.simulate(folder, deck(bench))
+    except characterise.CharacteriseError as error:
+        raise StaticError(str(error)) from None
+    return lines(currents(read_waves(folder / WAVES), bench.volts("A")))
+
+
+# benches
+
+def bench_from_signoff(cell):
+    bench, folder = thresholds.bench_from_signoff(cell)
+    return bench, folder / "static"
+
+
+def bench_from_build(cell, corner_name, root=ROOT):
+    bench, _ = thresholds.bench_from_build(cell, corner_name, root)
+    return bench, Path(root) / "build" / "static" / corner_name / cell

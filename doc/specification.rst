@@ -32,7 +32,7 @@ Cells
        inverter on VDDIO, which drives an hv-gate inverter on VDD, which drives an lv output
        inverter. The inverter on VDDIO sets the polarity, because the trigger, the hv-gate inverter
        and the lv inverter alone give Y = not A.
-     - not built
+     - built
      - A (bottom), Y (top)
    * - anp_up12_x1
      - 1.2 V to 3.3 V cross-coupled up-converter, Y = A.
@@ -193,8 +193,8 @@ input-level table of the input receiver lesson.
      - none, because logic is a check of its own
 
 ``signoff/cells.toml`` lists the cells, their benches and the project's own rows, which the locked
-file does not hold: the row that allows no missed threshold window and the stretch rows under
-ground bounce of ``thresholds.rst``. Locked rows of cells and benches that are not built yet stand
+file does not hold: the rows that allow no missed threshold window (one for each cell with a
+threshold bench) and the stretch rows under ground bounce of ``thresholds.rst``. Locked rows of cells and benches that are not built yet stand
 in ``signoff/pending`` under ``slices:spec:ROW`` and ``slices_pvt:spec:ROW``. The simulations behind
 the rules for anp_down33_x1, the rppd corners and the switching margin are in
 ``doc/review_cases.rst``.

@@ -105,3 +105,33 @@ of the slice is routing channel and free space.
 ``signoff run signoff/slices.toml`` passes drc, lvs, pex, lef and original on
 the slice. lvs matches the 12 devices of the schematic, with the fingers of
 XMP5, XMP6 and XMN6 merged in parallel.
+
+Thresholds and static current
+-----------------------------
+
+The threshold bench ``down33_thresholds`` (``doc/thresholds.rst``) steps A on
+the extracted slice and counts a toggle when Y crosses half of VDD. The static
+bench ``down33_static`` (``anpitch/static.py``) holds A low for 1 ms, then
+high for 1 ms, and averages the current of each supply over the last 100 us of
+each hold. It holds so long because n1 of the trigger reaches its level through
+subthreshold current alone, which at 27 C takes hundreds of microseconds. A
+row takes the larger of the two levels, as a magnitude.
+
+=====================  ==============  ==============  ===============
+Figure                 typical         slow            Limit
+=====================  ==============  ==============  ===============
+VIH                    1.62 V          1.53 V          at most 2.0 V
+VIL                    1.16 V          1.09 V          at least 0.8 V
+hysteresis             0.44 V          0.42 V          at least 0.2 V
+ramp gap, rising       7.2 mV          2.2 mV          at most 10 mV
+ramp gap, falling      4.1 mV          5.4 mV          at most 10 mV
+static, VDDIO          0.44 pA         95 pA           at most 1 uA
+static, VDD            0.22 nA         1.54 nA         at most 1 uA
+=====================  ==============  ==============  ===============
+
+The figures are those of ``signoff run signoff/slices.toml`` at 39115a2. The
+thresholds equal those of anp_schmitt33_x1 to the step, because the trigger,
+its load and the inverter on VDDIO are the same. ``tests/test_static.py``
+runs the static bench and an operating point of the same extracted netlist at
+ff, 125 C, VDD 1.32 V, VDDIO 3.6 V, where the currents are tens of nA, and
+requires all six figures to agree within 10 %.

@@ -117,6 +117,43 @@ agreed within 1 % on delays and slews (for example 284.1 ps against 284.2 ps
 for the rise at 0.2 ns and 8 fF, typical) and within 1 % on capacitance,
 leakage and energy.
 
+Results of anp_down33_x1
+------------------------
+
+The figures are read from the Liberty files committed at 39115a2, which
+``make views`` wrote at a1dcd1e (54 ngspice runs a corner for both cells). A
+is related to VDDIO and Y to VDD, so the delays run from A at half of VDDIO to
+Y at half of VDD.
+
+==================================  ==============  ==============
+Figure                              typical         slow
+==================================  ==============  ==============
+corner                              tt, 27 C,       ss, 125 C,
+                                    VDD 1.2 V,      VDD 1.08 V,
+                                    VDDIO 3.3 V     VDDIO 3.0 V
+A to Y rise, 0.2 ns, 8 fF           581 ps          908 ps
+A to Y fall, 0.2 ns, 8 fF           1212 ps         1917 ps
+A to Y rise, 4 ns, 20 fF            965 ps          1527 ps
+A to Y fall, 4 ns, 20 fF            2323 ps         3079 ps
+Y transition rise, 0.2 ns, 8 fF     98 ps           158 ps
+Y transition fall, 0.2 ns, 8 fF     141 ps          230 ps
+A capacitance                       48.8 fF         47.4 fF
+leakage from VDDIO, A low / high    1.46 / 1.19 pW  205 / 286 pW
+leakage from VDD, A low / high      264 / 132 pW    1667 / 424 pW
+energy rise + fall from VDDIO,      971 fJ          792 fJ
+0.2 ns, 1 fF
+energy rise + fall from VDD,        88 fJ           72 fJ
+0.2 ns, 1 fF
+==================================  ==============  ==============
+
+The falling output is the slower edge because XMP5 charges C with a gate
+drive of VDD only (``doc/anp_down33_x1.rst``). The leakage from VDDIO is that
+of anp_schmitt33_x1 to three digits, since both cells share the trigger and
+the inverter on VDDIO. On VDD the devices that are off are XMP6 (4 um of lv
+PMOS) and XMN5 with A low, and XMN6 (2 um of lv NMOS) and XMP5 with A high,
+where the gate of XMP5 sits at VDDIO, above its source. Sign-off's arcs check of the same
+Liberty passed every item of both cells.
+
 Second opinions
 ---------------
 
@@ -159,5 +196,5 @@ changes by less than 0.01 ps over input slews from 0.12 to 3.5 ns. At the
 same load anp_schmitt33_x1 alone rises in 342 ps and falls in 511 ps at
 0.2 ns (typical, 20 fF), and falls in 1.58 ns at 4 ns. The pad capacitance of
 the kit cell is 221 fF, which includes its primary protection and the pad.
-A comparison of the full receiver with the kit's converter comes with
-anp_down33_x1.
+anp_down33_x1 is compared with the kit's sg13g2_LevelDown in
+``doc/anp_down33_x1.rst``.

@@ -24,8 +24,10 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        joins the Metal3 vdd band at 160 to 178 um.
      - ``tests/test_template.py`` reads the height and the ring bands from the
        kit LEF. The ``strap`` check of the slice QA deck holds every strap on
-       its template column over the full slice height (``tests/test_qa.py``).
-       The stack sum and the strap vias to the bands are covered by a later
+       its template column over the full slice height (``tests/test_qa.py``),
+       and it passes on anp_down33_x1, whose VDD strap
+       ``test_vdd_strap_is_a_full_height_pin`` in ``tests/test_plan.py`` also
+       holds at x = 9.5 to 11.5 um over all 60 um. The stack sum and the strap vias to the bands are covered by a later
        part (the demonstrator and its own QA rule).
    * - O2. Ramp agreement failed by construction
      - high
@@ -49,35 +51,44 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        drive A to VDDIO and judge Y against VDDIO.
      - Sign-off's logic check of anp_schmitt33_x1, which passed all 38 items
        at the 35 corners of ``make corners`` (``doc/corners.rst``), and its
-       arcs check at the typical and slow corners.
+       arcs check at the typical and slow corners. anp_down33_x1 carries
+       ``levels`` that drive A to VDDIO and judge Y against VDD, and its logic
+       and arcs pass at both CI corners (``signoff run signoff/slices.toml`` at
+       39115a2).
    * - L1. Worst cases never run
      - high
      - ``make corners`` runs ss, ff, sf and fs at -40 and 125 C with every
        pairing of VDD (1.08 V, 1.32 V) and VDDIO (3.0 V, 3.6 V). The
        switching-margin row runs in CI at VDD 1.08 V and VDDIO 3.6 V, at -40
        and 125 C.
-     - ``make corners`` ran every row of anp_schmitt33_x1 at the 35 corners
-       (``doc/corners.rst``), where the highest VIH was 1.77 V at sf, 125 C,
-       VDDIO 3.6 V. The switching-margin rows of the up-converters are a later
-       part.
+     - ``make corners`` ran every row of anp_schmitt33_x1 and anp_down33_x1
+       at the 35 corners (``doc/corners.rst``), where the highest VIH of both
+       was 1.77 V at sf, 125 C, VDDIO 3.6 V. The switching-margin rows of the
+       up-converters are a later part.
    * - L2. hv voltage stress neither bounded nor checked
      - medium
      - The recipe tags each net with its domain, and the planner refuses an hv
        device on a VDDIO-domain net shorter than 0.6 um (NMOS) or 0.5 um
        (PMOS). The stress row bounds hv devices too, and the datasheets state
        that the 3.6 V corner exceeds the 3.3 V gate rating.
-     - In part by the bad-input cases ``short_hv_nmos_on_vddio`` (0.59 um)
-       and ``short_hv_pmos_on_vddio`` (0.49 um) in ``tests/cases``, and by
-       ``test_hv_length_at_the_vddio_limit_is_accepted`` in
-       ``tests/test_plan.py`` (0.6 um and 0.5 um). The stress rows are covered
-       by a later part (the stress bench).
+     - In part by the bad-input cases ``short_hv_nmos_on_vddio`` (0.59 um),
+       ``short_hv_pmos_on_vddio`` (0.49 um) and ``lv_gate_on_vddio`` (an lv
+       gate of anp_down33_x1 moved to a VDDIO-domain net) in ``tests/cases``,
+       and by ``test_hv_length_at_the_vddio_limit_is_accepted`` in
+       ``tests/test_plan.py`` (0.6 um and 0.5 um). The stress rows of
+       anp_down33_x1 stand in ``signoff/pending`` until the stress bench is
+       written with anp_up12_x1.
    * - L3. Gate-cut fault lost or turned into no catch
      - medium
      - The cut is made in the recipe of anp_schmitt33_x1 with its CDL
        unchanged, and the fault's build only plans and draws.
      - The fault ``schmitt_gate_cut`` in ``signoff/slices.toml``, caught by
-       the row ``schmitt33_hysteresis`` (0.01 V at the typical corner and
-       0.00 V at the slow corner in the faulted copy). The recipe names the
+       the row ``schmitt33_hysteresis`` (0.07 V at both CI corners in the
+       faulted copy, ``signoff run signoff/slices.toml`` at 39115a2). The
+       threshold bench's ``rshunt`` is 1 GOhm. At 1 TOhm the slow run of the
+       faulted copy stopped with "timestep too small" once the rings were
+       placed by their own reach, so the fault gave no value and was not
+       caught. The recipe names the
        netlist that the slice is drawn from, which the patch points at a copy
        with the feedback gates on a net of their own
        (``tests/test_plan.py`` covers that key).
@@ -108,8 +119,11 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - medium
      - The static-current row catches contention at 1 uA, and lv leakage is
        reported in the datasheets.
-     - Covered by a later part (the static-current rows, ``make corners`` and
-       the datasheets).
+     - The rows ``down33_static_vddio`` and ``down33_static_vdd`` at both CI
+       corners and in ``make corners``. Leakage is printed as it is by the
+       bench ``down33_static`` and is listed in ``as_printed``. The Liberty
+       leakage of anp_down33_x1 is in ``doc/characterisation.rst``, and the
+       datasheets are a later part.
    * - B4. Straps against the pad landing and the neighbouring kit cells
      - medium
      - The landing is as in O3. No drawn shape enters a 3 um side margin, which
@@ -124,8 +138,9 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - high
      - anp_down33_x1 must give Y = A, with an hv inverter on VDDIO between the
        trigger and the hv-gate inverter, and anp_instack must give Y = PAD.
-     - Covered by a later part (the logic of anp_down33_x1 and of the
-       demonstrator).
+     - Sign-off's logic check of anp_down33_x1 (Y = A) at both CI corners.
+       The demonstrator's Y = PAD is a later part, and stands in
+       ``signoff/pending`` as ``anpitch:review:case1``.
    * - Case 2. No corner moves the rppd resistor
      - medium
      - The anp_secprot bench prints its resistance at res_bcs, res_typ and
@@ -216,6 +231,6 @@ locked rows.
    * - Lock L5. Healthy leakage fails the unit check of the static rows
      - low
      - The static benches list their figures in ``as_printed``.
-     - The static-current rows of anp_down33_x1, anp_up12_x1 and anp_up12dd_x1,
-       pending while their benches are not written
-       (``slices:spec:down33_static_vddio`` and the rest).
+     - The bench ``down33_static`` lists its figures in ``as_printed``, and
+       its rows pass with 0.44 pA and 0.22 nA at the typical corner. The rows
+       of anp_up12_x1 and anp_up12dd_x1 are pending with their cells.

@@ -1,0 +1,21 @@
+* leveldown compare, static supply currents of ${cell} with the input at ${level} V
+.lib cornerMOShv.lib mos_${corner}
+.lib cornerMOSlv.lib mos_${corner}
+.lib cornerRES.lib res_${resistors}
+.lib cornerDIO.lib dio_${corner}
+.include ${netlist}
+.temp ${temp}
+.option ${options}
+
+vvdd vdd 0 ${vdd}
+vvddio vddio 0 ${vddio}
+va a 0 ${level}
+cload y 0 ${load}
+${instance}
+
+.control
+set num_threads=1
+op
+print i(vvddio) i(vvdd)
+.endc
+.end

@@ -1,6 +1,6 @@
 # Anpitch
 
-Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The first cell is `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO. The cells and their rows are listed in `doc/specification.rst`.
+Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, and `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain. The cells and their rows are listed in `doc/specification.rst`.
 
 Each cell is built from its own three hand-written sources and two shared files:
 

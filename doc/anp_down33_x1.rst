@@ -102,9 +102,11 @@ The rings and their wells cover 196.3 um² in total, within a bounding box of
 33.9 by 15.6 um (528.5 um²), from ``build/plan/anp_down33_x1.json``. The rest
 of the slice is routing channel and free space.
 
-``signoff run signoff/slices.toml`` passes drc, lvs, pex, lef and original on
-the slice. lvs matches the 12 devices of the schematic, with the fingers of
-XMP5, XMP6 and XMN6 merged in parallel.
+``signoff run signoff/slices.toml`` at 39115a2 passed drc, lvs, pex, lef and
+original on the slice and reported ``anp_down33_x1.wiring_fF=79.268``. lvs
+matched the 12 devices of the schematic, with the fingers of XMP5, XMP6 and
+XMN6 merged in parallel. The slice QA deck (``doc/slice_qa.rst``) passes on
+it in ``make qa``.
 
 Thresholds and static current
 -----------------------------
@@ -135,3 +137,64 @@ its load and the inverter on VDDIO are the same. ``tests/test_static.py``
 runs the static bench and an operating point of the same extracted netlist at
 ff, 125 C, VDD 1.32 V, VDDIO 3.6 V, where the currents are tens of nA, and
 requires all six figures to agree within 10 %.
+
+Against the kit
+---------------
+
+The kit's own input converter is sg13g2_LevelDown, an hv inverter on VDD fed
+through sg13g2_SecondaryProtection and followed by an lv inverter. The table
+compares it with anp_down33_x1 at tt, 27 C, VDD 1.2 V and VDDIO 3.3 V, with Y
+loaded by 10 fF in both. It was printed by ``python3 benches/leveldown_compare.py``
+at commit 31f998b, on the extracted anp_down33_x1 of that commit.
+
+=========================  ======================  ======================
+Figure                     anp_down33_x1           sg13g2_LevelDown
+                           (extracted)             (kit SPICE netlist)
+=========================  ======================  ======================
+Vt+                        1.600 V                 0.589 V
+Vt-                        1.177 V                 0.589 V
+hysteresis                 423 mV                  1 mV
+rise delay                 642 ps                  18 ps
+fall delay                 1324 ps                 777 ps
+VDDIO current, A low       442 fA                  below 1 fA
+VDDIO current, A high      359 fA                  below 1 fA
+VDD current, A low         220 pA                  268 pA
+VDD current, A high        110 pA                  180 pA
+guard-ringed device area   196.3 um²               108.9 um²
+bounding box of devices    528.5 um²               181.6 um²
+outline                    4800 um² (80 by 60 um)  221.4 um²
+=========================  ======================  ======================
+
+sg13g2_LevelDown is simulated from the kit's own SPICE netlist, because
+sign-off cannot extract it (its vss and iovss share the substrate). Its vss
+and iovss are both on ground, and the floating ``sub!`` of its secondary
+protection is tied to ground in a copy of the netlist under
+``build/bench/leveldown_compare/``. The kit cell's figures therefore hold no
+wiring parasitics.
+
+The thresholds are the values of A at which Y first crosses 0.6 V on a ramp
+of 2.5 mV per us from 0.1 V to 3.2 V and back. The delays run from A at
+1.65 V to Y at 0.6 V for a tanh edge of A between the same levels, 0.5 ns from
+10 to 90 %. A stays 0.1 V inside the rails in these runs, because ngspice stops
+on the kit's antenna diode models when their junction bias passes -78 mV. The
+currents are operating points with A at 0 V and at 3.3 V, with gmin and abstol
+at 1e-18 so that the solver adds no current of its own to the kit cell's
+reverse-biased diodes.
+
+The kit cell switches at 0.589 V with no hysteresis, below the 0.8 V of
+LVCMOS33 VIL, so an input held at 0.7 V reads as high. anp_down33_x1 meets
+VIH, VIL and hysteresis at all 35 corners. The kit cell's low threshold also
+explains its delays: its output rises before A reaches 1.65 V and falls long
+after A has passed it. The rise and fall delays of anp_down33_x1 agree with
+its typical Liberty at 0.5 ns and 10 fF (654 ps and 1304 ps, interpolated
+between the 8 fF and 20 fF columns) within 2 %, and its thresholds agree with
+the stepped bench within 10 mV.
+
+The device area of anp_down33_x1 is the sum of its five guard-ring boxes in
+the plan, with their NWell and ThickGateOx. For the kit cell it is the sum of
+the Activ boxes of the three guard rings of its secondary protection and of
+one box around the Activ of its two inverters, which have no ring of their
+own. The kit LEF has no sg13g2_LevelDown, so its outline is its bounding box
+in the kit GDS, of which the secondary protection takes 72.9 um².
+anp_down33_x1 holds no protection. Its outline is fixed by the slice template,
+and the bounding box of its devices covers 11 % of it.

@@ -209,6 +209,8 @@ and every other device has an Activ of its own. A runs on the pad-node track
 (x = 20 um) in one piece of Metal2 from the bottom edge to the top edge, and Y
 leaves on the chain track at the x of the kit's p2c pin.
 
-``signoff run signoff/slices.toml`` passes drc, lvs, pex, lef and original on
-the slice and reports ``anp_schmitt33_x1.area_um2=3334.4`` and
-``anp_schmitt33_x1.wiring_fF=40.217``.
+``signoff run signoff/slices.toml`` at 39115a2 passed drc, lvs, pex, lef and
+original on the slice and reported ``anp_schmitt33_x1.area_um2=3334.4`` and
+``anp_schmitt33_x1.wiring_fF=41.151``. The rings moved 0.27 um to the right
+at 06d9682, when the planner began to place each ring by the reach of its
+well, implant or oxide, and the wiring capacitance rose from 40.217 fF.

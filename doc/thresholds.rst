@@ -13,7 +13,12 @@ Bench                     Command                                               
 ========================  ===========================================================  ========
 ``schmitt33_thresholds``  ``python3 -m anpitch thresholds --signoff CELL``             binding
 ``schmitt33_bounce``      ``python3 -m anpitch thresholds --signoff --bounce CELL``    stretch
+``down33_thresholds``     ``python3 -m anpitch thresholds --signoff CELL``             binding
 ========================  ===========================================================  ========
+
+anp_down33_x1 has no bounce bench yet. Its Y is in the VDD domain, so its
+toggles are crossings of half of VDD, and VDD comes from the board with no
+package model.
 
 Outside sign-off, ``python3 -m anpitch thresholds [--corner NAME] CELL`` runs
 the quiet bench on ``build/extracted/CELL.spice`` at a corner of
@@ -148,11 +153,13 @@ The fault ``schmitt_gate_cut`` in ``signoff/slices.toml`` applies
 points the recipe of anp_schmitt33_x1 at a netlist in which the gates of the
 feedback devices XMP3 and XMN3 sit on a net of their own, so the slice is
 drawn without the wire from X to those gates, while the CDL of LVS stays as it
-is. The fault's build only plans and draws the cell. In the copy, in the same
-run, the quiet bench gave a hysteresis of 0.01 V at the typical corner and 0.00 V at the slow
-corner, where both thresholds fell below the window and the whole staircase
-was run, and sign-off counted the fault as caught by the row
-``schmitt33_hysteresis``.
+is. The fault's build only plans and draws the cell. In the copy, in the run
+of ``signoff run signoff/slices.toml`` at 39115a2, the quiet bench gave a
+hysteresis of 0.07 V at both CI corners, and sign-off counted the fault as
+caught by the row ``schmitt33_hysteresis``. Each node of the deck has 1 GOhm
+to ground (``rshunt``), which sets the level of the cut gates. With 1 TOhm the
+slow run of the faulted copy stopped with "timestep too small" once the guard
+rings were placed by their own reach, and the fault gave no value.
 
 Not covered
 -----------

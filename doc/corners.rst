@@ -8,7 +8,7 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: 3eff15b with uncommitted changes
+:Commit: 2bb7fb3
 :Date: 2026-12-20
 :Verdict: OPEN
 

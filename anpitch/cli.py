@@ -63,29 +63,24 @@ def threshold_figures(args):
         out = ROOT / "build" / "views" / thresholds.WINDOWS
         print(thresholds.write_windows(args.cells, out).relative_to(ROOT))
         return 0
-    if args.signoff and len(args.cells) != 1:
-        raise AnpitchError("a sign-off bench measures one cell")
-    for cell in args.cells:
-        if args.signoff:
-            bench, folder = thresholds.bench_from_signoff(cell)
-        else:
-            bench, folder = thresholds.bench_from_build(cell, args.corner)
-        lines = thresholds.measure(bench, folder / ("bounce" if args.bounce else "quiet"), bounce=args.bounce)
-        if len(args.cells) > 1:
-            lines = [f"{cell}: {line}" for line in lines]
-        print("\n".join(lines), flush=True)
-    return 0
+    run = "bounce" if args.bounce else "quiet"
+    return print_benches(args, thresholds, lambda bench, folder: thresholds.measure(bench, folder / run,
+                                                                                    bounce=args.bounce))
 
 
 def static_figures(args):
+    return print_benches(args, static, static.measure)
+
+
+def print_benches(args, bench_module, measure):
     if args.signoff and len(args.cells) != 1:
         raise AnpitchError("a sign-off bench measures one cell")
     for cell in args.cells:
         if args.signoff:
-            bench, folder = static.bench_from_signoff(cell)
+            bench, folder = bench_module.bench_from_signoff(cell)
         else:
-            bench, folder = static.bench_from_build(cell, args.corner)
-        lines = static.measure(bench, folder)
+            bench, folder = bench_module.bench_from_build(cell, args.corner)
+        lines = measure(bench, folder)
         if len(args.cells) > 1:
             lines = [f"{cell}: {line}" for line in lines]
         print("\n".join(lines), flush=True)

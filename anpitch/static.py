@@ -13,7 +13,7 @@ LARGEST_STEP = 10e-6
 STOP = 2 * HOLD + EDGE
 ABSTOL = 1e-15
 SETTLED = 0.01
-WAVES = "waves.txt"
+WAVES = thresholds.WAVES
 SUPPLIES = ("vddio", "vdd")
 COLUMNS = ("v(a)", *(f"i(v_{domain})" for domain in SUPPLIES))
 
@@ -71,15 +71,7 @@ def deck(bench):
               f"va a 0 {thresholds.pwl(input_points(bench.volts('A')))}",
               f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}",
               "",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=12",
-              f"tran {EDGE / 10:g} {STOP:.7g} 0 {LARGEST_STEP:g}",
-              f"wrdata {WAVES} {' '.join(COLUMNS)}",
-              ".endc",
-              ".end"]
+              *thresholds.transient_control(EDGE / 10, STOP, LARGEST_STEP, COLUMNS)]
     return "\n".join(lines) + "\n"
 
 

@@ -350,16 +350,20 @@ def deck(bench, points, bounce):
              f"cload y vss_chip {LOAD:g}",
              f"xdut {' '.join(connection(bench, port) for port in bench.ports)} {bench.cell}",
              "",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "option numdgt=12",
-             f"tran {EDGE / 2:g} {points[-1][0]:.7g} 0 {LARGEST_STEP:g}",
-             f"wrdata {WAVES} {' '.join(COLUMNS)}",
-             ".endc",
-             ".end"]
+             *transient_control(EDGE / 2, points[-1][0], LARGEST_STEP, COLUMNS)]
     return "\n".join(lines) + "\n"
+
+
+def transient_control(step, stop, largest_step, columns):
+    return [".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            f"tran {step:g} {stop:.7g} 0 {largest_step:g}",
+            f"wrdata {WAVES} {' '.join(columns)}",
+            ".endc",
+            ".end"]
 
 
 def simulate(folder, text):

@@ -16,7 +16,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch import characterise
+from anpitch import characterise, thresholds
 from anpitch.characterise import CharacteriseError, crossings, read_waves, value_at
 from anpitch.errors import AnpitchError
 from anpitch.geometry import LAYERS
@@ -268,13 +268,9 @@ def pdk_root():
 
 def subckt_ports(netlist, cell):
     try:
-        text = Path(netlist).read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"cannot read {netlist} ({error.strerror})") from None
-    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
-    if not found:
-        raise BenchError(f"{Path(netlist).name} holds no subcircuit {cell}")
-    return found.group(1).split()
+        return thresholds.subckt_ports(netlist, cell)
+    except AnpitchError as error:
+        raise BenchError(str(error)) from None
 
 
 def instance(netlist, cell, nets):

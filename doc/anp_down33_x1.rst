@@ -138,6 +138,16 @@ runs the static bench and an operating point of the same extracted netlist at
 ff, 125 C, VDD 1.32 V, VDDIO 3.6 V, where the currents are tens of nA, and
 requires all six figures to agree within 10 %.
 
+``make corners`` ran both benches at the 35 corners of
+``signoff/slices_pvt.toml`` at 2bb7fb3 (``doc/corners.rst``), and every row of
+anp_down33_x1 passed except the stress rows, which wait for their bench. The
+highest VIH was 1.77 V (sf, 125 C, VDDIO 3.6 V), the lowest VIL 1.02 V (fs,
+-40 C, VDDIO 3.0 V) and the least hysteresis 0.39 V (ff, 125 C, VDDIO 3.0 V),
+the same as anp_schmitt33_x1. The largest static current was 55 nA from VDD
+(ff, 125 C, VDD 1.32 V), lv leakage that the 1 uA limit leaves room for, and
+0.44 nA from VDDIO. The logic check passed at all 35 corners with A driven to
+VDDIO and Y judged against VDD.
+
 Against the kit
 ---------------
 

@@ -62,8 +62,8 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        switching-margin row runs in CI at VDD 1.08 V and VDDIO 3.6 V, at -40
        and 125 C.
      - ``make corners`` ran every row of anp_schmitt33_x1 and anp_down33_x1
-       at the 35 corners (``doc/corners.rst``), where the highest VIH of both
-       was 1.77 V at sf, 125 C, VDDIO 3.6 V. The switching-margin rows of the
+       at the 35 corners (``doc/corners.rst``, run at 2bb7fb3), where the
+       highest VIH of both was 1.77 V at sf, 125 C, VDDIO 3.6 V. The switching-margin rows of the
        up-converters are a later part.
    * - L2. hv voltage stress neither bounded nor checked
      - medium

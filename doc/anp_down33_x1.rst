@@ -69,9 +69,11 @@ XMP5 pulls C up with a gate drive of only VDD, 1.08 V at the slow corner,
 against a threshold of about 0.6 V. It sets the falling delay of Y. With
 4 um in two fingers the falling delay at tt, 27 C, 10 fF was 1.40 ns, and at
 ss, -40 C, VDD 1.08 V, VDDIO 3.6 V it was 2.33 ns, of which C alone took
-1.38 ns. XMP5 was made 8 um in four fingers, which gave 1.22 ns and 1.64 ns
-(transient runs of the extracted slice with a 0.25 ns input edge, probed at X,
-B and C). XMN5 is driven by VDDIO and needs no such width.
+1.38 ns. XMP5 was made 8 um in four fingers, which gave 1.22 ns and
+1.64 ns. These were sizing runs of the extracted slice with a 0.25 ns input
+edge, probed at X, B and C, whose decks were not kept. The Liberty figures of the
+final sizing are in ``doc/characterisation.rst``. XMN5 is driven by VDDIO and
+needs no such width.
 
 Layout
 ------

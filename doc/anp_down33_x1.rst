@@ -66,7 +66,9 @@ the gate (sections 2.4, HV-NMOS, and 2.5, HV-PMOS). XMP5 and XMN5 carry these
 lengths because their gates are on B.
 
 XMP5 pulls C up with a gate drive of only VDD, 1.08 V at the slow corner,
-against a threshold of about 0.6 V. It sets the falling delay of Y. With
+against a threshold of about 0.6 V (0.605 V for a 1.6/0.5 um hv PMOS at tt,
+27 C, in the parameter table of ``doc/anp_schmitt33_x1.rst``). It sets the
+falling delay of Y. With
 4 um in two fingers the falling delay at tt, 27 C, 10 fF was 1.40 ns, and at
 ss, -40 C, VDD 1.08 V, VDDIO 3.6 V it was 2.33 ns, of which C alone took
 1.38 ns. XMP5 was made 8 um in four fingers, which gave 1.22 ns and
@@ -101,7 +103,8 @@ instead of Cnt_f (0.11 um), so that a strip's Metal2 branch clears the gate's
 Metal2 landing by Mn_b.
 
 The rings and their wells cover 196.3 um² in total, within a bounding box of
-33.9 by 15.6 um (528.5 um²), from ``build/plan/anp_down33_x1.json``. The rest
+33.9 by 15.6 um (528.5 um²), as ``python3 benches/leveldown_compare.py``
+printed them from the plan at 31f998b. The rest
 of the slice is routing channel and free space.
 
 ``signoff run signoff/slices.toml`` at 39115a2 passed drc, lvs, pex, lef and

@@ -5,7 +5,7 @@ XMP1 n1 A VDDIO VDDIO sg13_hv_pmos w=3.0u l=0.5u ng=1 m=1
 XMP2 X A n1 VDDIO sg13_hv_pmos w=3.0u l=0.5u ng=1 m=1
 XMP3 VSS X n1 VDDIO sg13_hv_pmos w=1.6u l=0.5u ng=1 m=1
 XMP4 B X VDDIO VDDIO sg13_hv_pmos w=2.0u l=0.5u ng=1 m=1
-XMP5 C B VDD VDD sg13_hv_pmos w=4.0u l=0.5u ng=2 m=1
+XMP5 C B VDD VDD sg13_hv_pmos w=8.0u l=0.5u ng=4 m=1
 XMP6 Y C VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 m=1
 XMN1 n2 A VSS VSS sg13_hv_nmos w=3.0u l=0.6u ng=1 m=1
 XMN2 X A n2 VSS sg13_hv_nmos w=3.0u l=0.6u ng=1 m=1

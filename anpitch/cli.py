@@ -4,7 +4,8 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from anpitch import ROOT, characterise, configuration, lef, liberty, planner, qa, report, static, thresholds, verilog
+from anpitch import (ROOT, characterise, configuration, lef, liberty, margin, planner, qa, report, static, stress,
+                     thresholds, verilog)
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -70,6 +71,14 @@ def threshold_figures(args):
 
 def static_figures(args):
     return print_benches(args, static, static.measure)
+
+
+def margin_figures(args):
+    return print_benches(args, margin, margin.measure)
+
+
+def stress_figures(args):
+    return print_benches(args, stress, stress.measure)
 
 
 def print_benches(args, bench_module, measure):
@@ -159,6 +168,16 @@ def main(argv=None):
     leakage.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
     leakage.add_argument("--signoff", action="store_true",
                          help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
+    switching = commands.add_parser("margin", help="output edges of an up-converter with its pull-downs weakened")
+    switching.add_argument("cells", nargs="+")
+    switching.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
+    switching.add_argument("--signoff", action="store_true",
+                           help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
+    overstress = commands.add_parser("stress", help="largest device voltages over a stepped swing of A")
+    overstress.add_argument("cells", nargs="+")
+    overstress.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
+    overstress.add_argument("--signoff", action="store_true",
+                            help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
     checks = commands.add_parser("qa")
     checks.add_argument("cells", nargs="+")
     checks.add_argument("--gds", type=Path, help="layout in place of build/gds/CELL.gds")
@@ -179,6 +198,10 @@ def main(argv=None):
             return threshold_figures(args)
         if args.command == "static":
             return static_figures(args)
+        if args.command == "margin":
+            return margin_figures(args)
+        if args.command == "stress":
+            return stress_figures(args)
         if args.command == "qa":
             return slice_qa(args)
         if args.command == "plan":

@@ -363,9 +363,10 @@ def test_drawn_slice_passes_every_check(drawn, tmp_path, values):
     assert run(drawn[0], tmp_path, values) == dict.fromkeys(qa.CHECKS, 0)
 
 
-def test_two_supply_slice_passes_every_check(tmp_path):
-    gds = draw("anp_down33_x1", tmp_path)
-    assert run(gds, tmp_path, qa.variables("anp_down33_x1")) == dict.fromkeys(qa.CHECKS, 0)
+@pytest.mark.parametrize("cell", ["anp_down33_x1", "anp_up12_x1"])
+def test_two_supply_slice_passes_every_check(cell, tmp_path):
+    gds = draw(cell, tmp_path)
+    assert run(gds, tmp_path, qa.variables(cell)) == dict.fromkeys(qa.CHECKS, 0)
 
 
 def test_variables_come_from_template_rules_and_recipe(values):
@@ -386,6 +387,12 @@ def test_two_supply_cell_counts_its_fingers_and_rings():
     values = qa.variables("anp_down33_x1")
     assert (values["hv_gates"], values["lv_gates"]) == ("13", "4")
     assert values["rings"] == "ptap:hv:VSS,ptap:lv:VSS,ntap:hv:VDDIO,ntap:hv:VDD,ntap:lv:VDD"
+
+
+def test_up_converter_counts_its_fingers_and_rings():
+    values = qa.variables("anp_up12_x1")
+    assert (values["hv_gates"], values["lv_gates"]) == ("8", "2")
+    assert values["rings"] == "ptap:lv:VSS,ptap:hv:VSS,ntap:lv:VDD,ntap:hv:VDDIO"
 
 
 def test_lv_gates_and_rings_are_counted_apart(tmp_path):

@@ -1,0 +1,192 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from anpitch import ROOT, characterise, thresholds
+from anpitch.errors import AnpitchError
+
+# A is held low from the operating point, steps up, is held high and steps down again
+SETTLE = 20e-9
+HOLD = 30e-9
+EDGE = 0.1e-9
+RISE_AT = SETTLE
+FALL_AT = SETTLE + EDGE + HOLD
+STOP = FALL_AT + EDGE + HOLD
+LARGEST_STEP = 10e-12
+SCALE = 0.8
+SETTLED = 0.01
+LOAD = thresholds.LOAD
+WAVES = thresholds.WAVES
+COLUMNS = ("v(a)", "v(y)")
+PULL_DOWN = "sg13_hv_nmos"
+
+
+class MarginError(AnpitchError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nets: tuple
+    model: str
+
+
+# netlist
+
+def subckt_lines(text, cell):
+    """The lines of the cell's subcircuit, continuations joined, with their indices in the text."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", line)), None)
+    if start is None:
+        raise MarginError(f"the netlist holds no subcircuit {cell}")
+    found = []
+    for index in range(start + 1, len(lines)):
+        line = lines[index]
+        if re.match(r"(?i)\s*\.ends\b", line):
+            return lines, found
+        if line.startswith("+") and found:
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:])
+        else:
+            found.append((index, line))
+    raise MarginError(f"the subcircuit {cell} has no .ends")
+
+
+def device_of(line):
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].upper().startswith("X") or "=" in "".join(fields[1:6]):
+        return None
+    return Device(fields[0], tuple(fields[1:5]), fields[5])
+
+
+def pull_downs(text, cell, domains):
+    """hv NMOS with the gate on a VDD-domain net and the drain or source on a VDDIO-domain net."""
+    domains = {net.lower(): domain for net, domain in domains.items()}
+    _, lines = subckt_lines(text, cell)
+    found = []
+    for index, line in lines:
+        device = device_of(line)
+        if device is None or device.model != PULL_DOWN:
+            continue
+        drain, gate, source, _ = (net.lower() for net in device.nets)
+        if domains.get(gate) == "vdd" and "vddio" in (domains.get(drain), domains.get(source)):
+            found.append((index, device))
+    if not found:
+        raise MarginError(f"{cell}: no hv NMOS with its gate on a VDD net pulls a VDDIO net down")
+    return found
+
+
+def scale_size(line, scale):
+    """The line with w, ad and as multiplied by scale; pd and ps are left as drawn."""
+    def scaled(match):
+        value = float(match.group(2)) * scale
+        return f"{match.group(1)}={value:.6g}{match.group(3)}"
+
+    if not re.search(r"(?i)\bw=[\d.eE+-]+u\b", line):
+        raise MarginError(f"no width in microns on the line {line.strip()!r}")
+    return re.sub(r"(?i)\b(w|ad|as)=([\d.]+(?:[eE][+-]?\d+)?)([fpnu]?)(?=\s|$)", scaled, line)
+
+
+def weakened(text, cell, domains, scale=SCALE):
+    lines, _ = subckt_lines(text, cell)
+    devices = pull_downs(text, cell, domains)
+    for index, _ in devices:
+        if lines[index + 1:index + 2] and lines[index + 1].startswith("+"):
+            raise MarginError(f"the pull-down on line {index + 1} continues on the next line")
+        lines[index] = scale_size(lines[index], scale)
+    return "\n".join(lines) + "\n", [device.name for _, device in devices]
+
+
+# deck
+
+def input_points(rail):
+    return [(0.0, 0.0), (RISE_AT, 0.0), (RISE_AT + EDGE, rail), (FALL_AT, rail), (FALL_AT + EDGE, 0.0),
+            (STOP, 0.0)]
+
+
+def deck(bench, netlist, largest_step=LARGEST_STEP):
+    lines = [f"* switching margin of {bench.cell} at {bench.corner}, pull-downs at {SCALE:g} of their width",
+             bench.header,
+             "",
+             "* extracted netlist, pull-downs weakened",
+             netlist.rstrip(),
+             "",
+             "* ideal supplies"]
+    nodes = {}
+    for port in bench.ports:
+        if port not in ("A", "Y"):
+            nodes.setdefault(thresholds.connection(bench, port), bench.volts(port))
+    lines += [f"v_{node} {node} 0 {volts:g}" for node, volts in nodes.items()]
+    lines += ["",
+              f"va a 0 {thresholds.pwl(input_points(bench.volts('A')))}",
+              f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}",
+              f"cload y 0 {LOAD:g}",
+              "",
+              *thresholds.transient_control(largest_step / 10, STOP, largest_step, COLUMNS)]
+    return "\n".join(lines) + "\n"
+
+
+# measurement
+
+def read_waves(path):
+    try:
+        return characterise.read_waves(path, COLUMNS)
+    except characterise.CharacteriseError as error:
+        raise MarginError(str(error)) from None
+
+
+def edge_delay(waves, input_rail, output_rail, at, rises):
+    """From A at half its swing to Y at 90 % (rising) or 10 % (falling) of its rail, Y settled before."""
+    times = waves["time"]
+    end = at + EDGE + HOLD
+    if times[-1] < end * (1 - 1e-9):
+        raise MarginError(f"the run ends at {times[-1] * 1e9:.4g} ns, before the hold after {at * 1e9:.4g} ns ends")
+    settled = 0.0 if rises else output_rail
+    before = characterise.value_at(times, waves["v(y)"], at)
+    if abs(before - settled) > SETTLED * output_rail:
+        raise MarginError(f"Y is at {before:.4g} V at {at * 1e9:.4g} ns, not settled at {settled:g} V before "
+                          f"the {'rising' if rises else 'falling'} edge")
+    trigger = characterise.crossings(times, waves["v(a)"], input_rail / 2, at, at + EDGE * 1.01)
+    if len(trigger) != 1 or trigger[0][1] != (1 if rises else -1):
+        raise MarginError(f"A does not cross {input_rail / 2:g} V once {'up' if rises else 'down'} at "
+                          f"{at * 1e9:.4g} ns")
+    level = (0.9 if rises else 0.1) * output_rail
+    target = [when for when, sense in characterise.crossings(times, waves["v(y)"], level, at, end)
+              if sense == (1 if rises else -1)]
+    if not target:
+        raise MarginError(f"Y never reaches {level:.4g} V within {HOLD * 1e9:g} ns of the "
+                          f"{'rising' if rises else 'falling'} edge of A")
+    return target[0] - trigger[0][0]
+
+
+def lines(waves, input_rail, output_rail):
+    rise = edge_delay(waves, input_rail, output_rail, RISE_AT, rises=True)
+    fall = edge_delay(waves, input_rail, output_rail, FALL_AT, rises=False)
+    return [f"rise_ns = {rise * 1e9:.4f}", f"fall_ns = {fall * 1e9:.4f}"]
+
+
+def measure(bench, folder, largest_step=LARGEST_STEP):
+    folder = Path(folder)
+    try:
+        text = Path(bench.netlist).read_text(errors="replace")
+    except OSError:
+        raise MarginError(f"no netlist {bench.netlist}") from None
+    scaled, _ = weakened(text, bench.cell, bench.domains)
+    try:
+        characterise.simulate(folder, deck(bench, scaled, largest_step))
+    except characterise.CharacteriseError as error:
+        raise MarginError(str(error)) from None
+    return lines(read_waves(folder / WAVES), bench.volts("A"), bench.volts("Y"))
+
+
+# benches
+
+def bench_from_signoff(cell):
+    bench, folder = thresholds.bench_from_signoff(cell)
+    return bench, folder / "margin"
+
+
+def bench_from_build(cell, corner_name, root=ROOT):
+    bench, _ = thresholds.bench_from_build(cell, corner_name, root)
+    return bench, Path(root) / "build" / "margin" / corner_name / cell

@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import klayout.db as db
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+
+import leveldown_compare as leveldown
+from anpitch import characterise, margin, thresholds
+from anpitch.characterise import CharacteriseError
+from anpitch.configuration import Corner
+from anpitch.errors import AnpitchError
+from leveldown_compare import BenchError, Job, amperes, box_text, plan_area, reaches, relative
+
+RUNS = ROOT / "build" / "bench" / "levelup_compare"
+CELL = "anp_up12_x1"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+PLAN = ROOT / "build" / "plan" / f"{CELL}.json"
+KIT_CELL = "sg13g2_LevelUp"
+KIT_CONFIG = BENCHES / "levelup_kit.toml"
+DECK = BENCHES / "levelup_compare.sp"
+WAVES = thresholds.WAVES
+COLUMNS = ("v(a)", "v(y)", "i(vvdd)", "i(vvddio)")
+SUPPLIES = ("vdd", "vddio")
+
+# conditions
+TYPICAL = Corner("typical", "tt", 27.0, 1.2, 3.3, "typ")
+LOAD = 20e-15
+EDGE_OPTIONS = "method=gear reltol=1e-4"
+
+# input edges, 50 ps from 10 to 90 %, so the linear ramp runs 62.5 ps from rail to rail
+EDGE = 50e-12
+RAMP = EDGE / 0.8
+RISE_AT = 2e-9
+FALL_AT = 22e-9
+STOP = 42e-9
+LEAD = 1e-9
+STEP = 2e-12
+
+# switching margin, the locked row's two CI corners and its two contention points
+MARGIN_POINTS = (
+    TYPICAL,
+    Corner("slow", "ss", 125.0, 1.08, 3.0, "wcs"),
+    Corner("contention_cold", "ss", -40.0, 1.08, 3.6, "wcs"),
+    Corner("contention_hot", "ss", 125.0, 1.08, 3.6, "wcs"),
+)
+
+OUR_NETS = leveldown.OUR_NETS
+KIT_NETS = {"vdd": "vdd", "iovdd": "vddio", "vss": "0", "i": "a", "o": "y"}
+KIT_DOMAINS = {"i": "vdd", "i_n": "vdd", "lvld": "vddio", "lvld_n": "vddio", "o": "vddio",
+               "vdd": "vdd", "iovdd": "vddio", "vss": "ground"}
+
+# the margin deck places only ports named A and Y on the input and output, so the kit cell is
+# wrapped in a subcircuit with the project's port names
+WRAPPER = "kit_levelup"
+WRAPPER_PORTS = {"vdd": "VDD", "iovdd": "VDDIO", "vss": "VSS", "i": "A", "o": "Y"}
+WRAPPER_DOMAINS = {"A": "vdd", "Y": "vddio", "VDDIO": "vddio", "VDD": "vdd", "VSS": "ground"}
+
+
+# edges
+
+def input_points(rail):
+    return [(0.0, 0.0), (RISE_AT, 0.0), (RISE_AT + RAMP, rail), (FALL_AT, rail), (FALL_AT + RAMP, 0.0),
+            (STOP, 0.0)]
+
+
+def windows():
+    """Each edge's window as (start, middle of the input edge, stop)."""
+    return {True: (RISE_AT - LEAD, RISE_AT + RAMP / 2, FALL_AT - LEAD),
+            False: (FALL_AT - LEAD, FALL_AT + RAMP / 2, STOP)}
+
+
+# measurement
+
+def edge(waves, rises, input_swing=TYPICAL.vdd, output_swing=TYPICAL.vddio):
+    """Delay and output slew of one input edge, and the charge each supply gives in its window."""
+    start, middle, stop = windows()[rises]
+    try:
+        reaches(waves, stop)
+        found = characterise.measure_edge(waves, ["v(a)", "v(y)"], input_swing, output_swing, start, stop,
+                                          rises, rises)
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
+    charges = {supply: drawn_charge(waves, supply, start, stop) for supply in SUPPLIES}
+    return {"delay": found["delay"], "slew": found["slew"], "charges": charges,
+            "spans": (middle - start, stop - middle)}
+
+
+def drawn_charge(waves, supply, start, stop):
+    """Charge that a supply gives in [start, stop), from the current into its source's positive node."""
+    reaches(waves, stop)
+    name = f"i(v{supply})"
+    if name not in waves:
+        raise BenchError(f"the waves hold no {name}")
+    return -characterise.integral(waves["time"], waves[name], start, stop)
+
+
+def switching_energy(charge, volts, spans, static_before, static_after):
+    """Energy of one edge from one supply, less the static current of each state over its part of the window."""
+    return volts * (charge - static_before * spans[0] - static_after * spans[1])
+
+
+def measure_edges(path):
+    try:
+        waves = characterise.read_waves(path, COLUMNS)
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
+    return {"rise": edge(waves, True), "fall": edge(waves, False)}
+
+
+def energies(result, rails=TYPICAL):
+    """Switching energy of each edge from each supply, and their sum over one cycle."""
+    found = {}
+    for way, before, after in (("rise", "low", "high"), ("fall", "high", "low")):
+        measured = result[way]
+        for supply in SUPPLIES:
+            found[f"energy_{way}_{supply}"] = switching_energy(
+                measured["charges"][supply], rails.volts(supply), measured["spans"],
+                result[f"{supply}_{before}"], result[f"{supply}_{after}"])
+    found["energy_cycle"] = sum(found.values())
+    return found
+
+
+def margin_edges(path, point):
+    waves = margin.read_waves(path)
+    return (margin.edge_delay(waves, point.vdd, point.vddio, margin.RISE_AT, rises=True),
+            margin.edge_delay(waves, point.vdd, point.vddio, margin.FALL_AT, rises=False))
+
+
+# netlists
+
+def extract_kit(runs):
+    """The kit cell as signoff extracts it, or None and signoff's reason when it refuses the cell."""
+    folder = Path(runs).resolve() / "kit_extract"
+    netlist = folder / f"{KIT_CELL}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.unlink(missing_ok=True)
+    command = ["signoff", "extract", relative(KIT_CONFIG), KIT_CELL, "--out", str(folder / "signoff"),
+               "--to", str(folder)]
+    try:
+        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise BenchError("signoff is not on PATH, so the kit cell cannot be extracted") from None
+    (folder / "extract.log").write_text(done.stdout)
+    said = [line.strip() for line in done.stdout.splitlines() if line.strip()]
+    last = said[-1] if said else "nothing"
+
+    # exit 1 is a failed match, so the kit SPICE is simulated instead. Any other exit is an error of the run
+    if done.returncode == 1:
+        return None, last
+    if done.returncode != 0:
+        raise BenchError(f"signoff extract stopped with exit {done.returncode}: {last}")
+    if not netlist.is_file():
+        raise BenchError(f"signoff extract passed but wrote no {relative(netlist)}")
+    return netlist, None
+
+
+def kit_spice(runs):
+    """A copy of the kit's io netlist with sub! on ground and widths in plain microns."""
+    path = leveldown.kit_netlist(Path(runs) / "kit_spice")
+
+    # widths are rewritten from 1.9um to 1.9u, because margin.weakened reads only the second form.
+    # ngspice reads both as 1.9e-6
+    path.write_text(plain_microns(path.read_text()))
+    return path
+
+
+def plain_microns(text):
+    return re.sub(r"(?i)(?<==)([\d.]+(?:e[+-]?\d+)?)um\b", r"\1u", text)
+
+
+def wrapper(netlist, cell=KIT_CELL):
+    ports = leveldown.subckt_ports(netlist, cell)
+    if sorted(ports) != sorted(WRAPPER_PORTS):
+        raise BenchError(f"{cell} has the ports {' '.join(ports)}, expected {' '.join(WRAPPER_PORTS)}")
+    return "\n".join([f".subckt {WRAPPER} {' '.join(WRAPPER_DOMAINS)}",
+                      f"xkit {' '.join(WRAPPER_PORTS[port] for port in ports)} {cell}",
+                      f".ends {WRAPPER}"])
+
+
+def read_netlist(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {relative(path)} ({error.strerror})") from None
+
+
+# decks
+
+def header(point):
+    return "\n".join([characterise.models(point), f".temp {point.temp:g}"])
+
+
+def substitute(cell, netlist, line, what, **values):
+    common = {"what": what, "cell": cell, "netlist": Path(netlist).resolve(), "instance": line,
+              "corner": TYPICAL.process, "resistors": TYPICAL.res, "temp": f"{TYPICAL.temp:g}",
+              "vdd": f"{TYPICAL.vdd:g}", "vddio": f"{TYPICAL.vddio:g}", "load": f"{LOAD:g}"}
+    return Template(DECK.read_text()).substitute(common | values)
+
+
+def margin_jobs(cell, text, domains, bench_of, folder):
+    jobs = []
+    try:
+        weakened, _ = margin.weakened(text, cell, domains)
+        for point in MARGIN_POINTS:
+            deck = margin.deck(bench_of(point), weakened)
+            jobs.append(Job(cell, f"margin_{point.name}", folder / f"margin_{point.name}", deck))
+    except AnpitchError as error:
+        raise BenchError(f"{cell}: {error}") from None
+    return jobs
+
+
+def edge_deck(cell, netlist, line):
+    return substitute(cell, netlist, line, "delays and switching energy", options=EDGE_OPTIONS,
+                      input=thresholds.pwl(input_points(TYPICAL.vdd)),
+                      control="\n".join(thresholds.transient_control(STEP / 2, STOP, STEP, COLUMNS)))
+
+
+def static_deck(cell, netlist, line, level):
+    return substitute(cell, netlist, line, f"static supply currents with A at {level:g} V",
+                      options=leveldown.STATIC_OPTIONS, input=f"{level:g}",
+                      control="\n".join([".control", "set num_threads=1", "op", "print i(vvddio) i(vvdd)",
+                                         ".endc", ".end"]))
+
+
+def decks(cell, netlist, line, runs, bench_of, domains, extra=""):
+    folder = Path(runs) / cell
+    jobs = [Job(cell, "edge", folder / "edge", edge_deck(cell, netlist, line))]
+    for name, level in (("low", 0.0), ("high", TYPICAL.vdd)):
+        jobs.append(Job(cell, name, folder / f"static_{name}", static_deck(cell, netlist, line, level)))
+    return jobs + margin_jobs(cell, read_netlist(netlist) + extra, domains, bench_of, folder)
+
+
+def our_bench(point):
+    try:
+        return thresholds.load_bench(CELL, point, header(point), NETLIST)
+    except AnpitchError as error:
+        raise BenchError(str(error)) from None
+
+
+def kit_bench(netlist):
+    def bench_of(point):
+        return thresholds.Bench(WRAPPER, list(WRAPPER_DOMAINS), WRAPPER_DOMAINS, header(point), Path(netlist),
+                                point.name, point.vdd, point.vddio)
+    return bench_of
+
+
+def our_domains():
+    return our_bench(TYPICAL).domains
+
+
+# runs
+
+def run(job):
+    try:
+        log = leveldown.simulate(job.folder, job.deck)
+        if job.kind == "edge":
+            return measure_edges(job.folder / WAVES)
+        if job.kind.startswith("margin_"):
+            point = next(point for point in MARGIN_POINTS if job.kind == f"margin_{point.name}")
+            return {job.kind: margin_edges(job.folder / margin.WAVES, point)}
+        return {f"{supply}_{job.kind}": current for supply, current in leveldown.supply_currents(log).items()}
+    except (AnpitchError, OSError) as error:
+        raise BenchError(f"{relative(job.folder)}: {error}") from None
+
+
+def run_all(jobs):
+    def attempt(job):
+        try:
+            return run(job)
+        except BenchError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=leveldown.WORKERS) as pool:
+        outcomes = list(pool.map(attempt, jobs))
+    failures = [outcome for outcome in outcomes if isinstance(outcome, Exception)]
+    if failures:
+        raise BenchError("\n".join(str(failure) for failure in failures))
+    results = {}
+    for job, outcome in zip(jobs, outcomes):
+        results.setdefault(job.cell, {}).update(outcome)
+    for result in results.values():
+        result.update(energies(result))
+    return results
+
+
+# areas
+
+def gds_box(gds, cell=KIT_CELL):
+    """Width and height of the cell's bounding box in the GDS, in um."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise BenchError(f"cannot read {gds}: {error}") from None
+    if not layout.has_cell(cell):
+        raise BenchError(f"{Path(gds).name} has no cell {cell}")
+    box = layout.cell(cell).dbbox()
+    if box.empty() or box.area() <= 0:
+        raise BenchError(f"{cell} is empty in {Path(gds).name}")
+    return box.width(), box.height()
+
+
+# table
+
+def joules(value):
+    return f"{value * 1e15:.3g} fJ"
+
+
+def rows(results, areas, sources):
+    ours, kit = results[CELL], results[KIT_CELL]
+    width, height = areas[KIT_CELL]
+    figures = [
+        ("Netlist", sources[CELL], sources[KIT_CELL]),
+        ("Rise delay", *(f"{result['rise']['delay'] * 1e12:.0f} ps" for result in (ours, kit))),
+        ("Fall delay", *(f"{result['fall']['delay'] * 1e12:.0f} ps" for result in (ours, kit))),
+        ("Rise slew", *(f"{result['rise']['slew'] * 1e12:.0f} ps" for result in (ours, kit))),
+        ("Fall slew", *(f"{result['fall']['slew'] * 1e12:.0f} ps" for result in (ours, kit))),
+    ]
+    for supply in SUPPLIES:
+        for level in ("low", "high"):
+            figures.append((f"{supply.upper()} current, A {level}",
+                            *(amperes(result[f"{supply}_{level}"]) for result in (ours, kit))))
+    for way, sense in (("rise", "rising"), ("fall", "falling")):
+        for supply in SUPPLIES:
+            figures.append((f"Energy from {supply.upper()}, A {sense}",
+                            *(joules(result[f"energy_{way}_{supply}"]) for result in (ours, kit))))
+    figures += [
+        ("Energy per cycle", *(joules(result["energy_cycle"]) for result in (ours, kit))),
+        ("Outline area", f"{areas[CELL].outline:.1f} um² (plan)",
+         f"{width * height:.1f} um² ({width:.2f} by {height:.2f} um, GDS box)"),
+        ("Guard-ring box", box_text(areas[CELL]), "no guard ring"),
+    ]
+    for point in MARGIN_POINTS:
+        name = f"Margin, {point.process} {point.temp:g} C, {point.vdd:g}/{point.vddio:.1f} V"
+        figures.append((name, *(f"{result[f'margin_{point.name}'][0] * 1e9:.2f} / "
+                                f"{result[f'margin_{point.name}'][1] * 1e9:.2f} ns" for result in (ours, kit))))
+    return [list(row) for row in figures]
+
+
+def table(results, areas, sources):
+    header_row = ["Figure", CELL, KIT_CELL]
+    body = rows(results, areas, sources)
+    widths = [max(len(row[column]) for row in [header_row, *body]) for column in range(len(header_row))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(header_row), rule, *(line(row) for row in body), rule])
+
+
+def notes(refusal):
+    lines = [f"{TYPICAL.process}, {TYPICAL.temp:g} C, VDD {TYPICAL.vdd:g} V, VDDIO {TYPICAL.vddio:g} V, "
+             f"Y loaded by {LOAD * 1e15:g} fF, A edges of {EDGE * 1e12:g} ps (10 to 90 %). Margins are "
+             f"rise / fall from A at 50 % to Y at 90 % / 10 % of VDDIO, pull-downs at {margin.SCALE:g} of "
+             f"their width."]
+    if refusal:
+        lines.append(f"signoff extract refused {KIT_CELL} ({refusal}), so it is simulated from the kit SPICE.")
+    return lines
+
+
+def render(results, areas, sources, refusal=None):
+    return "\n".join([*notes(refusal), "", table(results, areas, sources)]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"{CELL} against the kit's {KIT_CELL}")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the ngspice runs")
+    parser.add_argument("--out", type=Path, help="also write the table to this file")
+    args = parser.parse_args(argv)
+
+    try:
+        kit, refusal = extract_kit(args.runs)
+        if kit is None:
+            kit = kit_spice(args.runs)
+            sources = {KIT_CELL: "kit SPICE"}
+        else:
+            sources = {KIT_CELL: "extracted"}
+        sources[CELL] = "extracted"
+        extra = "\n" + wrapper(kit) + "\n"
+
+        jobs = decks(CELL, NETLIST, leveldown.instance(NETLIST, CELL, OUR_NETS), args.runs, our_bench,
+                     our_domains())
+        jobs += decks(KIT_CELL, kit, leveldown.instance(kit, KIT_CELL, KIT_NETS), args.runs, kit_bench(kit),
+                      KIT_DOMAINS, extra)
+        gds = leveldown.pdk_root() / leveldown.KIT_LIBRARY / "gds" / "sg13g2_io.gds"
+        areas = {CELL: plan_area(PLAN), KIT_CELL: gds_box(gds)}
+        results = run_all(jobs)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    text = render(results, areas, sources, refusal)
+    print(text, end="")
+    if args.out:
+        args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

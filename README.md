@@ -70,7 +70,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 ## Sign-off
 
-The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst` run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
+The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst` and the device stress bench of `doc/stress.rst` run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
 The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here:
 

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, thresholds
+from anpitch import ROOT, characterise, static, thresholds
 from anpitch.errors import AnpitchError
 
 # A is held low from the operating point, steps up, is held high and steps down again
@@ -106,24 +106,20 @@ def input_points(rail):
 
 
 def deck(bench, netlist, largest_step=LARGEST_STEP):
+    try:
+        lines = static.fixture(bench, input_points(bench.volts("A")))
+    except static.StaticError as error:
+        raise MarginError(str(error)) from None
     lines = [f"* switching margin of {bench.cell} at {bench.corner}, pull-downs at {SCALE:g} of their width",
              bench.header,
              "",
              "* extracted netlist, pull-downs weakened",
              netlist.rstrip(),
              "",
-             "* ideal supplies"]
-    nodes = {}
-    for port in bench.ports:
-        if port not in ("A", "Y"):
-            nodes.setdefault(thresholds.connection(bench, port), bench.volts(port))
-    lines += [f"v_{node} {node} 0 {volts:g}" for node, volts in nodes.items()]
-    lines += ["",
-              f"va a 0 {thresholds.pwl(input_points(bench.volts('A')))}",
-              f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}",
-              f"cload y 0 {LOAD:g}",
-              "",
-              *thresholds.transient_control(largest_step / 10, STOP, largest_step, COLUMNS)]
+             *lines,
+             f"cload y 0 {LOAD:g}",
+             "",
+             *thresholds.transient_control(largest_step / 10, STOP, largest_step, COLUMNS)]
     return "\n".join(lines) + "\n"
 
 

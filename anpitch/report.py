@@ -14,6 +14,7 @@ from anpitch.rules import shown_path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 STRETCH_NOTE = re.compile(r"stretch row (\S+), ([^:]+): (.*)")
+SETTING = re.compile(r"[A-Za-z_]\w*=\S+")
 
 
 @dataclass(frozen=True)
@@ -22,6 +23,7 @@ class Row:
     cell: str
     unit: str
     stretch: bool
+    at: bool = False
 
 
 # configuration
@@ -34,7 +36,7 @@ def read_rows(config, root=ROOT):
             raise AnpitchError(f"{shown_path(path)}: each [[spec]] needs a name and a figure BENCH.FIGURE")
         cell = entry.get("cell") or entry["figure"].split(".")[0]
         rows[entry["name"]] = Row(entry["name"], str(cell), str(entry.get("unit", "")),
-                                  bool(entry.get("stretch", False)))
+                                  bool(entry.get("stretch", False)), "at" in entry)
     if not rows:
         raise AnpitchError(f"no [[spec]] in {shown_path(config)} or its included files")
     return rows
@@ -75,7 +77,7 @@ def read_values(run, corners, rows):
                 at = f"{where} line {table.line_num}"
                 if len(line) != len(HEADER):
                     raise AnpitchError(f"{at}: {len(line)} fields, not {len(HEADER)}")
-                name, corner, value = line[:3]
+                name, where_run, value = line[:3]
                 try:
                     number = float(value)
                 except ValueError:
@@ -84,11 +86,20 @@ def read_values(run, corners, rows):
                     raise AnpitchError(f"{at}: the value '{value}' is not a number")
                 if name not in rows:
                     raise AnpitchError(f"{at}: {name} is no [[spec]] of the configuration")
+
+                # a row with an at key is run once a point, named after the corner as key=value words
+                corner, *settings = where_run.split()
+                point = " ".join(settings)
                 if corner not in corners:
                     raise AnpitchError(f"{at}: {corner} is no corner of the configuration")
-                if (name, corner) in values:
-                    raise AnpitchError(f"{at}: a second value of {name} at {corner}")
-                values[name, corner] = value
+                if not all(SETTING.fullmatch(setting) for setting in settings):
+                    raise AnpitchError(f"{at}: the point '{point}' is not a list of key=value")
+                if rows[name].at != bool(point):
+                    raise AnpitchError(f"{at}: {name} " + ("has an at key but no point" if rows[name].at else
+                                                           f"has no at key but the point '{point}'"))
+                if (name, corner, point) in values:
+                    raise AnpitchError(f"{at}: a second value of {name} at {where_run}")
+                values[name, corner, point] = value
     except FileNotFoundError:
         raise AnpitchError(f"{where}: missing, so the spec check wrote no values")
     except OSError as error:
@@ -157,11 +168,40 @@ def units_sentence(rows, shortened):
     return f"{opening}, except {listed(parts)}."
 
 
+def points(row, values):
+    """The points of a row in the order of the run, the empty point alone for a row without an at key."""
+    if not row.at:
+        return [""]
+    return list(dict.fromkeys(point for name, _, point in values if name == row.name))
+
+
+def has_value(row, corner, values):
+    return any((row.name, corner.name, point) in values for point in points(row, values))
+
+
+def point_section(row, corners, values):
+    found = points(row, values)
+    header = ["corner", "process", *(escape(point) for point in found)]
+    body = [[escape(corner.name), escape(corner.process), *(values.get((row.name, corner.name, point), "none")
+                                                           for point in found)] for corner in corners]
+    unit = f" in {row.unit}" if row.unit else ""
+    text = (f"{literal(row.name)} is run at the points of its ``at`` key, which replace the corner's own "
+            f"temperature and supplies, one column a point, with values{unit}:")
+    return [*paragraph(text), *table(header, body)]
+
+
 def cell_section(cell, rows, corners, values):
+    lines = heading(escape(cell), "-")
+    for row in rows:
+        if row.at:
+            lines += point_section(row, corners, values)
+    rows = [row for row in rows if not row.at]
+    if not rows:
+        return lines
     prefix, shortened = short_names([row.name for row in rows])
     header = ["corner", "process", "temp (C)", "VDD (V)", "VDDIO (V)", *(escape(name) for name in shortened)]
     body = [[escape(corner.name), escape(corner.process), f"{corner.temp:g}", f"{corner.vdd:.2f}",
-             f"{corner.vddio:.2f}", *(values.get((row.name, corner.name), "none") for row in rows)]
+             f"{corner.vddio:.2f}", *(values.get((row.name, corner.name, ""), "none") for row in rows)]
             for corner in corners]
     notes = []
     if prefix:
@@ -172,7 +212,7 @@ def cell_section(cell, rows, corners, values):
     if stretch:
         notes.append(f"{listed(stretch)} " + ("is a stretch row, which gates" if len(stretch) == 1 else
                                               "are stretch rows, which gate") + " nothing.")
-    return [*heading(escape(cell), "-"), *table(header, body), *paragraph(" ".join(notes))]
+    return [*lines[:3], *table(header, body), *paragraph(" ".join(notes)), *lines[3:]]
 
 
 def unmeasured_section(cells):
@@ -211,8 +251,13 @@ def misses(report, rows, corners, values, unmeasured):
     for row in rows.values():
         if row.cell in unmeasured:
             continue
-        absent = [literal(corner.name) for corner in corners if (row.name, corner.name) not in values]
-        if len(absent) == len(corners):
+        found = points(row, values)
+        if not found:
+            lines.append(f"- {literal(row.name)} has no value at any corner.")
+            continue
+        absent = [literal(f"{corner.name} {point}".strip()) for corner in corners for point in found
+                  if (row.name, corner.name, point) not in values]
+        if len(absent) == len(corners) * len(found):
             lines.append(f"- {literal(row.name)} has no value at any corner.")
         elif absent:
             lines.append(f"- {literal(row.name)} has no value at {listed(absent)}.")
@@ -258,7 +303,7 @@ def render(run, config, commit, date, root=ROOT):
     for row in rows.values():
         cells.setdefault(row.cell, []).append(row)
     unmeasured = {cell: cell_rows for cell, cell_rows in cells.items()
-                  if not any((row.name, corner.name) in values for row in cell_rows for corner in corners)}
+                  if not any(has_value(row, corner, values) for row in cell_rows for corner in corners)}
     for cell, cell_rows in cells.items():
         if cell not in unmeasured:
             lines += cell_section(cell, cell_rows, corners, values)

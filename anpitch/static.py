@@ -57,21 +57,26 @@ def supply_nodes(bench):
     return nodes
 
 
-def deck(bench):
+def fixture(bench, points):
+    """Ideal supplies, A driven through points and the cell, as the benches of held inputs share them."""
     nodes = supply_nodes(bench)
+    lines = ["* ideal supplies"]
+    lines += [f"v_{domain} {node} 0 {volts:g}" for domain, (node, volts) in nodes.items()]
+    return lines + ["",
+                    f"va a 0 {thresholds.pwl(points)}",
+                    f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}"]
+
+
+def deck(bench):
     lines = [f"* static supply current of {bench.cell} at {bench.corner}",
              bench.header, f".include {bench.netlist}",
              # abstol is cut to 1 fA and rshunt left out, because leakage at 27 C is a few pA and 1 Tohm at
              # 3.3 V would add as much on every node
              f".option method=gear reltol=1e-4 abstol={ABSTOL:g}",
              "",
-             "* ideal supplies"]
-    lines += [f"v_{domain} {node} 0 {volts:g}" for domain, (node, volts) in nodes.items()]
-    lines += ["",
-              f"va a 0 {thresholds.pwl(input_points(bench.volts('A')))}",
-              f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}",
-              "",
-              *thresholds.transient_control(EDGE / 10, STOP, LARGEST_STEP, COLUMNS)]
+             *fixture(bench, input_points(bench.volts("A"))),
+             "",
+             *thresholds.transient_control(EDGE / 10, STOP, LARGEST_STEP, COLUMNS)]
     return "\n".join(lines) + "\n"
 
 

@@ -174,23 +174,19 @@ def hold_ends(rail):
 # deck
 
 def deck(bench, devices):
+    rail = bench.volts("A")
     try:
-        nodes = static.supply_nodes(bench)
+        fixture = static.fixture(bench, input_points(rail))
     except static.StaticError as error:
         raise StressError(str(error)) from None
-    rail = bench.volts("A")
     lines = [f"* device stress of {bench.cell} at {bench.corner}",
              bench.header, f".include {bench.netlist}",
              ".option method=gear reltol=1e-4",
              "",
-             "* ideal supplies"]
-    lines += [f"v_{domain} {node} 0 {volts:g}" for domain, (node, volts) in nodes.items()]
-    lines += ["",
-              f"va a 0 {thresholds.pwl(input_points(rail))}",
-              f"cload y {nodes['ground'][0]} {thresholds.LOAD:g}",
-              f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}",
-              "",
-              *thresholds.transient_control(EDGE / 10, stop_time(rail), LARGEST_STEP, columns(bench, devices))]
+             *fixture,
+             f"cload y 0 {thresholds.LOAD:g}",
+             "",
+             *thresholds.transient_control(EDGE / 10, stop_time(rail), LARGEST_STEP, columns(bench, devices))]
     return "\n".join(lines) + "\n"
 
 

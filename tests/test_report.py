@@ -121,6 +121,58 @@ def test_no_value_moves_the_cell_out_of_the_tables(run):
     assert section(text, "Cells without values")[1].startswith("- anp_schmitt33_x1: ``schmitt33_vih``")
 
 
+# rows run at the points of an at key
+
+MARGIN_ROW = ('[[spec]]\nname = "up12_contention_rise"\nfigure = "up12_margin.rise_ns"\ncell = "anp_up12_x1"\n'
+              'max = 5\nunit = "ns"\nat = {temp = [-40, 125], vdd = 1.08, vddio = 3.6}\n')
+COLD = "temp=-40 vdd=1.08 vddio=3.6"
+HOT = "temp=125 vdd=1.08 vddio=3.6"
+
+
+@pytest.fixture
+def points_config(tmp_path):
+    config = tmp_path / "points.toml"
+    config.write_text('include = "tests/fixtures/corners/corners.toml"\n' + MARGIN_ROW)
+    return config
+
+
+def add_points(run, values):
+    edit_values(run, lambda lines: lines + [f"up12_contention_rise,{corner} {point},{value},ns,layout"
+                                            for corner, point, value in values])
+
+
+def test_points_get_a_table_with_a_column_each(run, points_config):
+    add_points(run, [(corner, point, value) for corner, cold, hot in
+                     (("typical", "0.92", "1.34"), ("ff_m40_1v32_3v60", "0.69", "1.04"), ("slow", "1.26", "1.74"))
+                     for point, value in ((COLD, cold), (HOT, hot))])
+    text = report.render(run, points_config, COMMIT, DATE)
+    lines = section(text, "anp_up12_x1")
+    assert any(COLD in line and HOT in line and line.index(COLD) < line.index(HOT) for line in lines)
+    assert [line.split() for line in lines if line.split()[:1] == ["slow"]] == [["slow", "ss", "1.26", "1.74"]]
+    assert not any("up12_contention_rise" in line for line in section(text, "Misses"))
+
+
+def test_missing_point_is_listed(run, points_config):
+    add_points(run, [("typical", COLD, "0.92"), ("typical", HOT, "1.34"), ("slow", COLD, "1.26"),
+                     ("ff_m40_1v32_3v60", COLD, "0.69"), ("ff_m40_1v32_3v60", HOT, "1.04")])
+    text = report.render(run, points_config, COMMIT, DATE)
+    assert [line.split() for line in section(text, "anp_up12_x1") if line.split()[:1] == ["slow"]] == \
+        [["slow", "ss", "1.26", "none"]]
+    assert f"- ``up12_contention_rise`` has no value at ``slow {HOT}``." in " ".join(section(text, "Misses"))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("up12_contention_rise,slow temp:-40,1.26,ns,layout", "is not a list of key=value"),
+    ("up12_contention_rise,slow,1.26,ns,layout", "has an at key but no point"),
+    (f"schmitt33_vih,slow {COLD},1.53,V,layout", "has no at key but the point"),
+    (f"up12_contention_rise,tt_125 {COLD},1.26,ns,layout", "tt_125 is no corner"),
+])
+def test_garbled_point_is_refused(run, points_config, line, message):
+    edit_values(run, lambda lines: lines + [line])
+    with pytest.raises(AnpitchError, match=message):
+        report.render(run, points_config, COMMIT, DATE)
+
+
 # misses
 
 def test_none_missed(run):

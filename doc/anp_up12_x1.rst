@@ -1,6 +1,252 @@
 anp_up12_x1
 ===========
 
+anp_up12_x1 is the 1.2 V to 3.3 V up-converter, the first slice that drives
+from the core side toward the pad. An lv inverter on VDD makes in_b, the
+complement of A. Two hv NMOS pull-downs, driven by A and in_b, pull the nodes n1
+and n2 of a cross-coupled hv PMOS pair on VDDIO, and an hv inverter on VDDIO
+drives Y from n1, so Y = A. The schematic is
+``cells/anp_up12_x1/anp_up12_x1.cdl``.
+
+Ports
+-----
+
+=======  =========  ======  ==========================================================
+Port     Direction  Edge    Description
+=======  =========  ======  ==========================================================
+A        input      top     Core-side input, 0 to VDD, at the x of the kit's p2c
+Y        output     bottom  Output toward the pad, 0 to VDDIO, on the chain track
+VDDIO    supply     strap   3.3 V nominal, 3.0 to 3.6 V
+VDD      supply     strap   1.2 V nominal, 1.08 to 1.32 V
+VSS      supply     strap   Ground
+=======  =========  ======  ==========================================================
+
+A and Y share the chain track (x = 39.975 um). A runs from the top edge down to
+the routing channel and Y from the channel to the bottom edge.
+
+Circuit
+-------
+
+NMOS bulks are on VSS. XMP2 to XMP4 share an NWell on VDDIO, and XMP1 has an
+NWell of its own on VDD.
+
+========  ============  =====  =====  ======  ======  ======  ==  ===============================
+Instance  Device        Drain  Gate   Source  W (um)  L (um)  ng  Role
+========  ============  =====  =====  ======  ======  ======  ==  ===============================
+XMP1      sg13_lv_pmos  in_b   A      VDD     2.0     0.13    1   input inverter
+XMN1      sg13_lv_nmos  in_b   A      VSS     1.0     0.13    1   input inverter
+XMN2      sg13_hv_nmos  n1     A      VSS     5.0     0.6     2   pull-down of n1
+XMN3      sg13_hv_nmos  n2     in_b   VSS     5.0     0.6     2   pull-down of n2
+XMP2      sg13_hv_pmos  n1     n2     VDDIO   0.4     0.7     1   cross-coupled load of n1
+XMP3      sg13_hv_pmos  n2     n1     VDDIO   0.4     0.7     1   cross-coupled load of n2
+XMP4      sg13_hv_pmos  Y      n1     VDDIO   2.0     0.5     1   output inverter
+XMN4      sg13_hv_nmos  Y      n1     VSS     1.0     0.6     1   output inverter
+========  ============  =====  =====  ======  ======  ======  ==  ===============================
+
+W is the width of all fingers of a device together.
+
+When A rises, XMN2 pulls n1 down against XMP2, which is fully on until n2
+rises. Once n1 is below the threshold of XMP3, n2 is pulled up and XMP2 turns
+off, and Y rises. When A falls, in_b rises and XMN3 pulls n2 down against XMP3,
+XMP2 then pulls n1 up, and Y falls. The gates of the pull-downs swing only to
+VDD, so at VDD 1.08 V and VDDIO 3.6 V each pull-down must overcome a load whose
+gate-source voltage is 3.6 V.
+
+No lv gate sees a VDDIO-domain net. Every hv device with a terminal on n1, n2
+or Y is at least 0.6 um long (NMOS) or 0.5 um (PMOS), the lengths for which the
+SG13G2 Process Specification allows 3.3 V on the gate (sections 2.4, HV-NMOS,
+and 2.5, HV-PMOS). The pull-downs carry 0.6 um because their drains are on n1
+and n2, although their gates swing only to VDD. The kit's sg13g2_LevelUp draws
+the same devices at 0.45 um.
+
+Sizing
+------
+
+The contention at VDD 1.08 V and VDDIO 3.6 V sets the ratio of pull-down to
+load. ``benches/up12_contention.sp`` prints the current of one micron of each
+device at mos_sf, the slow NMOS and fast PMOS, with both drains at half of
+VDDIO:
+
+=======  ===========================  ====================================
+Temp     Pull-down (L 0.6 um, Vgs     Load (L 0.7 um, Vsg 3.6 V),
+         1.08 V), uA per um           uA per um
+=======  ===========================  ====================================
+-40 C    27.6                         184.8
+125 C    18.2                         124.7
+=======  ===========================  ====================================
+
+.. code-block:: sh
+
+   cd build/bench/up12_contention && PDK=ihp-sg13g2 ngspice -b ../../../benches/up12_contention.sp
+
+The pull-down at 0.8 of its 5 um gives 4 um, or 73 uA at 125 C and 110 uA at
+-40 C, and the 0.4 um load 50 uA and 74 uA. The pull-down therefore wins by a
+factor of about 1.5 at both temperatures, and the difference is what
+discharges n1. The load is kept at 0.4 um and lengthened to 0.7 um rather than
+narrowed, because it also sets the falling edge, where XMP2 alone pulls n1 up
+through the threshold of the output inverter.
+
+The sizes were then chosen by transient runs of a schematic of the cell like
+the review deck ``benches/review/up12_edges.sp`` (pull-downs at 0.8 of width,
+20 fF on Y, 100 ps input edges), at ten points: tt, 27 C, and ss, sf and fs at
+VDD 1.08 V with VDDIO 3.0 and 3.6 V at -40 and 125 C, plus ss, 125 C at VDD
+1.32 V and ff, -40 C, at 1.32 and 3.6 V. The script that varied the sizes
+was not kept. The slowest edge of each sizing was:
+
+==============================  ===============  ===============  =====================
+Pull-downs / loads / output     Slowest rise     Slowest fall     tt, 27 C rise / fall
+(W/L um, output N and P W um)
+==============================  ===============  ===============  =====================
+2/0.6, 0.3/1, 2 and 4           3.74 ns          3.39 ns          1.24 / 1.67 ns
+4/0.6, 0.5/1, 1 and 2           2.16 ns          2.13 ns          0.70 / 1.15 ns
+4/0.6, 0.3/0.7, 1 and 2         1.49 ns          1.81 ns          0.63 / 1.04 ns
+5/0.6, 0.4/0.7, 1 and 2         1.61 ns          1.70 ns          0.60 / 0.98 ns
+5/0.6, 0.4/0.7, 2 and 2         1.85 ns          1.61 ns          0.70 / 0.92 ns
+==============================  ===============  ===============  =====================
+
+The first line is the sizing of the review deck. The fourth was drawn. Its
+loads stay clear of the 0.3 um minimum width, and a larger output inverter
+loads n1 more than it speeds the fall of Y.
+
+Layout
+------
+
+The slice is 80 um by 60 um, the budget of a converter slice. Four guard rings
+hold the devices:
+
+===========  ====================  ======  =========  ==========
+Ring         Devices               Oxide   Tied to    Row
+===========  ====================  ======  =========  ==========
+p+           XMN1                  thin    VSS        bottom
+p+           XMN2 to XMN4          thick   VSS        bottom
+n+ in NWell  XMP1                  thin    VDD        top
+n+ in NWell  XMP2 to XMP4          thick   VDDIO      top
+===========  ====================  ======  =========  ==========
+
+The rings lie within a box of 20.5 by 12.6 um at the lower left of the slice,
+and the rest is routing channel and free space. The slice QA deck
+(``doc/slice_qa.rst``) passes on it, and ``tests/test_qa.py`` counts its 8 hv
+and 2 lv gates and its four rings.
+
+Switching margin
+----------------
+
+The bench ``up12_margin`` (``python3 -m anpitch margin --signoff
+anp_up12_x1``, code in ``anpitch/margin.py``) runs on the netlist that sign-off
+extracts. It copies the subcircuit into its deck with every hv NMOS whose gate
+is on a VDD-domain net and whose drain or source is on a VDDIO-domain net
+scaled to 0.8 of its width (w, ad and as, with pd and ps as drawn). The domains
+are those of the recipe, so these are the four fingers of XMN2 and XMN3. The
+supplies are ideal, Y drives 20 fF, and A starts low from the operating point,
+rises at 20 ns with a 0.1 ns edge, is held 30 ns and falls again.
+
+=======  ==================================================================
+Figure   Definition
+=======  ==================================================================
+rise_ns  A at half of VDD to Y at 90 % of VDDIO, Y within 1 % of 0 V before
+fall_ns  A at half of VDD to Y at 10 % of VDDIO, Y within 1 % of VDDIO before
+=======  ==================================================================
+
+The bench fails when Y is not settled before an edge, when it does not reach
+its level within the 30 ns hold, and on a failed or truncated run. The rows
+``up12_margin_rise`` and ``up12_margin_fall`` judge the figures at each
+corner's own supplies, and ``up12_contention_rise`` and
+``up12_contention_fall`` at VDD 1.08 V and VDDIO 3.6 V, at -40 and 125 C. The
+figures of ``signoff run signoff/slices.toml`` on the sources of 1819020 were:
+
+========================================  ===========  ===========
+Point                                     rise_ns      fall_ns
+========================================  ===========  ===========
+typical (tt, 27 C, 1.2 / 3.3 V)           0.70         1.33
+slow (ss, 125 C, 1.08 / 3.0 V)            1.43         2.35
+typical process, -40 C, 1.08 / 3.6 V      0.92         1.23
+typical process, 125 C, 1.08 / 3.6 V      1.34         1.92
+slow process, -40 C, 1.08 / 3.6 V         1.26         1.55
+slow process, 125 C, 1.08 / 3.6 V         1.74         2.32
+========================================  ===========  ===========
+
+Every point is within the 5 ns of the rows. The fall is the slower edge at
+every point and is slowest at VDDIO 3.0 V, where XMP2 is weakest, as the
+specification expects. ``tests/test_margin.py`` runs the bench at the typical
+corner a second time with a largest step of 2 ps in place of 10 ps, and both
+edges must agree within 2 %. The two edges differ by 0.63 ns there, so a
+swapped rise and fall would not pass.
+
+Static current and device stress
+--------------------------------
+
+``up12_static`` is the static bench of ``doc/thresholds.rst`` and
+``anp_down33_x1``, with A held at 0 V and at VDD for 1 ms each.
+``up12_stress`` is the device stress bench of ``doc/stress.rst``, with A
+stepped in tenths of VDD. In the same run:
+
+=====================================  =============  =============  ==========
+Figure                                 typical        slow           Limit
+=====================================  =============  =============  ==========
+static current from VDDIO, worst       0.36 pA        56 pA          1 uA
+static current from VDD, worst         80 pA          0.76 nA        1 uA
+lv_max_v                               1.200 V        1.080 V        1.65 V
+hv_over_v                              0              0              0
+=====================================  =============  =============  ==========
+
+The lv devices see no more than VDD, because both of them sit in the input
+inverter on VDD. The largest terminal-pair voltage of the hv devices is VDDIO
+at both corners. At the -40 C corners of ``make corners`` the stress bench
+finds n2 below ground, which is described under Corners.
+
+The planted fault ``up12_swap`` (``tests/faults/up12_swap.patch``) swaps A and
+in_b at the gates of XMN2 and XMN3 in the CDL, so that the layout and the LVS
+schematic carry the same swap. Its build plans, draws and extracts the slice,
+and sign-off's logic check fails on it, since Y then follows the complement of
+A. The same run caught it along with the three faults of the other cells.
+
+Timing views
+------------
+
+The Liberty files hold the cell with pg_pins VDDIO, VDD and VSS, A related to
+VDD and Y to VDDIO, so the delays run from A at half of VDD to Y at half of
+VDDIO. ``doc/characterisation.rst`` gives the figures. Sign-off's logic,
+liberty and arcs checks pass on the cell at both CI corners in the run above.
+
+Corners
+-------
+
+``make corners`` at 5731818 ran every row of the cell at the 35 corners of
+``signoff/slices_pvt.toml`` (``doc/corners.rst``).
+
+==============================  ==========================================
+Row                             Worst value
+==============================  ==========================================
+up12_margin_rise                1.74 ns (ss, 125 C, VDD 1.08 V, VDDIO 3.6 V)
+up12_margin_fall                2.35 ns (ss, 125 C, VDD 1.08 V, VDDIO 3.0 V)
+up12_contention_rise            1.74 ns (ss, 125 C)
+up12_contention_fall            2.32 ns (ss, 125 C)
+up12_static_vddio               0.40 nA (ff, 125 C, VDDIO 3.6 V)
+up12_static_vdd                 27 nA (ff, 125 C, VDD 1.32 V)
+logic                           passed at every corner
+==============================  ==========================================
+
+Every margin, contention and static row passes at every corner. The stress
+rows do not. At -40 C, the falling edge of in_b turns XMN3 off while the
+latch still holds n1 high, so XMP3 is off too and n2 is driven by neither.
+The gate-drain capacitance of XMN3 couples the edge of in_b into n2, which
+falls to about -0.2 V, and at -40 C the leakage that would bring it back takes
+far longer than a hold. The device stress bench then finds XMP3 with 3.81 V
+from source to drain at VDDIO 3.6 V (ss, VDD 1.08 V, ``hv_over_v`` 0.207 V),
+and at 11 corners it fails without a figure because n2 is still moving at the
+end of the hold. Only ff and fs at VDD 1.32 V pass at -40 C. The state occurs
+only while A is held between the threshold of the input inverter and the flip
+point of the latch, so a full-swing input with fast edges never leaves n2
+undriven for long. It is still a miss of the locked rows, and both stress rows
+of the corner run stand in ``signoff/pending`` with these figures.
+
+Sizes alone cannot close the window. A ramp of A from 0 to 1.08 V in 10 us on
+the extracted netlist at -40 C, VDD 1.08 V and VDDIO 3.6 V (a deck that was
+not kept) moved in_b through half of VDD at A = 0.55 V (ss), 0.56 V (tt) and
+0.59 V (sf), and Y through half of VDDIO only at A = 0.91, 0.87 and 0.90 V.
+The input inverter would have to switch above the flip point of the latch at
+every corner, which is out of reach at VDD 1.08 V.
+
 Against the kit
 ---------------
 

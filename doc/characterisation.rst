@@ -154,6 +154,43 @@ PMOS) and XMN5 with A low, and XMN6 (2 um of lv NMOS) and XMP5 with A high,
 where the gate of XMP5 sits at VDDIO, above its source. Sign-off's arcs check of the same
 Liberty passed every item of both cells.
 
+Results of anp_up12_x1
+----------------------
+
+The figures are read from the Liberty files committed at 1819020, which
+``make views`` wrote on the same sources (81 ngspice runs a corner for the
+three cells). A is related to VDD and Y to VDDIO, so the delays run from A at
+half of VDD to Y at half of VDDIO.
+
+==================================  ==============  ==============
+Figure                              typical         slow
+==================================  ==============  ==============
+corner                              tt, 27 C,       ss, 125 C,
+                                    VDD 1.2 V,      VDD 1.08 V,
+                                    VDDIO 3.3 V     VDDIO 3.0 V
+A to Y rise, 0.2 ns, 8 fF           439 ps          839 ps
+A to Y fall, 0.2 ns, 8 fF           1081 ps         1874 ps
+A to Y rise, 4 ns, 20 fF            2204 ps         2781 ps
+A to Y fall, 4 ns, 20 fF            1506 ps         2505 ps
+Y transition rise, 0.2 ns, 8 fF     224 ps          444 ps
+Y transition fall, 0.2 ns, 8 fF     316 ps          505 ps
+A capacitance                       29.6 fF         28.7 fF
+leakage from VDDIO, A low / high    1.17 / 0.57 pW  169 / 82 pW
+leakage from VDD, A low / high      66 / 96 pW      200 / 826 pW
+energy rise + fall from VDDIO,      676 fJ          590 fJ
+0.2 ns, 1 fF
+energy rise + fall from VDD,        38 fJ           30 fJ
+0.2 ns, 1 fF
+==================================  ==============  ==============
+
+At a fast input the falling output is the slower edge, because XMP2 (0.4/0.7
+um) pulls n1 up alone (``doc/anp_up12_x1.rst``). At a slow input the rise
+takes longer: XMN2 overcomes XMP2 only when A is well above half of VDD, so
+the rise delay grows with the input slew. The A capacitance is the gates of
+the input inverter and of XMN2 (5 um of hv gate) and the Metal2 of the chain
+track from the top edge. Sign-off's arcs check of the same Liberty passed
+every item of the three cells.
+
 Second opinions
 ---------------
 

@@ -63,8 +63,10 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        and 125 C.
      - ``make corners`` ran every row of anp_schmitt33_x1 and anp_down33_x1
        at the 35 corners (``doc/corners.rst``, run at 2bb7fb3), where the
-       highest VIH of both was 1.77 V at sf, 125 C, VDDIO 3.6 V. The switching-margin rows of the
-       up-converters are a later part.
+       highest VIH of both was 1.77 V at sf, 125 C, VDDIO 3.6 V. The
+       switching-margin and contention rows of anp_up12_x1 passed at all 35
+       corners of ``make corners`` at 5731818 (slowest rise 1.74 ns, slowest
+       fall 2.35 ns), and the contention rows run in CI.
    * - L2. hv voltage stress neither bounded nor checked
      - medium
      - The recipe tags each net with its domain, and the planner refuses an hv
@@ -75,9 +77,12 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        ``short_hv_pmos_on_vddio`` (0.49 um) and ``lv_gate_on_vddio`` (an lv
        gate of anp_down33_x1 moved to a VDDIO-domain net) in ``tests/cases``,
        and by ``test_hv_length_at_the_vddio_limit_is_accepted`` in
-       ``tests/test_plan.py`` (0.6 um and 0.5 um). The stress rows of
-       anp_down33_x1 stand in ``signoff/pending`` until the stress bench is
-       written with anp_up12_x1.
+       ``tests/test_plan.py`` (0.6 um and 0.5 um). The device stress bench
+       (``doc/stress.rst``) measures the stress rows of anp_down33_x1 and
+       anp_up12_x1, which pass at both CI corners. In ``make corners`` at
+       5731818, ``down33_stress_lv`` misses at VDD 1.32 V (up to 1.73 V) and
+       ``up12_stress_hv`` at -40 C (0.207 V over VDDIO, or no figure), and
+       both stand in ``signoff/pending``.
    * - L3. Gate-cut fault lost or turned into no catch
      - medium
      - The cut is made in the recipe of anp_schmitt33_x1 with its CDL
@@ -161,8 +166,16 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - Both edges must settle within 5 ns, rising to 90 % and falling to 10 %
        of VDDIO, each from the settled opposite state, with each pull-down at
        0.8 of its drawn width.
-     - Covered by a later part (the switching-margin rows of anp_up12_x1 and
-       anp_up12dd_x1).
+     - The rows ``up12_margin_rise``, ``up12_margin_fall``,
+       ``up12_contention_rise`` and ``up12_contention_fall``, whose bench
+       ``up12_margin`` times each edge from the settled opposite state with
+       the pull-downs at 0.8 of their width (``doc/anp_up12_x1.rst``). They
+       passed at both CI corners and at the 35 corners of ``make corners`` at
+       5731818, where the fall was the slower edge at every corner.
+       ``tests/test_margin.py`` holds each edge under its own name in both
+       orders, Y 1 % either side of settled before an edge, an output that
+       stops at 89.9 %, and a second simulation at a finer time step. The
+       ``up12dd`` rows are pending with their cell.
    * - Case 5. Schmitt, keeper and resistor pass alone while the stack fails
      - high
      - anp_schmitt33_x1 alone must hold VIH at most 1.88 V and VIL at least
@@ -200,8 +213,9 @@ locked rows.
        VDDIO 3.6 V at -40 and 125 C.
      - The rows ``up12_margin_rise``, ``up12_margin_fall``,
        ``up12_contention_rise`` and ``up12_contention_fall`` and their
-       ``up12dd`` pairs. The cells are not built, so each row stands in
-       ``signoff/pending`` (``slices:spec:up12_margin_rise`` and the rest).
+       ``up12dd`` pairs. The rows of anp_up12_x1 pass at both CI corners
+       and at every corner of ``make corners`` (5731818). Those of
+       anp_up12dd_x1 stand in ``signoff/pending`` with the cell.
    * - Lock L2. The low resistor corner was never loaded
      - medium
      - The protection bench prints the resistance at res_bcs, res_typ and
@@ -219,8 +233,11 @@ locked rows.
        largest terminal-pair voltage of any hv device less the corner's VDDIO,
        in whole mV, at most 0.
      - The rows ``down33_stress_hv``, ``up12_stress_hv``,
-       ``up12dd_stress_hv`` and ``instack_stress_hv``, pending with the device
-       stress bench (``anpitch:bench:stress``).
+       ``up12dd_stress_hv`` and ``instack_stress_hv``. The device stress bench
+       prints ``hv_over_v`` in ``as_printed``, and the rows of anp_down33_x1
+       and anp_up12_x1 print 0 at both CI corners. ``up12_stress_hv`` misses
+       at -40 C in ``make corners`` and is listed in ``signoff/pending``. The
+       other two rows are pending with their cells.
    * - Lock L4. Liberty paths were locked
      - low
      - The locked corners name no Liberty file, and ``signoff/slices.toml``
@@ -231,6 +248,7 @@ locked rows.
    * - Lock L5. Healthy leakage fails the unit check of the static rows
      - low
      - The static benches list their figures in ``as_printed``.
-     - The bench ``down33_static`` lists its figures in ``as_printed``, and
-       its rows pass with 0.44 pA and 0.22 nA at the typical corner. The rows
-       of anp_up12_x1 and anp_up12dd_x1 are pending with their cells.
+     - The benches ``down33_static`` and ``up12_static`` list their figures
+       in ``as_printed``. Their rows pass with 0.44 pA and 0.22 nA
+       (anp_down33_x1) and 0.36 pA and 80 pA (anp_up12_x1) at the typical
+       corner. The rows of anp_up12dd_x1 are pending with the cell.

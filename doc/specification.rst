@@ -35,8 +35,10 @@ Cells
      - built
      - A (bottom), Y (top)
    * - anp_up12_x1
-     - 1.2 V to 3.3 V cross-coupled up-converter, Y = A.
-     - not built
+     - 1.2 V to 3.3 V cross-coupled up-converter, Y = A. An lv inverter on VDD makes in_b, hv
+       pull-downs driven by A and in_b pull the nodes of a cross-coupled hv PMOS pair on VDDIO, and
+       an hv inverter on VDDIO drives Y.
+     - built
      - A (top), Y (bottom)
    * - anp_keeper33
      - Bus-hold keeper. S, tied to the receiver's output, drives a small hv inverter and then a weak

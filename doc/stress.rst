@@ -4,10 +4,11 @@ Device stress bench
 The stress bench finds the largest voltage across the terminals of each device
 of a slice while A steps from 0 V to its own rail and back. It runs on the
 extracted netlist, so every device of the layout is judged, fingers included.
-The code is ``anpitch/stress.py``. Sign-off runs it as the command bench
-``down33_stress`` (``python3 -m anpitch stress --signoff anp_down33_x1``) at
-every corner of the configuration, on the netlist, header and folder that it
-passes in ``SIGNOFF_NETLIST``, ``SIGNOFF_HEADER`` and ``SIGNOFF_DIR``.
+The code is ``anpitch/stress.py``. Sign-off runs it as the command benches
+``down33_stress`` (``python3 -m anpitch stress --signoff anp_down33_x1``) and
+``up12_stress`` (the same for anp_up12_x1) at every corner of the
+configuration, on the netlist, header and folder that it passes in
+``SIGNOFF_NETLIST``, ``SIGNOFF_HEADER`` and ``SIGNOFF_DIR``.
 
 Outside sign-off, ``python3 -m anpitch stress [--corner NAME] CELL...`` runs
 the bench on ``build/extracted/CELL.spice`` at a corner of
@@ -113,6 +114,34 @@ of the 8 um XMP5 couples that swing into C before the inverter on VDD can hold
 it. At the typical corner C falls to -0.39 V when B falls, on the step of the
 falling sweep to 0.99 V, and XMP6 then sees 1.59 V from gate to source, 58 mV
 below the limit of the row. When B rises, C overshoots to 1.47 V.
+
+``signoff run signoff/slices.toml`` on the sources of 1819020 printed the
+same figures for anp_down33_x1, and for anp_up12_x1 lv_max_v 1.20004 and
+1.08005 V and hv_over_v 0 at the typical and slow corners. The lv devices of
+the up-converter are the input inverter on VDD, which sees no more than VDD.
+
+Corner runs
+-----------
+
+``make corners`` at 5731818 ran both benches at the 35 corners
+(``doc/corners.rst``). Two rows miss, and both stand in ``signoff/pending``:
+
+==================  ==================================================  ============================
+Row                 Miss                                                Corners
+==================  ==================================================  ============================
+down33_stress_lv    up to 1.734 V at ss, -40 C, VDDIO 3.6 V, from the   12 of the 16 at VDD 1.32 V
+                    undershoot of C when B falls
+up12_stress_hv      0.207 V over VDDIO at ss, -40 C, VDD 1.08 V, VDDIO  2, and no figure at 11 more,
+                    3.6 V, from n2 left undriven at -40 C               all at -40 C
+up12_stress_lv      no figure where the bench fails on n2               11 at -40 C
+==================  ==================================================  ============================
+
+The undershoot of C grows with VDD, because XMP6 sees VDD plus the
+undershoot. lv_held_v is VDD at every corner, so the miss is the edge alone.
+The node n2 of the up-converter is driven by neither XMN3 nor XMP3 while A
+is held between the threshold of the input inverter and the flip point of the
+latch, and at -40 C its leakage does not settle it within a hold, so the bench
+fails on its settling check (``doc/anp_up12_x1.rst``).
 
 Second opinion
 --------------

@@ -1,6 +1,6 @@
 # Anpitch
 
-Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, and `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain. The cells and their rows are listed in `doc/specification.rst`.
+Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, and `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO. The cells and their rows are listed in `doc/specification.rst`.
 
 Each cell is built from its own three hand-written sources and two shared files:
 
@@ -70,7 +70,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 ## Sign-off
 
-The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst` and the device stress bench of `doc/stress.rst` run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
+The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`) and the device stress bench of `doc/stress.rst` run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
 The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here:
 

@@ -1,8 +1,7 @@
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, static, thresholds
+from anpitch import ROOT, characterise, static, stress, thresholds
 from anpitch.errors import AnpitchError
 
 # A is held low from the operating point, steps up, is held high and steps down again
@@ -25,53 +24,23 @@ class MarginError(AnpitchError):
     pass
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    nets: tuple
-    model: str
-
-
 # netlist
 
-def subckt_lines(text, cell):
-    """The lines of the cell's subcircuit, continuations joined, with their indices in the text."""
-    lines = text.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", line)), None)
-    if start is None:
-        raise MarginError(f"the netlist holds no subcircuit {cell}")
-    found = []
-    for index in range(start + 1, len(lines)):
-        line = lines[index]
-        if re.match(r"(?i)\s*\.ends\b", line):
-            return lines, found
-        if line.startswith("+") and found:
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:])
-        else:
-            found.append((index, line))
-    raise MarginError(f"the subcircuit {cell} has no .ends")
-
-
-def device_of(line):
-    fields = line.split()
-    if len(fields) < 6 or not fields[0].upper().startswith("X") or "=" in "".join(fields[1:6]):
-        return None
-    return Device(fields[0], tuple(fields[1:5]), fields[5])
-
-
-def pull_downs(text, cell, domains):
-    """hv NMOS with the gate on a VDD-domain net and the drain or source on a VDDIO-domain net."""
+def pull_downs(text, cell, domains, name="netlist"):
+    """hv NMOS with the gate on a VDD-domain net and the drain or source on a VDDIO-domain net, each with the
+    number of its line."""
     domains = {net.lower(): domain for net, domain in domains.items()}
-    _, lines = subckt_lines(text, cell)
+    try:
+        devices = stress.numbered_devices(text, cell, name)
+    except stress.StressError as error:
+        raise MarginError(str(error)) from None
     found = []
-    for index, line in lines:
-        device = device_of(line)
-        if device is None or device.model != PULL_DOWN:
+    for number, device in devices:
+        if device.model != PULL_DOWN:
             continue
         drain, gate, source, _ = (net.lower() for net in device.nets)
         if domains.get(gate) == "vdd" and "vddio" in (domains.get(drain), domains.get(source)):
-            found.append((index, device))
+            found.append((number, device))
     if not found:
         raise MarginError(f"{cell}: no hv NMOS with its gate on a VDD net pulls a VDDIO net down")
     return found
@@ -88,13 +57,13 @@ def scale_size(line, scale):
     return re.sub(r"(?i)\b(w|ad|as)=([\d.]+(?:[eE][+-]?\d+)?)([fpnu]?)(?=\s|$)", scaled, line)
 
 
-def weakened(text, cell, domains, scale=SCALE):
-    lines, _ = subckt_lines(text, cell)
-    devices = pull_downs(text, cell, domains)
-    for index, _ in devices:
-        if lines[index + 1:index + 2] and lines[index + 1].startswith("+"):
-            raise MarginError(f"the pull-down on line {index + 1} continues on the next line")
-        lines[index] = scale_size(lines[index], scale)
+def weakened(text, cell, domains, scale=SCALE, name="netlist"):
+    lines = text.splitlines()
+    devices = pull_downs(text, cell, domains, name)
+    for number, _ in devices:
+        if lines[number:number + 1] and lines[number].startswith("+"):
+            raise MarginError(f"{name} line {number}: the pull-down continues on the next line")
+        lines[number - 1] = scale_size(lines[number - 1], scale)
     return "\n".join(lines) + "\n", [device.name for _, device in devices]
 
 
@@ -113,7 +82,7 @@ def deck(bench, netlist, largest_step=LARGEST_STEP):
     lines = [f"* switching margin of {bench.cell} at {bench.corner}, pull-downs at {SCALE:g} of their width",
              bench.header,
              "",
-             "* extracted netlist, pull-downs weakened",
+             "* netlist of the cell, pull-downs weakened",
              netlist.rstrip(),
              "",
              *lines,
@@ -168,7 +137,7 @@ def measure(bench, folder, largest_step=LARGEST_STEP):
         text = Path(bench.netlist).read_text(errors="replace")
     except OSError:
         raise MarginError(f"no netlist {bench.netlist}") from None
-    scaled, _ = weakened(text, bench.cell, bench.domains)
+    scaled, _ = weakened(text, bench.cell, bench.domains, name=Path(bench.netlist).name)
     try:
         characterise.simulate(folder, deck(bench, scaled, largest_step))
     except characterise.CharacteriseError as error:

@@ -65,13 +65,8 @@ class Stress:
 
 # netlist
 
-def subcircuit_lines(netlist, cell):
+def subcircuit_lines(text, cell, name):
     """The numbered lines between .subckt CELL and its .ends, each continuation joined to its line."""
-    name = Path(netlist).name
-    try:
-        text = Path(netlist).read_text(errors="replace")
-    except OSError:
-        raise StressError(f"no netlist {netlist}")
     lines, inside = [], False
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
@@ -109,18 +104,28 @@ def is_passive(words):
     return all(PARAMETER.fullmatch(word) for word in words[4:])
 
 
-def read_devices(netlist, cell):
-    name = Path(netlist).name
+def numbered_devices(text, cell, name):
+    """Each MOS device of the subcircuit with the number of its line; any other line but R, C or a comment fails."""
     devices = []
-    for number, line in subcircuit_lines(netlist, cell):
+    for number, line in subcircuit_lines(text, cell, name):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         device = parse_device(words)
         if device:
-            devices.append(device)
+            devices.append((number, device))
         elif not is_passive(words):
             raise StressError(f"{name} line {number}: cannot read {line.strip()!r} in {cell}")
+    return devices
+
+
+def read_devices(netlist, cell):
+    name = Path(netlist).name
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError:
+        raise StressError(f"no netlist {netlist}")
+    devices = [device for _, device in numbered_devices(text, cell, name)]
     if not any(device.low_voltage for device in devices):
         raise StressError(f"{cell} has no lv device ({', '.join(LV_MODELS)}) in {name}")
     if all(device.low_voltage for device in devices):

@@ -327,10 +327,28 @@ class Planner:
             order.add((low, high))
         return order
 
+    def signal_domain(self, net):
+        """The swing of a signal net, VDD or VDDIO, or None for a supply or ground net."""
+        if "strap" in self.recipe.ports.get(net, {}):
+            return None
+        domain = self.recipe.nets.get(net)
+        return domain if domain in ("vdd", "vddio") else None
+
     def assign_tracks(self, intervals, below):
         space = self.rules.M1_b
         track = {}
         waiting = set(intervals)
+
+        def overlap(first, second):
+            return intervals[first][0] < intervals[second][1] + space and intervals[second][0] < intervals[first][1] + space
+
+        # a VDDIO signal trunk beside a VDD one would couple its full swing into thin-oxide gates
+        def beside(net, other, level):
+            if abs(track[other] - level) != 1 or not overlap(net, other):
+                return False
+            domains = {self.signal_domain(net), self.signal_domain(other)}
+            return domains == {"vdd", "vddio"}
+
         while waiting:
             ready = [net for net in waiting if all(a not in waiting for a, b in below if b == net)]
             if not ready:
@@ -338,8 +356,7 @@ class Planner:
                                    f"form a loop among {', '.join(sorted(waiting))}")
             net = min(ready, key=lambda name: (intervals[name][0], name))
             level = max([track[a] + 1 for a, b in below if b == net] + [0])
-            while any(track[other] == level and intervals[other][0] < intervals[net][1] + space
-                      and intervals[net][0] < intervals[other][1] + space for other in track):
+            while any((track[other] == level and overlap(net, other)) or beside(net, other, level) for other in track):
                 level += 1
             track[net] = level
             waiting.remove(net)

@@ -65,34 +65,40 @@ MACRO anp_down33_x1
         RECT 39.825 1.000 40.125 8.990 ;
         RECT 15.430 4.680 15.630 9.490 ;
         RECT 20.740 4.735 20.940 9.490 ;
-        RECT 23.210 4.830 23.410 9.490 ;
-        RECT 27.680 3.165 27.880 9.490 ;
-        RECT 28.500 3.165 28.700 9.490 ;
         RECT 17.900 4.830 18.100 9.990 ;
         RECT 22.720 5.335 22.920 9.990 ;
-        RECT 28.090 2.660 28.290 10.490 ;
-        RECT 23.650 7.200 23.850 11.055 ;
-        RECT 35.420 7.700 35.620 11.055 ;
-        RECT 43.500 7.700 43.700 11.055 ;
-        RECT 24.840 8.700 25.040 11.645 ;
-        RECT 25.720 8.700 25.920 11.645 ;
-        RECT 28.940 8.200 29.140 11.645 ;
-        RECT 30.790 8.200 30.990 11.645 ;
-        RECT 36.610 9.700 36.810 11.645 ;
-        RECT 37.490 9.700 37.690 11.645 ;
-        RECT 38.370 9.700 38.570 11.645 ;
-        RECT 39.250 9.700 39.450 11.645 ;
-        RECT 44.660 9.200 44.860 11.645 ;
-        RECT 45.480 9.200 45.680 11.645 ;
-        RECT 29.380 9.700 29.580 12.140 ;
-        RECT 37.050 9.200 37.250 12.140 ;
-        RECT 38.810 9.200 39.010 12.140 ;
-        RECT 45.070 10.200 45.270 12.140 ;
-        RECT 30.350 7.200 30.550 12.280 ;
-        RECT 31.230 6.700 31.430 12.280 ;
-        RECT 24.400 8.200 24.600 12.300 ;
-        RECT 25.280 7.200 25.480 12.300 ;
-        RECT 39.825 10.200 40.125 59.000 ;
+        RECT 23.210 4.830 23.410 10.990 ;
+        RECT 27.680 3.165 27.880 10.990 ;
+        RECT 28.500 3.165 28.700 10.990 ;
+        RECT 29.320 3.165 29.520 10.990 ;
+        RECT 30.140 3.165 30.340 10.990 ;
+        RECT 28.090 2.660 28.290 11.490 ;
+        RECT 29.730 2.660 29.930 11.490 ;
+        RECT 23.650 7.200 23.850 12.055 ;
+        RECT 39.175 7.700 39.375 12.055 ;
+        RECT 47.255 7.700 47.455 12.055 ;
+        RECT 24.840 8.700 25.040 12.645 ;
+        RECT 25.720 8.700 25.920 12.645 ;
+        RECT 30.580 8.200 30.780 12.645 ;
+        RECT 32.430 8.200 32.630 12.645 ;
+        RECT 40.365 9.700 40.565 12.645 ;
+        RECT 41.245 9.700 41.445 12.645 ;
+        RECT 42.125 9.700 42.325 12.645 ;
+        RECT 43.005 9.700 43.205 12.645 ;
+        RECT 48.415 10.700 48.615 12.645 ;
+        RECT 49.235 10.700 49.435 12.645 ;
+        RECT 50.055 10.700 50.255 12.645 ;
+        RECT 50.875 10.700 51.075 12.645 ;
+        RECT 31.020 9.700 31.220 13.140 ;
+        RECT 40.805 10.700 41.005 13.140 ;
+        RECT 42.565 10.700 42.765 13.140 ;
+        RECT 48.825 11.200 49.025 13.140 ;
+        RECT 50.465 11.200 50.665 13.140 ;
+        RECT 31.990 7.200 32.190 13.280 ;
+        RECT 32.870 6.700 33.070 13.280 ;
+        RECT 24.400 8.200 24.600 13.300 ;
+        RECT 25.280 7.200 25.480 13.300 ;
+        RECT 39.825 11.200 40.125 59.000 ;
   END
 END anp_down33_x1
 

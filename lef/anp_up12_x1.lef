@@ -58,26 +58,26 @@ MACRO anp_up12_x1
         RECT 20.740 5.635 20.940 6.490 ;
         RECT 22.500 4.260 22.700 6.490 ;
         RECT 26.440 4.835 26.640 6.490 ;
-        RECT 24.460 4.260 24.660 7.490 ;
+        RECT 26.930 4.330 27.130 7.490 ;
+        RECT 39.825 1.000 40.125 7.490 ;
         RECT 15.030 2.660 15.230 7.990 ;
         RECT 23.970 4.835 24.170 7.990 ;
         RECT 24.950 4.835 25.150 7.990 ;
-        RECT 26.930 4.330 27.130 7.990 ;
-        RECT 39.825 1.000 40.125 7.990 ;
-        RECT 14.620 3.165 14.820 8.490 ;
-        RECT 22.010 4.835 22.210 8.490 ;
-        RECT 22.990 4.835 23.190 8.490 ;
-        RECT 15.470 7.200 15.670 9.055 ;
-        RECT 27.370 6.700 27.570 9.055 ;
-        RECT 16.630 8.200 16.830 9.645 ;
-        RECT 28.660 7.200 28.860 9.645 ;
-        RECT 29.740 6.200 29.940 9.645 ;
-        RECT 31.690 6.200 31.890 9.645 ;
-        RECT 17.040 7.700 17.240 10.140 ;
-        RECT 32.130 7.700 32.330 10.140 ;
-        RECT 28.120 6.200 28.320 10.190 ;
-        RECT 30.280 7.200 30.480 10.190 ;
-        RECT 39.825 8.200 40.125 59.000 ;
+        RECT 24.460 4.260 24.660 8.990 ;
+        RECT 14.620 3.165 14.820 9.990 ;
+        RECT 22.010 4.835 22.210 9.990 ;
+        RECT 22.990 4.835 23.190 9.990 ;
+        RECT 15.470 7.200 15.670 10.555 ;
+        RECT 27.370 6.700 27.570 10.555 ;
+        RECT 16.630 9.700 16.830 11.145 ;
+        RECT 28.660 8.700 28.860 11.145 ;
+        RECT 29.740 6.200 29.940 11.145 ;
+        RECT 31.690 6.200 31.890 11.145 ;
+        RECT 17.040 7.700 17.240 11.640 ;
+        RECT 32.130 7.200 32.330 11.640 ;
+        RECT 28.120 6.200 28.320 11.690 ;
+        RECT 30.280 8.700 30.480 11.690 ;
+        RECT 39.825 9.700 40.125 59.000 ;
   END
 END anp_up12_x1
 

@@ -470,3 +470,50 @@ def test_short_lv_gate_widens_the_contact_gap(lengths):
     strips = [pin["x"] for pin in pins if pin["role"] == "strip"]
     gates = [pin["x"] for pin in pins if pin["role"] == "gate"]
     assert min(abs(strip - gate) for strip in strips for gate in gates) >= RULES.Mn_a + RULES.Mn_b
+
+
+# channel levels of the two supply domains
+
+@pytest.fixture(scope="module")
+def down33_planner():
+    built = planner.Planner(DOWN)
+    built.plan()
+    return built
+
+
+def coupled_pairs(built):
+    pairs = []
+    for net, level in built.tracks.items():
+        for other, other_level in built.tracks.items():
+            domains = (built.signal_domain(net), built.signal_domain(other))
+            low, high = built.intervals[net], built.intervals[other]
+            if domains == ("vdd", "vddio") and low[0] < high[1] and high[0] < low[1]:
+                pairs.append((net, other, abs(level - other_level)))
+    return pairs
+
+
+@pytest.mark.parametrize("cell", [DOWN, "anp_up12_x1"])
+def test_no_vdd_trunk_beside_an_overlapping_vddio_trunk(cell):
+    built = planner.Planner(cell)
+    built.plan()
+    pairs = coupled_pairs(built)
+    assert pairs, "the cell has overlapping trunks of both domains"
+    assert all(distance >= 2 for _, _, distance in pairs), pairs
+
+
+@pytest.mark.parametrize("first, second", [("C", "B"), ("B", "C")])
+def test_overlapping_trunks_of_the_two_domains_skip_a_level(down33_planner, first, second):
+    levels = down33_planner.assign_tracks({first: (0, 10000), second: (5000, 15000)}, set())
+    assert (levels[first], levels[second]) == (0, 2)
+
+
+def test_trunks_of_the_two_domains_clear_by_the_spacing_may_share_a_level(down33_planner):
+    space = down33_planner.rules.M1_b
+    assert down33_planner.assign_tracks({"B": (0, 10000), "C": (10000 + space, 20000)}, set()) == {"B": 0, "C": 0}
+    assert down33_planner.assign_tracks({"B": (0, 10000), "C": (10000 + space - 5, 20000)}, set()) == \
+        {"B": 0, "C": 2}
+
+
+@pytest.mark.parametrize("net", ["X", "VDD"])
+def test_same_domain_or_supply_trunks_may_be_adjacent(down33_planner, net):
+    assert down33_planner.assign_tracks({"B": (0, 10000), net: (5000, 15000)}, set()) == {"B": 0, net: 1}

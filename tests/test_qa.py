@@ -385,7 +385,7 @@ def test_gate_counts_follow_ng(tmp_path):
 
 def test_two_supply_cell_counts_its_fingers_and_rings():
     values = qa.variables("anp_down33_x1")
-    assert (values["hv_gates"], values["lv_gates"]) == ("13", "4")
+    assert (values["hv_gates"], values["lv_gates"]) == ("13", "8")
     assert values["rings"] == "ptap:hv:VSS,ptap:lv:VSS,ntap:hv:VDDIO,ntap:hv:VDD,ntap:lv:VDD"
 
 

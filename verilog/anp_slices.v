@@ -22,7 +22,7 @@ module anp_down33_x1 (A, Y, VDDIO, VDD, VSS);
 
     assign Y = A;
     specify
-        (A => Y) = (0.5696:0.7858:2.007, 1.198:1.634:4.509);
+        (A => Y) = (0.5951:0.8101:2.051, 1.313:1.741:4.65);
     endspecify
 endmodule
 
@@ -35,6 +35,6 @@ module anp_up12_x1 (A, Y, VDDIO, VDD, VSS);
 
     assign Y = A;
     specify
-        (A => Y) = (0.3932:1.035:5.877, 1.022:1.263:3.129);
+        (A => Y) = (0.3935:1.039:5.901, 1.004:1.242:3.086);
     endspecify
 endmodule

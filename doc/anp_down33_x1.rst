@@ -44,8 +44,8 @@ XMP4      sg13_hv_pmos  B      X      VDDIO   2.0     0.5     1   inverter on VD
 XMN4      sg13_hv_nmos  B      X      VSS     1.0     0.6     1   inverter on VDDIO
 XMP5      sg13_hv_pmos  C      B      VDD     8.0     0.5     4   hv-gate inverter on VDD
 XMN5      sg13_hv_nmos  C      B      VSS     1.0     0.6     1   hv-gate inverter on VDD
-XMP6      sg13_lv_pmos  Y      C      VDD     4.0     0.13    2   output inverter
-XMN6      sg13_lv_nmos  Y      C      VSS     2.0     0.13    2   output inverter
+XMP6      sg13_lv_pmos  Y      C      VDD     8.0     0.13    4   output inverter
+XMN6      sg13_lv_nmos  Y      C      VSS     4.0     0.13    4   output inverter
 ========  ============  =====  =====  ======  ======  ======  ==  =====================================
 
 W is the width of all fingers of a device together.
@@ -77,6 +77,23 @@ edge, probed at X, B and C, whose decks were not kept. The Liberty figures of th
 final sizing are in ``doc/characterisation.rst``. XMN5 is driven by VDDIO and
 needs no such width.
 
+The output inverter was first 4/0.13 um and 2/0.13 um in two fingers each.
+The device stress bench (``doc/stress.rst``) then found C pushed outside the
+VDD rails on every edge of B: when B falls, the gate-drain capacitance of XMP5
+and the Metal1 trunk of B, which ran beside that of C in the channel, pulled
+C to about -0.4 V, and when B rises they pushed it about as far above VDD. XMP6 or
+XMN6 then saw up to 1.734 V from gate to source at ss, -40 C, VDD 1.32 V,
+VDDIO 3.6 V, and 12 of the 16 corners at VDD 1.32 V missed the 1.65 V of the
+stress row (``make corners`` at 5731818). Two changes removed the miss. The
+planner now keeps a trunk that swings to VDD at least one level away from an
+overlapping trunk that swings to VDDIO, which cut the wiring capacitance
+between B and C from 5.38 fF to 3.35 fF and left 1.629 V at the worst corner.
+The output inverter was then doubled to load C more, which gave 1.560 V. On
+the extracted slice at tt, 27 C, with a 0.25 ns edge and 10 fF, the two
+changes moved the rise delay of Y from 584 to 604 ps and the fall delay from
+1216 to 1323 ps. These were runs of the stress bench's functions and of a
+delay deck on extracted variants, whose scripts were not kept.
+
 Layout
 ------
 
@@ -102,9 +119,9 @@ one Activ. Beside a 0.13 um gate the contact strips keep 0.265 um from the gate
 instead of Cnt_f (0.11 um), so that a strip's Metal2 branch clears the gate's
 Metal2 landing by Mn_b.
 
-The rings and their wells cover 196.3 um² in total, within a bounding box of
-33.9 by 15.6 um (528.5 um²), as ``python3 benches/leveldown_compare.py``
-printed them from the plan at 31f998b. The rest
+The rings and their wells cover 219.7 um² in total, within a bounding box of
+39.28 by 16.60 um (652.0 um²), as ``python3 benches/leveldown_compare.py``
+printed them from the plan at fa80163. The rest
 of the slice is routing channel and free space.
 
 ``signoff run signoff/slices.toml`` at 39115a2 passed drc, lvs, pex, lef and
@@ -160,7 +177,8 @@ The kit's own input converter is sg13g2_LevelDown, an hv inverter on VDD fed
 through sg13g2_SecondaryProtection and followed by an lv inverter. The table
 compares it with anp_down33_x1 at tt, 27 C, VDD 1.2 V and VDDIO 3.3 V, with Y
 loaded by 10 fF in both. It was printed by ``python3 benches/leveldown_compare.py``
-at commit 31f998b, on the extracted anp_down33_x1 of that commit.
+at commit fa80163, on the extracted anp_down33_x1 of that commit. The only
+uncommitted change in the tree at the time was an edit of this document.
 
 =========================  ======================  ======================
 Figure                     anp_down33_x1           sg13g2_LevelDown
@@ -169,14 +187,14 @@ Figure                     anp_down33_x1           sg13g2_LevelDown
 Vt+                        1.600 V                 0.589 V
 Vt-                        1.177 V                 0.589 V
 hysteresis                 423 mV                  1 mV
-rise delay                 642 ps                  18 ps
-fall delay                 1324 ps                 777 ps
+rise delay                 663 ps                  18 ps
+fall delay                 1430 ps                 777 ps
 VDDIO current, A low       442 fA                  below 1 fA
 VDDIO current, A high      359 fA                  below 1 fA
-VDD current, A low         220 pA                  268 pA
-VDD current, A high        110 pA                  180 pA
-guard-ringed device area   196.3 um²               108.9 um²
-bounding box of devices    528.5 um²               181.6 um²
+VDD current, A low         441 pA                  268 pA
+VDD current, A high        219 pA                  180 pA
+guard-ringed device area   219.7 um²               108.9 um²
+bounding box of devices    652.0 um²               181.6 um²
 outline                    4800 um² (80 by 60 um)  221.4 um²
 =========================  ======================  ======================
 
@@ -201,9 +219,9 @@ LVCMOS33 VIL, so an input held at 0.7 V reads as high. anp_down33_x1 meets
 VIH, VIL and hysteresis at all 35 corners. The kit cell's low threshold also
 explains its delays: its output rises before A reaches 1.65 V and falls long
 after A has passed it. The rise and fall delays of anp_down33_x1 agree with
-its typical Liberty at 0.5 ns and 10 fF (654 ps and 1304 ps, interpolated
-between the 8 fF and 20 fF columns) within 2 %, and its thresholds agree with
-the stepped bench within 10 mV.
+the typical Liberty of the same commit at 0.5 ns and 10 fF (675 ps and
+1407 ps, interpolated between the 8 fF and 20 fF columns) within 2 %, and its
+thresholds agree with the stepped bench within 10 mV.
 
 The device area of anp_down33_x1 is the sum of its five guard-ring boxes in
 the plan, with their NWell and ThickGateOx. For the kit cell it is the sum of
@@ -212,4 +230,4 @@ one box around the Activ of its two inverters, which have no ring of their
 own. The kit LEF has no sg13g2_LevelDown, so its outline is its bounding box
 in the kit GDS, of which the secondary protection takes 72.9 um².
 anp_down33_x1 holds no protection. Its outline is fixed by the slice template,
-and the bounding box of its devices covers 11 % of it.
+and the bounding box of its devices covers 14 % of it.

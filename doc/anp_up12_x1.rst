@@ -123,7 +123,8 @@ n+ in NWell  XMP1                  thin    VDD        top
 n+ in NWell  XMP2 to XMP4          thick   VDDIO      top
 ===========  ====================  ======  =========  ==========
 
-The rings lie within a box of 20.5 by 12.6 um at the lower left of the slice,
+The rings lie within a box of 20.5 by 14.1 um at the lower left of the slice,
+as ``python3 benches/levelup_compare.py`` printed it from the plan at fa80163,
 and the rest is routing channel and free space. The slice QA deck
 (``doc/slice_qa.rst``) passes on it, and ``tests/test_qa.py`` counts its 8 hv
 and 2 lv gates and its four rings.
@@ -255,32 +256,33 @@ anp_up12_x1: an lv input inverter on VDD, two hv pull-downs with cross-coupled
 hv PMOS loads on VDDIO, and an hv output inverter. The table compares the two
 at tt, 27 C, VDD 1.2 V and VDDIO 3.3 V, with Y loaded by 20 fF and A driven by
 a linear edge of 50 ps from 10 to 90 % in both. It was printed by
-``python3 benches/levelup_compare.py`` at commit 5969817 with uncommitted
-changes, on the extracted anp_up12_x1 in the build tree at the time of the run.
+``python3 benches/levelup_compare.py`` at commit fa80163, on the extracted
+anp_up12_x1 of that commit. The only uncommitted change in the tree at the
+time was an edit of ``doc/anp_down33_x1.rst``, which the bench does not read.
 
 =============================  =============================  ===========================
 Figure                         anp_up12_x1                    sg13g2_LevelUp
                                (extracted)                    (extracted)
 =============================  =============================  ===========================
-rise delay                     443 ps                         567 ps
-fall delay                     1137 ps                        653 ps
-rise slew                      321 ps                         234 ps
-fall slew                      411 ps                         222 ps
+rise delay                     451 ps                         567 ps
+fall delay                     1127 ps                        653 ps
+rise slew                      315 ps                         234 ps
+fall slew                      413 ps                         222 ps
 VDD current, A low             54.8 pA                        168 pA
 VDD current, A high            80 pA                          171 pA
 VDDIO current, A low           356 fA                         799 fA
 VDDIO current, A high          171 fA                         621 fA
-energy from VDD, A rising      -1.76 fJ                       -4.01 fJ
-energy from VDDIO, A rising    527 fJ                         542 fJ
-energy from VDD, A falling     41.3 fJ                        24.3 fJ
-energy from VDDIO, A falling   356 fJ                         294 fJ
-energy per cycle               923 fJ                         857 fJ
+energy from VDD, A rising      -1.42 fJ                       -4.01 fJ
+energy from VDDIO, A rising    523 fJ                         542 fJ
+energy from VDD, A falling     37.8 fJ                        24.3 fJ
+energy from VDDIO, A falling   347 fJ                         294 fJ
+energy per cycle               907 fJ                         857 fJ
 outline                        4800 um² (80 by 60 um)         95.2 um² (4.75 by 20.04 um)
-box of the guard rings         258.3 um² (20.50 by 12.60 um)  no guard ring
-margin, tt, 27 C, 1.2/3.3 V    0.70 / 1.33 ns                 0.89 / 0.82 ns
-margin, ss, 125 C, 1.08/3.0 V  1.43 / 2.35 ns                 2.28 / 2.02 ns
-margin, ss, -40 C, 1.08/3.6 V  1.26 / 1.55 ns                 2.82 / 3.09 ns
-margin, ss, 125 C, 1.08/3.6 V  1.74 / 2.32 ns                 2.96 / 3.39 ns
+box of the guard rings         289.0 um² (20.50 by 14.10 um)  no guard ring
+margin, tt, 27 C, 1.2/3.3 V    0.71 / 1.31 ns                 0.89 / 0.82 ns
+margin, ss, 125 C, 1.08/3.0 V  1.46 / 2.31 ns                 2.28 / 2.02 ns
+margin, ss, -40 C, 1.08/3.6 V  1.28 / 1.50 ns                 2.82 / 3.09 ns
+margin, ss, 125 C, 1.08/3.6 V  1.77 / 2.25 ns                 2.96 / 3.39 ns
 =============================  =============================  ===========================
 
 Both netlists are Magic extractions by ``signoff extract``. The kit cell is
@@ -312,19 +314,19 @@ The two cells differ in their sizes. The kit draws every hv device on VDDIO at
 L 0.45 um, while anp_up12_x1 keeps 0.6 um on its NMOS and 0.5 um on its output
 PMOS, with its loads at 0.7 um. The kit's pull-downs are 1.9 um wide,
 anp_up12_x1's 5 um in two fingers. A drives the pull-down of n1 directly, so
-the wider device flips the latch sooner on the rising edge (443 ps against 567
+the wider device flips the latch sooner on the rising edge (451 ps against 567
 ps) and keeps the weakened rise under 1.8 ns at VDDIO 3.6 V, where the kit's
-needs up to 2.96 ns. The falling edge is slower in anp_up12_x1 (1137 ps
+needs up to 2.96 ns. The falling edge is slower in anp_up12_x1 (1127 ps
 against 653 ps). Y falls only after the 0.4 um wide load has pulled n1 up
 against the drain capacitance of the 5 um pull-down, and the load is then
 discharged by a 1 um output NMOS at L 0.6 um, where the kit has 1.9 um at 0.45
 um, which also gives the longer fall slew. The larger pull-downs cost energy
 on the falling edge of A. The net in_b drives the gate of the second pull-down
-from VDD (41.3 fJ against 24.3 fJ), and VDDIO gives 356 fJ against 294 fJ.
-Over a cycle anp_up12_x1 takes 923 fJ and the kit cell 857 fJ. The kit's input
+from VDD (37.8 fJ against 24.3 fJ), and VDDIO gives 347 fJ against 294 fJ.
+Over a cycle anp_up12_x1 takes 907 fJ and the kit cell 857 fJ. The kit's input
 inverter is 4.75 and 2.75 um wide against 2 and 1 um, and it leaks two to
 three times as much from VDD. From VDDIO both cells take less than 1 pA.
 
 The outline of anp_up12_x1 is the 80 by 60 um slice of the template, and the
-box around its four guard rings covers 258.3 um² of it. The kit cell has no
+box around its four guard rings covers 289.0 um² of it. The kit cell has no
 guard ring of its own, and its outline is its bounding box in the kit GDS.

@@ -120,10 +120,10 @@ leakage and energy.
 Results of anp_down33_x1
 ------------------------
 
-The figures are read from the Liberty files committed at 39115a2, which
-``make views`` wrote at a1dcd1e (54 ngspice runs a corner for both cells). A
-is related to VDDIO and Y to VDD, so the delays run from A at half of VDDIO to
-Y at half of VDD.
+The figures are read from the Liberty files committed at fa80163, which
+``make views`` wrote on the same sources (81 ngspice runs a corner for the
+three cells). A is related to VDDIO and Y to VDD, so the delays run from A at
+half of VDDIO to Y at half of VDD.
 
 ==================================  ==============  ==============
 Figure                              typical         slow
@@ -131,33 +131,38 @@ Figure                              typical         slow
 corner                              tt, 27 C,       ss, 125 C,
                                     VDD 1.2 V,      VDD 1.08 V,
                                     VDDIO 3.3 V     VDDIO 3.0 V
-A to Y rise, 0.2 ns, 8 fF           581 ps          908 ps
-A to Y fall, 0.2 ns, 8 fF           1212 ps         1917 ps
-A to Y rise, 4 ns, 20 fF            965 ps          1527 ps
-A to Y fall, 4 ns, 20 fF            2323 ps         3079 ps
-Y transition rise, 0.2 ns, 8 fF     98 ps           158 ps
-Y transition fall, 0.2 ns, 8 fF     141 ps          230 ps
-A capacitance                       48.8 fF         47.4 fF
+A to Y rise, 0.2 ns, 8 fF           602 ps          941 ps
+A to Y fall, 0.2 ns, 8 fF           1320 ps         2083 ps
+A to Y rise, 4 ns, 20 fF            997 ps          1568 ps
+A to Y fall, 4 ns, 20 fF            2416 ps         3219 ps
+Y transition rise, 0.2 ns, 8 fF     126 ps          203 ps
+Y transition fall, 0.2 ns, 8 fF     239 ps          384 ps
+A capacitance                       46.6 fF         45.2 fF
 leakage from VDDIO, A low / high    1.46 / 1.19 pW  205 / 286 pW
-leakage from VDD, A low / high      264 / 132 pW    1667 / 424 pW
-energy rise + fall from VDDIO,      971 fJ          792 fJ
+leakage from VDD, A low / high      529 / 263 pW    3331 / 824 pW
+energy rise + fall from VDDIO,      989 fJ          809 fJ
 0.2 ns, 1 fF
-energy rise + fall from VDD,        88 fJ           72 fJ
+energy rise + fall from VDD,        162 fJ          127 fJ
 0.2 ns, 1 fF
 ==================================  ==============  ==============
 
 The falling output is the slower edge because XMP5 charges C with a gate
-drive of VDD only (``doc/anp_down33_x1.rst``). The leakage from VDDIO is that
-of anp_schmitt33_x1 to three digits, since both cells share the trigger and
-the inverter on VDDIO. On VDD the devices that are off are XMP6 (4 um of lv
-PMOS) and XMN5 with A low, and XMN6 (2 um of lv NMOS) and XMP5 with A high,
-where the gate of XMP5 sits at VDDIO, above its source. Sign-off's arcs check of the same
-Liberty passed every item of both cells.
+drive of VDD only (``doc/anp_down33_x1.rst``). The output inverter was doubled
+at fa80163 to hold C inside the VDD rails, so C carries twice the lv gate and
+its edges are slower than before: the fall at 0.2 ns and 8 fF went from 1212
+to 1320 ps at the typical corner, the output transitions grew although the
+inverter is stronger, and the VDD energy and leakage about doubled. The
+leakage from VDDIO is that of anp_schmitt33_x1 to three digits, since both
+cells share the trigger and the inverter on VDDIO. On VDD the devices that are
+off are XMP6 (8 um of lv PMOS) and XMN5 with A low, and XMN6 (4 um of lv NMOS)
+and XMP5 with A high, where the gate of XMP5 sits at VDDIO, above its source.
+Sign-off's arcs check of the same Liberty passed every item of the three
+cells.
 
 Results of anp_up12_x1
 ----------------------
 
-The figures are read from the Liberty files committed at 1819020, which
+The figures are read from the Liberty files committed at fa80163, which
 ``make views`` wrote on the same sources (81 ngspice runs a corner for the
 three cells). A is related to VDD and Y to VDDIO, so the delays run from A at
 half of VDD to Y at half of VDDIO.
@@ -168,18 +173,18 @@ Figure                              typical         slow
 corner                              tt, 27 C,       ss, 125 C,
                                     VDD 1.2 V,      VDD 1.08 V,
                                     VDDIO 3.3 V     VDDIO 3.0 V
-A to Y rise, 0.2 ns, 8 fF           439 ps          839 ps
-A to Y fall, 0.2 ns, 8 fF           1081 ps         1874 ps
-A to Y rise, 4 ns, 20 fF            2204 ps         2781 ps
-A to Y fall, 4 ns, 20 fF            1506 ps         2505 ps
-Y transition rise, 0.2 ns, 8 fF     224 ps          444 ps
-Y transition fall, 0.2 ns, 8 fF     316 ps          505 ps
-A capacitance                       29.6 fF         28.7 fF
+A to Y rise, 0.2 ns, 8 fF           444 ps          854 ps
+A to Y fall, 0.2 ns, 8 fF           1067 ps         1842 ps
+A to Y rise, 4 ns, 20 fF            2216 ps         2798 ps
+A to Y fall, 4 ns, 20 fF            1485 ps         2462 ps
+Y transition rise, 0.2 ns, 8 fF     218 ps          439 ps
+Y transition fall, 0.2 ns, 8 fF     317 ps          507 ps
+A capacitance                       30.5 fF         29.7 fF
 leakage from VDDIO, A low / high    1.17 / 0.57 pW  169 / 82 pW
 leakage from VDD, A low / high      66 / 96 pW      200 / 826 pW
-energy rise + fall from VDDIO,      676 fJ          590 fJ
+energy rise + fall from VDDIO,      677 fJ          593 fJ
 0.2 ns, 1 fF
-energy rise + fall from VDD,        38 fJ           30 fJ
+energy rise + fall from VDD,        36 fJ           28 fJ
 0.2 ns, 1 fF
 ==================================  ==============  ==============
 

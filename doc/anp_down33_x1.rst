@@ -121,11 +121,13 @@ Metal2 landing by Mn_b.
 
 The rings and their wells cover 219.7 um² in total, within a bounding box of
 39.28 by 16.60 um (652.0 um²), as ``python3 benches/leveldown_compare.py``
-printed them from the plan at fa80163. The rest
-of the slice is routing channel and free space.
+printed them from the plan at fa80163. The rest of the slice is routing
+channel and free space. In the channel a trunk that swings to VDD (C, Y) is
+kept at least one level away from an overlapping trunk that swings to VDDIO
+(A, X, B), so that no Metal1 trunk of B runs beside one of C.
 
-``signoff run signoff/slices.toml`` at 39115a2 passed drc, lvs, pex, lef and
-original on the slice and reported ``anp_down33_x1.wiring_fF=79.268``. lvs
+``signoff run signoff/slices.toml`` at fa80163 passed drc, lvs, pex, lef and
+original on the slice and reported ``anp_down33_x1.wiring_fF=89.224``. lvs
 matched the 12 devices of the schematic, with the fingers of XMP5, XMP6 and
 XMN6 merged in parallel. The slice QA deck (``doc/slice_qa.rst``) passes on
 it in ``make qa``.
@@ -147,27 +149,32 @@ Figure                 typical         slow            Limit
 VIH                    1.62 V          1.53 V          at most 2.0 V
 VIL                    1.16 V          1.09 V          at least 0.8 V
 hysteresis             0.44 V          0.42 V          at least 0.2 V
-ramp gap, rising       7.2 mV          2.2 mV          at most 10 mV
-ramp gap, falling      4.1 mV          5.4 mV          at most 10 mV
+ramp gap, rising       7.1 mV          2.0 mV          at most 10 mV
+ramp gap, falling      3.9 mV          5.2 mV          at most 10 mV
 static, VDDIO          0.44 pA         95 pA           at most 1 uA
-static, VDD            0.22 nA         1.54 nA         at most 1 uA
+static, VDD            0.44 nA         3.08 nA         at most 1 uA
+lv stress              1.428 V         1.293 V         at most 1.65 V
+hv stress over VDDIO   0               0               at most 0
 =====================  ==============  ==============  ===============
 
-The figures are those of ``signoff run signoff/slices.toml`` at 39115a2. The
+The figures are those of ``signoff run signoff/slices.toml`` at fa80163. The
+stress rows are judged by the device stress bench ``down33_stress``
+(``doc/stress.rst``). The
 thresholds equal those of anp_schmitt33_x1 to the step, because the trigger,
 its load and the inverter on VDDIO are the same. ``tests/test_static.py``
 runs the static bench and an operating point of the same extracted netlist at
 ff, 125 C, VDD 1.32 V, VDDIO 3.6 V, where the currents are tens of nA, and
 requires all six figures to agree within 10 %.
 
-``make corners`` ran both benches at the 35 corners of
-``signoff/slices_pvt.toml`` at 2bb7fb3 (``doc/corners.rst``), and every row of
-anp_down33_x1 passed except the stress rows, which wait for their bench. The
+``make corners`` ran every bench at the 35 corners of
+``signoff/slices_pvt.toml`` at d5f3b40 (``doc/corners.rst``), and every row of
+anp_down33_x1 passed. The
 highest VIH was 1.77 V (sf, 125 C, VDDIO 3.6 V), the lowest VIL 1.02 V (fs,
 -40 C, VDDIO 3.0 V) and the least hysteresis 0.39 V (ff, 125 C, VDDIO 3.0 V),
-the same as anp_schmitt33_x1. The largest static current was 55 nA from VDD
+the same as anp_schmitt33_x1. The largest static current was 111 nA from VDD
 (ff, 125 C, VDD 1.32 V), lv leakage that the 1 uA limit leaves room for, and
-0.44 nA from VDDIO. The logic check passed at all 35 corners with A driven to
+0.44 nA from VDDIO. The largest lv stress was 1.560 V (sf, -40 C, VDD 1.32 V,
+VDDIO 3.6 V), and no hv device saw more than VDDIO. The logic check passed at all 35 corners with A driven to
 VDDIO and Y judged against VDD.
 
 Against the kit

@@ -153,31 +153,31 @@ its level within the 30 ns hold, and on a failed or truncated run. The rows
 ``up12_margin_rise`` and ``up12_margin_fall`` judge the figures at each
 corner's own supplies, and ``up12_contention_rise`` and
 ``up12_contention_fall`` at VDD 1.08 V and VDDIO 3.6 V, at -40 and 125 C. The
-figures of ``signoff run signoff/slices.toml`` on the sources of 1819020 were:
+figures of ``signoff run signoff/slices.toml`` at fa80163 were:
 
 ========================================  ===========  ===========
 Point                                     rise_ns      fall_ns
 ========================================  ===========  ===========
-typical (tt, 27 C, 1.2 / 3.3 V)           0.70         1.33
-slow (ss, 125 C, 1.08 / 3.0 V)            1.43         2.35
-typical process, -40 C, 1.08 / 3.6 V      0.92         1.23
-typical process, 125 C, 1.08 / 3.6 V      1.34         1.92
-slow process, -40 C, 1.08 / 3.6 V         1.26         1.55
-slow process, 125 C, 1.08 / 3.6 V         1.74         2.32
+typical (tt, 27 C, 1.2 / 3.3 V)           0.71         1.31
+slow (ss, 125 C, 1.08 / 3.0 V)            1.46         2.31
+typical process, -40 C, 1.08 / 3.6 V      0.94         1.19
+typical process, 125 C, 1.08 / 3.6 V      1.37         1.87
+slow process, -40 C, 1.08 / 3.6 V         1.28         1.50
+slow process, 125 C, 1.08 / 3.6 V         1.77         2.25
 ========================================  ===========  ===========
 
 Every point is within the 5 ns of the rows. The fall is the slower edge at
 every point and is slowest at VDDIO 3.0 V, where XMP2 is weakest, as the
 specification expects. ``tests/test_margin.py`` runs the bench at the typical
 corner a second time with a largest step of 2 ps in place of 10 ps, and both
-edges must agree within 2 %. The two edges differ by 0.63 ns there, so a
+edges must agree within 2 %. The two edges differ by 0.61 ns there, so a
 swapped rise and fall would not pass.
 
 Static current and device stress
 --------------------------------
 
-``up12_static`` is the static bench of ``doc/thresholds.rst`` and
-``anp_down33_x1``, with A held at 0 V and at VDD for 1 ms each.
+``up12_static`` is the static bench of anp_down33_x1 (``anpitch/static.py``),
+with A held at 0 V and at VDD for 1 ms each.
 ``up12_stress`` is the device stress bench of ``doc/stress.rst``, with A
 stepped in tenths of VDD. In the same run:
 
@@ -212,16 +212,16 @@ liberty and arcs checks pass on the cell at both CI corners in the run above.
 Corners
 -------
 
-``make corners`` at 5731818 ran every row of the cell at the 35 corners of
+``make corners`` at d5f3b40 ran every row of the cell at the 35 corners of
 ``signoff/slices_pvt.toml`` (``doc/corners.rst``).
 
 ==============================  ==========================================
 Row                             Worst value
 ==============================  ==========================================
-up12_margin_rise                1.74 ns (ss, 125 C, VDD 1.08 V, VDDIO 3.6 V)
-up12_margin_fall                2.35 ns (ss, 125 C, VDD 1.08 V, VDDIO 3.0 V)
-up12_contention_rise            1.74 ns (ss, 125 C)
-up12_contention_fall            2.32 ns (ss, 125 C)
+up12_margin_rise                1.77 ns (ss, 125 C, VDD 1.08 V, VDDIO 3.6 V)
+up12_margin_fall                2.31 ns (ss, 125 C, VDD 1.08 V, VDDIO 3.0 V)
+up12_contention_rise            1.77 ns (ss, 125 C)
+up12_contention_fall            2.25 ns (ss, 125 C)
 up12_static_vddio               0.40 nA (ff, 125 C, VDDIO 3.6 V)
 up12_static_vdd                 27 nA (ff, 125 C, VDD 1.32 V)
 logic                           passed at every corner
@@ -232,8 +232,8 @@ rows do not. At -40 C, the falling edge of in_b turns XMN3 off while the
 latch still holds n1 high, so XMP3 is off too and n2 is driven by neither.
 The gate-drain capacitance of XMN3 couples the edge of in_b into n2, which
 falls to about -0.2 V, and at -40 C the leakage that would bring it back takes
-far longer than a hold. The device stress bench then finds XMP3 with 3.81 V
-from source to drain at VDDIO 3.6 V (ss, VDD 1.08 V, ``hv_over_v`` 0.207 V),
+far longer than a hold. The device stress bench then finds XMP3 with 3.82 V
+from source to drain at VDDIO 3.6 V (ss, VDD 1.08 V, ``hv_over_v`` 0.216 V),
 and at 11 corners it fails without a figure because n2 is still moving at the
 end of the hold. Only ff and fs at VDD 1.32 V pass at -40 C. The state occurs
 only while A is held between the threshold of the input inverter and the flip
@@ -242,8 +242,8 @@ undriven for long. It is still a miss of the locked rows, and both stress rows
 of the corner run stand in ``signoff/pending`` with these figures.
 
 Sizes alone cannot close the window. A ramp of A from 0 to 1.08 V in 10 us on
-the extracted netlist at -40 C, VDD 1.08 V and VDDIO 3.6 V (a deck that was
-not kept) moved in_b through half of VDD at A = 0.55 V (ss), 0.56 V (tt) and
+the extracted netlist of 1819020 at -40 C, VDD 1.08 V and VDDIO 3.6 V (a deck
+that was not kept) moved in_b through half of VDD at A = 0.55 V (ss), 0.56 V (tt) and
 0.59 V (sf), and Y through half of VDDIO only at A = 0.91, 0.87 and 0.90 V.
 The input inverter would have to switch above the flip point of the latch at
 every corner, which is out of reach at VDD 1.08 V.

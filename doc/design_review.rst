@@ -65,8 +65,8 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        at the 35 corners (``doc/corners.rst``, run at 2bb7fb3), where the
        highest VIH of both was 1.77 V at sf, 125 C, VDDIO 3.6 V. The
        switching-margin and contention rows of anp_up12_x1 passed at all 35
-       corners of ``make corners`` at 5731818 (slowest rise 1.74 ns, slowest
-       fall 2.35 ns), and the contention rows run in CI.
+       corners of ``make corners`` at d5f3b40 (slowest rise 1.77 ns, slowest
+       fall 2.31 ns), and the contention rows run in CI.
    * - L2. hv voltage stress neither bounded nor checked
      - medium
      - The recipe tags each net with its domain, and the planner refuses an hv
@@ -80,9 +80,9 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        ``tests/test_plan.py`` (0.6 um and 0.5 um). The device stress bench
        (``doc/stress.rst``) measures the stress rows of anp_down33_x1 and
        anp_up12_x1, which pass at both CI corners. In ``make corners`` at
-       5731818, ``down33_stress_lv`` misses at VDD 1.32 V (up to 1.73 V) and
-       ``up12_stress_hv`` at -40 C (0.207 V over VDDIO, or no figure), and
-       both stand in ``signoff/pending``.
+       d5f3b40 the rows of anp_down33_x1 pass at every corner (lv at most
+       1.560 V), and ``up12_stress_hv`` misses at -40 C (0.216 V over VDDIO,
+       or no figure) and stands in ``signoff/pending``.
    * - L3. Gate-cut fault lost or turned into no catch
      - medium
      - The cut is made in the recipe of anp_schmitt33_x1 with its CDL
@@ -171,7 +171,7 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        ``up12_margin`` times each edge from the settled opposite state with
        the pull-downs at 0.8 of their width (``doc/anp_up12_x1.rst``). They
        passed at both CI corners and at the 35 corners of ``make corners`` at
-       5731818, where the fall was the slower edge at every corner.
+       d5f3b40, where the fall was the slower edge at every corner.
        ``tests/test_margin.py`` holds each edge under its own name in both
        orders, Y 1 % either side of settled before an edge, an output that
        stops at 89.9 %, and a second simulation at a finer time step. The
@@ -214,7 +214,7 @@ locked rows.
      - The rows ``up12_margin_rise``, ``up12_margin_fall``,
        ``up12_contention_rise`` and ``up12_contention_fall`` and their
        ``up12dd`` pairs. The rows of anp_up12_x1 pass at both CI corners
-       and at every corner of ``make corners`` (5731818). Those of
+       and at every corner of ``make corners`` (d5f3b40). Those of
        anp_up12dd_x1 stand in ``signoff/pending`` with the cell.
    * - Lock L2. The low resistor corner was never loaded
      - medium
@@ -249,6 +249,6 @@ locked rows.
      - low
      - The static benches list their figures in ``as_printed``.
      - The benches ``down33_static`` and ``up12_static`` list their figures
-       in ``as_printed``. Their rows pass with 0.44 pA and 0.22 nA
+       in ``as_printed``. Their rows pass with 0.44 pA and 0.44 nA
        (anp_down33_x1) and 0.36 pA and 80 pA (anp_up12_x1) at the typical
-       corner. The rows of anp_up12dd_x1 are pending with the cell.
+       corner (``signoff run signoff/slices.toml`` at fa80163). The rows of anp_up12dd_x1 are pending with the cell.

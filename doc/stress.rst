@@ -96,13 +96,12 @@ Results
 
 The table gives the figures of anp_down33_x1 as printed by
 ``python3 -m anpitch stress --corner typical anp_down33_x1`` and
-``python3 -m anpitch stress --corner slow anp_down33_x1``, run in the working
-tree of commit 5969817 with the bench not yet committed.
+``python3 -m anpitch stress --corner slow anp_down33_x1`` at fa80163.
 
 ===========  ========  ========
 Figure (V)   typical   slow
 ===========  ========  ========
-lv_max_v     1.5921    1.4445
+lv_max_v     1.42835   1.29346
 lv_held_v    1.2       1.08
 hv_max_v     3.3       3
 hv_over_v    0         0
@@ -110,34 +109,38 @@ hv_over_v    0         0
 
 lv_max_v comes from the edges on which B of the converter switches. B swings
 the whole of VDDIO in well under a nanosecond, and the gate-drain capacitance
-of the 8 um XMP5 couples that swing into C before the inverter on VDD can hold
-it. At the typical corner C falls to -0.39 V when B falls, on the step of the
-falling sweep to 0.99 V, and XMP6 then sees 1.59 V from gate to source, 58 mV
-below the limit of the row. When B rises, C overshoots to 1.47 V.
+of the 8 um XMP5 and the wiring between B and C couple that swing into C
+before the inverter on VDD can hold it. At the typical corner C falls to
+-0.23 V when B falls, and XMP6 then sees 1.43 V from gate to source.
 
-``signoff run signoff/slices.toml`` on the sources of 1819020 printed the
-same figures for anp_down33_x1, and for anp_up12_x1 lv_max_v 1.20004 and
-1.08005 V and hv_over_v 0 at the typical and slow corners. The lv devices of
-the up-converter are the input inverter on VDD, which sees no more than VDD.
+The first layout of anp_down33_x1, with a 4/0.13 um output PMOS and the trunks
+of B and C side by side in the channel, gave 1.5921 V at the typical corner
+(run at 5969817) and missed the row at 12 corners of ``make corners`` at
+5731818, up to 1.734 V. The planner's rule that keeps VDD and VDDIO trunks a
+level apart and a doubled output inverter brought it down to the figures
+above (``doc/anp_down33_x1.rst``).
+
+``signoff run signoff/slices.toml`` at fa80163 printed the same figures for
+anp_down33_x1, and for anp_up12_x1 lv_max_v 1.20003 and 1.08003 V and
+hv_over_v 0 at the typical and slow corners. The lv devices of the
+up-converter are the input inverter on VDD, which sees no more than VDD.
 
 Corner runs
 -----------
 
-``make corners`` at 5731818 ran both benches at the 35 corners
-(``doc/corners.rst``). Two rows miss, and both stand in ``signoff/pending``:
+``make corners`` at d5f3b40 ran both benches at the 35 corners
+(``doc/corners.rst``). Both stress rows of anp_down33_x1 pass at every corner,
+with lv_max_v at most 1.560 V (sf, -40 C, VDD 1.32 V, VDDIO 3.6 V). The rows
+of anp_up12_x1 miss at -40 C and stand in ``signoff/pending``:
 
 ==================  ==================================================  ============================
 Row                 Miss                                                Corners
 ==================  ==================================================  ============================
-down33_stress_lv    up to 1.734 V at ss, -40 C, VDDIO 3.6 V, from the   12 of the 16 at VDD 1.32 V
-                    undershoot of C when B falls
-up12_stress_hv      0.207 V over VDDIO at ss, -40 C, VDD 1.08 V, VDDIO  2, and no figure at 11 more,
+up12_stress_hv      0.216 V over VDDIO at ss, -40 C, VDD 1.08 V, VDDIO  2, and no figure at 11 more,
                     3.6 V, from n2 left undriven at -40 C               all at -40 C
 up12_stress_lv      no figure where the bench fails on n2               11 at -40 C
 ==================  ==================================================  ============================
 
-The undershoot of C grows with VDD, because XMP6 sees VDD plus the
-undershoot. lv_held_v is VDD at every corner, so the miss is the edge alone.
 The node n2 of the up-converter is driven by neither XMN3 nor XMP3 while A
 is held between the threshold of the input inverter and the flip point of the
 latch, and at -40 C its leakage does not settle it within a hold, so the bench

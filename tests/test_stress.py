@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from anpitch import ROOT, characterise, cli, configuration, stress, thresholds
+from anpitch import ROOT, cdl, characterise, cli, configuration, stress, thresholds
 from anpitch.stress import HOLD, StressError
 
 CELL = "anp_down33_x1"
@@ -155,10 +155,12 @@ def test_hv_excess_prints_no_minus_zero(tmp_path):
 # netlist
 
 def test_extracted_netlist_is_read():
+    # Magic numbers the devices afresh, so they are matched by model and nets, one a finger
     devices = stress.read_devices(NETLIST, CELL)
-    assert sorted(device.name for device in devices if device.low_voltage) == ["X10", "X5", "X6", "X8"]
-    assert len(devices) == 17
-    assert stress.Device("X2", "sg13_hv_pmos", ("VDDIO", "A", "n1", "VDDIO")) in devices
+    drawn = cdl.parse(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL).devices
+    assert len(devices) == sum(device.fingers for device in drawn)
+    assert sum(device.low_voltage for device in devices) == sum(device.fingers for device in drawn if not device.hv)
+    assert ("sg13_hv_pmos", ("VDDIO", "A", "n1", "VDDIO")) in [(device.model, device.nets) for device in devices]
 
 
 def test_passive_lines_are_passed_over(tmp_path):

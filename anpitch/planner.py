@@ -305,7 +305,7 @@ class Planner:
                 spans.setdefault(port, []).extend([left, right])
         half = self.rules.V1_a // 2 + self.rules.V1_c1
         intervals = {net: (min(xs) - half, max(xs) + half) for net, xs in spans.items()}
-        self.tracks = self.assign_tracks(intervals, below)
+        self.tracks = self.assign_tracks(intervals, below, {net: self.signal_domain(net) for net in intervals})
         self.intervals = intervals
 
     def shared_tracks(self):
@@ -334,20 +334,21 @@ class Planner:
         domain = self.recipe.nets.get(net)
         return domain if domain in ("vdd", "vddio") else None
 
-    def assign_tracks(self, intervals, below):
+    def assign_tracks(self, intervals, below, swings=None):
         space = self.rules.M1_b
+        swings = swings or {}
         track = {}
         waiting = set(intervals)
 
         def overlap(first, second):
-            return intervals[first][0] < intervals[second][1] + space and intervals[second][0] < intervals[first][1] + space
+            (low, high), (other_low, other_high) = intervals[first], intervals[second]
+            return low < other_high + space and other_low < high + space
 
         # a VDDIO signal trunk beside a VDD one would couple its full swing into thin-oxide gates
         def beside(net, other, level):
             if abs(track[other] - level) != 1 or not overlap(net, other):
                 return False
-            domains = {self.signal_domain(net), self.signal_domain(other)}
-            return domains == {"vdd", "vddio"}
+            return {swings.get(net), swings.get(other)} == {"vdd", "vddio"}
 
         while waiting:
             ready = [net for net in waiting if all(a not in waiting for a, b in below if b == net)]

@@ -481,6 +481,10 @@ def down33_planner():
     return built
 
 
+def swings(built):
+    return {net: built.signal_domain(net) for net in ("A", "B", "C", "X", "Y", "VDD", "VDDIO", "VSS")}
+
+
 def coupled_pairs(built):
     pairs = []
     for net, level in built.tracks.items():
@@ -503,17 +507,20 @@ def test_no_vdd_trunk_beside_an_overlapping_vddio_trunk(cell):
 
 @pytest.mark.parametrize("first, second", [("C", "B"), ("B", "C")])
 def test_overlapping_trunks_of_the_two_domains_skip_a_level(down33_planner, first, second):
-    levels = down33_planner.assign_tracks({first: (0, 10000), second: (5000, 15000)}, set())
+    levels = down33_planner.assign_tracks({first: (0, 10000), second: (5000, 15000)}, set(), swings(down33_planner))
     assert (levels[first], levels[second]) == (0, 2)
 
 
 def test_trunks_of_the_two_domains_clear_by_the_spacing_may_share_a_level(down33_planner):
     space = down33_planner.rules.M1_b
-    assert down33_planner.assign_tracks({"B": (0, 10000), "C": (10000 + space, 20000)}, set()) == {"B": 0, "C": 0}
-    assert down33_planner.assign_tracks({"B": (0, 10000), "C": (10000 + space - 5, 20000)}, set()) == \
+    found = swings(down33_planner)
+    assert down33_planner.assign_tracks({"B": (0, 10000), "C": (10000 + space, 20000)}, set(), found) == \
+        {"B": 0, "C": 0}
+    assert down33_planner.assign_tracks({"B": (0, 10000), "C": (10000 + space - 5, 20000)}, set(), found) == \
         {"B": 0, "C": 2}
 
 
 @pytest.mark.parametrize("net", ["X", "VDD"])
 def test_same_domain_or_supply_trunks_may_be_adjacent(down33_planner, net):
-    assert down33_planner.assign_tracks({"B": (0, 10000), net: (5000, 15000)}, set()) == {"B": 0, net: 1}
+    assert down33_planner.assign_tracks({"B": (0, 10000), net: (5000, 15000)}, set(), swings(down33_planner)) == \
+        {"B": 0, net: 1}

@@ -69,16 +69,19 @@ def threshold_figures(args):
                                                                                     bounce=args.bounce))
 
 
-def static_figures(args):
-    return print_benches(args, static, static.measure)
+# command benches with no options of their own, each a module with bench_from_signoff, bench_from_build and measure
+PLAIN_BENCHES = {
+    "static": (static, "supply currents with the input held low, then high"),
+    "margin": (margin, "output edges of an up-converter with its pull-downs weakened"),
+    "stress": (stress, "largest device voltages over a stepped swing of A"),
+}
 
 
-def margin_figures(args):
-    return print_benches(args, margin, margin.measure)
-
-
-def stress_figures(args):
-    return print_benches(args, stress, stress.measure)
+def add_bench_arguments(parser):
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
+    parser.add_argument("--signoff", action="store_true",
+                        help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
 
 
 def print_benches(args, bench_module, measure):
@@ -156,28 +159,12 @@ def main(argv=None):
     model.add_argument("cells", nargs="+")
     model.add_argument("--out", type=Path, help="Verilog file (default build/views/verilog/anp_slices.v)")
     levels = commands.add_parser("thresholds")
-    levels.add_argument("cells", nargs="+")
-    levels.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
-    levels.add_argument("--signoff", action="store_true",
-                        help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
+    add_bench_arguments(levels)
     levels.add_argument("--bounce", action="store_true", help="the stepped run with the aggressor currents on")
     levels.add_argument("--windows", action="store_true",
                         help="write the typical thresholds that centre the windows of the other corners")
-    leakage = commands.add_parser("static", help="supply currents with the input held low, then high")
-    leakage.add_argument("cells", nargs="+")
-    leakage.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
-    leakage.add_argument("--signoff", action="store_true",
-                         help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
-    switching = commands.add_parser("margin", help="output edges of an up-converter with its pull-downs weakened")
-    switching.add_argument("cells", nargs="+")
-    switching.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
-    switching.add_argument("--signoff", action="store_true",
-                           help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
-    overstress = commands.add_parser("stress", help="largest device voltages over a stepped swing of A")
-    overstress.add_argument("cells", nargs="+")
-    overstress.add_argument("--corner", default=thresholds.TYPICAL, help="a corner of signoff/slices.toml")
-    overstress.add_argument("--signoff", action="store_true",
-                            help="run as sign-off's command bench, on the corner and netlist of SIGNOFF_*")
+    for name, (_, text) in PLAIN_BENCHES.items():
+        add_bench_arguments(commands.add_parser(name, help=text))
     checks = commands.add_parser("qa")
     checks.add_argument("cells", nargs="+")
     checks.add_argument("--gds", type=Path, help="layout in place of build/gds/CELL.gds")
@@ -196,12 +183,9 @@ def main(argv=None):
             return 0
         if args.command == "thresholds":
             return threshold_figures(args)
-        if args.command == "static":
-            return static_figures(args)
-        if args.command == "margin":
-            return margin_figures(args)
-        if args.command == "stress":
-            return stress_figures(args)
+        if args.command in PLAIN_BENCHES:
+            module = PLAIN_BENCHES[args.command][0]
+            return print_benches(args, module, module.measure)
         if args.command == "qa":
             return slice_qa(args)
         if args.command == "plan":

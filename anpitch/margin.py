@@ -52,9 +52,10 @@ def scale_size(line, scale):
         value = float(match.group(2)) * scale
         return f"{match.group(1)}={value:.6g}{match.group(3)}"
 
-    if not re.search(r"(?i)\bw=[\d.eE+-]+u\b", line):
+    # extracted netlists write 2.5u, the kit's own netlists 2.5um
+    if not re.search(r"(?i)\bw=[\d.eE+-]+um?(?=\s|$)", line):
         raise MarginError(f"no width in microns on the line {line.strip()!r}")
-    return re.sub(r"(?i)\b(w|ad|as)=([\d.]+(?:[eE][+-]?\d+)?)([fpnu]?)(?=\s|$)", scaled, line)
+    return re.sub(r"(?i)\b(w|ad|as)=([\d.]+(?:[eE][+-]?\d+)?)([fpnu]m?|)(?=\s|$)", scaled, line)
 
 
 def weakened(text, cell, domains, scale=SCALE, name="netlist"):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -166,17 +165,8 @@ def extract_kit(runs):
 
 
 def kit_spice(runs):
-    """A copy of the kit's io netlist with sub! on ground and widths in plain microns."""
-    path = leveldown.kit_netlist(Path(runs) / "kit_spice")
-
-    # widths are rewritten from 1.9um to 1.9u, because margin.weakened reads only the second form.
-    # ngspice reads both as 1.9e-6
-    path.write_text(plain_microns(path.read_text()))
-    return path
-
-
-def plain_microns(text):
-    return re.sub(r"(?i)(?<==)([\d.]+(?:e[+-]?\d+)?)um\b", r"\1u", text)
+    """A copy of the kit's io netlist with sub! on ground."""
+    return leveldown.kit_netlist(Path(runs) / "kit_spice")
 
 
 def wrapper(netlist, cell=KIT_CELL):

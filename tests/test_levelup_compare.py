@@ -150,17 +150,11 @@ def test_missing_margin_waves_fail(tmp_path):
 
 # kit netlist
 
-def test_kit_widths_are_rewritten_in_plain_microns():
-    text = "Xa d g s b sg13_hv_nmos l=0.45um w=1.9um ad=0.5p m=1\nXb d g s b sg13_lv_pmos w=2e-1um l=130n\n"
-    assert levelup.plain_microns(text) == ("Xa d g s b sg13_hv_nmos l=0.45u w=1.9u ad=0.5p m=1\n"
-                                           "Xb d g s b sg13_lv_pmos w=2e-1u l=130n\n")
-
-
 def test_kit_pull_downs_are_weakened():
-    text, names = margin.weakened(levelup.plain_microns(KIT_TEXT), levelup.KIT_CELL, levelup.KIT_DOMAINS)
+    text, names = margin.weakened(KIT_TEXT, levelup.KIT_CELL, levelup.KIT_DOMAINS)
     assert sorted(names) == ["Xn_lvld", "Xn_lvld_n"]
-    assert "Xn_lvld lvld i_n vss vss sg13_hv_nmos l=0.45u w=1.52u" in text
-    assert "Xn_lvld_n_inv vss lvld_n o vss sg13_hv_nmos l=0.45u w=1.9u" in text
+    assert "Xn_lvld lvld i_n vss vss sg13_hv_nmos l=0.45um w=1.52um" in text
+    assert "Xn_lvld_n_inv vss lvld_n o vss sg13_hv_nmos l=0.45um w=1.9um" in text
 
 
 def test_kit_cell_is_wrapped_in_the_project_ports(tmp_path):

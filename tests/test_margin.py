@@ -50,6 +50,17 @@ def test_only_pull_downs_are_weakened():
     assert size(after[3], "ad") == "0.38p"
 
 
+@pytest.mark.parametrize("unit", ["u", "um"])
+def test_width_keeps_its_unit(unit):
+    line = f"X1 n1 A VSS VSS sg13_hv_nmos l=0.6{unit} w=2.5{unit} ad=0.475p as=475f"
+    assert margin.scale_size(line, 0.8) == f"X1 n1 A VSS VSS sg13_hv_nmos l=0.6{unit} w=2{unit} ad=0.38p as=380f"
+
+
+def test_width_in_metres_fails():
+    with pytest.raises(MarginError, match="no width in microns"):
+        margin.scale_size("X1 n1 A VSS VSS sg13_hv_nmos l=0.6u w=2.5e-6", 0.8)
+
+
 def test_output_nmos_on_a_vddio_gate_is_no_pull_down():
     text = TEXT.replace("X1 n1 A VSS", "X1 n1 n2 VSS").replace("X2 VSS in_b n2", "X2 VSS n1 n2")
     with pytest.raises(MarginError, match="no hv NMOS"):

@@ -4,8 +4,8 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from anpitch import (ROOT, characterise, configuration, lef, liberty, margin, planner, qa, report, static, stress,
-                     thresholds, verilog)
+from anpitch import (ROOT, characterise, configuration, hold, lef, liberty, margin, planner, qa, report, static,
+                     stress, thresholds, verilog)
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -74,6 +74,7 @@ PLAIN_BENCHES = {
     "static": (static, "supply currents with the input held low, then high"),
     "margin": (margin, "output edges of an up-converter with its pull-downs weakened"),
     "stress": (stress, "largest device voltages over a stepped swing of A"),
+    "hold": (hold, "keeper currents against a driver of A, with S held as the receiver leaves it"),
 }
 
 

@@ -290,6 +290,7 @@ class Bench:
     corner: str
     vdd: float
     vddio: float
+    signals: tuple = ("A", "Y")
 
     @property
     def half(self):
@@ -312,7 +313,7 @@ def subckt_ports(netlist, cell):
 
 def connection(bench, port):
     domain = bench.domains.get(port)
-    if port in ("A", "Y"):
+    if port in bench.signals:
         return port.lower()
     if domain == "vddio":
         return "vddio_chip"
@@ -408,16 +409,17 @@ def bounce_peak(waves):
 
 # benches
 
-def load_bench(cell, corner, header, netlist, root=ROOT):
+def load_bench(cell, corner, header, netlist, root=ROOT, signals=("A", "Y")):
     recipe = recipes.load(Path(root) / "cells" / cell / f"{cell}.toml", cell)
     ports = subckt_ports(netlist, cell)
-    for port in ("A", "Y"):
+    for port in signals:
         if port not in ports:
             raise ThresholdError(f"{cell} has no port {port}")
     missing = [port for port in ports if port not in recipe.nets]
     if missing:
         raise ThresholdError(f"{cell}: the recipe gives no domain of port {missing[0]}")
-    return Bench(cell, ports, recipe.nets, header, Path(netlist).resolve(), corner.name, corner.vdd, corner.vddio)
+    return Bench(cell, ports, recipe.nets, header, Path(netlist).resolve(), corner.name, corner.vdd, corner.vddio,
+                 tuple(signals))
 
 
 def signoff_corner():
@@ -434,17 +436,18 @@ def signoff_corner():
     return corner
 
 
-def bench_from_signoff(cell):
+def bench_from_signoff(cell, signals=("A", "Y")):
     corner = signoff_corner()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
     if not (header and netlist and folder):
         raise ThresholdError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    return load_bench(cell, corner, f".include {Path(header).resolve()}", netlist), Path(folder) / "runs"
+    return load_bench(cell, corner, f".include {Path(header).resolve()}", netlist, signals=signals), \
+        Path(folder) / "runs"
 
 
-def bench_from_build(cell, corner_name, root=ROOT):
+def bench_from_build(cell, corner_name, root=ROOT, signals=("A", "Y")):
     corners = configuration.read_corners(Path(root) / characterise.CONFIG, root)
     corners = {corner.name: corner for corner in corners}
     if corner_name not in corners:
@@ -454,7 +457,8 @@ def bench_from_build(cell, corner_name, root=ROOT):
     if not netlist.is_file():
         raise ThresholdError(f"no {netlist.relative_to(root)}, run 'signoff extract' first")
     header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
-    return load_bench(cell, corner, header, netlist, root), Path(root) / "build" / "thresholds" / corner.name / cell
+    return load_bench(cell, corner, header, netlist, root, signals), \
+        Path(root) / "build" / "thresholds" / corner.name / cell
 
 
 def measure(bench, folder, windows=None, bounce=False):

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, thresholds
+from anpitch import ROOT, characterise, stress, thresholds
 from anpitch.errors import AnpitchError
 
 # LVCMOS33 input limits, at which the held node is loaded
@@ -136,6 +136,10 @@ def figures(rising, falling):
 
 def measure(bench, folder):
     folder = Path(folder)
+    try:
+        stress.netlist_devices(bench.netlist, bench.cell)
+    except stress.StressError as error:
+        raise HoldError(str(error)) from None
     try:
         characterise.simulate(folder, deck(bench))
     except characterise.CharacteriseError as error:

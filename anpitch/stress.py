@@ -20,6 +20,7 @@ HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TERMINALS = ("drain", "gate", "source", "bulk")
 PARAMETER = re.compile(r"\w+=\S+")
 VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.I)
+SIZE = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?([unp]m?)?", re.I)
 
 
 class StressError(AnpitchError):
@@ -87,10 +88,15 @@ def subcircuit_lines(text, cell, name):
 
 
 def parse_device(words):
-    """A MOS instance (X d g s b MODEL key=value ...), or None."""
+    """A MOS instance (X d g s b MODEL key=value ...) with its w and l, or None."""
     if len(words) < 6 or words[0][0] not in "Xx" or words[5].lower() not in LV_MODELS + HV_MODELS:
         return None
     if not all(PARAMETER.fullmatch(word) for word in words[6:]):
+        return None
+
+    # ngspice builds a device that lacks w or l at the model's default size and says nothing
+    sizes = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:])}
+    if not all(SIZE.fullmatch(sizes.get(key, "")) for key in ("w", "l")):
         return None
     return Device(words[0], words[5].lower(), tuple(words[1:5]))
 
@@ -119,13 +125,21 @@ def numbered_devices(text, cell, name):
     return devices
 
 
-def read_devices(netlist, cell):
+def netlist_devices(netlist, cell):
     name = Path(netlist).name
     try:
         text = Path(netlist).read_text(errors="replace")
     except OSError:
         raise StressError(f"no netlist {netlist}")
     devices = [device for _, device in numbered_devices(text, cell, name)]
+    if not devices:
+        raise StressError(f"{cell} has no MOS device in {name}")
+    return devices
+
+
+def read_devices(netlist, cell):
+    name = Path(netlist).name
+    devices = netlist_devices(netlist, cell)
     if not any(device.low_voltage for device in devices):
         raise StressError(f"{cell} has no lv device ({', '.join(LV_MODELS)}) in {name}")
     if all(device.low_voltage for device in devices):

@@ -70,7 +70,7 @@ def test_output_nmos_on_a_vddio_gate_is_no_pull_down():
 @pytest.mark.parametrize("text, message", [
     (TEXT.replace(".subckt anp_up12_x1", ".subckt anp_other_x1"), "no subcircuit"),
     (TEXT.replace(".ends anp_up12_x1\n", ""), "no .ends"),
-    (TEXT.replace("w=2.5u l=0.6u\nX2", "l=0.6u\nX2"), "no width"),
+    (TEXT.replace("w=2.5u l=0.6u\nX2", "l=0.6u\nX2"), "cannot read"),
 ])
 def test_garbled_netlist_fails(text, message):
     with pytest.raises(MarginError, match=message):

@@ -25,6 +25,9 @@ LEAD = 1e-9
 SETTLE = 10e-9
 STEP = 2e-12
 SETTLED = 0.01
+# an output joined to the slices above and below is loaded by its own cell, which is read by ac runs across its swing
+LOAD_LEVELS = 33
+LOAD_FREQUENCY = 1e6
 CONFIG = "signoff/slices.toml"
 WAVES = "waves.txt"
 
@@ -42,6 +45,7 @@ class CellView:
     functions: dict
     area: float
     netlist: Path
+    through: tuple = ()
 
     @property
     def inputs(self):
@@ -87,6 +91,7 @@ class Run:
     slew: float = 0.0
     load: float = 0.0
     state: dict = None
+    pin: str = None
 
 
 # cells
@@ -153,8 +158,10 @@ def load_cell(name, root=ROOT):
     template = Template.load()
     area = template.width * template.budget[recipe.kind]
     functions = read_functions(folder / f"{name}.v")
+    through = tuple(port for port in circuit.ports if circuit.directions[port] == "O"
+                    and set(recipe.ports[port].get("edges", [])) == {"bottom", "top"})
     cell = CellView(name, list(circuit.ports), dict(circuit.directions), {port: recipe.nets[port] for port in circuit.ports},
-                    functions, area, netlist)
+                    functions, area, netlist, through)
     unknown = [output for output in functions if output not in cell.outputs]
     if unknown:
         raise CharacteriseError(f"{name}: the Verilog model assigns {unknown[0]}, which is no output")
@@ -211,6 +218,27 @@ def leakage_deck(run):
         lines.append(f"{source_name(pin)} {pin} 0 {level * corner.volts(cell.domains[pin]):g}")
     lines += [f"xdut {' '.join(cell.ports)} {cell.name}", ".control", "set num_threads=1", "op"]
     lines += [f"print i({source_name(port)})" for port in cell.supplies]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_levels(swing):
+    return [swing * index / (LOAD_LEVELS - 1) for index in range(LOAD_LEVELS)]
+
+
+def load_deck(run):
+    """The pin driven through its swing with the inputs held, and its admittance read at each level."""
+    cell, corner, pin = run.cell, run.corner, run.pin
+    source = source_name(pin)
+    lines = [f"* load of {cell.name} {pin} at {corner.name}", models(corner), f".include {cell.netlist}",
+             f".temp {corner.temp:g}", *supply_lines(cell, corner)]
+    for name, level in run.state.items():
+        lines.append(f"{source_name(name)} {name} 0 {level * corner.volts(cell.domains[name]):g}")
+    lines += [f"{source} {pin} 0 dc 0 ac 1", f"xdut {' '.join(cell.ports)} {cell.name}", ".control",
+              "set num_threads=1", "option numdgt=8"]
+    for level in load_levels(corner.volts(cell.domains[pin])):
+        lines += [f"alter {source} dc = {level:.6g}", f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+                  f"print imag(i({source}))"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -386,6 +414,30 @@ def leakage(run):
     return currents
 
 
+def pin_load(run):
+    """The pin's capacitance averaged over its swing, which is its charge over the swing, in farads."""
+    text = simulate(run.folder, load_deck(run))
+    source = source_name(run.pin)
+    found = re.findall(rf"(?im)^\s*imag\(i\({source}\)\)\s*=\s*(\S+)\s*$", text)
+    swing = run.corner.volts(run.cell.domains[run.pin])
+    levels = load_levels(swing)
+    if len(found) != len(levels):
+        raise CharacteriseError(f"{run.folder}: ngspice.log holds {len(found)} admittances of {run.pin}, "
+                                f"expected {len(levels)}")
+    farads = []
+    for level, text_value in zip(levels, found):
+        try:
+            value = -float(text_value) / (2 * math.pi * LOAD_FREQUENCY)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value <= 0:
+            raise CharacteriseError(f"{run.folder}: {run.pin} at {level:.4g} V reads {text_value} as its "
+                                    f"capacitive current, no positive capacitance")
+        farads.append(value)
+    step = swing / (len(levels) - 1)
+    return sum((first + second) / 2 * step for first, second in zip(farads, farads[1:])) / swing
+
+
 def energies(cell, corner, arc, edge, output_rises, load, static):
     """Energy that each supply gives in one edge, less its static current over the window and, for the output's
     own supply, the load's CV2."""
@@ -443,7 +495,16 @@ def plan_runs(cell, corner, runs_folder):
     return transients, leaks
 
 
-def assemble(cell, corner, transients, transient_results, leaks, leak_results):
+def plan_loads(cell, corner, runs_folder):
+    runs = []
+    for pin in cell.through:
+        for state in states(cell):
+            label = "".join(f"{name}{level}" for name, level in state.items()) or "none"
+            runs.append(Run(corner, cell, runs_folder / cell.name / f"load_{pin}_{label}", state=state, pin=pin))
+    return runs
+
+
+def assemble(cell, corner, transients, transient_results, leaks, leak_results, loads=(), load_results=()):
     static = {}
     leakage_entries = []
     for run, currents in zip(leaks, leak_results):
@@ -507,6 +568,12 @@ def assemble(cell, corner, transients, transient_results, leaks, leak_results):
                  "max_capacitance": LOADS[-1], "arcs": arcs}
         if output in cell.functions:
             entry["function"] = cell.functions[output]
+        held = [farads for run, farads in zip(loads, load_results) if run.pin == output]
+        if output in cell.through:
+            if len(held) != len(states(cell)):
+                raise CharacteriseError(f"{cell.name}: {output} is joined to the slices beside it, and its load was "
+                                        f"read in {len(held)} of {len(states(cell))} input states")
+            entry["capacitance"] = max(held)
         pins.append(entry)
 
     pg_pins = [{"name": port, "type": "primary_ground" if cell.domains[port] == "ground" else "primary_power"}
@@ -523,8 +590,10 @@ def characterise(cell_names, corners, root=ROOT, workers=None, runs_root=None):
     libraries, count = {}, 0
     for corner in corners:
         plans = {cell.name: plan_runs(cell, corner, runs_root / corner.name) for cell in cells}
+        loads = {cell.name: plan_loads(cell, corner, runs_root / corner.name) for cell in cells}
         jobs = [(transient, run) for transients, _ in plans.values() for run in transients]
         jobs += [(leakage, run) for _, leaks in plans.values() for run in leaks]
+        jobs += [(pin_load, run) for runs in loads.values() for run in runs]
 
         with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(work, run) for work, run in jobs]
@@ -537,7 +606,8 @@ def characterise(cell_names, corners, root=ROOT, workers=None, runs_root=None):
         for cell in cells:
             transients, leaks = plans[cell.name]
             entries.append(assemble(cell, corner, transients, [results[run.folder] for run in transients],
-                                    leaks, [results[run.folder] for run in leaks]))
+                                    leaks, [results[run.folder] for run in leaks],
+                                    loads[cell.name], [results[run.folder] for run in loads[cell.name]]))
         supplies = {"VDDIO": corner.vddio, "VDD": corner.vdd, "VSS": 0.0}
         libraries[corner.name] = {
             "name": f"anp_slices_{corner.name}",

@@ -369,6 +369,8 @@ def cell_lines(cell, voltages, slews, loads, delay, power):
         if pin["direction"] == "input":
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 body.append(f"{key} : {written(finite(where, pin[key]) * PF)};")
+        elif "capacitance" in pin:
+            body.append(f"capacitance : {written(finite(where, pin['capacitance']) * PF)};")
         if "function" in pin:
             body.append(f'function : "{pin["function"]}";')
         if "max_capacitance" in pin:

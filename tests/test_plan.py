@@ -524,3 +524,45 @@ def test_trunks_of_the_two_domains_clear_by_the_spacing_may_share_a_level(down33
 def test_same_domain_or_supply_trunks_may_be_adjacent(down33_planner, net):
     assert down33_planner.assign_tracks({"B": (0, 10000), net: (5000, 15000)}, set(), swings(down33_planner)) == \
         {"B": 0, net: 1}
+
+
+# long gates of the keeper
+
+KEEPER = "anp_keeper33"
+
+
+@pytest.fixture(scope="module")
+def keeper_shapes():
+    return shapes_of(planner.Planner(KEEPER).plan())
+
+
+def test_longest_gate_is_drawn_at_its_length_and_ringed(keeper_shapes):
+    devices = cdl.parse(ROOT / "cells" / KEEPER / f"{KEEPER}.cdl", KEEPER).devices
+    longest = max(devices, key=lambda device: (device.l / device.w, device.l))
+    assert longest.l >= 4 * longest.w and round(longest.w * 1000) == RULES.Cnt_a + 2 * RULES.Cnt_c
+    stack, shapes = next((item, shapes) for item, shapes in keeper_shapes
+                         if item["type"] == "mos" and item["name"] == longest.name)
+    assert stack["lengths"] == [longest.l] and stack["w"] == longest.w
+
+    # the gate crosses the whole Activ at its drawn length, with one contact row a strip
+    activ = [rect for layer, rect in shapes.items if layer == "Activ"]
+    assert len(activ) == 1 and activ[0][3] - activ[0][1] == round(longest.w * 1000)
+    gates = [rect for layer, rect in shapes.items if layer == "GatPoly"
+             and rect[1] < activ[0][1] and rect[3] > activ[0][3]]
+    assert [rect[2] - rect[0] for rect in gates] == [round(longest.l * 1000)]
+    cuts = [rect for layer, rect in shapes.items if layer == "Cont" and inside(rect, activ[0])]
+    assert len(cuts) == 2
+
+    rings = [item for item, _ in keeper_shapes if item["type"] == "ring" and inside(stack["bbox"], item["inner"])]
+    assert [ring["kind"] for ring in rings] == ["ptap" if stack["kind"] == "nmos" else "ntap"]
+    assert all(ring["hv"] for ring in rings)
+
+
+@pytest.mark.parametrize("port, x", [("A", 20.0), ("S", 39.975)])
+def test_keeper_ports_pass_through_the_slice(keeper_shapes, port, x):
+    height = next(item for item, _ in keeper_shapes if item["type"] == "band" and item["edge"] == "top")["y1"]
+    wires = [item for item, _ in keeper_shapes if item["type"] == "wire" and item["net"] == port
+             and item["layer"] == "Metal2" and item["rect"][0] <= x <= item["rect"][2]]
+    assert any(wire["rect"][1] == 0.0 and wire["rect"][3] == height for wire in wires)
+    pins = [item["rect"] for item, _ in keeper_shapes if item["type"] == "pin" and item["net"] == port]
+    assert sorted(rect[1] for rect in pins) == [0.0, height - 1.0]

@@ -1,10 +1,12 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from anpitch import ROOT, characterise
+from anpitch import ROOT, characterise, liberty
 from anpitch.characterise import CharacteriseError
 from anpitch.configuration import Corner
+from cell_copy import copy_cell
 
 NAMES = ["v(a)", "v(y)", "i(v_a)", "i(v_vddio)", "i(v_vss)"]
 TYPICAL = Corner("typical", "tt", 27.0, 1.2, 3.3)
@@ -108,14 +110,14 @@ def test_output_settled_just_inside_the_limit_passes():
 def test_charges_of_a_constant_current():
     edge = measure(buffer_waves(delay=300e-12, output_ramp=250e-12, supply=-2e-4))
     assert edge["charges"]["i(v_vddio)"] == pytest.approx(-2e-4 * 11e-9, rel=1e-6)
-    assert edge["window"] == pytest.approx(11e-9)
+    assert edge["window"] == pytest.approx(11e-9, rel=1e-6, abs=0)
 
 
 def test_integral_of_a_triangle():
     times = [0.0, 1e-9, 2e-9, 4e-9]
     values = [0.0, 1e-3, 0.0, 0.0]
-    assert characterise.integral(times, values, 0.0, 4e-9) == pytest.approx(1e-12)
-    assert characterise.integral(times, values, 0.5e-9, 1e-9) == pytest.approx(0.375e-12)
+    assert characterise.integral(times, values, 0.0, 4e-9) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert characterise.integral(times, values, 0.5e-9, 1e-9) == pytest.approx(0.375e-12, rel=1e-6, abs=0)
 
 
 # simulator output
@@ -199,8 +201,8 @@ def test_load_energy_comes_off_the_rising_edge_only():
     static = {"VDDIO": 0.0, "VSS": 0.0}
     rise = characterise.energies(cell, TYPICAL, arc, edge, True, 10e-15, static)
     fall = characterise.energies(cell, TYPICAL, arc, edge, False, 10e-15, static)
-    assert fall["VDDIO"] == pytest.approx(100e-15)
-    assert rise["VDDIO"] == pytest.approx(100e-15 - 10e-15 * 3.3 ** 2)
+    assert fall["VDDIO"] == pytest.approx(100e-15, rel=1e-6, abs=0)
+    assert rise["VDDIO"] == pytest.approx(100e-15 - 10e-15 * 3.3 ** 2, rel=1e-6, abs=0)
 
 
 def test_static_current_comes_off_over_the_window():
@@ -208,7 +210,7 @@ def test_static_current_comes_off_over_the_window():
     arc = characterise.arcs_of(cell)[0]
     edge = {"charges": {"i(v_vddio)": -100e-15 / 3.3}, "window": 10e-9}
     joules = characterise.energies(cell, TYPICAL, arc, edge, False, 0.0, {"VDDIO": -1e-6, "VSS": 1e-6})
-    assert joules["VDDIO"] == pytest.approx(100e-15 - 3.3 * 1e-6 * 10e-9)
+    assert joules["VDDIO"] == pytest.approx(100e-15 - 3.3 * 1e-6 * 10e-9, rel=1e-6, abs=0)
 
 
 # arcs from the function
@@ -339,7 +341,7 @@ def test_two_supply_cell_ties_each_pin_to_its_own_supply(tmp_path):
     assert sorted((item["when"], item["pg_pin"]) for item in entry["leakage"]) == [
         ("!A", "VDD"), ("!A", "VDDIO"), ("A", "VDD"), ("A", "VDDIO")]
     assert {item["pg_pin"]: item["watts"] for item in entry["leakage"]} == {
-        "VDDIO": pytest.approx(3.3e-12), "VDD": pytest.approx(2.4e-12)}
+        "VDDIO": pytest.approx(3.3e-12, rel=1e-6, abs=0), "VDD": pytest.approx(2.4e-12, rel=1e-6, abs=0)}
 
 
 def test_load_energy_comes_off_the_output_supply_only(tmp_path):
@@ -349,12 +351,12 @@ def test_load_energy_comes_off_the_output_supply_only(tmp_path):
     static = {"VDDIO": 1e-12 * 10e-9 * 3.3, "VDD": 2e-12 * 10e-9 * 1.2}
     drawn = {"VDDIO": 30e-15 * 3.3 - static["VDDIO"], "VDD": 20e-15 * 1.2 - static["VDD"]}
     y_energy = {item["pg_pin"]: item for item in pins["Y"]["arcs"][0]["energy"]}
-    assert y_energy["VDD"]["rise"][0][3] == pytest.approx(drawn["VDD"] - load * 1.2 ** 2)
-    assert y_energy["VDDIO"]["rise"][0][3] == pytest.approx(drawn["VDDIO"])
-    assert y_energy["VDD"]["fall"][0][3] == pytest.approx(drawn["VDD"])
+    assert y_energy["VDD"]["rise"][0][3] == pytest.approx(drawn["VDD"] - load * 1.2 ** 2, rel=1e-6, abs=0)
+    assert y_energy["VDDIO"]["rise"][0][3] == pytest.approx(drawn["VDDIO"], rel=1e-6, abs=0)
+    assert y_energy["VDD"]["fall"][0][3] == pytest.approx(drawn["VDD"], rel=1e-6, abs=0)
     z_energy = {item["pg_pin"]: item for item in pins["Z"]["arcs"][0]["energy"]}
-    assert z_energy["VDDIO"]["rise"][0][3] == pytest.approx(drawn["VDDIO"] - load * 3.3 ** 2)
-    assert z_energy["VDD"]["rise"][0][3] == pytest.approx(drawn["VDD"])
+    assert z_energy["VDDIO"]["rise"][0][3] == pytest.approx(drawn["VDDIO"] - load * 3.3 ** 2, rel=1e-6, abs=0)
+    assert z_energy["VDD"]["rise"][0][3] == pytest.approx(drawn["VDD"], rel=1e-6, abs=0)
 
 
 def test_negative_unate_tables_take_their_own_edges(tmp_path):
@@ -363,19 +365,19 @@ def test_negative_unate_tables_take_their_own_edges(tmp_path):
     # the rising input comes first in each run, the falling one 50 ps later
     y_arc, z_arc = pins["Y"]["arcs"][0], pins["Z"]["arcs"][0]
     assert y_arc["sense"] == "positive_unate" and z_arc["sense"] == "negative_unate"
-    assert y_arc["cell_rise"][0][0] == pytest.approx(100e-12)
-    assert y_arc["cell_fall"][0][0] == pytest.approx(150e-12)
-    assert z_arc["cell_fall"][0][0] == pytest.approx(100e-12)
-    assert z_arc["cell_rise"][0][0] == pytest.approx(150e-12)
-    assert y_arc["cell_rise"][4][2] == pytest.approx(520e-12)
+    assert y_arc["cell_rise"][0][0] == pytest.approx(100e-12, rel=1e-6, abs=0)
+    assert y_arc["cell_fall"][0][0] == pytest.approx(150e-12, rel=1e-6, abs=0)
+    assert z_arc["cell_fall"][0][0] == pytest.approx(100e-12, rel=1e-6, abs=0)
+    assert z_arc["cell_rise"][0][0] == pytest.approx(150e-12, rel=1e-6, abs=0)
+    assert y_arc["cell_rise"][4][2] == pytest.approx(520e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("farads", [{"Y": 40e-15, "Z": 50e-15}, {"Y": 50e-15, "Z": 40e-15}])
 def test_input_capacitance_is_the_greatest_over_the_arcs(tmp_path, farads):
     entry = assembled(tmp_path, farads)
     pin = next(pin for pin in entry["pins"] if pin["name"] == "A")
-    assert pin["rise_capacitance"] == pytest.approx(50e-15)
-    assert pin["capacitance"] == pytest.approx(50e-15)
+    assert pin["rise_capacitance"] == pytest.approx(50e-15, rel=1e-6, abs=0)
+    assert pin["capacitance"] == pytest.approx(50e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("current, fails", [(0.29e-15, False), (0.31e-15, True)])
@@ -403,3 +405,159 @@ def test_missing_run_leaves_a_hole_that_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no value at slew"):
         characterise.assemble(cell, TYPICAL, kept, [[edge, edge] for _ in kept], leaks,
                               [{"VDDIO": -1e-12, "VSS": 0.0} for _ in leaks])
+
+
+# outputs joined to the slices above and below
+
+def keeper_view(through=("A",)):
+    ports = ["A", "S", "VDDIO", "VSS"]
+    directions = {"A": "O", "S": "I", "VDDIO": "B", "VSS": "B"}
+    domains = {"A": "vddio", "S": "vddio", "VDDIO": "vddio", "VSS": "ground"}
+    return characterise.CellView("anp_keeper33", ports, directions, domains, {"A": "S"}, 2800.0,
+                                 Path("unused.spice"), through)
+
+
+def copied_cell(tmp_path, name):
+    root = copy_cell(tmp_path, cell=name)
+    netlist = root / "build" / "extracted" / f"{name}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text("")
+    return characterise.load_cell(name, root)
+
+
+def test_keeper_output_runs_through_and_the_schmitt_output_does_not(tmp_path):
+    keeper = copied_cell(tmp_path, "anp_keeper33")
+    schmitt = copied_cell(tmp_path, "anp_schmitt33_x1")
+    assert keeper.through == ("A",)
+    assert "S" in keeper.inputs and "S" not in keeper.through
+    assert "Y" in schmitt.outputs and schmitt.through == ()
+
+
+def admittance_log(farads):
+    lines = ["", "Circuit: * load of anp_keeper33 a at typical", ""]
+    for value in farads:
+        imaginary = value if isinstance(value, str) else f"{-2 * math.pi * characterise.LOAD_FREQUENCY * value:.7e}"
+        lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "", "No. of Data Rows : 1",
+                  f"imag(i(v_a)) = {imaginary}"]
+    return "\n".join(lines) + "\n"
+
+
+def load_run(tmp_path, state=None, corner=TYPICAL):
+    return characterise.Run(corner, keeper_view(), tmp_path / "load_A_S0", state=state or {"S": 0}, pin="A")
+
+
+def faked_load(monkeypatch, tmp_path, farads):
+    monkeypatch.setattr(characterise, "simulate", lambda folder, deck: admittance_log(farads))
+    return characterise.pin_load(load_run(tmp_path))
+
+
+def test_pin_load_is_the_trapezoid_average_over_the_swing(tmp_path, monkeypatch):
+    # 14 fF at 0 V and 6 fF above: the end level carries half a step, where a plain mean would give it a whole one
+    steps = characterise.LOAD_LEVELS - 1
+    farads = [14e-15] + [6e-15] * steps
+    assert faked_load(monkeypatch, tmp_path, farads) * 1e15 == pytest.approx(6 + 4 / steps, rel=1e-6)
+
+
+def test_pin_load_of_a_linear_capacitance(tmp_path, monkeypatch):
+    levels = characterise.load_levels(3.3)
+    farads = [5e-15 + 2e-15 * level / 3.3 for level in levels]
+    assert levels[0] == 0 and levels[-1] == pytest.approx(3.3)
+    assert faked_load(monkeypatch, tmp_path, farads) * 1e15 == pytest.approx(6, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda values: values[:-1], "32 admittances"),
+    (lambda values: values[:10] + ["-5.0O76e-08"] + values[11:], "5.0O76e-08"),
+    (lambda values: values[:10] + ["nan"] + values[11:], "nan"),
+    (lambda values: values[:10] + ["0.0000000e+00"] + values[11:], "no positive capacitance"),
+    (lambda values: values[:10] + ["5.0000000e-08"] + values[11:], "no positive capacitance"),
+], ids=["one_too_few", "garbled", "nan", "zero", "positive"])
+def test_unreadable_admittance_fails(tmp_path, monkeypatch, edit, match):
+    farads = [8e-15] * characterise.LOAD_LEVELS
+    with pytest.raises(CharacteriseError, match=match):
+        faked_load(monkeypatch, tmp_path, edit(farads))
+
+
+def keeper_results(cell, tmp_path):
+    transients, leaks = characterise.plan_runs(cell, TYPICAL, tmp_path)
+    edge = {"delay": 1e-10, "slew": 1e-10, "window": 1e-8,
+            "charges": {"i(v_s)": -1e-14, "i(v_vddio)": -1e-13, "i(v_vss)": 1e-13}}
+    return transients, [[edge, edge] for _ in transients], leaks, [{"VDDIO": -1e-12, "VSS": 0.0} for _ in leaks]
+
+
+@pytest.mark.parametrize("farads", [(9e-15, 7e-15), (7e-15, 9e-15)], ids=["S0_larger", "S1_larger"])
+def test_through_output_takes_the_larger_load_over_the_input_states(tmp_path, farads):
+    cell = keeper_view()
+    loads = characterise.plan_loads(cell, TYPICAL, tmp_path)
+    assert [run.state for run in loads] == [{"S": 0}, {"S": 1}]
+    entry = characterise.assemble(cell, TYPICAL, *keeper_results(cell, tmp_path), loads, list(farads))
+    pins = {pin["name"]: pin for pin in entry["pins"]}
+    assert pins["A"]["capacitance"] * 1e15 == pytest.approx(9)
+
+
+def test_through_output_read_in_one_state_only_fails(tmp_path):
+    cell = keeper_view()
+    loads = characterise.plan_loads(cell, TYPICAL, tmp_path)
+    with pytest.raises(CharacteriseError, match="read in 1 of 2"):
+        characterise.assemble(cell, TYPICAL, *keeper_results(cell, tmp_path), loads[:1], [9e-15])
+
+
+def test_output_inside_the_slice_has_no_capacitance(tmp_path):
+    cell = keeper_view(through=())
+    assert characterise.plan_loads(cell, TYPICAL, tmp_path) == []
+    entry = characterise.assemble(cell, TYPICAL, *keeper_results(cell, tmp_path))
+    assert "capacitance" not in {pin["name"]: pin for pin in entry["pins"]}["A"]
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, Corner("slow", "ss", 125.0, 1.08, 3.0, "wcs")], ids=["typical", "slow"])
+def test_load_deck_holds_the_input_and_sweeps_the_output(tmp_path, corner):
+    low = characterise.load_deck(load_run(tmp_path, {"S": 0}, corner)).splitlines()
+    high = characterise.load_deck(load_run(tmp_path, {"S": 1}, corner)).splitlines()
+    volts = f"{corner.vddio:g}"
+    assert "v_s S 0 0" in low and f"v_s S 0 {volts}" not in low
+    assert f"v_s S 0 {volts}" in high and "v_s S 0 0" not in high
+    for deck in (low, high):
+        assert f"v_vddio VDDIO 0 {volts}" in deck and "v_vss VSS 0 0" in deck
+        assert f".lib cornerRES.lib res_{corner.res}" in deck
+        assert f".lib cornerMOShv.lib mos_{corner.process}" in deck and f".temp {corner.temp:g}" in deck
+        assert "v_a A 0 dc 0 ac 1" in deck
+        assert "xdut A S VDDIO VSS anp_keeper33" in deck
+        alters = [line for line in deck if line.startswith("alter v_a dc = ")]
+        assert len(alters) == characterise.LOAD_LEVELS
+        assert deck.count("print imag(i(v_a))") == characterise.LOAD_LEVELS
+        assert alters[0] == "alter v_a dc = 0" and alters[-1] == f"alter v_a dc = {volts}"
+
+
+def keeper_library(capacitance):
+    output = {"name": "A", "direction": "output", "function": "S", "power": "VDDIO", "ground": "VSS",
+              "max_capacitance": 50e-15}
+    if capacitance is not None:
+        output["capacitance"] = capacitance
+    return {
+        "name": "anp_slices_typical",
+        "source": "build/extracted/*.spice",
+        "corner": {"name": "typical", "process": "tt", "res": "typ", "temp": 27.0, "vdd": 1.2},
+        "voltages": {"VDDIO": 3.3, "VDD": 1.2, "VSS": 0.0},
+        "slews": list(characterise.SLEWS),
+        "loads": list(characterise.LOADS),
+        "cells": [{
+            "name": "anp_keeper33", "area": 2800.0,
+            "pg_pins": [{"name": "VDDIO", "type": "primary_power"}, {"name": "VSS", "type": "primary_ground"}],
+            "leakage": [{"when": "!S", "pg_pin": "VDDIO", "watts": 1.0e-12}],
+            "pins": [{"name": "S", "direction": "input", "power": "VDDIO", "ground": "VSS",
+                      "capacitance": 2.1e-15, "rise_capacitance": 2.0e-15, "fall_capacitance": 2.2e-15},
+                     output],
+        }],
+    }
+
+
+@pytest.mark.parametrize("capacitance", [8.37e-15, None], ids=["through", "inside"])
+def test_liberty_writes_output_capacitance_only_when_given(tmp_path, capacitance):
+    path = tmp_path / "anp_slices_typical.lib"
+    path.write_text(liberty.render(keeper_library(capacitance)))
+    pin = liberty.read(path).first("cell", "anp_keeper33").first("pin", "A")
+    if capacitance is None:
+        assert "capacitance" not in pin.attributes
+    else:
+        assert float(pin.attributes["capacitance"]) == pytest.approx(0.00837, rel=1e-6, abs=0)
+    assert pin.attributes["direction"] == "output"

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from anpitch import ROOT, cdl, liberty
+from anpitch import ROOT, cdl, characterise, liberty
+from anpitch.configuration import Corner
 
 CELL = "anp_schmitt33_x1"
 LIBRARY = ROOT / "build" / "views" / "lib" / "anp_slices_typical.lib"
@@ -115,3 +116,80 @@ def test_load_slope_agrees_with_the_output_resistance(tmp_path):
         expected = math.log(2) * equivalent_resistance(tmp_path, devices[name]) * added
         # a quarter either way: a factor of 2 in the table, or a load in the wrong unit, falls outside
         assert 0.75 * expected < slope < 1.25 * expected, (kind, slope, expected)
+
+
+# keeper output load: ramps of two lengths against the ac sweep
+
+KEEPER = "anp_keeper33"
+RAMP = 4e-9
+
+
+def keeper_root(tmp_path):
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "cells" / KEEPER, root / "cells" / KEEPER)
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "extracted" / f"{KEEPER}.spice", root / "build" / "extracted")
+    return root
+
+
+def ramp_load(folder, netlist, held):
+    """Capacitance of A from its charge over a rise of RAMP and one of twice RAMP, with S held at held volts."""
+    start, settle = 1e-9, 5e-9
+    first_end = start + RAMP
+    back = first_end + settle
+    second = back + 1e-9 + settle
+    second_end = second + 2 * RAMP
+    wave = (f"0 0 {start:g} 0 {first_end:g} {VDDIO} {back:g} {VDDIO} {back + 1e-9:g} 0 {second:g} 0 "
+            f"{second_end:g} {VDDIO}")
+    deck = f"""* ramps into {KEEPER} A
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.include {netlist}
+.temp 27
+.option method=gear reltol=1e-4
+vddio VDDIO 0 {VDDIO}
+vss VSS 0 0
+vs S 0 {held}
+va A 0 pwl({wave})
+xdut A S VDDIO VSS {KEEPER}
+.control
+set num_threads=1
+option numdgt=8
+tran 2p {second_end + 1e-9:g} 0 2p
+meas tran q_short integ i(va) from={start:g} to={first_end:g}
+meas tran q_long integ i(va) from={second:g} to={second_end:g}
+.endc
+.end
+"""
+    text = ngspice(folder, deck)
+    # the keeper's own current adds charge in proportion to the ramp time, which 2 Q(T) - Q(2T) removes
+    delivered = [-measured(text, name) for name in ("q_short", "q_long")]
+    return (2 * delivered[0] - delivered[1]) / VDDIO
+
+
+def test_keeper_load_agrees_with_ramps(tmp_path):
+    typical = Corner("typical", "tt", 27.0, 1.2, VDDIO)
+    root = keeper_root(tmp_path)
+    cell = characterise.load_cell(KEEPER, root)
+    assert cell.through == ("A",)
+
+    swept, ramped = {}, {}
+    for run in characterise.plan_loads(cell, typical, tmp_path / "swept"):
+        level = run.state["S"]
+        swept[level] = characterise.pin_load(run)
+        ramped[level] = ramp_load(tmp_path / f"ramped_S{level}", cell.netlist, level * VDDIO)
+    assert sorted(swept) == [0, 1]
+
+    # 2 %: the ramps read a few tenths of a percent low at 4 ns as the keeper lags, and a factor of 2 or of 2 pi
+    # falls far outside
+    figures = {level: (swept[level] * 1e15, ramped[level] * 1e15) for level in swept}
+    for level, (swept_ff, ramped_ff) in figures.items():
+        assert swept_ff == pytest.approx(ramped_ff, rel=0.02, abs=0), figures
+
+    libraries, _ = characterise.characterise([KEEPER], [typical], root, runs_root=tmp_path / "runs")
+    path = tmp_path / "anp_slices_typical.lib"
+    path.write_text(liberty.render(libraries["typical"]))
+    written = float(liberty.read(path).first("cell", KEEPER).first("pin", "A").attributes["capacitance"]) * 1e3
+    assert written == pytest.approx(max(swept.values()) * 1e15, rel=1e-5, abs=0), figures
+    assert written == pytest.approx(max(ramped.values()) * 1e15, rel=0.02, abs=0), figures

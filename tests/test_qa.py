@@ -395,6 +395,16 @@ def test_up_converter_counts_its_fingers_and_rings():
     assert values["rings"] == "ptap:lv:VSS,ptap:hv:VSS,ntap:lv:VDD,ntap:hv:VDDIO"
 
 
+def test_keeper_passes_every_check_with_both_ports_through(tmp_path):
+    values = qa.variables("anp_keeper33")
+    assert (values["hv_gates"], values["lv_gates"]) == ("4", "0")
+    assert values["rings"] == "ptap:hv:VSS,ntap:hv:VDDIO"
+    assert values["pins"] == ("A:19.500:20.500:bottom,A:19.500:20.500:top,"
+                              "S:39.825:40.125:bottom,S:39.825:40.125:top")
+    gds = draw("anp_keeper33", tmp_path)
+    assert run(gds, tmp_path, values) == dict.fromkeys(qa.CHECKS, 0)
+
+
 def test_lv_gates_and_rings_are_counted_apart(tmp_path):
     def thin(text):
         return text.replace("XMN3 VDDIO X n2 VSS sg13_hv_nmos", "XMN3 VSS VSS VSS VSS sg13_lv_nmos")

@@ -25,7 +25,7 @@ LEAD = 1e-9
 SETTLE = 10e-9
 STEP = 2e-12
 SETTLED = 0.01
-# an output joined to the slices above and below is loaded by its own cell, which is read by ac runs across its swing
+# ac runs across the swing of an output that the slices above and below share
 LOAD_LEVELS = 33
 LOAD_FREQUENCY = 1e6
 CONFIG = "signoff/slices.toml"

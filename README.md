@@ -1,6 +1,6 @@
 # Anpitch
 
-Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, and `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO. The cells and their rows are listed in `doc/specification.rst`.
+Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO, and `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output. The cells and their rows are listed in `doc/specification.rst`.
 
 Each cell is built from its own three hand-written sources and two shared files:
 
@@ -70,7 +70,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 ## Sign-off
 
-The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`) and the device stress bench of `doc/stress.rst` run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
+The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the device stress bench of `doc/stress.rst` and the keeper's hold bench (`doc/anp_keeper33.rst`) run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
 The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here:
 
@@ -79,6 +79,8 @@ The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that 
 | `stale_liberty` | the area in the committed typical Liberty edited by hand | rebuilt |
 | `schmitt_gate_cut` | anp_schmitt33_x1 drawn from a netlist whose feedback gates are cut from X | the row `schmitt33_hysteresis` |
 | `rule_spacing` | Cnt_b lowered from the kit's 0.18 um to 0.15 um in the rule table, planned and drawn for anp_schmitt33_x1 | drc, the kit's Cnt.b |
+| `up12_swap` | A and in_b swapped at the gates of anp_up12_x1's pull-downs in its CDL, so that LVS still matches | logic |
+| `keeper_weak` | anp_keeper33's weak pull-down XMN2 drawn 2.0 um long in place of 1.2 um, in its CDL | the row `keeper33_sink` at the slow corner |
 
 The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, one row for each open item with its reason. CI prints that list at the end of every run. Rows keyed `slices:` or `slices_pvt:` are items that sign-off judges in the configuration of that name, among them the locked rows of cells and benches not built yet (`slices:spec:ROW`). Rows keyed `anpitch:` are the project's own (cells, benches and faults not built yet), which sign-off does not read.
 

@@ -58,6 +58,17 @@ edge divided by the swing, taken from the run at the fastest slew and the
 lightest load (``rise_capacitance`` from the rising edge,
 ``fall_capacitance`` from the falling one, ``capacitance`` their mean).
 
+An output that leaves the slice by both edges is joined to the pins of the
+slices above and below it, so it also loads the net that it drives. This is
+A of anp_keeper33, which sits on the pad node of the stack. Its
+``capacitance`` is read with every input state held in turn, and the largest
+is given. In each state an ac run at 1 MHz reads the admittance of a source on
+the pin at 33 levels from 0 V to the pin's supply, and the capacitance is the
+imaginary part over 2 pi f, averaged over the swing. That average is the
+charge over the swing, as for an input. The real part, the driver's own
+conductance, is left out, which a transient charge would not do while the
+keeper fights the source.
+
 Switching energy is given for each supply in ``internal_power`` groups under
 the output. For each edge it is the charge drawn from the supply over the
 window from the start of the ramp to the end of the settling time, times the
@@ -196,11 +207,38 @@ the input inverter and of XMN2 (5 um of hv gate) and the Metal2 of the chain
 track from the top edge. Sign-off's arcs check of the same Liberty passed
 every item of the three cells.
 
+Results of anp_keeper33
+-----------------------
+
+The figures are read from the Liberty files committed at 728b040, which
+``make views`` wrote on the same sources (29 ngspice runs a corner for the
+keeper). S and A are both related to VDDIO, and the one arc runs from S to A
+through XMN1, XMP1 and the weak inverter.
+
+==================================  ==============  ==============
+Figure                              typical         slow
+==================================  ==============  ==============
+S to A rise, 0.2 ns, 8 fF           765 ps          1179 ps
+S to A fall, 0.2 ns, 8 fF           714 ps          1111 ps
+S to A rise, 4 ns, 20 fF            1387 ps         2157 ps
+S to A fall, 4 ns, 20 fF            1542 ps         2136 ps
+A transition rise, 0.2 ns, 8 fF     902 ps          1411 ps
+A transition fall, 0.2 ns, 8 fF     717 ps          1165 ps
+S capacitance                       11.9 fF         11.8 fF
+A capacitance, S low / high         7.91 / 8.37 fF  7.98 / 8.37 fF
+leakage from VDDIO, S low / high    0.24 / 0.41 pW  30 / 56 pW
+==================================  ==============  ==============
+
+The Liberty gives A the larger of its two capacitances (8.37 fF at both
+corners). The transitions of A are long for their load, because the weak
+inverter drives A with 30 to 100 uA (``doc/anp_keeper33.rst``). Sign-off's
+logic, liberty and arcs checks passed on the keeper at both CI corners.
+
 Second opinions
 ---------------
 
-``tests/test_characterise_ngspice.py`` holds two comparisons that do not use
-the characteriser's own measurement code.
+``tests/test_characterise_ngspice.py`` holds three comparisons that do not
+use the characteriser's own measurement code.
 
 ================================  ============  ============  =========
 Comparison (typical corner)       Liberty       Second value  Tolerance
@@ -225,6 +263,26 @@ device at tt, 27 C). The tolerance of a quarter either way is too wide to
 tell these two resistances apart, so the swap is left to the first rows. The
 values in this table were printed by the functions of that test file in a run
 at the same commit.
+
+The capacitance of the keeper's A, which sign-off does not simulate for an
+output, is compared with a transient of the extracted keeper at typical with S
+held. A is driven over its swing by linear ramps of 4 ns and 8 ns, and the
+charge from its source over a ramp of length T is C times the swing plus the
+keeper's own current over T, so C times the swing is 2 Q(4 ns) - Q(8 ns).
+
+================================  ============  ============  =========
+Comparison (typical corner)       ac runs       Two ramps     Tolerance
+================================  ============  ============  =========
+A capacitance, S held low         7.907 fF      7.898 fF      2 %
+A capacitance, S held high        8.368 fF      8.337 fF      2 %
+================================  ============  ============  =========
+
+The ramp figure creeps up towards the ac figure as the ramps get longer (8.247,
+8.307, 8.337 and 8.352 fF with S high for T of 1, 2, 4 and 8 ns), so the gap
+is the circuit lagging a fast ramp rather than an error of the ac runs. A factor of 2 or a missing 2 pi falls far
+outside the 2 %. The test also reads the Liberty written for the keeper and
+finds the S-high value, the larger of the two. The figures were printed in a
+run of that test on the extracted keeper of 728b040.
 
 Against the kit
 ---------------

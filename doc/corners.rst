@@ -8,7 +8,7 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: d5f3b40
+:Commit: 728b040
 :Date: 2026-12-20
 :Verdict: OPEN
 
@@ -18,19 +18,19 @@ Checks
 ========  ======  ============
 check     status  items passed
 ========  ======  ============
-lock      pass    1 of 1
-drc       pass    3 of 3
+lock      n/a     no items
+drc       pass    4 of 4
 abutment  n/a     no items
-lvs       pass    6 of 6
-pex       pass    3 of 3
-lef       pass    9 of 9
-original  pass    3 of 3
+lvs       pass    8 of 8
+pex       pass    4 of 4
+lef       pass    12 of 12
+original  pass    4 of 4
 routed    n/a     no items
-logic     pass    112 of 112
-liberty   pass    41 of 41
-arcs      pass    54 of 54
-spec      open    24 of 51
-rebuilt   pass    9 of 9
+logic     pass    149 of 149
+liberty   pass    52 of 52
+arcs      pass    72 of 72
+spec      open    27 of 63
+rebuilt   pass    10 of 10
 goals     n/a     no items
 faults    n/a     no items
 ========  ======  ============
@@ -134,49 +134,50 @@ unit.
 anp_up12_x1
 -----------
 
-================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========
-corner            process  temp (C)  VDD (V)  VDDIO (V)  margin_rise  margin_fall  static_vddio  static_vdd   stress_lv  stress_hv
-================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========
-typical           tt       27        1.20     3.30       0.705        1.312        3.55677e-07   7.99507e-05  none       none
-slow              ss       125       1.08     3.00       1.4564       2.3129       5.63884e-05   0.000764543  none       none
-tt_m40            tt       -40       1.20     3.30       0.5689       1.0547       3.29348e-08   2.02658e-05  none       none
-tt_125            tt       125       1.20     3.30       0.867        1.7096       0.000140566   0.00490939   none       none
-ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.0625       1.5054       1.28948e-08   4.33597e-06  none       none
-ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.2832       1.4961       1.67587e-08   4.33597e-06  none       none
-ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.5608       1.2399       1.28932e-08   8.90622e-06  none       none
-ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.5633       1.0888       1.67602e-08   8.90622e-06  none       none
-ss_125_1v08_3v60  ss       125       1.08     3.60       1.7727       2.2499       6.30533e-05   0.000764543  none       none
-ss_125_1v32_3v00  ss       125       1.32     3.00       0.8228       1.9964       5.63884e-05   0.000926467  none       none
-ss_125_1v32_3v60  ss       125       1.32     3.60       0.8452       1.7345       6.30533e-05   0.000926467  none       none
-ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.6093       1.06         3.63479e-07   4.72012e-05  none       none
-ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.6992       0.984        1.31911e-06   4.72012e-05  none       none
-ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.401        0.9494       3.63465e-07   9.06519e-05  none       none
-ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.3937       0.8255       1.31911e-06   9.06519e-05  none       none
-ff_125_1v08_3v00  ff       125       1.08     3.00       0.9175       1.7303       0.000357597   0.0229946    none       none
-ff_125_1v08_3v60  ff       125       1.08     3.60       1.0669       1.5899       0.000403508   0.0229946    none       none
-ff_125_1v32_3v00  ff       125       1.32     3.00       0.6041       1.5792       0.000357597   0.0272918    none       none
-ff_125_1v32_3v60  ff       125       1.32     3.60       0.6081       1.3593       0.000403508   0.0272918    none       none
-sf_m40_1v08_3v00  sf       -40       1.08     3.00       0.9437       1.2936       6.26158e-08   2.39936e-05  none       none
-sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.192        1.3322       2.70235e-07   2.39936e-05  none       none
-sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.4737       1.0616       6.26239e-08   4.81679e-05  none       none
-sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.4846       0.9315       2.7022e-07    4.81679e-05  none       none
-sf_125_1v08_3v00  sf       125       1.08     3.00       1.308        2.0367       0.000162095   0.0102335    none       none
-sf_125_1v08_3v60  sf       125       1.08     3.60       1.6453       2.0366       0.000179339   0.0102335    none       none
-sf_125_1v32_3v00  sf       125       1.32     3.00       0.713        1.7482       0.000162095   0.0121914    none       none
-sf_125_1v32_3v60  sf       125       1.32     3.60       0.7473       1.5194       0.000179339   0.0121914    none       none
-fs_m40_1v08_3v00  fs       -40       1.08     3.00       0.6995       1.2343       1.29695e-08   9.4462e-06   none       none
-fs_m40_1v08_3v60  fs       -40       1.08     3.60       0.7831       1.1357       1.87979e-08   9.4462e-06   none       none
-fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.4742       1.1006       1.29611e-08   1.81645e-05  none       none
-fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.46         0.9555       1.8792e-08    1.81645e-05  none       none
-fs_125_1v08_3v00  fs       125       1.08     3.00       1.0353       1.967        0.000138777   0.00306625   none       none
-fs_125_1v08_3v60  fs       125       1.08     3.60       1.1812       1.7923       0.000159136   0.00306625   none       none
-fs_125_1v32_3v00  fs       125       1.32     3.00       0.6981       1.7934       0.000138777   0.00352872   none       none
-fs_125_1v32_3v60  fs       125       1.32     3.60       0.6928       1.5409       0.000159136   0.00352872   none       none
-================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ========  =========
+corner            process  temp (C)  VDD (V)  VDDIO (V)  margin_rise  margin_fall  static_vddio  static_vdd   stress_lv  stress_hv  vddoff_vddio  vddoff_y  vddoff_hv
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ========  =========
+typical           tt       27        1.20     3.30       0.705        1.312        3.55677e-07   7.99507e-05  none       none       none          none      none
+slow              ss       125       1.08     3.00       1.4564       2.3129       5.63884e-05   0.000764543  none       none       none          none      none
+tt_m40            tt       -40       1.20     3.30       0.5689       1.0547       3.29348e-08   2.02658e-05  none       none       none          none      none
+tt_125            tt       125       1.20     3.30       0.867        1.7096       0.000140566   0.00490939   none       none       none          none      none
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.0625       1.5054       1.28948e-08   4.33597e-06  none       none       none          none      none
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.2832       1.4961       1.67587e-08   4.33597e-06  none       none       none          none      none
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.5608       1.2399       1.28932e-08   8.90622e-06  none       none       none          none      none
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.5633       1.0888       1.67602e-08   8.90622e-06  none       none       none          none      none
+ss_125_1v08_3v60  ss       125       1.08     3.60       1.7727       2.2499       6.30533e-05   0.000764543  none       none       none          none      none
+ss_125_1v32_3v00  ss       125       1.32     3.00       0.8228       1.9964       5.63884e-05   0.000926467  none       none       none          none      none
+ss_125_1v32_3v60  ss       125       1.32     3.60       0.8452       1.7345       6.30533e-05   0.000926467  none       none       none          none      none
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.6093       1.06         3.63479e-07   4.72012e-05  none       none       none          none      none
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.6992       0.984        1.31911e-06   4.72012e-05  none       none       none          none      none
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.401        0.9494       3.63465e-07   9.06519e-05  none       none       none          none      none
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.3937       0.8255       1.31911e-06   9.06519e-05  none       none       none          none      none
+ff_125_1v08_3v00  ff       125       1.08     3.00       0.9175       1.7303       0.000357597   0.0229946    none       none       none          none      none
+ff_125_1v08_3v60  ff       125       1.08     3.60       1.0669       1.5899       0.000403508   0.0229946    none       none       none          none      none
+ff_125_1v32_3v00  ff       125       1.32     3.00       0.6041       1.5792       0.000357597   0.0272918    none       none       none          none      none
+ff_125_1v32_3v60  ff       125       1.32     3.60       0.6081       1.3593       0.000403508   0.0272918    none       none       none          none      none
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       0.9437       1.2936       6.26158e-08   2.39936e-05  none       none       none          none      none
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.192        1.3322       2.70235e-07   2.39936e-05  none       none       none          none      none
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.4737       1.0616       6.26239e-08   4.81679e-05  none       none       none          none      none
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.4846       0.9315       2.7022e-07    4.81679e-05  none       none       none          none      none
+sf_125_1v08_3v00  sf       125       1.08     3.00       1.308        2.0367       0.000162095   0.0102335    none       none       none          none      none
+sf_125_1v08_3v60  sf       125       1.08     3.60       1.6453       2.0366       0.000179339   0.0102335    none       none       none          none      none
+sf_125_1v32_3v00  sf       125       1.32     3.00       0.713        1.7482       0.000162095   0.0121914    none       none       none          none      none
+sf_125_1v32_3v60  sf       125       1.32     3.60       0.7473       1.5194       0.000179339   0.0121914    none       none       none          none      none
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       0.6995       1.2343       1.29695e-08   9.4462e-06   none       none       none          none      none
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       0.7831       1.1357       1.87979e-08   9.4462e-06   none       none       none          none      none
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.4742       1.1006       1.29611e-08   1.81645e-05  none       none       none          none      none
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.46         0.9555       1.8792e-08    1.81645e-05  none       none       none          none      none
+fs_125_1v08_3v00  fs       125       1.08     3.00       1.0353       1.967        0.000138777   0.00306625   none       none       none          none      none
+fs_125_1v08_3v60  fs       125       1.08     3.60       1.1812       1.7923       0.000159136   0.00306625   none       none       none          none      none
+fs_125_1v32_3v00  fs       125       1.32     3.00       0.6981       1.7934       0.000138777   0.00352872   none       none       none          none      none
+fs_125_1v32_3v60  fs       125       1.32     3.60       0.6928       1.5409       0.000159136   0.00352872   none       none       none          none      none
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ========  =========
 
 The columns after VDDIO are the rows ``up12_*``, with the values that sign-off
-printed in ``spec/values.csv``. Values are in ns, except ``static_vddio`` and
-``static_vdd`` in uA and ``stress_lv`` and ``stress_hv`` in V.
+printed in ``spec/values.csv``. Values are in uA, except ``margin_rise`` and
+``margin_fall`` in ns, ``stress_lv``, ``stress_hv`` and ``vddoff_hv`` in V and
+``vddoff_y``, which has no unit.
 
 ``up12_contention_rise`` is run at the points of its ``at`` key, which replace
 the corner's own temperature and supplies, one column a point, with values in
@@ -266,6 +267,52 @@ fs_125_1v32_3v00  fs       1.1357                       1.7923
 fs_125_1v32_3v60  fs       1.1357                       1.7923
 ================  =======  ===========================  ===========================
 
+anp_keeper33
+------------
+
+================  =======  ========  =======  =========  =======  =======  =========
+corner            process  temp (C)  VDD (V)  VDDIO (V)  sink     source   overdrive
+================  =======  ========  =======  =========  =======  =======  =========
+typical           tt       27        1.20     3.30       49.739   53.9999  72.2567
+slow              ss       125       1.08     3.00       29.532   28.9049  41.4849
+tt_m40            tt       -40       1.20     3.30       65.5621  65.2124  92.2885
+tt_125            tt       125       1.20     3.30       35.8659  42.1792  54.1427
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       53.8076  44.4006  70.3096
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       63.9714  71.8027  92.7245
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       53.8076  44.4006  70.3096
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       63.9714  71.8027  92.7245
+ss_125_1v08_3v60  ss       125       1.08     3.60       35.9442  47.3264  55.7086
+ss_125_1v32_3v00  ss       125       1.32     3.00       29.532   28.9049  41.4849
+ss_125_1v32_3v60  ss       125       1.32     3.60       35.9442  47.3264  55.7086
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       65.6874  54.6226  89.1417
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       78.4813  89.3012  117.632
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       65.6874  54.6226  89.1417
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       78.4813  89.3012  117.632
+ff_125_1v08_3v00  ff       125       1.08     3.00       35.3209  34.853   51.4207
+ff_125_1v08_3v60  ff       125       1.08     3.60       42.9334  57.5857  68.8177
+ff_125_1v32_3v00  ff       125       1.32     3.00       35.3209  34.853   51.4207
+ff_125_1v32_3v60  ff       125       1.32     3.60       42.9334  57.5857  68.8177
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       56.5073  52.2247  74.66
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       67.1499  85.3439  98.4159
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       56.5073  52.2247  74.66
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       67.1499  85.3439  98.4159
+sf_125_1v08_3v00  sf       125       1.08     3.00       30.8311  33.4423  43.7596
+sf_125_1v08_3v60  sf       125       1.08     3.60       37.4766  55.2228  61.354
+sf_125_1v32_3v00  sf       125       1.32     3.00       30.8311  33.4423  43.7596
+sf_125_1v32_3v60  sf       125       1.32     3.60       37.4766  55.2228  61.354
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       62.4388  47.1145  84.0786
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       74.3847  76.6329  110.867
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       62.4388  47.1145  84.0786
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       74.3847  76.6329  110.867
+fs_125_1v08_3v00  fs       125       1.08     3.00       33.7165  30.4764  48.7193
+fs_125_1v08_3v60  fs       125       1.08     3.60       40.9564  50.1278  65.2316
+fs_125_1v32_3v00  fs       125       1.32     3.00       33.7165  30.4764  48.7193
+fs_125_1v32_3v60  fs       125       1.32     3.60       40.9564  50.1278  65.2316
+================  =======  ========  =======  =========  =======  =======  =========
+
+The columns after VDDIO are the rows ``keeper33_*``, with the values that
+sign-off printed in ``spec/values.csv``. All values are in uA.
+
 Cells without values
 --------------------
 
@@ -274,22 +321,28 @@ No row of these cells has a value at any corner of the run.
 - anp_up12dd_x1: ``up12dd_margin_rise``, ``up12dd_margin_fall``,
   ``up12dd_contention_rise``, ``up12dd_contention_fall``,
   ``up12dd_static_vddio``, ``up12dd_static_vdd``, ``up12dd_stress_lv``,
-  ``up12dd_stress_hv``
-- anp_keeper33: ``keeper33_sink``, ``keeper33_source``, ``keeper33_overdrive``
+  ``up12dd_stress_hv``, ``up12dd_vddoff_vddio``, ``up12dd_vddoff_y``,
+  ``up12dd_vddoff_hv``
+- anp_iso12_x1: ``iso12_clamp_y``, ``iso12_clamp_vdd``
 - anp_pullup33: ``pullup33_resistance``
 - anp_pulldown33: ``pulldown33_resistance``
 - anp_schmitt12_x1: ``schmitt12_vih``, ``schmitt12_vil``,
-  ``schmitt12_hysteresis``
+  ``schmitt12_hysteresis``, ``schmitt12_ramp_gap_rise``,
+  ``schmitt12_ramp_gap_fall``
 - anp_secprot: ``secprot_resistance_bcs``, ``secprot_resistance_typ``,
   ``secprot_resistance_wcs``, ``secprot_leakage``
 - anp_instack: ``instack_vih``, ``instack_vil``, ``instack_hysteresis``,
-  ``instack_stress_lv``, ``instack_stress_hv``
+  ``instack_ramp_gap_rise``, ``instack_ramp_gap_fall``, ``instack_stress_lv``,
+  ``instack_stress_hv``
 
 Misses
 ------
 
 - ``spec`` ``up12_stress_lv``, error: 11 of 35 runs gave no value: at tt_m40, the command of bench up12_stress exited with 1: anpitch: error: the hold at 0.72 V has not settled by 2800 us; see build/signoff/slices_pvt/spec/up12_stress/tt_m40/command.log (open in ``signoff/pending``: No figure at the 11 corners at -40 C where the stress bench fails because n2 has not settled (see up12_stress_hv). At the other 24 corners lv_max_v is VDD, at most 1.32 V.)
-- ``spec`` ``up12_stress_hv``, error: 11 of 35 runs gave no value: at tt_m40, the command of bench up12_stress exited with 1: anpitch: error: the hold at 0.72 V has not settled by 2800 us; see build/signoff/slices_pvt/spec/up12_stress/tt_m40/command.log (open in ``signoff/pending``: Missed at 13 of the 17 corners at -40 C. Between the fall of in_b and the flip of the latch, n2 is driven by neither XMN3 nor XMP3, the falling in_b couples it below ground, and leakage at -40 C does not bring it back within a hold. At ss, VDD 1.08 V the bench prints 0.205 V (VDDIO 3.0 V) and 0.207 V (3.6 V), with n2 at -0.2 V; at 11 corners n2 is still moving at the end of the 0.4 ms hold and the bench fails without a figure. Only ff and fs at VDD 1.32 V pass.)
+- ``spec`` ``up12_stress_hv``, error: 11 of 35 runs gave no value: at tt_m40, the command of bench up12_stress exited with 1: anpitch: error: the hold at 0.72 V has not settled by 2800 us; see build/signoff/slices_pvt/spec/up12_stress/tt_m40/command.log (open in ``signoff/pending``: Missed at 13 of the 17 corners at -40 C. Between the fall of in_b and the flip of the latch, n2 is driven by neither XMN3 nor XMP3, the falling in_b couples it below ground, and leakage at -40 C does not bring it back within a hold. At ss, VDD 1.08 V the bench prints 0.215 V (VDDIO 3.0 V) and 0.216 V (3.6 V), with n2 at -0.22 V; at 11 corners n2 is still moving at the end of the 0.4 ms hold and the bench fails without a figure. Only ff and fs at VDD 1.32 V pass.)
+- ``spec`` ``up12_vddoff_vddio``, fail: there is no [[bench]] named up12_vddoff yet (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
+- ``spec`` ``up12_vddoff_y``, fail: there is no [[bench]] named up12_vddoff yet (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
+- ``spec`` ``up12_vddoff_hv``, fail: there is no [[bench]] named up12_vddoff yet (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
 - ``spec`` ``up12dd_margin_rise``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``up12dd_margin_fall``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``up12dd_contention_rise``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
@@ -298,14 +351,18 @@ Misses
 - ``spec`` ``up12dd_static_vdd``, fail: there is no [[bench]] named up12dd_static yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``up12dd_stress_lv``, fail: there is no [[bench]] named up12dd_stress yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``up12dd_stress_hv``, fail: there is no [[bench]] named up12dd_stress yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``keeper33_sink``, fail: there is no [[bench]] named keeper33_hold yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``keeper33_source``, fail: there is no [[bench]] named keeper33_hold yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``keeper33_overdrive``, fail: there is no [[bench]] named keeper33_hold yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``up12dd_vddoff_vddio``, fail: there is no [[bench]] named up12dd_vddoff yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``up12dd_vddoff_y``, fail: there is no [[bench]] named up12dd_vddoff yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``up12dd_vddoff_hv``, fail: there is no [[bench]] named up12dd_vddoff yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``iso12_clamp_y``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``iso12_clamp_vdd``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``pullup33_resistance``, fail: there is no [[bench]] named pullup33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``pulldown33_resistance``, fail: there is no [[bench]] named pulldown33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``schmitt12_vih``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``schmitt12_vil``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``schmitt12_hysteresis``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``schmitt12_ramp_gap_rise``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
+- ``spec`` ``schmitt12_ramp_gap_fall``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``secprot_resistance_bcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``secprot_resistance_typ``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``secprot_resistance_wcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
@@ -313,7 +370,12 @@ Misses
 - ``spec`` ``instack_vih``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_vil``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_hysteresis``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
+- ``spec`` ``instack_ramp_gap_rise``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
+- ``spec`` ``instack_ramp_gap_fall``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_stress_lv``, fail: there is no [[bench]] named instack_stress yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_stress_hv``, fail: there is no [[bench]] named instack_stress yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``up12_stress_lv`` has no value at any corner.
 - ``up12_stress_hv`` has no value at any corner.
+- ``up12_vddoff_vddio`` has no value at any corner.
+- ``up12_vddoff_y`` has no value at any corner.
+- ``up12_vddoff_hv`` has no value at any corner.

@@ -118,8 +118,11 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
      - The keeper senses the receiver's output on S, so its current widens the
        hysteresis at the pad. It must hold 25 uA and be overdriven by at most
        150 uA, and anp_instack has its own threshold rows at PAD.
-     - Covered by a later part (the keeper's rows and the demonstrator's rows
-       at PAD).
+     - The rows ``keeper33_sink``, ``keeper33_source`` and
+       ``keeper33_overdrive`` of anp_keeper33, whose S is its sense input
+       (``doc/anp_keeper33.rst``), at both CI corners and at the 35 corners of
+       ``make corners`` at 728b040. The demonstrator's rows at PAD are a later
+       part and stand in ``signoff/pending``.
    * - B3. Static-current limit below lv leakage
      - medium
      - The static-current row catches contention at 1 uA, and lv leakage is
@@ -185,7 +188,9 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        extracted netlist at both CI corners, and at the 35 corners of ``make
        corners``, which reached 1.77 V and 1.02 V. The schematic was sized to
        them at 19 points with ``python3 benches/schmitt_dc.py --all``, a design
-       run and no pass mark.
+       run and no pass mark. ``doc/anp_keeper33.rst`` (Stack budget) adds the
+       keeper's measured currents through 700 Ohm to the trigger's thresholds
+       at each corner of the run at 728b040.
 
 Review of the locked rows
 -------------------------

@@ -41,9 +41,11 @@ Cells
      - built
      - A (top), Y (bottom)
    * - anp_keeper33
-     - Bus-hold keeper. S, tied to the receiver's output, drives a small hv inverter and then a weak
-       long-L hv inverter onto A.
-     - not built
+     - Bus-hold keeper, A = S through a weak driver. S, tied to the receiver's output, drives a small
+       hv inverter on VDDIO and then a weak long-L hv inverter onto A, so the keeper flips only when
+       the receiver does. A runs on the pad-node track and S on the chain track, each from the
+       bottom edge to the top edge in one piece of Metal2.
+     - built
      - A and S (bottom and top)
    * - anp_up12dd_x1
      - Up-converter with the differential-drive assist devices, Y = A.
@@ -141,10 +143,12 @@ input-level table of the input receiver lesson.
        The thresholds are worst at res_wcs, which the slow corner loads.
      - ``instack_vih``, ``instack_vil``, ``instack_hysteresis``
    * - ramp agreement
-     - anp_schmitt33_x1, anp_down33_x1
-     - the first crossings of a 10 mV per 2T ramp within 10 mV of the stepped Vt+ and Vt-
+     - anp_schmitt33_x1, anp_down33_x1, anp_schmitt12_x1, anp_instack
+     - the first crossings of a 10 mV per 2T ramp within 10 mV of the stepped Vt+ and Vt- (at PAD
+       for anp_instack)
      - ``schmitt33_ramp_gap_rise``, ``schmitt33_ramp_gap_fall``, ``down33_ramp_gap_rise``,
-       ``down33_ramp_gap_fall``
+       ``down33_ramp_gap_fall``, ``schmitt12_ramp_gap_rise``, ``schmitt12_ramp_gap_fall``,
+       ``instack_ramp_gap_rise``, ``instack_ramp_gap_fall``
    * - DC resistance
      - anp_secprot
      - 400 Ohm to 700 Ohm from PAD to Y at res_bcs, res_typ and res_wcs. The bench prints all
@@ -165,7 +169,8 @@ input-level table of the input receiver lesson.
    * - hold current
      - anp_keeper33
      - at least 25 uA sunk at 0.8 V and sourced at 2.0 V with S following A, at most 150 uA to
-       overdrive
+       overdrive, the largest keeper current while A is swept to the LVCMOS33 limit with S at the
+       level that the receiver gives until A crosses it
      - ``keeper33_sink``, ``keeper33_source``, ``keeper33_overdrive``
    * - pull resistance
      - anp_pullup33, anp_pulldown33
@@ -183,8 +188,19 @@ input-level table of the input receiver lesson.
      - every cell with lv devices on a two-supply slice, and anp_instack
      - no lv device above 1.65 V gate to source or gate to drain over a full input swing, and no hv
        device above the corner's VDDIO on any terminal pair. The hv figure is the largest
-       terminal-pair voltage less the corner's VDDIO in whole mV, at most 0.
+       terminal-pair voltage less the corner's VDDIO, in volts rounded to the millivolt, at most 0.
      - ``*_stress_lv``, ``*_stress_hv``
+   * - VDD off
+     - anp_up12_x1, anp_up12dd_x1
+     - 20 ms after VDD falls to 0 with A following it, from either held state, at most 1 uA from
+       VDDIO, Y within 0.1 VDDIO of a rail, and no hv terminal pair above VDDIO, the larger of the
+       two states
+     - ``up12_vddoff_vddio``, ``up12_vddoff_y``, ``up12_vddoff_hv``, ``up12dd_vddoff_vddio``,
+       ``up12dd_vddoff_y``, ``up12dd_vddoff_hv``
+   * - clamp
+     - anp_iso12_x1
+     - with ISO high and A held at 0, VDD/2 and VDD, Y at most 0.1 VDD and at most 1 uA from VDD
+     - ``iso12_clamp_y``, ``iso12_clamp_vdd``
    * - VIH, VIL, hysteresis
      - anp_schmitt12_x1
      - VIH at most 0.65 VDD, VIL at least 0.35 VDD, hysteresis at least 0.1 V

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -258,6 +259,33 @@ def kit_area(gds, lef, cell=KIT_CELL, protection=PROTECTION):
 
 
 # decks
+
+def extract_kit(runs, config, cell):
+    """The kit cell as signoff extracts it, or None and signoff's reason when it refuses the cell."""
+    folder = Path(runs).resolve() / "kit_extract"
+    netlist = folder / f"{cell}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.unlink(missing_ok=True)
+    command = ["signoff", "extract", relative(config), cell, "--out", str(folder / "signoff"),
+               "--to", str(folder)]
+    try:
+        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise BenchError("signoff is not on PATH, so the kit cell cannot be extracted") from None
+    (folder / "extract.log").write_text(done.stdout)
+    said = [line.strip() for line in done.stdout.splitlines() if line.strip()]
+    last = said[-1] if said else "nothing"
+
+    # exit 1 is a failed match, so the kit SPICE is simulated instead. Any other exit is an error of the run
+    if done.returncode == 1:
+        return None, last
+    if done.returncode != 0:
+        raise BenchError(f"signoff extract stopped with exit {done.returncode}: {last}")
+    if not netlist.is_file():
+        raise BenchError(f"signoff extract passed but wrote no {relative(netlist)}")
+    return netlist, None
+
 
 def pdk_root():
     try:

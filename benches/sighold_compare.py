@@ -3,7 +3,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -184,32 +183,11 @@ def leakage_deck(cell, corner, netlist, line, supply, drives, level):
 # netlists
 
 def extract_kit(runs):
-    """The kit cell as signoff extracts it, or None and signoff's reason when it refuses the cell."""
     folder = Path(runs).resolve() / "kit_extract"
     config = folder / "sighold_kit.toml"
-    netlist = folder / f"{KIT_CELL}.spice"
     folder.mkdir(parents=True, exist_ok=True)
     config.write_text(KIT_CONFIG)
-    netlist.unlink(missing_ok=True)
-    command = ["signoff", "extract", relative(config), KIT_CELL, "--out", str(folder / "signoff"),
-               "--to", str(folder)]
-    try:
-        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise BenchError("signoff is not on PATH, so the kit cell cannot be extracted") from None
-    (folder / "extract.log").write_text(done.stdout)
-    said = [line.strip() for line in done.stdout.splitlines() if line.strip()]
-    last = said[-1] if said else "nothing"
-
-    # exit 1 is a failed match, so the kit SPICE is simulated instead. Any other exit is an error of the run
-    if done.returncode == 1:
-        return None, last
-    if done.returncode != 0:
-        raise BenchError(f"signoff extract stopped with exit {done.returncode}: {last}")
-    if not netlist.is_file():
-        raise BenchError(f"signoff extract passed but wrote no {relative(netlist)}")
-    return netlist, None
+    return leveldown.extract_kit(runs, config, KIT_CELL)
 
 
 def kit_spice():

@@ -119,19 +119,6 @@ def hold_figures(lines):
             "overdrive_fall": found["overdrive_fall_ua"]}
 
 
-def printed(text, name):
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError(f"the log prints {name} {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    return value
-
-
 # decks
 
 def header(corner):
@@ -213,8 +200,8 @@ def leakage(folder, cell, corner, netlist, line, supply, drives, level):
     """Current drawn from the supply with the node held at level, in amperes."""
     text = simulate(folder, leakage_deck(cell, corner, netlist, line, supply, drives, level))
     try:
-        held = printed(text, "v(a)")
-        drawn = -printed(text, f"i(v{supply})")
+        held = leveldown.printed(text, "v(a)")
+        drawn = -leveldown.printed(text, f"i(v{supply})")
     except BenchError as error:
         raise BenchError(f"{relative(folder)}: {error}") from None
     if abs(held - level) > HELD * corner.volts(supply):

@@ -276,7 +276,8 @@ def test_signoff_run_on_a_garbled_netlist_exits_with_one_line(tmp_path, monkeypa
     assert cli.main(["hold", "--signoff", CELL]) == 1
     out, error = capsys.readouterr()
     assert out == ""
-    assert len(error.splitlines()) == 1 and error.startswith("anpitch: error: ") and re.search("cannot read|ngspice failed", error)
+    assert len(error.splitlines()) == 1 and error.startswith("anpitch: error: ")
+    assert re.search("cannot read|ngspice failed", error)
 
 
 # second opinion: an op at each measured point against the sweeps

@@ -87,7 +87,7 @@ def test_inverted_output_fails():
 
 def test_currents_are_drawn_from_the_supplies():
     text = "i(vvddio) = -4.41807e-13\ni(vvdd) = -2.20378e-10\n"
-    assert leveldown.supply_currents(text) == pytest.approx({"vddio": 4.41807e-13, "vdd": 2.20378e-10})
+    assert leveldown.supply_currents(text) == pytest.approx({"vddio": 4.41807e-13, "vdd": 2.20378e-10}, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["i(vvdd) = -2.2e-10\n", "i(vvddio) = -4.4e-1x\ni(vvdd) = -2.2e-10\n",

@@ -97,7 +97,7 @@ def test_energy_of_a_charged_capacitor_is_c_v_squared():
     start, _, stop = levelup.windows()[True]
     charge = levelup.drawn_charge(capacitor_waves(capacitance, volts), "vddio", start, stop)
     energy = levelup.switching_energy(charge, volts, (1e-9, 19e-9), 0.0, 0.0)
-    assert energy == pytest.approx(capacitance * volts ** 2, rel=0.03)
+    assert energy == pytest.approx(capacitance * volts ** 2, rel=0.03, abs=0)
 
 
 def test_window_past_the_end_of_the_run_fails():
@@ -109,7 +109,7 @@ def test_window_past_the_end_of_the_run_fails():
 
 def test_static_current_is_taken_off_each_part_of_the_window():
     energy = levelup.switching_energy(1e-12, 3.3, (1e-9, 19e-9), 1e-6, 2e-6)
-    assert energy == pytest.approx(3.3 * (1e-12 - 1e-15 - 38e-15))
+    assert energy == pytest.approx(3.3 * (1e-12 - 1e-15 - 38e-15), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("low, high", [(1e-6, 3e-6), (3e-6, 1e-6)])
@@ -118,9 +118,10 @@ def test_each_edge_takes_off_the_state_before_and_after_it(low, high):
     result = {"rise": measured, "fall": measured, "vdd_low": 0.0, "vdd_high": 0.0, "vddio_low": low,
               "vddio_high": high}
     found = levelup.energies(result)
-    assert found["energy_rise_vddio"] == pytest.approx(3.3 * (1e-12 - low * 1e-9 - high * 19e-9))
-    assert found["energy_fall_vddio"] == pytest.approx(3.3 * (1e-12 - high * 1e-9 - low * 19e-9))
-    assert found["energy_cycle"] == pytest.approx(found["energy_rise_vddio"] + found["energy_fall_vddio"])
+    assert found["energy_rise_vddio"] == pytest.approx(3.3 * (1e-12 - low * 1e-9 - high * 19e-9), rel=1e-6, abs=0)
+    assert found["energy_fall_vddio"] == pytest.approx(3.3 * (1e-12 - high * 1e-9 - low * 19e-9), rel=1e-6, abs=0)
+    cycle = found["energy_rise_vddio"] + found["energy_fall_vddio"]
+    assert found["energy_cycle"] == pytest.approx(cycle, rel=1e-6, abs=0)
 
 
 # waves files
@@ -242,6 +243,6 @@ def test_ideal_switches_draw_c_v_squared_from_vddio(tmp_path):
     result = levelup.measure_edges(folder / levelup.WAVES)
     result |= {f"{supply}_{level}": 0.0 for supply in levelup.SUPPLIES for level in ("low", "high")}
     found = levelup.energies(result)
-    assert found["energy_rise_vddio"] == pytest.approx(levelup.LOAD * 3.3 ** 2, rel=0.03)
+    assert found["energy_rise_vddio"] == pytest.approx(levelup.LOAD * 3.3 ** 2, rel=0.03, abs=0)
     assert abs(found["energy_fall_vddio"]) < 1e-17
     assert abs(found["energy_rise_vdd"]) < 1e-17

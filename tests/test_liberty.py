@@ -72,16 +72,16 @@ def test_round_trip(tmp_path):
     assert timing.attributes["related_pin"] == "A" and timing.attributes["timing_sense"] == "positive_unate"
     for kind in TABLES:
         index_1, index_2, rows = liberty.table(timing.first(kind))
-        assert [value * 1e-9 for value in index_1] == pytest.approx(SLEWS, rel=1e-5)
-        assert [value * 1e-12 for value in index_2] == pytest.approx(LOADS, rel=1e-5)
+        assert [value * 1e-9 for value in index_1] == pytest.approx(SLEWS, rel=1e-5, abs=0)
+        assert [value * 1e-12 for value in index_2] == pytest.approx(LOADS, rel=1e-5, abs=0)
         for row, expected in zip(rows, arc[kind]):
-            assert [value * 1e-9 for value in row] == pytest.approx(expected, rel=1e-5)
+            assert [value * 1e-9 for value in row] == pytest.approx(expected, rel=1e-5, abs=0)
     power = pin.first("internal_power")
     assert power.attributes["related_pg_pin"] == "VDDIO"
     for edge in ("rise", "fall"):
         _, _, rows = liberty.table(power.first(f"{edge}_power"))
         for row, expected in zip(rows, arc["energy"][0][edge]):
-            assert [value * 1e-12 for value in row] == pytest.approx(expected, rel=1e-5)
+            assert [value * 1e-12 for value in row] == pytest.approx(expected, rel=1e-5, abs=0)
 
 
 def test_units_are_converted(tmp_path):

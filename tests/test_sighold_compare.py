@@ -128,4 +128,4 @@ def test_incomplete_hold_figures_fail(lines):
 @pytest.mark.parametrize("text", ["", "i(vvdd) = 1e-10\ni(vvdd) = 1e-10\n", "i(vvdd) = junk\n"])
 def test_operating_point_print_must_be_one_number(text):
     with pytest.raises(BenchError):
-        sighold.printed(text, "i(vvdd)")
+        sighold.leveldown.printed(text, "i(vvdd)")

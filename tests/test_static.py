@@ -61,8 +61,8 @@ def test_worst_is_the_greater_hold(supply, low, high):
 
 def test_current_taken_back_counts_as_a_magnitude():
     found = static.currents(waves(vddio=(4e-9, -1e-12), vdd=(-4e-9, 2e-12)), VDDIO)
-    assert found["vddio"].worst == pytest.approx(4e-9)
-    assert found["vdd"].high == pytest.approx(2e-12)
+    assert found["vddio"].worst == pytest.approx(4e-9, rel=1e-6, abs=0)
+    assert found["vdd"].high == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_picoamp_leakage_is_not_printed_as_zero():

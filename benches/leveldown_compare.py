@@ -207,8 +207,8 @@ def plan_area(path):
     return Area(device, union, outline, len(boxes))
 
 
-def lef_outline(lef, cell):
-    """Area of the macro's SIZE, or None when the LEF has no such macro."""
+def lef_size(lef, cell):
+    """Width and height of the macro's SIZE, or None when the LEF has no such macro."""
     try:
         text = Path(lef).read_text(errors="replace")
     except OSError as error:
@@ -220,9 +220,15 @@ def lef_outline(lef, cell):
     if not size:
         raise BenchError(f"{Path(lef).name}: macro {cell} has no SIZE")
     try:
-        return float(size.group(1)) * float(size.group(2))
+        return float(size.group(1)), float(size.group(2))
     except ValueError:
         raise BenchError(f"{Path(lef).name}: cannot read the SIZE of {cell}") from None
+
+
+def lef_outline(lef, cell):
+    """Area of the macro's SIZE, or None when the LEF has no such macro."""
+    size = lef_size(lef, cell)
+    return size[0] * size[1] if size else None
 
 
 def kit_area(gds, lef, cell=KIT_CELL, protection=PROTECTION):

@@ -256,20 +256,10 @@ def plan_outline(path):
 
 
 def lef_size(lef, cell):
-    try:
-        text = Path(lef).read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"cannot read {lef} ({error.strerror})") from None
-    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text)
-    if not macro:
+    size = leveldown.lef_size(lef, cell)
+    if size is None:
         raise BenchError(f"{Path(lef).name} has no macro {cell}")
-    size = re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1))
-    if not size:
-        raise BenchError(f"{Path(lef).name}: macro {cell} has no SIZE")
-    try:
-        return float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise BenchError(f"{Path(lef).name}: cannot read the SIZE of {cell}") from None
+    return size
 
 
 # table

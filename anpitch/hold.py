@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, stress, thresholds
+from anpitch import ROOT, characterise, static, stress, thresholds
 from anpitch.errors import AnpitchError
 
 # LVCMOS33 input limits, at which the held node is loaded
@@ -58,10 +58,7 @@ class Hold:
 # deck
 
 def deck(bench):
-    supplies = {}
-    for port in bench.ports:
-        if port not in bench.signals:
-            supplies.setdefault(bench.domains[port], (thresholds.connection(bench, port), bench.volts(port)))
+    supplies = static.supply_nodes(bench, domains=())
     if set(supplies) != {"vddio", "ground"}:
         raise HoldError(f"{bench.cell}: the hold bench feeds a cell on VDDIO and ground, not on "
                         f"{' and '.join(sorted(supplies))}")

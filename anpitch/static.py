@@ -45,13 +45,13 @@ def input_points(rail):
 
 # deck
 
-def supply_nodes(bench):
+def supply_nodes(bench, domains=(*SUPPLIES, "ground")):
     """The node and voltage of each supply domain, which every port of that domain is tied to."""
     nodes = {}
     for port in bench.ports:
-        if port not in ("A", "Y"):
+        if port not in bench.signals:
             nodes.setdefault(bench.domains[port], (thresholds.connection(bench, port), bench.volts(port)))
-    missing = [domain for domain in (*SUPPLIES, "ground") if domain not in nodes]
+    missing = [domain for domain in domains if domain not in nodes]
     if missing:
         raise StaticError(f"{bench.cell} has no supply port in the {missing[0]} domain")
     return nodes

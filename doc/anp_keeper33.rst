@@ -133,7 +133,8 @@ Layout
 The slice is 80 um by 35 um, the keeper budget of the template. The two
 NMOS sit in a p+ ring on VSS in the bottom row and the two PMOS in an n+ ring
 on VDDIO inside their NWell in the top row, both under ThickGateOx. The rings
-lie within a box of 13.29 by 9.10 um (120.9 um²) from the plan, and the rest of
+lie within a box of 13.29 by 9.10 um (120.9 um²), as ``python3
+benches/sighold_compare.py`` printed it from the plan at 9366ef2, and the rest of
 the slice is channel and free space. The straps of VSS and VDDIO run the full
 height, and the VDD column is left free for the stack. The slice QA deck
 (``doc/slice_qa.rst``) passes on it. ``tests/test_plan.py`` checks that XMN2
@@ -170,11 +171,12 @@ device line of the netlist lacks its w or l.
 The bench is compared once with operating points of the same netlist
 (``tests/test_hold.py``): A at 0.8 V with S low, at 2.0 V with S high, and the
 two ends of the overdrive sweeps. Each figure agrees within 1e-3, which a
-factor of 2 or a swap of sink and source (49.7 against 54.0 uA at typical)
-cannot meet. It is compared once with the hand calculation above
-(``tests/test_keeper_sizing.py``): at typical the sink is 49.74 uA against
-54.70 uA by hand and the source 54.00 against 53.68 uA, within the test's
-25 %, and both must be positive.
+factor of 2 or a swap of sink and source (49.7 against 54.0 uA at typical in
+the corner run below) cannot meet. It is compared once with the hand
+calculation above (``tests/test_keeper_sizing.py``): at typical the sink is
+49.74 uA against 54.70 uA by hand and the source 54.00 against 53.68 uA, the
+figures of the ``keeper_sizing.py`` run above, within the test's 25 %, and
+both must be positive.
 
 The planted fault ``keeper_weak`` (``tests/faults/keeper_weak.patch``) draws
 XMN2 2.0 um long in the CDL, so that the layout and the LVS schematic agree.
@@ -259,7 +261,9 @@ The Liberty files hold the cell with pg_pins VDDIO and VSS and one arc from S
 to A, both related to VDDIO. A is a bidirectional node in the stack, but the
 keeper's driver is never off, so A is an output with the function S. Because
 A also loads the pad node, it carries a capacitance of its own, read by ac
-runs across its swing with S held low and then high. The larger is given:
+runs across its swing with S held low and then high. The larger is given.
+The figures are those of the ``make views`` run behind the Liberty files
+committed at 728b040:
 
 ============  ==============  ==============
 S held        typical         slow

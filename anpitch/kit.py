@@ -2,8 +2,11 @@ import os
 from pathlib import Path
 
 from anpitch import ROOT
+from anpitch.errors import AnpitchError
 
 KIT_NAME = "ihp-sg13g2"
+# the rule values that the kit's own DRC deck reads
+RULE_FILE = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 ESCAPES = {'"': '\\"', "\\": "\\\\", "\n": "\\n", "\t": "\\t", "\r": "\\r"}
 
 
@@ -34,3 +37,11 @@ def display_path(path):
         return path.resolve().relative_to(ROOT).as_posix()
     except ValueError:
         return path.as_posix()
+
+
+def rule_file():
+    """The kit's own rule values, under $PDK_ROOT."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise AnpitchError("PDK_ROOT is not set, so the kit's rule values cannot be read")
+    return Path(pdk_root) / KIT_NAME / RULE_FILE

@@ -9,11 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.kit import KIT_NAME, display_path, toml_string  # noqa: E402
+from anpitch.kit import KIT_NAME, RULE_FILE, display_path, toml_string  # noqa: E402
 
 SCRIPT = "rules/read_kit_rules.py"
 OUTPUT = ROOT / "rules" / "sg13g2_rules.toml"
-JSON_IN_KIT = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 
 BARE_KEY = re.compile(r"[A-Za-z0-9_-]+\Z")
 # json constants in their toml spelling
@@ -125,7 +124,7 @@ def main(argv=None):
 
     try:
         kit = Path(args.kit) if args.kit else default_kit()
-        json_path = kit / JSON_IN_KIT
+        json_path = kit / RULE_FILE
         rules = read_rules(json_path)
         text = render(json_path, rules)
         if args.write or args.out is not None:

@@ -2,7 +2,7 @@ import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from anpitch import ROOT
+from anpitch import ROOT, kit
 from anpitch.errors import AnpitchError
 from anpitch.planner import Planner
 
@@ -23,7 +23,7 @@ def column(x0, x1):
     return f"{um(x0)}:{um(x1)}"
 
 
-def variables(cell, root=ROOT, rules=None, template=None):
+def variables(cell, root=ROOT, rules=None, template=None, kit_rules=None):
     # the planner's reader checks the recipe against the netlist, the template and the rule table
     planning = Planner(cell, rules=rules, template=template, root=root)
     planning.read()
@@ -66,7 +66,8 @@ def variables(cell, root=ROOT, rules=None, template=None):
         "width": um(nm(template.width)),
         "height": um(planning.height),
         "margin": um(nm(template.side_margin)),
-        "nwell_edge": um(nm(template.edge_distance("nwell_from_edge", table))),
+        # the deck reads the NWell edge margin from the kit, never from the rule table that the planner draws by
+        "kit_rules": str(kit_rules or kit.rule_file()),
         "band_width": um(nm(template.edges["band_width"])),
         "tie_inset": um(nm(table["pSD_c1"])),
         "psd_past": um(nm(template.edge_distance("psd_past_edge", table))),
@@ -129,12 +130,12 @@ def run_deck(values, gds, report, deck=DECK):
     return read_report(report)
 
 
-def check(cell, gds=None, report=None, root=ROOT, rules=None):
+def check(cell, gds=None, report=None, root=ROOT, rules=None, kit_rules=None):
     root = Path(root)
     gds = Path(gds) if gds else root / "build" / "gds" / f"{cell}.gds"
     report = Path(report) if report else root / "build" / "qa" / f"{cell}.lyrdb"
     try:
-        counts = run_deck(variables(cell, root, rules), gds, report)
+        counts = run_deck(variables(cell, root, rules, kit_rules=kit_rules), gds, report)
     except AnpitchError as error:
         raise AnpitchError(f"{cell}: slice QA: {error}") from None
     failed = [f"{name} ({count})" for name, count in counts.items() if count]

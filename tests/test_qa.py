@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +9,7 @@ from typing import Callable
 import klayout.db as db
 import pytest
 
-from anpitch import ROOT, planner, qa
+from anpitch import ROOT, kit, planner, qa
 from anpitch.errors import AnpitchError
 from anpitch.geometry import LAYERS
 from anpitch.rules import RuleTable
@@ -16,6 +17,8 @@ from cell_copy import copy_cell
 
 CELL = "anp_schmitt33_x1"
 STEP = 0.005
+# half of the kit's NW_b1 of 1.8 um
+KIT_NWELL_EDGE = 0.9
 far = 1000.0
 
 
@@ -203,9 +206,8 @@ def hv_group_without_oxide(edit, document):
     edit.cut("ThickGateOx", *ring(document, "ntap")["bbox"])
 
 
-def nwell_near(edge, closer):
+def nwell_near(edge, closer, limit=KIT_NWELL_EDGE):
     def change(edit, document):
-        limit = 0.9
         if edge == "bottom":
             edit.add("NWell", 9.5, limit - closer, 11.5, 5.0)
         else:
@@ -370,7 +372,9 @@ def test_two_supply_slice_passes_every_check(cell, tmp_path):
 
 
 def test_variables_come_from_template_rules_and_recipe(values):
-    assert values["margin"] == "3.000" and values["nwell_edge"] == "0.900" and values["psd_past"] == "0.030"
+    assert values["margin"] == "3.000" and values["psd_past"] == "0.030"
+    assert values["kit_rules"] == os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                                               "drc", "rule_decks", "sg13g2_tech_default.json")
     assert values["rings"] == "ptap:hv:VSS,ntap:hv:VDDIO"
     assert values["hv_gates"] == "8" and values["lv_gates"] == "0"
     assert values["straps"] == "VDDIO:6.500:8.500,VSS:3.500:5.500"
@@ -464,6 +468,104 @@ def test_missing_or_garbled_variable_fails(drawn, tmp_path, values, name, value,
     with pytest.raises(AnpitchError, match=message):
         qa.run_deck(changed, drawn[0], tmp_path / "report.lyrdb")
     assert not (tmp_path / "report.lyrdb").exists()
+
+
+# the NWell edge margin comes from the kit's rule file, not from the rule table
+
+def kit_nw_b1(value):
+    def edit(text):
+        assert '"NW_b1": 1.8,' in text
+        return text.replace('"NW_b1": 1.8,', f'"NW_b1": {value},')
+    return edit
+
+
+def lowered_table():
+    table = RuleTable.load()
+    table.values["NW_b1"] = 1.44
+    return table
+
+
+@dataclass
+class KitCase:
+    name: str
+    kit_edit: Callable
+    change: Callable
+    # True passes, False fails nwell_edge, a text is the message of a run that must fail
+    outcome: object
+    table: Callable = RuleTable.load
+
+
+def unchanged(text):
+    return text
+
+
+def no_well(edit, document):
+    pass
+
+
+KIT_CASES = [
+    KitCase("kit_1.81_well_on", kit_nw_b1("1.81"), nwell_near("bottom", 0.0, 0.905), True),
+    KitCase("kit_1.81_well_inside", kit_nw_b1("1.81"), nwell_near("bottom", 0.0, 0.900), False),
+    # 0.9025 rounds up to the 5 nm grid
+    KitCase("kit_1.805_well_on", kit_nw_b1("1.805"), nwell_near("top", 0.0, 0.905), True),
+    KitCase("kit_1.805_well_inside", kit_nw_b1("1.805"), nwell_near("top", 0.0, 0.900), False),
+    KitCase("kit_1.79_well_on", kit_nw_b1("1.79"), nwell_near("bottom", 0.0, 0.895), True),
+    KitCase("kit_1.79_well_inside", kit_nw_b1("1.79"), nwell_near("bottom", 0.0, 0.890), False),
+    # a table lowered to 1.44 um would allow a well 0.72 um from an edge
+    KitCase("table_1.44_well_at_0.72_bottom", unchanged, nwell_near("bottom", KIT_NWELL_EDGE - 0.72), False,
+            lowered_table),
+    KitCase("table_1.44_well_at_0.72_top", unchanged, nwell_near("top", KIT_NWELL_EDGE - 0.72), False, lowered_table),
+    KitCase("table_1.44_well_inside_bottom", unchanged, nwell_near("bottom", STEP), False, lowered_table),
+    KitCase("table_1.44_well_on_top", unchanged, nwell_near("top", 0.0), True, lowered_table),
+    KitCase("kit_file_truncated", lambda text: text[:len(text) // 2], no_well, "is garbled"),
+    KitCase("kit_file_without_rules", lambda text: '{ "drc_rules": [] }', no_well, "has no drc_rules object"),
+    KitCase("kit_file_of_a_list", lambda text: "[1.8]", no_well, "has no drc_rules object"),
+    KitCase("kit_file_without_nw_b1", lambda text: text.replace('"NW_b1": 1.8,', ""), no_well, "has no rule NW_b1"),
+    KitCase("kit_file_without_grid", lambda text: text.replace('"grid": 0.005,', ""), no_well, "has no rule grid"),
+    KitCase("kit_nw_b1_text", kit_nw_b1('"1.8"'), no_well, "kit rule NW_b1 .* is not a positive length"),
+    KitCase("kit_nw_b1_zero", kit_nw_b1("0"), no_well, "kit rule NW_b1 .* is not a positive length"),
+    KitCase("kit_nw_b1_negative", kit_nw_b1("-1.8"), no_well, "kit rule NW_b1 .* is not a positive length"),
+    KitCase("kit_nw_b1_null", kit_nw_b1("null"), no_well, "has no rule NW_b1"),
+    KitCase("kit_file_missing", None, no_well, "no kit rule file"),
+]
+
+
+@pytest.fixture(scope="module")
+def kit_outcomes(drawn, tmp_path_factory):
+    def judge(case):
+        folder = tmp_path_factory.mktemp(case.name)
+        path = folder / "sg13g2_tech_default.json"
+        if case.kit_edit:
+            path.write_text(case.kit_edit(kit.rule_file().read_text()))
+        values = qa.variables(CELL, rules=case.table())
+        assert values["kit_rules"] == str(kit.rule_file())
+        try:
+            counts = run(edited(drawn, folder, case.change), folder, values, kit_rules=str(path))
+        except AnpitchError as error:
+            return case.name, (str(error), (folder / "report.lyrdb").exists())
+        return case.name, counts
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        return dict(pool.map(judge, KIT_CASES))
+
+
+@pytest.mark.parametrize("case", KIT_CASES, ids=lambda case: case.name)
+def test_nwell_edge_from_the_kit_file(kit_outcomes, case):
+    result = kit_outcomes[case.name]
+    if isinstance(case.outcome, str):
+        assert isinstance(result, tuple), result
+        message, report_left = result
+        assert re.search(case.outcome, message), message
+        assert not report_left
+    else:
+        assert isinstance(result, dict), result
+        assert (result["nwell_edge"] == 0) == case.outcome, result
+
+
+def test_kit_file_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(AnpitchError, match="PDK_ROOT is not set"):
+        qa.variables(CELL)
 
 
 def test_missing_rule_value_fails():

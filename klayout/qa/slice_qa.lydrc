@@ -14,7 +14,9 @@
  <menu-path>tools_menu.drc.end</menu-path>
  <interpreter>dsl</interpreter>
  <dsl-interpreter-name>drc-dsl-xml</dsl-interpreter-name>
- <text># every compared value comes from the driver as -rd name=value, in um
+ <text># every compared value comes from the driver as -rd name=value, in um, except the NWell edge margin,
+# which is half of NW_b1 as the kit's own rule file gives it
+require "json"
 
 def given(name)
   text = eval("$#{name}")
@@ -51,6 +53,35 @@ rescue ArgumentError
   raise "slice_qa: variable #{name} holds '#{text}', which is not a length"
 end
 
+# a positive length of the kit's rule file, in um
+def kit_rule(rules, name, path)
+  value = rules[name]
+  raise "slice_qa: kit rule file #{path} has no rule #{name}" if value.nil?
+  unless value.is_a?(Numeric) &amp;&amp; value.to_f.finite? &amp;&amp; value &gt; 0
+    raise "slice_qa: kit rule #{name} in #{path} is not a positive length: #{value.inspect}"
+  end
+  value.to_f
+end
+
+def read_kit_rules(path)
+  raise "slice_qa: no kit rule file #{path}" unless File.file?(path)
+  begin
+    data = JSON.parse(File.read(path))
+  rescue JSON::ParserError, EncodingError =&gt; error
+    raise "slice_qa: kit rule file #{path} is garbled: #{error.message.lines.first.to_s.strip}"
+  end
+  rules = data.is_a?(Hash) ? data["drc_rules"] : nil
+  raise "slice_qa: kit rule file #{path} has no drc_rules object" unless rules.is_a?(Hash)
+  rules
+end
+
+# rounded up to the grid, keeping a value on the grid up to float noise
+def snap_up(value, grid)
+  steps = value / grid
+  steps = (steps - steps.round).abs &lt;= 1e-6 ? steps.round : steps.ceil
+  (steps * grid).round(6)
+end
+
 def area(x0, y0, x1, y1)
   layer = polygon_layer
   layer.insert(RBA::DBox.new(x0, y0, x1, y1))
@@ -65,7 +96,9 @@ grid = length("grid")
 width = length("width")
 height = length("height")
 margin = length("margin")
-nwell_edge = length("nwell_edge")
+kit_file = given("kit_rules")
+kit_values = read_kit_rules(kit_file)
+nwell_edge = snap_up(kit_rule(kit_values, "NW_b1", kit_file) / 2, kit_rule(kit_values, "grid", kit_file))
 band_width = length("band_width")
 tie_inset = length("tie_inset")
 psd_past = length("psd_past")
@@ -168,7 +201,8 @@ oxide_errors.output("thick_oxide",
 # edges
 far = width + height
 (nwell.and(area(-far, -far, far, nwell_edge)) + nwell.and(area(-far, height - nwell_edge, far, far)))
-  .output("nwell_edge", "NWell closer than #{nwell_edge} um to the top or bottom edge")
+  .output("nwell_edge", "NWell closer than #{format('%.3f', nwell_edge)} um, half of the kit's NW_b1, " \
+                        "to the top or bottom edge")
 
 band_metal = shapes_on([band_net], metal1, top)
 tie = activ.and(psd)

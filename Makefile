@@ -28,7 +28,7 @@ MACROS := $(wildcard klayout/*.rb)
 SHARED_INPUTS := template/slice.toml rules/sg13g2_rules.toml
 CELL_SOURCES := $(foreach cell,$(CELLS),$(wildcard cells/$(cell)/$(cell).*))
 
-.PHONY: all views qa test bench corners clean
+.PHONY: all layouts views qa test bench corners clean
 .DELETE_ON_ERROR:
 
 all: $(LEFS) $(LIBS) $(VERILOG) $(RULES_VIEW) $(TEMPLATE_VIEW) $(WINDOWS_VIEW)
@@ -76,6 +76,9 @@ views: all
 		built=$${pair%%:*}; folder=$${pair#*:}; \
 		cmp -s "$$built" "$$folder$$(basename $$built)" || { cp "$$built" "$$folder" && echo "cp $$built $$folder"; }; \
 	done
+
+# every cell planned and drawn, nothing more, as a fault's build needs it
+layouts: $(LAYOUTS)
 
 # template conventions of every drawn slice, which the kit's DRC does not know
 qa: $(LAYOUTS)

@@ -57,6 +57,7 @@ make test
 | target | action |
 |---|---|
 | `all` | plans, draws, abstracts, extracts and characterises every cell whose sources changed, writes the Verilog views and rebuilds the rule table and the template from the kit under `build/views/` (default) |
+| `layouts` | plans and draws every cell whose sources changed, and nothing more |
 | `qa` | draws every cell whose sources changed and runs the slice QA deck on each |
 | `test` | `all` and `qa`, then pytest and the sign-off run |
 | `views` | copies each built view that differs from its committed copy into `lef/`, `lib/`, `verilog/`, `rules/`, `template/` and `benches/` |
@@ -72,7 +73,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the device stress bench of `doc/stress.rst` and the keeper's hold bench (`doc/anp_keeper33.rst`) run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
-The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here:
+The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here, and one that does not is listed in `signoff/pending`:
 
 | fault | patch | caught by |
 |---|---|---|
@@ -81,6 +82,7 @@ The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that 
 | `rule_spacing` | Cnt_b lowered from the kit's 0.18 um to 0.15 um in the rule table, planned and drawn for anp_schmitt33_x1 | drc, the kit's Cnt.b |
 | `up12_swap` | A and in_b swapped at the gates of anp_up12_x1's pull-downs in its CDL, so that LVS still matches | logic |
 | `keeper_weak` | anp_keeper33's weak pull-down XMN2 drawn 2.0 um long in place of 1.2 um, in its CDL | the row `keeper33_sink` at the slow corner |
+| `nwell_edge` | NW_b1 lowered from the kit's 1.8 um to 1.44 um in the rule table, every cell planned and drawn (`make layouts`) | meant for the slice QA deck (`make qa`), which takes the NWell edge margin from the kit's own rule file; not caught, because no drawn well moves toward an edge (`signoff/pending`, `doc/slice_qa.rst`) |
 
 The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, one row for each open item with its reason. CI prints that list at the end of every run. Rows keyed `slices:` or `slices_pvt:` are items that sign-off judges in the configuration of that name, among them the locked rows of cells and benches not built yet (`slices:spec:ROW`). Rows keyed `anpitch:` are the project's own (cells, benches and faults not built yet), which sign-off does not read.
 

@@ -16,20 +16,30 @@ check. ``make qa`` runs it on every cell and ``make test`` calls ``make qa``
 first. The command exits with 1 and prints one line naming the cell and the
 failing checks with their marker counts (for example ``anp_schmitt33_x1: slice
 QA fails side_margin (1)``). It fails in the same way, naming the cell and the
-cause, when the GDS, the deck or a rule value is missing, when the deck stops
-on a missing or garbled variable, and when the report lacks a check or cannot
-be read.
+cause, when the GDS, the deck, a rule value or the kit's rule file is missing,
+when the deck stops on a missing or garbled variable or kit rule, and when the
+report lacks a check or cannot be read.
 
-anp_schmitt33_x1 passes every check. In the run of ``.ci/run`` on a clean
-clone at commit 6ec253a, ``make qa`` reported no marker for it, and CI fails
-on the first marker of any cell.
+Every cell passes every check. In the run of ``.ci/run`` on a clean clone at
+commit d7761b9, ``make qa`` reported no marker for anp_schmitt33_x1,
+anp_down33_x1, anp_up12_x1 or anp_keeper33, and CI fails on the first marker
+of any cell.
 
 Checks
 ------
 
-The deck types no value of its own. The driver passes every value it compares
-as a ``-rd`` variable in um, taken from ``rules/sg13g2_rules.toml``,
-``template/slice.toml`` or the cell's recipe and netlist.
+The driver passes every value it compares as a ``-rd`` variable in um, taken
+from ``rules/sg13g2_rules.toml``, ``template/slice.toml`` or the cell's recipe
+and netlist, with one exception. The NWell edge margin is half of NW_b1, and
+the deck reads NW_b1 and the grid from the kit's own rule file, the
+``sg13g2_tech_default.json`` that the kit's DRC deck reads and
+``rules/read_kit_rules.py`` copies into the rule table. The driver passes only
+the file's path, ``kit_rules``, which is
+``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/``. The planner
+draws by the rule table, so a lowered NW_b1 in the table would lower its own
+margin but not the deck's. Half, rounded up to the grid, is the deck's one
+value of its own: with every slice's NWell that far from its edges, two
+slices that abut keep their wells NW_b1 apart whatever their supplies.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +68,9 @@ as a ``-rd`` variable in um, taken from ``rules/sg13g2_rules.toml``,
        from the netlist
      - hv and lv gate counts of the netlist, a finger each
    * - nwell_edge
-     - NWell closer than half of NW_b1 to the top or bottom edge
-     - NW_b1, template ``edges.nwell_from_edge``
+     - NWell closer than half of NW_b1, rounded up to the grid, to the top or
+       bottom edge (0.9 um with the kit's 1.8 um)
+     - NW_b1 and grid of the kit's rule file, never the rule table
    * - edge_band
      - along each edge, a strip of ``band_width`` that is not all tie (Activ
        under pSD), not all Metal1 of the VSS net or has no contact, or pSD that
@@ -116,8 +127,12 @@ slice or an edited layout exactly at the limit, which must pass:
        under it, an hv group without it, a thin gate in an hv ring
      - ThickGateOx edge exactly at the hv gate, or touching the lv gate
    * - nwell_edge
-     - NWell 0.895 um from the bottom or top edge
-     - NWell at 0.9 um
+     - NWell 0.895 um from the bottom or top edge; with a kit file that gives
+       NW_b1 as 1.81, 1.805 or 1.79 um, NWell one step inside 0.905, 0.905 or
+       0.895 um; with the kit's file and a rule table whose NW_b1 is 1.44 um,
+       NWell 0.72 or 0.895 um from an edge
+     - NWell at 0.9 um, or at 0.905, 0.905 or 0.895 um with the edited kit
+       files
    * - edge_band
      - band missing at either edge, Activ one step short of either edge, Metal1
        one step short of the top edge, pSD one step short of its distance past
@@ -141,4 +156,27 @@ slice or an edited layout exactly at the limit, which must pass:
 
 The same file checks a missing GDS, deck, rule value and variable, a garbled
 variable, and a truncated, garbled or incomplete report, all of which must
-fail.
+fail. A kit rule file that is missing, cut in half, not an object, without
+``drc_rules``, without NW_b1 or grid, or with an NW_b1 that is text, zero,
+negative or null stops the deck with its own message and leaves no report.
+
+Planted fault
+-------------
+
+The fault ``nwell_edge`` of ``signoff/slices.toml`` lowers NW_b1 in
+``rules/sg13g2_rules.toml`` from the kit's 1.8 um to 1.44 um
+(``tests/faults/nwell_edge.patch``). Its build, ``make layouts``, plans and
+draws every cell, and its command, ``make qa``, must fail and print
+``nwell_edge``. It is not caught, and ``signoff/pending`` lists it. In the
+faults run of sign-off at d7761b9 the command exited with 0 on the faulted
+copy. The planner keeps the margin only by refusing a plan that comes closer,
+and NW_b1 moves groups side by side and sets the NWell clearance between
+rows, so the lowered table moves no well toward an edge. The nearest NWell
+of the four slices is 5.59 um from an edge in both builds, read from the
+NWell boxes of ``build/gds`` after ``make layouts`` in a copy with the patch
+applied. The deck does catch the well that the lowered table would allow,
+0.72 um from an edge, in ``tests/test_qa.py``. In the faulted copy the
+committed rule table differs from ``build/views/rules/sg13g2_rules.toml``,
+which ``make`` reads from the kit, in NW_b1 alone, and that pair is what
+sign-off's rebuilt check compares; the fault's own command does not run that
+check.

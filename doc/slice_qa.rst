@@ -34,7 +34,7 @@ and netlist, with one exception. The NWell edge margin is half of NW_b1, and
 the deck reads NW_b1 and the grid from the kit's own rule file, the
 ``sg13g2_tech_default.json`` that the kit's DRC deck reads and
 ``rules/read_kit_rules.py`` copies into the rule table. The driver passes only
-the file's path, ``kit_rules``, which is
+the file's path, as ``kit_rules``; the file lies in
 ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/``. The planner
 draws by the rule table, so a lowered NW_b1 in the table would lower its own
 margin but not the deck's. Half, rounded up to the grid, is the deck's one

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 
@@ -6,6 +5,7 @@ import pytest
 
 from anpitch import ROOT, characterise, cli, configuration, hold, thresholds
 from anpitch.hold import FALLING, RISING, VIH, VIL, HoldError
+from hold_sweep import sweep_text
 
 CELL = "anp_keeper33"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
@@ -22,16 +22,6 @@ def bench_of(domains=DOMAINS, ports=PORTS):
 
 def sweep_of(name):
     return {sweep.name: sweep for sweep in hold.sweeps(VDDIO)}[name]
-
-
-def sweep_text(sweep, current):
-    """A sweep as ngspice's wrdata writes it, current(A) in ngspice's sign (negative when the cell sinks)."""
-    direction = math.copysign(1, sweep.stop - sweep.start)
-    text = "".join(f" {name:<19}" for name in hold.COLUMNS) + "\n"
-    for index in range(sweep.points):
-        volts = round(sweep.start + direction * index * hold.STEP, 6)
-        text += "".join(f"{value: .12e} " for value in (volts, volts, current(volts))) + "\n"
-    return text
 
 
 def write_sweeps(folder, rising, falling):

@@ -1,10 +1,10 @@
 import importlib.util
-import math
 from pathlib import Path
 
 import pytest
 
 from anpitch import hold
+from hold_sweep import sweep_text
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "sighold_compare.py"
 spec = importlib.util.spec_from_file_location("sighold_compare", BENCH)
@@ -33,15 +33,6 @@ def falling_current(volts):
     if volts >= 0.9:
         return 12e-6 * (VDD - volts) / (VDD - 0.9)
     return 12e-6 * (volts - FLIP) / (0.9 - FLIP)
-
-
-def sweep_text(sweep, current):
-    direction = math.copysign(1, sweep.stop - sweep.start)
-    text = "".join(f" {name:<19}" for name in hold.COLUMNS) + "\n"
-    for index in range(sweep.points):
-        volts = round(sweep.start + direction * index * hold.STEP, 6)
-        text += "".join(f"{value: .12e} " for value in (volts, volts, current(volts))) + "\n"
-    return text
 
 
 def write_sweeps(folder, rising=rising_current, falling=falling_current):

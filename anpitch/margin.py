@@ -27,8 +27,8 @@ class MarginError(AnpitchError):
 # netlist
 
 def pull_downs(text, cell, domains, name="netlist"):
-    """hv NMOS with the gate on a VDD-domain net and the drain or source on a VDDIO-domain net, each with the
-    number of its line."""
+    """hv NMOS with the gate on a VDD-domain net, one of drain and source on a VDDIO-domain net and the other on
+    ground, each with the number of its line."""
     domains = {net.lower(): domain for net, domain in domains.items()}
     try:
         devices = stress.numbered_devices(text, cell, name)
@@ -39,7 +39,8 @@ def pull_downs(text, cell, domains, name="netlist"):
         if device.model != PULL_DOWN:
             continue
         drain, gate, source, _ = (net.lower() for net in device.nets)
-        if domains.get(gate) == "vdd" and "vddio" in (domains.get(drain), domains.get(source)):
+        # an assist device from VDD onto a VDDIO net pulls nothing down and keeps its drawn width
+        if domains.get(gate) == "vdd" and {domains.get(drain), domains.get(source)} == {"vddio", "ground"}:
             found.append((number, device))
     if not found:
         raise MarginError(f"{cell}: no hv NMOS with its gate on a VDD net pulls a VDDIO net down")

@@ -61,6 +61,13 @@ def test_width_in_metres_fails():
         margin.scale_size("X1 n1 A VSS VSS sg13_hv_nmos l=0.6u w=2.5e-6", 0.8)
 
 
+@pytest.mark.parametrize("source", ["VDD", "VDDIO", "in_b"])
+def test_device_without_a_ground_terminal_is_no_pull_down(source):
+    text = TEXT.replace("Cw0", f"X6 n1 in_b {source} VSS sg13_hv_nmos w=0.5u l=0.6u\nCw0")
+    found = margin.pull_downs(text, CELL, DOMAINS)
+    assert [device.name for _, device in found] == ["X1", "X2"]
+
+
 def test_output_nmos_on_a_vddio_gate_is_no_pull_down():
     text = TEXT.replace("X1 n1 A VSS", "X1 n1 n2 VSS").replace("X2 VSS in_b n2", "X2 VSS n1 n2")
     with pytest.raises(MarginError, match="no hv NMOS"):

@@ -5,7 +5,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from anpitch import (ROOT, characterise, configuration, hold, lef, liberty, margin, planner, qa, report, static,
-                     stress, thresholds, verilog)
+                     stress, thresholds, vddoff, verilog)
 from anpitch.errors import AnpitchError
 from anpitch.rules import RuleTable
 
@@ -75,6 +75,7 @@ PLAIN_BENCHES = {
     "margin": (margin, "output edges of an up-converter with its pull-downs weakened"),
     "stress": (stress, "largest device voltages over a stepped swing of A"),
     "hold": (hold, "keeper currents against a driver of A, with S held as the receiver leaves it"),
+    "vddoff": (vddoff, "VDDIO current, Y and hv device voltages 20 ms after VDD falls with A following it"),
 }
 
 

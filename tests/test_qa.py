@@ -365,7 +365,7 @@ def test_drawn_slice_passes_every_check(drawn, tmp_path, values):
     assert run(drawn[0], tmp_path, values) == dict.fromkeys(qa.CHECKS, 0)
 
 
-@pytest.mark.parametrize("cell", ["anp_down33_x1", "anp_up12_x1"])
+@pytest.mark.parametrize("cell", ["anp_down33_x1", "anp_up12_x1", "anp_up12dd_x1"])
 def test_two_supply_slice_passes_every_check(cell, tmp_path):
     gds = draw(cell, tmp_path)
     assert run(gds, tmp_path, qa.variables(cell)) == dict.fromkeys(qa.CHECKS, 0)
@@ -396,6 +396,13 @@ def test_two_supply_cell_counts_its_fingers_and_rings():
 def test_up_converter_counts_its_fingers_and_rings():
     values = qa.variables("anp_up12_x1")
     assert (values["hv_gates"], values["lv_gates"]) == ("8", "2")
+    assert values["rings"] == "ptap:lv:VSS,ptap:hv:VSS,ntap:lv:VDD,ntap:hv:VDDIO"
+
+
+def test_differential_up_converter_counts_its_fingers_and_rings():
+    # two pull-downs of two fingers, two loads, four holding devices and the output inverter
+    values = qa.variables("anp_up12dd_x1")
+    assert (values["hv_gates"], values["lv_gates"]) == ("12", "4")
     assert values["rings"] == "ptap:lv:VSS,ptap:hv:VSS,ntap:lv:VDD,ntap:hv:VDDIO"
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,20 +16,28 @@ sys.path.insert(0, str(BENCHES))
 import leveldown_compare as leveldown
 from anpitch import characterise, margin, thresholds
 from anpitch.characterise import CharacteriseError
-from anpitch.configuration import Corner
+from anpitch.configuration import PROCESSES, Corner
 from anpitch.errors import AnpitchError
 from leveldown_compare import BenchError, Job, amperes, box_text, plan_area, reaches, relative
 
 RUNS = ROOT / "build" / "bench" / "levelup_compare"
-CELL = "anp_up12_x1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
-PLAN = ROOT / "build" / "plan" / f"{CELL}.json"
+EXTRACTED = ROOT / "build" / "extracted"
+PLANS = ROOT / "build" / "plan"
+CELLS = ("anp_up12dd_x1", "anp_up12_x1")
 KIT_CELL = "sg13g2_LevelUp"
+TABLE_CELLS = (*CELLS, KIT_CELL)
 KIT_CONFIG = BENCHES / "levelup_kit.toml"
 DECK = BENCHES / "levelup_compare.sp"
 WAVES = thresholds.WAVES
 COLUMNS = ("v(a)", "v(y)", "i(vvdd)", "i(vvddio)")
 SUPPLIES = ("vdd", "vddio")
+EDGES = ("rise", "fall")
+
+# two ngspice runs at a time, because the machine is shared
+WORKERS = 2
+
+# candidate and reference of the per-point comparison
+COMPARED = ("anp_up12dd_x1", "anp_up12_x1")
 
 # conditions
 TYPICAL = Corner("typical", "tt", 27.0, 1.2, 3.3, "typ")
@@ -44,12 +53,23 @@ STOP = 42e-9
 LEAD = 1e-9
 STEP = 2e-12
 
-# switching margin, the locked row's two CI corners and its two contention points
+# switching margin at the two CI corners and at both contention points of every process. The contention
+# points are named in the style of signoff/slices_pvt.toml and take its res typ
+CONTENTION_VDD = 1.08
+CONTENTION_VDDIO = 3.6
+CONTENTION_TEMPS = (-40.0, 125.0)
+
+
+def contention_point(process, temp):
+    label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    supplies = "_".join(f"{volts:.2f}".replace(".", "v") for volts in (CONTENTION_VDD, CONTENTION_VDDIO))
+    return Corner(f"{process}_{label}_{supplies}", process, temp, CONTENTION_VDD, CONTENTION_VDDIO, "typ")
+
+
 MARGIN_POINTS = (
     TYPICAL,
     Corner("slow", "ss", 125.0, 1.08, 3.0, "wcs"),
-    Corner("contention_cold", "ss", -40.0, 1.08, 3.6, "wcs"),
-    Corner("contention_hot", "ss", 125.0, 1.08, 3.6, "wcs"),
+    *(contention_point(process, temp) for process in PROCESSES for temp in CONTENTION_TEMPS),
 )
 
 OUR_NETS = leveldown.OUR_NETS
@@ -62,6 +82,14 @@ KIT_DOMAINS = {"i": "vdd", "i_n": "vdd", "lvld": "vddio", "lvld_n": "vddio", "o"
 WRAPPER = "kit_levelup"
 WRAPPER_PORTS = {"vdd": "VDD", "iovdd": "VDDIO", "vss": "VSS", "i": "A", "o": "Y"}
 WRAPPER_DOMAINS = {"A": "vdd", "Y": "vddio", "VDDIO": "vddio", "VDD": "vdd", "VSS": "ground"}
+
+
+def netlist_path(cell):
+    return EXTRACTED / f"{cell}.spice"
+
+
+def plan_path(cell):
+    return PLANS / f"{cell}.json"
 
 
 # edges
@@ -132,6 +160,51 @@ def margin_edges(path, point):
     waves = margin.read_waves(path)
     return (margin.edge_delay(waves, point.vdd, point.vddio, margin.RISE_AT, rises=True),
             margin.edge_delay(waves, point.vdd, point.vddio, margin.FALL_AT, rises=False))
+
+
+# margin points
+
+def delays(pair, what):
+    """A (rise, fall) pair of positive, finite delays in seconds."""
+    try:
+        values = tuple(float(value) for value in pair)
+    except (TypeError, ValueError):
+        raise BenchError(f"{what}: {pair!r} is not a pair of delays") from None
+    if len(values) != len(EDGES) or not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"{what}: {pair!r} is not a pair of delays")
+    return values
+
+
+def margin_at(result, cell, point):
+    try:
+        pair = result[f"margin_{point.name}"]
+    except KeyError:
+        raise BenchError(f"{cell} has no margin at {point.name}") from None
+    return delays(pair, f"{cell} at {point.name}")
+
+
+def margins(result, cell, points=MARGIN_POINTS):
+    return {point.name: margin_at(result, cell, point) for point in points}
+
+
+def slowest(found, way):
+    """Name and delay of the point whose edge of one way is slowest. The earlier point wins a tie."""
+    if not found:
+        raise BenchError(f"no margin point to take the slowest {way} from")
+    index = EDGES.index(way)
+    values = {name: delays(pair, name)[index] for name, pair in found.items()}
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def edges_not_faster(candidate, reference):
+    """Edges on which the candidate's delay is not below the reference's."""
+    ours, theirs = delays(candidate, "candidate"), delays(reference, "reference")
+    return [way for way, mine, other in zip(EDGES, ours, theirs) if not mine < other]
+
+
+def faster_on_both(candidate, reference):
+    return not edges_not_faster(candidate, reference)
 
 
 # netlists
@@ -207,11 +280,13 @@ def decks(cell, netlist, line, runs, bench_of, domains, extra=""):
     return jobs + margin_jobs(cell, read_netlist(netlist) + extra, domains, bench_of, folder)
 
 
-def our_bench(point):
-    try:
-        return thresholds.load_bench(CELL, point, header(point), NETLIST)
-    except AnpitchError as error:
-        raise BenchError(str(error)) from None
+def our_bench(cell, netlist):
+    def bench_of(point):
+        try:
+            return thresholds.load_bench(cell, point, header(point), netlist)
+        except AnpitchError as error:
+            raise BenchError(str(error)) from None
+    return bench_of
 
 
 def kit_bench(netlist):
@@ -221,8 +296,11 @@ def kit_bench(netlist):
     return bench_of
 
 
-def our_domains():
-    return our_bench(TYPICAL).domains
+def our_jobs(cell, runs):
+    netlist = netlist_path(cell)
+    bench_of = our_bench(cell, netlist)
+    return decks(cell, netlist, leveldown.instance(netlist, cell, OUR_NETS), runs, bench_of,
+                 bench_of(TYPICAL).domains)
 
 
 # runs
@@ -240,14 +318,14 @@ def run(job):
         raise BenchError(f"{relative(job.folder)}: {error}") from None
 
 
-def run_all(jobs):
+def run_all(jobs, workers=WORKERS):
     def attempt(job):
         try:
             return run(job)
         except BenchError as error:
             return error
 
-    with ThreadPoolExecutor(max_workers=leveldown.WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(attempt, jobs))
     failures = [outcome for outcome in outcomes if isinstance(outcome, Exception)]
     if failures:
@@ -277,46 +355,89 @@ def gds_box(gds, cell=KIT_CELL):
     return box.width(), box.height()
 
 
-# table
+def outline_text(area):
+    """Takes a plan's Area or the kit cell's width and height in the GDS."""
+    if isinstance(area, leveldown.Area):
+        return f"{area.outline:.1f} um² (plan)"
+    width, height = area
+    return f"{width * height:.1f} um² ({width:.2f} by {height:.2f} um, GDS box)"
+
+
+def ring_text(area):
+    return box_text(area) if isinstance(area, leveldown.Area) else "no guard ring"
+
+
+# tables
 
 def joules(value):
-    return f"{value * 1e15:.3g} fJ"
+    femto = value * 1e15
+    return f"{femto:.0f} fJ" if abs(femto) >= 100 else f"{femto:.3g} fJ"
 
 
-def rows(results, areas, sources):
-    ours, kit = results[CELL], results[KIT_CELL]
-    width, height = areas[KIT_CELL]
-    figures = [
-        ("Netlist", sources[CELL], sources[KIT_CELL]),
-        ("Rise delay", *(f"{result['rise']['delay'] * 1e12:.0f} ps" for result in (ours, kit))),
-        ("Fall delay", *(f"{result['fall']['delay'] * 1e12:.0f} ps" for result in (ours, kit))),
-        ("Rise slew", *(f"{result['rise']['slew'] * 1e12:.0f} ps" for result in (ours, kit))),
-        ("Fall slew", *(f"{result['fall']['slew'] * 1e12:.0f} ps" for result in (ours, kit))),
-    ]
+def nanoseconds(value):
+    return f"{value * 1e9:.3f}"
+
+
+def rows(results, areas, sources, cells=TABLE_CELLS):
+    def each(text):
+        return [text(cell, results[cell]) for cell in cells]
+
+    figures = [["Netlist", *each(lambda cell, result: sources[cell])]]
+    for way, sense in (("rise", "Rise"), ("fall", "Fall")):
+        figures.append([f"{sense} delay", *each(lambda cell, result: f"{result[way]['delay'] * 1e12:.0f} ps")])
+    for way, sense in (("rise", "Rise"), ("fall", "Fall")):
+        figures.append([f"{sense} slew", *each(lambda cell, result: f"{result[way]['slew'] * 1e12:.0f} ps")])
     for supply in SUPPLIES:
         for level in ("low", "high"):
-            figures.append((f"{supply.upper()} current, A {level}",
-                            *(amperes(result[f"{supply}_{level}"]) for result in (ours, kit))))
+            figures.append([f"{supply.upper()} current, A {level}",
+                            *each(lambda cell, result: amperes(result[f"{supply}_{level}"]))])
     for way, sense in (("rise", "rising"), ("fall", "falling")):
         for supply in SUPPLIES:
-            figures.append((f"Energy from {supply.upper()}, A {sense}",
-                            *(joules(result[f"energy_{way}_{supply}"]) for result in (ours, kit))))
+            figures.append([f"Energy from {supply.upper()}, A {sense}",
+                            *each(lambda cell, result: joules(result[f"energy_{way}_{supply}"]))])
     figures += [
-        ("Energy per cycle", *(joules(result["energy_cycle"]) for result in (ours, kit))),
-        ("Outline area", f"{areas[CELL].outline:.1f} um² (plan)",
-         f"{width * height:.1f} um² ({width:.2f} by {height:.2f} um, GDS box)"),
-        ("Guard-ring box", box_text(areas[CELL]), "no guard ring"),
+        ["Energy per cycle", *each(lambda cell, result: joules(result["energy_cycle"]))],
+        ["Outline area", *each(lambda cell, result: outline_text(areas[cell]))],
+        ["Guard-ring box", *each(lambda cell, result: ring_text(areas[cell]))],
     ]
-    for point in MARGIN_POINTS:
-        name = f"Margin, {point.process} {point.temp:g} C, {point.vdd:g}/{point.vddio:.1f} V"
-        figures.append((name, *(f"{result[f'margin_{point.name}'][0] * 1e9:.2f} / "
-                                f"{result[f'margin_{point.name}'][1] * 1e9:.2f} ns" for result in (ours, kit))))
-    return [list(row) for row in figures]
+    return figures
 
 
-def table(results, areas, sources):
-    header_row = ["Figure", CELL, KIT_CELL]
-    body = rows(results, areas, sources)
+def conditions(point):
+    return f"{point.process}, {point.temp:g} C, {point.vdd:g}/{point.vddio:.1f} V, res {point.res}"
+
+
+def margin_rows(results, cells=TABLE_CELLS, points=MARGIN_POINTS):
+    found = {cell: margins(results[cell], cell, points) for cell in cells}
+    body = [[point.name, conditions(point),
+             *(" / ".join(nanoseconds(value) for value in found[cell][point.name]) for cell in cells)]
+            for point in points]
+    for way in EDGES:
+        picked = [slowest(found[cell], way) for cell in cells]
+        body.append([f"Slowest {way}", "", *(f"{nanoseconds(value)} at {name}" for name, value in picked)])
+    return body
+
+
+def comparison_lines(results, pair=COMPARED, points=MARGIN_POINTS):
+    candidate, reference = pair
+    for cell in pair:
+        if cell not in results:
+            raise BenchError(f"no results of {cell} to compare")
+    lines = []
+    for point in points:
+        ours = margin_at(results[candidate], candidate, point)
+        theirs = margin_at(results[reference], reference, point)
+        missed = edges_not_faster(ours, theirs)
+        if not missed:
+            lines.append(f"{point.name}: {candidate} is faster than {reference} on both edges")
+            continue
+        detail = ", ".join(f"{way} {nanoseconds(ours[EDGES.index(way)])} against "
+                           f"{nanoseconds(theirs[EDGES.index(way)])} ns" for way in missed)
+        lines.append(f"{point.name}: {candidate} is not faster than {reference} on both edges ({detail})")
+    return lines
+
+
+def table(header_row, body):
     widths = [max(len(row[column]) for row in [header_row, *body]) for column in range(len(header_row))]
     rule = "  ".join("=" * width for width in widths)
 
@@ -328,46 +449,62 @@ def table(results, areas, sources):
 
 def notes(refusal):
     lines = [f"{TYPICAL.process}, {TYPICAL.temp:g} C, VDD {TYPICAL.vdd:g} V, VDDIO {TYPICAL.vddio:g} V, "
-             f"Y loaded by {LOAD * 1e15:g} fF, A edges of {EDGE * 1e12:g} ps (10 to 90 %). Margins are "
-             f"rise / fall from A at 50 % to Y at 90 % / 10 % of VDDIO, pull-downs at {margin.SCALE:g} of "
-             f"their width."]
+             f"Y loaded by {LOAD * 1e15:g} fF, A edges of {EDGE * 1e12:g} ps (10 to 90 %). {' and '.join(CELLS)} "
+             f"are simulated from build/extracted, and their areas are read from build/plan."]
     if refusal:
         lines.append(f"signoff extract refused {KIT_CELL} ({refusal}), so it is simulated from the kit SPICE.")
     return lines
 
 
+def margin_notes():
+    return [f"Margins in ns, rise / fall from A at 50 % to Y at 90 % / 10 % of VDDIO, each from the settled "
+            f"opposite state, with the pull-downs at {margin.SCALE:g} of their width and Y loaded by "
+            f"{margin.LOAD * 1e15:g} fF."]
+
+
 def render(results, areas, sources, refusal=None):
-    return "\n".join([*notes(refusal), "", table(results, areas, sources)]) + "\n"
+    figures = table(["Figure", *TABLE_CELLS], rows(results, areas, sources))
+    points = table(["Point", "Conditions", *TABLE_CELLS], margin_rows(results))
+    return "\n".join([*notes(refusal), "", figures, "", *margin_notes(), "", points, "",
+                      *comparison_lines(results)]) + "\n"
+
+
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"{CELL} against the kit's {KIT_CELL}")
+    parser = argparse.ArgumentParser(description=f"{', '.join(CELLS)} against the kit's {KIT_CELL}")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the ngspice runs")
-    parser.add_argument("--out", type=Path, help="also write the table to this file")
+    parser.add_argument("--out", type=Path, help="also write the tables to this file")
+    parser.add_argument("--workers", type=positive, default=WORKERS,
+                        help=f"ngspice runs at a time, one thread each (default {WORKERS})")
     args = parser.parse_args(argv)
 
     try:
+        jobs = [job for cell in CELLS for job in our_jobs(cell, args.runs)]
         kit, refusal = extract_kit(args.runs)
         if kit is None:
             kit = kit_spice(args.runs)
             sources = {KIT_CELL: "kit SPICE"}
         else:
             sources = {KIT_CELL: "extracted"}
-        sources[CELL] = "extracted"
+        sources |= {cell: "extracted" for cell in CELLS}
         extra = "\n" + wrapper(kit) + "\n"
-
-        jobs = decks(CELL, NETLIST, leveldown.instance(NETLIST, CELL, OUR_NETS), args.runs, our_bench,
-                     our_domains())
         jobs += decks(KIT_CELL, kit, leveldown.instance(kit, KIT_CELL, KIT_NETS), args.runs, kit_bench(kit),
                       KIT_DOMAINS, extra)
+
         gds = leveldown.pdk_root() / leveldown.KIT_LIBRARY / "gds" / "sg13g2_io.gds"
-        areas = {CELL: plan_area(PLAN), KIT_CELL: gds_box(gds)}
-        results = run_all(jobs)
+        areas = {cell: plan_area(plan_path(cell)) for cell in CELLS} | {KIT_CELL: gds_box(gds)}
+        results = run_all(jobs, args.workers)
+        text = render(results, areas, sources, refusal)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    text = render(results, areas, sources, refusal)
     print(text, end="")
     if args.out:
         args.out.write_text(text)

@@ -1,11 +1,13 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from anpitch import margin
+from anpitch.configuration import PROCESSES
 from anpitch.errors import AnpitchError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "levelup_compare.py"
@@ -223,6 +225,199 @@ def test_missing_gds_fails(tmp_path):
         levelup.gds_box(tmp_path / "io.gds")
 
 
+# margin points
+
+def test_margin_points_are_the_ci_corners_and_every_process_at_both_contention_points():
+    points = {point.name: point for point in levelup.MARGIN_POINTS}
+    assert len(points) == len(levelup.MARGIN_POINTS) == 2 + 2 * len(PROCESSES)
+    assert (points["typical"].process, points["typical"].temp, points["typical"].vdd,
+            points["typical"].vddio) == ("tt", 27.0, 1.2, 3.3)
+    assert (points["slow"].process, points["slow"].temp, points["slow"].vdd, points["slow"].vddio,
+            points["slow"].res) == ("ss", 125.0, 1.08, 3.0, "wcs")
+    for process in PROCESSES:
+        for temp, label in ((-40.0, "m40"), (125.0, "125")):
+            point = points[f"{process}_{label}_1v08_3v60"]
+            assert (point.process, point.temp, point.vdd, point.vddio) == (process, temp, 1.08, 3.6)
+
+
+@pytest.mark.parametrize("candidate, reference, missed", [
+    ((1.0e-9, 2.0e-9), (1.1e-9, 2.1e-9), []),
+    ((1.1e-9, 2.1e-9), (1.0e-9, 2.0e-9), ["rise", "fall"]),
+    ((1.0e-9, 2.1e-9), (1.1e-9, 2.0e-9), ["fall"]),
+    ((1.1e-9, 2.0e-9), (1.0e-9, 2.1e-9), ["rise"]),
+])
+def test_faster_on_both_edges_in_both_orders(candidate, reference, missed):
+    assert levelup.edges_not_faster(candidate, reference) == missed
+    assert levelup.faster_on_both(candidate, reference) is (not missed)
+
+
+def test_equal_delays_are_not_faster_and_a_femtosecond_less_is():
+    assert levelup.edges_not_faster((1e-9, 2e-9), (1e-9, 2e-9)) == ["rise", "fall"]
+    assert levelup.faster_on_both((1e-9 - 1e-15, 2e-9 - 1e-15), (1e-9, 2e-9))
+    assert not levelup.faster_on_both((1e-9 - 1e-15, 2e-9), (1e-9, 2e-9))
+
+
+@pytest.mark.parametrize("garbled", [(1e-9,), (math.nan, 1e-9), ("x", 1e-9), None, (0.0, 1e-9)])
+def test_garbled_delays_fail_the_comparison(garbled):
+    with pytest.raises(BenchError, match="not a pair of delays"):
+        levelup.faster_on_both(garbled, (1e-9, 2e-9))
+    with pytest.raises(BenchError, match="not a pair of delays"):
+        levelup.faster_on_both((1e-9, 2e-9), garbled)
+
+
+@pytest.mark.parametrize("order", [("cold", "hot"), ("hot", "cold")])
+def test_slowest_point_of_each_edge_in_both_orders(order):
+    delays = {"cold": (1.2e-9, 2.0e-9), "hot": (1.5e-9, 1.8e-9)}
+    found = {name: delays[name] for name in order}
+    assert levelup.slowest(found, "rise") == ("hot", 1.5e-9)
+    assert levelup.slowest(found, "fall") == ("cold", 2.0e-9)
+
+
+def test_slowest_takes_the_earlier_point_of_a_tie_and_a_hair_more_wins():
+    assert levelup.slowest({"cold": (1e-9, 1e-9), "hot": (1e-9, 1e-9)}, "rise") == ("cold", 1e-9)
+    assert levelup.slowest({"cold": (1e-9, 1e-9), "hot": (1e-9 + 1e-15, 1e-9)}, "rise")[0] == "hot"
+
+
+def test_slowest_of_no_points_or_a_garbled_point_fails():
+    with pytest.raises(BenchError, match="no margin point"):
+        levelup.slowest({}, "fall")
+    with pytest.raises(BenchError, match="not a pair of delays"):
+        levelup.slowest({"cold": (1e-9, 2e-9), "hot": (math.nan, 1e-9)}, "rise")
+
+
+def margin_result(rise, fall, skip=()):
+    return {f"margin_{point.name}": (rise, fall) for point in levelup.MARGIN_POINTS if point.name not in skip}
+
+
+def test_one_comparison_line_a_point_naming_the_edge_that_is_not_faster():
+    slower = levelup.MARGIN_POINTS[-1].name
+    candidate = margin_result(1.0e-9, 1.5e-9) | {f"margin_{slower}": (1.0e-9, 2.5e-9)}
+    results = {"anp_up12dd_x1": candidate, "anp_up12_x1": margin_result(1.2e-9, 2.0e-9)}
+    lines = levelup.comparison_lines(results, ("anp_up12dd_x1", "anp_up12_x1"))
+    assert [line.split(":")[0] for line in lines] == [point.name for point in levelup.MARGIN_POINTS]
+    assert all("is faster than anp_up12_x1 on both edges" in line for line in lines[:-1])
+    assert lines[-1] == (f"{slower}: anp_up12dd_x1 is not faster than anp_up12_x1 on both edges "
+                         f"(fall 2.500 against 2.000 ns)")
+
+    swapped = levelup.comparison_lines(results, ("anp_up12_x1", "anp_up12dd_x1"))
+    assert all(line.endswith("(rise 1.200 against 1.000 ns, fall 2.000 against 1.500 ns)") for line in swapped[:-1])
+    assert swapped[-1].endswith("(rise 1.200 against 1.000 ns)")
+
+
+def test_comparison_with_a_missing_point_or_cell_fails():
+    skipped = levelup.MARGIN_POINTS[3].name
+    results = {"anp_up12dd_x1": margin_result(1e-9, 1e-9, skip=(skipped,)), "anp_up12_x1": margin_result(1e-9, 1e-9)}
+    with pytest.raises(BenchError, match=f"anp_up12dd_x1 has no margin at {skipped}"):
+        levelup.comparison_lines(results)
+    with pytest.raises(BenchError, match="no results of anp_up12_x1"):
+        levelup.comparison_lines({"anp_up12dd_x1": margin_result(1e-9, 1e-9)})
+
+
+# tables
+
+def full_result(scale):
+    result = {"rise": {"delay": 400e-12 * scale, "slew": 300e-12}, "fall": {"delay": 600e-12 * scale, "slew": 200e-12},
+              "energy_cycle": 9e-13}
+    result |= {f"{supply}_{level}": 1e-12 for supply in levelup.SUPPLIES for level in ("low", "high")}
+    result |= {f"energy_{way}_{supply}": 1e-13 for way in levelup.EDGES for supply in levelup.SUPPLIES}
+    for number, point in enumerate(levelup.MARGIN_POINTS):
+        result[f"margin_{point.name}"] = (1e-9 * scale + number * 1e-12, 2e-9 * scale - number * 1e-12)
+    return result
+
+
+def test_tables_give_every_cell_a_column():
+    assert levelup.TABLE_CELLS == ("anp_up12dd_x1", "anp_up12_x1", "sg13g2_LevelUp")
+    results = {"anp_up12dd_x1": full_result(0.9), "anp_up12_x1": full_result(1.0), "sg13g2_LevelUp": full_result(1.2)}
+    plan = levelup.leveldown.Area(100.0, (0.0, 0.0, 10.0, 12.0), 4800.0, 2)
+    areas = {"anp_up12dd_x1": plan, "anp_up12_x1": plan, "sg13g2_LevelUp": (4.75, 20.04)}
+    text = levelup.render(results, areas, {cell: "extracted" for cell in levelup.TABLE_CELLS})
+
+    assert re.search(r"(?m)^Rise delay +360 ps +400 ps +480 ps$", text)
+    assert re.search(r"(?m)^Guard-ring box +120.0 um² \(10.00 by 12.00 um\) +120.0 um² \(10.00 by 12.00 um\) "
+                     r"+no guard ring$", text)
+    assert re.search(r"(?m)^Point +Conditions +anp_up12dd_x1 +anp_up12_x1 +sg13g2_LevelUp$", text)
+    last, first = levelup.MARGIN_POINTS[-1].name, levelup.MARGIN_POINTS[0].name
+    assert re.search(rf"(?m)^Slowest rise +0.911 at {last} +1.011 at {last} +1.211 at {last}$", text)
+    assert re.search(rf"(?m)^Slowest fall +1.800 at {first} +2.000 at {first} +2.400 at {first}$", text)
+    assert text.count("anp_up12dd_x1 is faster than anp_up12_x1 on both edges") == len(levelup.MARGIN_POINTS)
+
+
+@pytest.mark.parametrize("value, text", [(1.1049e-12, "1105 fJ"), (100e-15, "100 fJ"), (99.94e-15, "99.9 fJ"),
+                                         (-1.42e-15, "-1.42 fJ"), (-523.4e-15, "-523 fJ")])
+def test_energies_print_in_femtojoules_without_exponents(value, text):
+    assert levelup.joules(value) == text
+
+
+# our cells
+
+UP12DD_TEXT = """.subckt anp_up12dd_x1 A Y VDDIO VDD VSS
+X0 VSS in n1 VSS sg13_hv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.6u
+X1 n1 n2 in_b VSS sg13_hv_nmos w=0.6u l=0.6u
+X2 in n1 VSS VSS sg13_hv_nmos w=0.3u l=1u
+X3 VSS in_b n2 VSS sg13_hv_nmos w=2.5u l=0.6u
+X4 Y n1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+.ends
+"""
+
+UP12_TEXT = """.subckt anp_up12_x1 A Y VDDIO VDD VSS
+X0 n1 A VSS VSS sg13_hv_nmos w=5u l=0.6u
+X1 n2 in_b VSS VSS sg13_hv_nmos w=5u l=0.6u
+X2 Y n1 VSS VSS sg13_hv_nmos w=1u l=0.6u
+.ends
+"""
+
+WEAKENED = {
+    "anp_up12dd_x1": ["X0 VSS in n1 VSS sg13_hv_nmos ad=0.38p pd=2.88u as=0.38p ps=2.88u w=2u l=0.6u",
+                      "X1 n1 n2 in_b VSS sg13_hv_nmos w=0.6u l=0.6u", "X2 in n1 VSS VSS sg13_hv_nmos w=0.3u l=1u",
+                      "X3 VSS in_b n2 VSS sg13_hv_nmos w=2u l=0.6u", "X4 Y n1 VSS VSS sg13_hv_nmos w=1u l=0.6u"],
+    "anp_up12_x1": ["X0 n1 A VSS VSS sg13_hv_nmos w=4u l=0.6u", "X1 n2 in_b VSS VSS sg13_hv_nmos w=4u l=0.6u",
+                    "X2 Y n1 VSS VSS sg13_hv_nmos w=1u l=0.6u"],
+}
+
+
+def test_every_cell_gets_the_same_runs_with_its_pull_downs_weakened(tmp_path, monkeypatch):
+    monkeypatch.setattr(levelup, "EXTRACTED", tmp_path)
+    (tmp_path / "anp_up12dd_x1.spice").write_text(UP12DD_TEXT)
+    (tmp_path / "anp_up12_x1.spice").write_text(UP12_TEXT)
+    assert levelup.CELLS == ("anp_up12dd_x1", "anp_up12_x1")
+    for cell in levelup.CELLS:
+        jobs = levelup.our_jobs(cell, tmp_path / "runs")
+        assert [job.kind for job in jobs] == ["edge", "low", "high",
+                                              *(f"margin_{point.name}" for point in levelup.MARGIN_POINTS)]
+        assert {job.cell for job in jobs} == {cell}
+        assert len({job.folder for job in jobs}) == len(jobs)
+        for job, point in zip(jobs[3:], levelup.MARGIN_POINTS):
+            assert job.folder == tmp_path / "runs" / cell / f"margin_{point.name}"
+            lines = job.deck.splitlines()
+            assert all(line in lines for line in WEAKENED[cell])
+            assert f".temp {point.temp:g}" in lines
+            assert f".lib cornerMOShv.lib mos_{point.process}" in lines
+            assert f".lib cornerRES.lib res_{point.res}" in lines
+            assert any(re.fullmatch(rf"v_vddio \S+ 0 {point.vddio:g}", line) for line in lines)
+            assert any(re.fullmatch(rf"v_vdd \S+ 0 {point.vdd:g}", line) for line in lines)
+
+
+def test_missing_netlist_of_a_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(levelup, "EXTRACTED", tmp_path)
+    (tmp_path / "anp_up12_x1.spice").write_text(UP12_TEXT)
+    with pytest.raises(BenchError, match="no netlist"):
+        levelup.our_jobs("anp_up12dd_x1", tmp_path / "runs")
+
+
+def test_bench_stops_on_a_missing_netlist_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(levelup, "EXTRACTED", tmp_path / "empty")
+    assert levelup.main(["--runs", str(tmp_path / "runs")]) == 1
+    assert "error: " in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_unparsed_static_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(levelup.leveldown, "simulate", lambda folder, deck: "i(vvddio) = 1e-12\n")
+    job = levelup.Job("anp_up12dd_x1", "low", tmp_path / "static_low", "")
+    with pytest.raises(BenchError, match="i\\(vvdd\\) 0 times"):
+        levelup.run_all([job])
+
+
 # through ngspice
 
 SWITCHES = """.subckt ideal A Y VDDIO VDD VSS
@@ -246,3 +441,10 @@ def test_ideal_switches_draw_c_v_squared_from_vddio(tmp_path):
     assert found["energy_rise_vddio"] == pytest.approx(levelup.LOAD * 3.3 ** 2, rel=0.03, abs=0)
     assert abs(found["energy_fall_vddio"]) < 1e-17
     assert abs(found["energy_rise_vdd"]) < 1e-17
+
+
+@pytest.mark.ngspice
+def test_failed_run_fails_the_bench(tmp_path):
+    deck = "* broken\nxdut a y nothing\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="ngspice failed"):
+        levelup.run_all([levelup.Job("anp_up12dd_x1", "edge", tmp_path / "edge", deck)])

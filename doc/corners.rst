@@ -8,8 +8,8 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: 728b040
-:Date: 2026-12-20
+:Commit: e35a753
+:Date: 2026-12-21
 :Verdict: OPEN
 
 Checks
@@ -18,19 +18,19 @@ Checks
 ========  ======  ============
 check     status  items passed
 ========  ======  ============
-lock      n/a     no items
-drc       pass    4 of 4
+lock      pass    1 of 1
+drc       pass    5 of 5
 abutment  n/a     no items
-lvs       pass    8 of 8
-pex       pass    4 of 4
-lef       pass    12 of 12
-original  pass    4 of 4
+lvs       pass    10 of 10
+pex       pass    5 of 5
+lef       pass    15 of 15
+original  pass    5 of 5
 routed    n/a     no items
-logic     pass    149 of 149
-liberty   pass    52 of 52
-arcs      pass    72 of 72
-spec      open    27 of 63
-rebuilt   pass    10 of 10
+logic     pass    186 of 186
+liberty   pass    63 of 63
+arcs      pass    90 of 90
+spec      open    38 of 63
+rebuilt   pass    11 of 11
 goals     n/a     no items
 faults    n/a     no items
 ========  ======  ============
@@ -134,45 +134,45 @@ unit.
 anp_up12_x1
 -----------
 
-================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ========  =========
-corner            process  temp (C)  VDD (V)  VDDIO (V)  margin_rise  margin_fall  static_vddio  static_vdd   stress_lv  stress_hv  vddoff_vddio  vddoff_y  vddoff_hv
-================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ========  =========
-typical           tt       27        1.20     3.30       0.705        1.312        3.55677e-07   7.99507e-05  none       none       none          none      none
-slow              ss       125       1.08     3.00       1.4564       2.3129       5.63884e-05   0.000764543  none       none       none          none      none
-tt_m40            tt       -40       1.20     3.30       0.5689       1.0547       3.29348e-08   2.02658e-05  none       none       none          none      none
-tt_125            tt       125       1.20     3.30       0.867        1.7096       0.000140566   0.00490939   none       none       none          none      none
-ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.0625       1.5054       1.28948e-08   4.33597e-06  none       none       none          none      none
-ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.2832       1.4961       1.67587e-08   4.33597e-06  none       none       none          none      none
-ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.5608       1.2399       1.28932e-08   8.90622e-06  none       none       none          none      none
-ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.5633       1.0888       1.67602e-08   8.90622e-06  none       none       none          none      none
-ss_125_1v08_3v60  ss       125       1.08     3.60       1.7727       2.2499       6.30533e-05   0.000764543  none       none       none          none      none
-ss_125_1v32_3v00  ss       125       1.32     3.00       0.8228       1.9964       5.63884e-05   0.000926467  none       none       none          none      none
-ss_125_1v32_3v60  ss       125       1.32     3.60       0.8452       1.7345       6.30533e-05   0.000926467  none       none       none          none      none
-ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.6093       1.06         3.63479e-07   4.72012e-05  none       none       none          none      none
-ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.6992       0.984        1.31911e-06   4.72012e-05  none       none       none          none      none
-ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.401        0.9494       3.63465e-07   9.06519e-05  none       none       none          none      none
-ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.3937       0.8255       1.31911e-06   9.06519e-05  none       none       none          none      none
-ff_125_1v08_3v00  ff       125       1.08     3.00       0.9175       1.7303       0.000357597   0.0229946    none       none       none          none      none
-ff_125_1v08_3v60  ff       125       1.08     3.60       1.0669       1.5899       0.000403508   0.0229946    none       none       none          none      none
-ff_125_1v32_3v00  ff       125       1.32     3.00       0.6041       1.5792       0.000357597   0.0272918    none       none       none          none      none
-ff_125_1v32_3v60  ff       125       1.32     3.60       0.6081       1.3593       0.000403508   0.0272918    none       none       none          none      none
-sf_m40_1v08_3v00  sf       -40       1.08     3.00       0.9437       1.2936       6.26158e-08   2.39936e-05  none       none       none          none      none
-sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.192        1.3322       2.70235e-07   2.39936e-05  none       none       none          none      none
-sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.4737       1.0616       6.26239e-08   4.81679e-05  none       none       none          none      none
-sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.4846       0.9315       2.7022e-07    4.81679e-05  none       none       none          none      none
-sf_125_1v08_3v00  sf       125       1.08     3.00       1.308        2.0367       0.000162095   0.0102335    none       none       none          none      none
-sf_125_1v08_3v60  sf       125       1.08     3.60       1.6453       2.0366       0.000179339   0.0102335    none       none       none          none      none
-sf_125_1v32_3v00  sf       125       1.32     3.00       0.713        1.7482       0.000162095   0.0121914    none       none       none          none      none
-sf_125_1v32_3v60  sf       125       1.32     3.60       0.7473       1.5194       0.000179339   0.0121914    none       none       none          none      none
-fs_m40_1v08_3v00  fs       -40       1.08     3.00       0.6995       1.2343       1.29695e-08   9.4462e-06   none       none       none          none      none
-fs_m40_1v08_3v60  fs       -40       1.08     3.60       0.7831       1.1357       1.87979e-08   9.4462e-06   none       none       none          none      none
-fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.4742       1.1006       1.29611e-08   1.81645e-05  none       none       none          none      none
-fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.46         0.9555       1.8792e-08    1.81645e-05  none       none       none          none      none
-fs_125_1v08_3v00  fs       125       1.08     3.00       1.0353       1.967        0.000138777   0.00306625   none       none       none          none      none
-fs_125_1v08_3v60  fs       125       1.08     3.60       1.1812       1.7923       0.000159136   0.00306625   none       none       none          none      none
-fs_125_1v32_3v00  fs       125       1.32     3.00       0.6981       1.7934       0.000138777   0.00352872   none       none       none          none      none
-fs_125_1v32_3v60  fs       125       1.32     3.60       0.6928       1.5409       0.000159136   0.00352872   none       none       none          none      none
-================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ========  =========
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
+corner            process  temp (C)  VDD (V)  VDDIO (V)  margin_rise  margin_fall  static_vddio  static_vdd   stress_lv  stress_hv  vddoff_vddio  vddoff_y     vddoff_hv
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
+typical           tt       27        1.20     3.30       0.705        1.312        3.55677e-07   7.99507e-05  none       none       3.4604e-07    1.28168e-10  0.113
+slow              ss       125       1.08     3.00       1.4564       2.3129       5.63884e-05   0.000764543  none       none       5.63439e-05   3.5176e-08   0.065
+tt_m40            tt       -40       1.20     3.30       0.5689       1.0547       3.29348e-08   2.02658e-05  none       none       2.98172e-08   9.00325e-12  0.147
+tt_125            tt       125       1.20     3.30       0.867        1.7096       0.000140566   0.00490939   none       none       0.000140503   6.32182e-08  0.062
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.0625       1.5054       1.28948e-08   4.33597e-06  none       none       1.14913e-08   2.99997e-12  0.134
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.2832       1.4961       1.67587e-08   4.33597e-06  none       none       1.44972e-08   3.33338e-12  0.134
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.5608       1.2399       1.28932e-08   8.90622e-06  none       none       1.1482e-08    2.99997e-12  0.135
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.5633       1.0888       1.67602e-08   8.90622e-06  none       none       1.4468e-08    3.33338e-12  0.136
+ss_125_1v08_3v60  ss       125       1.08     3.60       1.7727       2.2499       6.30533e-05   0.000764543  none       none       6.29882e-05   2.85253e-08  0.065
+ss_125_1v32_3v00  ss       125       1.32     3.00       0.8228       1.9964       5.63884e-05   0.000926467  none       none       5.63439e-05   3.5176e-08   0.068
+ss_125_1v32_3v60  ss       125       1.32     3.60       0.8452       1.7345       6.30533e-05   0.000926467  none       none       6.29882e-05   2.85253e-08  0.068
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.6093       1.06         3.63479e-07   4.72012e-05  none       none       3.3387e-07    1.45474e-10  0.142
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.6992       0.984        1.31911e-06   4.72012e-05  none       none       1.16402e-06   4.14787e-10  0.14
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.401        0.9494       3.63465e-07   9.06519e-05  none       none       3.33887e-07   1.45474e-10  0.143
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.3937       0.8255       1.31911e-06   9.06519e-05  none       none       1.16407e-06   4.14788e-10  0.141
+ff_125_1v08_3v00  ff       125       1.08     3.00       0.9175       1.7303       0.000357597   0.0229946    none       none       0.000357502   1.67183e-07  0.052
+ff_125_1v08_3v60  ff       125       1.08     3.60       1.0669       1.5899       0.000403508   0.0229946    none       none       0.000403356   1.34934e-07  0.052
+ff_125_1v32_3v00  ff       125       1.32     3.00       0.6041       1.5792       0.000357597   0.0272918    none       none       0.000357502   1.67183e-07  0.055
+ff_125_1v32_3v60  ff       125       1.32     3.60       0.6081       1.3593       0.000403508   0.0272918    none       none       0.000403356   1.34934e-07  0.055
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       0.9437       1.2936       6.26158e-08   2.39936e-05  none       none       5.93208e-08   2.47002e-11  0.165
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.192        1.3322       2.70235e-07   2.39936e-05  none       none       2.52451e-07   9.31741e-11  0.163
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.4737       1.0616       6.26239e-08   4.81679e-05  none       none       5.93203e-08   2.47006e-11  0.166
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.4846       0.9315       2.7022e-07    4.81679e-05  none       none       2.52492e-07   9.31746e-11  0.164
+sf_125_1v08_3v00  sf       125       1.08     3.00       1.308        2.0367       0.000162095   0.0102335    none       none       43.5845       0.119686     0.074
+sf_125_1v08_3v60  sf       125       1.08     3.60       1.6453       2.0366       0.000179339   0.0102335    none       none       62.9419       0.0998892    0.074
+sf_125_1v32_3v00  sf       125       1.32     3.00       0.713        1.7482       0.000162095   0.0121914    none       none       43.5845       0.119686     0.076
+sf_125_1v32_3v60  sf       125       1.32     3.60       0.7473       1.5194       0.000179339   0.0121914    none       none       62.9419       0.0998891    0.076
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       0.6995       1.2343       1.29695e-08   9.4462e-06   none       none       1.03507e-08   2.00003e-12  0.114
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       0.7831       1.1357       1.87979e-08   9.4462e-06   none       none       1.57575e-08   2.65723e-12  0.114
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.4742       1.1006       1.29611e-08   1.81645e-05  none       none       1.03316e-08   2.00003e-12  0.115
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.46         0.9555       1.8792e-08    1.81645e-05  none       none       1.57593e-08   2.65734e-12  0.114
+fs_125_1v08_3v00  fs       125       1.08     3.00       1.0353       1.967        0.000138777   0.00306625   none       none       0.000138767   4.53644e-08  0.045
+fs_125_1v08_3v60  fs       125       1.08     3.60       1.1812       1.7923       0.000159136   0.00306625   none       none       0.000159122   3.66271e-08  0.045
+fs_125_1v32_3v00  fs       125       1.32     3.00       0.6981       1.7934       0.000138777   0.00352872   none       none       0.000138767   4.53644e-08  0.046
+fs_125_1v32_3v60  fs       125       1.32     3.60       0.6928       1.5409       0.000159136   0.00352872   none       none       0.000159122   3.66271e-08  0.046
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
 
 The columns after VDDIO are the rows ``up12_*``, with the values that sign-off
 printed in ``spec/values.csv``. Values are in uA, except ``margin_rise`` and
@@ -267,6 +267,142 @@ fs_125_1v32_3v00  fs       1.1357                       1.7923
 fs_125_1v32_3v60  fs       1.1357                       1.7923
 ================  =======  ===========================  ===========================
 
+anp_up12dd_x1
+-------------
+
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
+corner            process  temp (C)  VDD (V)  VDDIO (V)  margin_rise  margin_fall  static_vddio  static_vdd   stress_lv  stress_hv  vddoff_vddio  vddoff_y     vddoff_hv
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
+typical           tt       27        1.20     3.30       0.9546       1.4519       3.60473e-07   0.000262477  1.20038    0.0        3.72514e-07   1.28003e-10  0.0
+slow              ss       125       1.08     3.00       1.7688       2.5302       5.64637e-05   0.00169338   1.08051    0.0        5.87245e-05   3.5176e-08   0.0
+tt_m40            tt       -40       1.20     3.30       0.8105       1.1834       3.53658e-08   6.35792e-05  1.20042    0.0        3.64571e-08   8.91967e-12  0.0
+tt_125            tt       125       1.20     3.30       1.1405       1.881        0.000140649   0.0110684    1.20037    0.0        0.000148094   6.32183e-08  0.0
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.3675       1.7144       1.51852e-08   1.15532e-05  1.08125    0.0        1.65574e-08   3.6667e-12   0.0
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.5356       1.7572       2.02887e-08   1.15526e-05  1.08125    0.0        2.16206e-08   4.16667e-12  0.0
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.799        1.385        1.49518e-08   2.79267e-05  1.32067    0.0        1.65583e-08   3.6667e-12   0.0
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.8145       1.2194       2.00376e-08   2.79261e-05  1.32058    0.0        2.16156e-08   4.16667e-12  0.0
+ss_125_1v08_3v60  ss       125       1.08     3.60       1.9468       2.4531       6.31666e-05   0.00169338   1.08051    0.0        6.58609e-05   2.85253e-08  0.0
+ss_125_1v32_3v00  ss       125       1.32     3.00       1.1201       2.2012       5.64634e-05   0.00207636   1.32042    0.0        5.87245e-05   3.5176e-08   0.0
+ss_125_1v32_3v60  ss       125       1.32     3.60       1.148        1.9139       6.31663e-05   0.00207636   1.32041    0.0        6.58609e-05   2.85253e-08  0.0
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.8362       1.1846       3.65501e-07   0.000173931  1.08034    0.0        3.66615e-07   1.45056e-10  0.0
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.8991       1.1384       1.32181e-06   0.00017393   1.08037    0.0        1.32297e-06   4.1411e-10   0.0
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.5597       1.0705       3.65255e-07   0.00037185   1.32029    0.0        3.66608e-07   1.45056e-10  0.0
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.5605       0.927        1.32158e-06   0.00037185   1.32028    0.0        1.32295e-06   4.1411e-10   0.0
+ff_125_1v08_3v00  ff       125       1.08     3.00       1.1642       1.8966       0.000357743   0.0493366    1.08032    0.0        0.000379225   1.67184e-07  0.0
+ff_125_1v08_3v60  ff       125       1.08     3.60       1.2478       1.763        0.00040369    0.0493366    1.08032    0.0        0.000429423   1.34935e-07  0.0
+ff_125_1v32_3v00  ff       125       1.32     3.00       0.8062       1.7604       0.000357741   0.0588428    1.32031    0.0        0.000379225   1.67184e-07  0.0
+ff_125_1v32_3v60  ff       125       1.32     3.60       0.8145       1.5089       0.000403688   0.0588428    1.32031    0.0        0.000429423   1.34935e-07  0.0
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       1.1179       1.4412       6.47382e-08   6.61435e-05  1.08055    0.0        6.57694e-08   2.45565e-11  0.0
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.2443       1.4461       2.73524e-07   6.61429e-05  1.08055    0.0        2.74453e-07   9.28497e-11  0.0
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.6667       1.1999       6.44902e-08   0.000133237  1.32033    0.0        6.57684e-08   2.45565e-11  0.0
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.6791       1.0535       2.73287e-07   0.000133237  1.32033    0.0        2.74476e-07   9.28497e-11  0.0
+sf_125_1v08_3v00  sf       125       1.08     3.00       1.5002       2.2225       0.000162172   0.0198824    1.08039    0.0        0.000166105   1.15686e-07  0.0
+sf_125_1v08_3v60  sf       125       1.08     3.60       1.6473       2.1352       0.00017945    0.0198824    1.08039    0.0        0.000184145   9.38161e-08  0.0
+sf_125_1v32_3v00  sf       125       1.32     3.00       0.9545       1.9483       0.000162171   0.0238493    1.32036    0.0        0.000166105   1.15686e-07  0.0
+sf_125_1v32_3v60  sf       125       1.32     3.60       0.9799       1.6917       0.000179449   0.0238493    1.32035    0.0        0.000184145   9.38161e-08  0.0
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       1.0169       1.3919       1.49923e-08   3.75536e-05  1.08055    0.0        1.61261e-08   2.99997e-12  0.0
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       1.0991       1.3646       2.15471e-08   3.75531e-05  1.08055    0.0        2.27878e-08   3.05558e-12  0.0
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.6687       1.2246       1.4746e-08    0.000105     1.32038    0.0        1.61603e-08   2.99997e-12  0.0
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.6689       1.0619       2.13178e-08   0.000104999  1.32038    0.0        2.27737e-08   3.05558e-12  0.0
+fs_125_1v08_3v00  fs       125       1.08     3.00       1.3682       2.1423       0.000138841   0.00657992   1.0804     0.0        0.000150929   4.53645e-08  0.0
+fs_125_1v08_3v60  fs       125       1.08     3.60       1.4678       2.0087       0.000159225   0.00657992   1.0804     0.0        0.000173676   3.66273e-08  0.0
+fs_125_1v32_3v00  fs       125       1.32     3.00       0.9431       1.9726       0.000138841   0.0079038    1.32037    0.0        0.000150929   4.53645e-08  0.0
+fs_125_1v32_3v60  fs       125       1.32     3.60       0.95         1.6912       0.000159224   0.0079038    1.32037    0.0        0.000173676   3.66273e-08  0.0
+================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
+
+The columns after VDDIO are the rows ``up12dd_*``, with the values that
+sign-off printed in ``spec/values.csv``. Values are in uA, except
+``margin_rise`` and ``margin_fall`` in ns, ``stress_lv``, ``stress_hv`` and
+``vddoff_hv`` in V and ``vddoff_y``, which has no unit.
+
+``up12dd_contention_rise`` is run at the points of its ``at`` key, which
+replace the corner's own temperature and supplies, one column a point, with
+values in ns:
+
+================  =======  ===========================  ===========================
+corner            process  temp=-40 vdd=1.08 vddio=3.6  temp=125 vdd=1.08 vddio=3.6
+================  =======  ===========================  ===========================
+typical           tt       1.1603                       1.5464
+slow              ss       1.5356                       1.9468
+tt_m40            tt       1.1603                       1.5464
+tt_125            tt       1.1603                       1.5464
+ss_m40_1v08_3v00  ss       1.5356                       1.9468
+ss_m40_1v08_3v60  ss       1.5356                       1.9468
+ss_m40_1v32_3v00  ss       1.5356                       1.9468
+ss_m40_1v32_3v60  ss       1.5356                       1.9468
+ss_125_1v08_3v60  ss       1.5356                       1.9468
+ss_125_1v32_3v00  ss       1.5356                       1.9468
+ss_125_1v32_3v60  ss       1.5356                       1.9468
+ff_m40_1v08_3v00  ff       0.8991                       1.2478
+ff_m40_1v08_3v60  ff       0.8991                       1.2478
+ff_m40_1v32_3v00  ff       0.8991                       1.2478
+ff_m40_1v32_3v60  ff       0.8991                       1.2478
+ff_125_1v08_3v00  ff       0.8991                       1.2478
+ff_125_1v08_3v60  ff       0.8991                       1.2478
+ff_125_1v32_3v00  ff       0.8991                       1.2478
+ff_125_1v32_3v60  ff       0.8991                       1.2478
+sf_m40_1v08_3v00  sf       1.2443                       1.6473
+sf_m40_1v08_3v60  sf       1.2443                       1.6473
+sf_m40_1v32_3v00  sf       1.2443                       1.6473
+sf_m40_1v32_3v60  sf       1.2443                       1.6473
+sf_125_1v08_3v00  sf       1.2443                       1.6473
+sf_125_1v08_3v60  sf       1.2443                       1.6473
+sf_125_1v32_3v00  sf       1.2443                       1.6473
+sf_125_1v32_3v60  sf       1.2443                       1.6473
+fs_m40_1v08_3v00  fs       1.0991                       1.4678
+fs_m40_1v08_3v60  fs       1.0991                       1.4678
+fs_m40_1v32_3v00  fs       1.0991                       1.4678
+fs_m40_1v32_3v60  fs       1.0991                       1.4678
+fs_125_1v08_3v00  fs       1.0991                       1.4678
+fs_125_1v08_3v60  fs       1.0991                       1.4678
+fs_125_1v32_3v00  fs       1.0991                       1.4678
+fs_125_1v32_3v60  fs       1.0991                       1.4678
+================  =======  ===========================  ===========================
+
+``up12dd_contention_fall`` is run at the points of its ``at`` key, which
+replace the corner's own temperature and supplies, one column a point, with
+values in ns:
+
+================  =======  ===========================  ===========================
+corner            process  temp=-40 vdd=1.08 vddio=3.6  temp=125 vdd=1.08 vddio=3.6
+================  =======  ===========================  ===========================
+typical           tt       1.3938                       2.0606
+slow              ss       1.7572                       2.4531
+tt_m40            tt       1.3938                       2.0606
+tt_125            tt       1.3938                       2.0606
+ss_m40_1v08_3v00  ss       1.7572                       2.4531
+ss_m40_1v08_3v60  ss       1.7572                       2.4531
+ss_m40_1v32_3v00  ss       1.7572                       2.4531
+ss_m40_1v32_3v60  ss       1.7572                       2.4531
+ss_125_1v08_3v60  ss       1.7572                       2.4531
+ss_125_1v32_3v00  ss       1.7572                       2.4531
+ss_125_1v32_3v60  ss       1.7572                       2.4531
+ff_m40_1v08_3v00  ff       1.1384                       1.763
+ff_m40_1v08_3v60  ff       1.1384                       1.763
+ff_m40_1v32_3v00  ff       1.1384                       1.763
+ff_m40_1v32_3v60  ff       1.1384                       1.763
+ff_125_1v08_3v00  ff       1.1384                       1.763
+ff_125_1v08_3v60  ff       1.1384                       1.763
+ff_125_1v32_3v00  ff       1.1384                       1.763
+ff_125_1v32_3v60  ff       1.1384                       1.763
+sf_m40_1v08_3v00  sf       1.4461                       2.1352
+sf_m40_1v08_3v60  sf       1.4461                       2.1352
+sf_m40_1v32_3v00  sf       1.4461                       2.1352
+sf_m40_1v32_3v60  sf       1.4461                       2.1352
+sf_125_1v08_3v00  sf       1.4461                       2.1352
+sf_125_1v08_3v60  sf       1.4461                       2.1352
+sf_125_1v32_3v00  sf       1.4461                       2.1352
+sf_125_1v32_3v60  sf       1.4461                       2.1352
+fs_m40_1v08_3v00  fs       1.3646                       2.0087
+fs_m40_1v08_3v60  fs       1.3646                       2.0087
+fs_m40_1v32_3v00  fs       1.3646                       2.0087
+fs_m40_1v32_3v60  fs       1.3646                       2.0087
+fs_125_1v08_3v00  fs       1.3646                       2.0087
+fs_125_1v08_3v60  fs       1.3646                       2.0087
+fs_125_1v32_3v00  fs       1.3646                       2.0087
+fs_125_1v32_3v60  fs       1.3646                       2.0087
+================  =======  ===========================  ===========================
+
 anp_keeper33
 ------------
 
@@ -318,11 +454,6 @@ Cells without values
 
 No row of these cells has a value at any corner of the run.
 
-- anp_up12dd_x1: ``up12dd_margin_rise``, ``up12dd_margin_fall``,
-  ``up12dd_contention_rise``, ``up12dd_contention_fall``,
-  ``up12dd_static_vddio``, ``up12dd_static_vdd``, ``up12dd_stress_lv``,
-  ``up12dd_stress_hv``, ``up12dd_vddoff_vddio``, ``up12dd_vddoff_y``,
-  ``up12dd_vddoff_hv``
 - anp_iso12_x1: ``iso12_clamp_y``, ``iso12_clamp_vdd``
 - anp_pullup33: ``pullup33_resistance``
 - anp_pulldown33: ``pulldown33_resistance``
@@ -340,20 +471,9 @@ Misses
 
 - ``spec`` ``up12_stress_lv``, error: 11 of 35 runs gave no value: at tt_m40, the command of bench up12_stress exited with 1: anpitch: error: the hold at 0.72 V has not settled by 2800 us; see build/signoff/slices_pvt/spec/up12_stress/tt_m40/command.log (open in ``signoff/pending``: No figure at the 11 corners at -40 C where the stress bench fails because n2 has not settled (see up12_stress_hv). At the other 24 corners lv_max_v is VDD, at most 1.32 V.)
 - ``spec`` ``up12_stress_hv``, error: 11 of 35 runs gave no value: at tt_m40, the command of bench up12_stress exited with 1: anpitch: error: the hold at 0.72 V has not settled by 2800 us; see build/signoff/slices_pvt/spec/up12_stress/tt_m40/command.log (open in ``signoff/pending``: Missed at 13 of the 17 corners at -40 C. Between the fall of in_b and the flip of the latch, n2 is driven by neither XMN3 nor XMP3, the falling in_b couples it below ground, and leakage at -40 C does not bring it back within a hold. At ss, VDD 1.08 V the bench prints 0.215 V (VDDIO 3.0 V) and 0.216 V (3.6 V), with n2 at -0.22 V; at 11 corners n2 is still moving at the end of the 0.4 ms hold and the bench fails without a figure. Only ff and fs at VDD 1.32 V pass.)
-- ``spec`` ``up12_vddoff_vddio``, fail: there is no [[bench]] named up12_vddoff yet (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
-- ``spec`` ``up12_vddoff_y``, fail: there is no [[bench]] named up12_vddoff yet (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
-- ``spec`` ``up12_vddoff_hv``, fail: there is no [[bench]] named up12_vddoff yet (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
-- ``spec`` ``up12dd_margin_rise``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_margin_fall``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_contention_rise``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_contention_fall``, fail: there is no [[bench]] named up12dd_margin yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_static_vddio``, fail: there is no [[bench]] named up12dd_static yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_static_vdd``, fail: there is no [[bench]] named up12dd_static yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_stress_lv``, fail: there is no [[bench]] named up12dd_stress yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_stress_hv``, fail: there is no [[bench]] named up12dd_stress yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``up12dd_vddoff_vddio``, fail: there is no [[bench]] named up12dd_vddoff yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``up12dd_vddoff_y``, fail: there is no [[bench]] named up12dd_vddoff yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``up12dd_vddoff_hv``, fail: there is no [[bench]] named up12dd_vddoff yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
+- ``spec`` ``up12_vddoff_vddio``, fail: 62.9419 uA (at most 1) at sf_125_1v08_3v60; 35 values from 1.0332e-08 to 62.942, 4 outside (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
+- ``spec`` ``up12_vddoff_y``, fail: 0.119686 (at most 0.1) at sf_125_1v08_3v00; 35 values from 2e-12 to 0.11969, 2 outside (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
+- ``spec`` ``up12_vddoff_hv``, fail: 0.166 V (at most 0) at sf_m40_1v32_3v00; 35 values from 0.045 to 0.166, 35 outside (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
 - ``spec`` ``iso12_clamp_y``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``iso12_clamp_vdd``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``pullup33_resistance``, fail: there is no [[bench]] named pullup33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
@@ -376,6 +496,3 @@ Misses
 - ``spec`` ``instack_stress_hv``, fail: there is no [[bench]] named instack_stress yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``up12_stress_lv`` has no value at any corner.
 - ``up12_stress_hv`` has no value at any corner.
-- ``up12_vddoff_vddio`` has no value at any corner.
-- ``up12_vddoff_y`` has no value at any corner.
-- ``up12_vddoff_hv`` has no value at any corner.

@@ -212,8 +212,9 @@ liberty and arcs checks pass on the cell at both CI corners in the run above.
 Corners
 -------
 
-``make corners`` at d5f3b40 ran every row of the cell at the 35 corners of
-``signoff/slices_pvt.toml`` (``doc/corners.rst``).
+``make corners`` at e35a753 ran every row of the cell at the 35 corners of
+``signoff/slices_pvt.toml`` (``doc/corners.rst``). The rows it shares with the
+run at d5f3b40 gave the same figures.
 
 ==============================  ==========================================
 Row                             Worst value
@@ -224,11 +225,14 @@ up12_contention_rise            1.77 ns (ss, 125 C)
 up12_contention_fall            2.25 ns (ss, 125 C)
 up12_static_vddio               0.40 nA (ff, 125 C, VDDIO 3.6 V)
 up12_static_vdd                 27 nA (ff, 125 C, VDD 1.32 V)
+up12_vddoff_vddio               62.9 uA (sf, 125 C, VDDIO 3.6 V), misses
+up12_vddoff_y                   0.120 (sf, 125 C, VDDIO 3.0 V), misses
+up12_vddoff_hv                  0.166 V (sf, -40 C), misses
 logic                           passed at every corner
 ==============================  ==========================================
 
-Every margin, contention and static row passes at every corner. The stress
-rows do not. At -40 C, the falling edge of in_b turns XMN3 off while the
+Every margin, contention and static row passes at every corner. The VDD-off
+rows do not (see VDD off), and nor do the stress rows. At -40 C, the falling edge of in_b turns XMN3 off while the
 latch still holds n1 high, so XMP3 is off too and n2 is driven by neither.
 The gate-drain capacitance of XMN3 couples the edge of in_b into n2, which
 falls to about -0.2 V, and at -40 C the leakage that would bring it back takes
@@ -248,6 +252,89 @@ that was not kept) moved in_b through half of VDD at A = 0.55 V (ss), 0.56 V (tt
 The input inverter would have to switch above the flip point of the latch at
 every corner, which is out of reach at VDD 1.08 V.
 
+A second lv inverter was then tried as the smallest change that keeps the cell
+a cross-coupled converter without assist devices. XMP5 and XMN5 (2/0.13 and
+1/0.13 um, as the first inverter) make in from in_b, and XMN2 takes in at its
+gate, so both pull-downs get full-swing complementary gates. It was drawn,
+extracted and run through ``make corners`` in a scratch clone of e3a18c1 with
+the CDL, the recipe and ``tests/faults/up12_swap.patch`` changed, and the
+change was not committed, because it does not close the miss:
+
+======================================  ==========================  ==========================
+Row, worst of the 35 corners            drawn cell (d5f3b40)        with the second inverter
+======================================  ==========================  ==========================
+up12_stress_hv                          0.216 V, 13 corners miss    0.082 V (ss, -40 C, 1.08 /
+                                        and 11 fail unsettled       3.6 V), 2 corners miss
+up12_stress_lv                          fails unsettled at 11       1.321 V, passes
+up12_margin_rise                        1.77 ns                     2.03 ns
+up12_margin_fall                        2.31 ns                     2.39 ns
+up12_static_vdd                         27 nA                       35 nA
+======================================  ==========================  ==========================
+
+With the second inverter n2 is driven at every step, but the undriven node
+moves to n1 on the falling edge. With A falling through 0.54 V at ss, -40 C,
+VDD 1.08 V, in_b is at 0.68 V, in is at 0, so XMN2 is off, and n2 is still at
+3.58 V, so XMP2 is off too. The falling in couples n1 to -0.08 V. The device
+stress bench steps A in tenths of VDD, and a sweep of the same bench in 5 mV
+steps (a script that was not kept, on the extracted netlist of the scratch
+clone) found n1 below ground at 15 corners, every -40 C corner except ff at
+VDD 1.32 V, and 15 mV below ground even at the typical corner. Four sizings
+were swept the same way on edited copies of that netlist:
+
+=====================================  ==================  ==================  ======================
+Sizing                                 5 mV steps, ss,     5 mV steps, tt,     tenths of VDD, worst
+                                       -40 C, 1.08/3.6 V   -40 C, 1.08/3.6 V   of 35 corners
+=====================================  ==================  ==================  ======================
+second inverter at 4.0 and 0.5 um      98 mV               51 mV               77 mV, 2 miss
+second inverter at 6.0 and 0.3/0.5     66 mV               52 mV               78 mV, 2 miss
+pull-downs doubled                     120 mV              130 mV              121 mV, 2 miss
+skewed inverter, pull-downs doubled    90 mV               0                   117 mV, 2 miss
+=====================================  ==================  ==================  ======================
+
+At ss, -40 C and VDD 1.08 V, XMN2 lets go when in_b reaches the threshold of
+the second inverter, about 0.55 to 0.6 V, while XMN3 overcomes the fully on
+XMP3 only at 0.8 to 0.89 V. The window is the mirror of the first one, and
+closing it would need an inverter that switches at about 0.85 V of 1.08 V. The
+cell therefore stays as drawn, and both stress rows of the corner run stand
+in ``signoff/pending``. anp_up12dd_x1 closes the window with hv devices that
+the latch gates and that join each latch node to the low input
+(``doc/anp_up12dd_x1.rst``), which are assist devices and therefore not part
+of this cell.
+
+VDD off
+-------
+
+The bench ``up12_vddoff`` (``python3 -m anpitch vddoff --signoff
+anp_up12_x1``, ``doc/anp_up12dd_x1.rst`` gives its definition) lowers VDD to 0
+in 1 us with A following it from each held state and reads the cell 20 ms
+later. ``signoff run signoff/slices.toml`` at e35a753 gave:
+
+=====================================  =============  =============  ==========
+Figure                                 typical        slow           Limit
+=====================================  =============  =============  ==========
+VDDIO current                          0.35 pA        56 pA          1 uA
+Y from its nearer rail, over VDDIO     1.3e-10        3.5e-8         0.1
+hv_over_v                              0.113 V        0.065 V        0
+=====================================  =============  =============  ==========
+
+The latch keeps its state, but the hv row misses at both corners. With A held
+low, in_b falls with VDD, XMN3 turns off, and the rest of the fall of in_b
+couples n2 to -0.114 V about 16 us after VDD reached 0, while n1 stays at
+VDDIO, so XMP3 sees VDDIO and 0.114 V. With A held high, A falls with VDD, XMN1
+turns off and in_b is coupled to -0.083 V against n2 at VDDIO across XMN3. A
+slower fall of VDD makes the dips smaller but does not remove them. The row
+stands in ``signoff/pending`` with these figures.
+
+``make corners`` at e35a753 (``doc/corners.rst``) found ``up12_vddoff_hv``
+between 0.045 and 0.166 V at all 35 corners, worst at sf, -40 C, VDD 1.32 V,
+VDDIO 3.0 V. At the four sf, 125 C corners the high state also loses its
+level: with XMN2 off, leakage lifts n1 until the output inverter conducts, and
+the cell draws 43.6 uA (VDDIO 3.0 V) and 62.9 uA (3.6 V) from VDDIO, with Y
+0.120 and 0.0999 of VDDIO from its rail. Both rows miss there and stand in
+``signoff/pending``. Every other corner draws at most 0.40 nA. anp_up12dd_x1
+holds n1 through XMN6 in the same state and passes all three rows at every
+corner.
+
 Against the kit
 ---------------
 
@@ -259,6 +346,9 @@ a linear edge of 50 ps from 10 to 90 % in both. It was printed by
 ``python3 benches/levelup_compare.py`` at commit fa80163, on the extracted
 anp_up12_x1 of that commit. The only uncommitted change in the tree at the
 time was an edit of ``doc/anp_down33_x1.rst``, which the bench does not read.
+The bench now runs anp_up12dd_x1 beside the two, with the margin at the
+contention points of every process, and its run at e35a753 printed the same
+figures for anp_up12_x1 and the kit cell (``doc/anp_up12dd_x1.rst``).
 
 =============================  =============================  ===========================
 Figure                         anp_up12_x1                    sg13g2_LevelUp

@@ -5,8 +5,9 @@ The stress bench finds the largest voltage across the terminals of each device
 of a slice while A steps from 0 V to its own rail and back. It runs on the
 extracted netlist, so every device of the layout is judged, fingers included.
 The code is ``anpitch/stress.py``. Sign-off runs it as the command benches
-``down33_stress`` (``python3 -m anpitch stress --signoff anp_down33_x1``) and
-``up12_stress`` (the same for anp_up12_x1) at every corner of the
+``down33_stress`` (``python3 -m anpitch stress --signoff anp_down33_x1``),
+``up12_stress`` and ``up12dd_stress`` (the same for anp_up12_x1 and
+anp_up12dd_x1) at every corner of the
 configuration, on the netlist, header and folder that it passes in
 ``SIGNOFF_NETLIST``, ``SIGNOFF_HEADER`` and ``SIGNOFF_DIR``.
 
@@ -123,15 +124,17 @@ above (``doc/anp_down33_x1.rst``).
 ``signoff run signoff/slices.toml`` at fa80163 printed the same figures for
 anp_down33_x1, and for anp_up12_x1 lv_max_v 1.20003 and 1.08003 V and
 hv_over_v 0 at the typical and slow corners. The lv devices of the
-up-converter are the input inverter on VDD, which sees no more than VDD.
+up-converter are the input inverter on VDD, which sees no more than VDD. At
+e35a753 anp_up12dd_x1 printed lv_max_v 1.20038 and 1.08051 V and hv_over_v 0.
 
 Corner runs
 -----------
 
-``make corners`` at d5f3b40 ran both benches at the 35 corners
+``make corners`` at e35a753 ran the three benches at the 35 corners
 (``doc/corners.rst``). Both stress rows of anp_down33_x1 pass at every corner,
-with lv_max_v at most 1.560 V (sf, -40 C, VDD 1.32 V, VDDIO 3.6 V). The rows
-of anp_up12_x1 miss at -40 C and stand in ``signoff/pending``:
+with lv_max_v at most 1.560 V (sf, -40 C, VDD 1.32 V, VDDIO 3.6 V), and so do
+those of anp_up12dd_x1, with lv_max_v at most 1.321 V and hv_over_v 0. The
+rows of anp_up12_x1 miss at -40 C and stand in ``signoff/pending``:
 
 ==================  ==================================================  ============================
 Row                 Miss                                                Corners

@@ -207,6 +207,43 @@ the input inverter and of XMN2 (5 um of hv gate) and the Metal2 of the chain
 track from the top edge. Sign-off's arcs check of the same Liberty passed
 every item of the three cells.
 
+Results of anp_up12dd_x1
+------------------------
+
+The figures are read from the Liberty files committed at 28667ae, which
+``make views`` wrote on the same sources. A is related to VDD and Y to VDDIO,
+as in anp_up12_x1.
+
+==================================  ==============  ==============
+Figure                              typical         slow
+==================================  ==============  ==============
+A to Y rise, 0.2 ns, 8 fF           716 ps          1285 ps
+A to Y fall, 0.2 ns, 8 fF           1191 ps         2034 ps
+A to Y rise, 4 ns, 20 fF            1454 ps         2251 ps
+A to Y fall, 4 ns, 20 fF            2193 ps         3233 ps
+Y transition rise, 0.2 ns, 8 fF     205 ps          379 ps
+Y transition fall, 0.2 ns, 8 fF     364 ps          579 ps
+A capacitance                       20.6 fF         20.3 fF
+leakage from VDDIO, A low / high    1.19 / 0.58 pW  169 / 82 pW
+leakage from VDD, A low / high      315 / 277 pW    1829 / 1822 pW
+energy rise + fall from VDDIO,      675 fJ          552 fJ
+0.2 ns, 1 fF
+energy rise + fall from VDD,        244 fJ          203 fJ
+0.2 ns, 1 fF
+==================================  ==============  ==============
+
+The falling output is the slower edge at every slew, as in anp_up12_x1. At a
+slow input the rise is faster than anp_up12_x1's (1454 against 2216 ps at
+4 ns and 20 fF), because the two inverters give XMN2 a full-swing gate instead
+of the slow edge of A itself, and the fall slower (2193 against 1485 ps),
+because in_b now also drives the second inverter and XMN8 until the latch
+flips. A sees only the first inverter and the Metal2 of the chain track, so
+its capacitance is two thirds of anp_up12_x1's. The VDD energy and leakage
+are those of the 4 um inverter PMOS and of the current that XMN6 and XMN7 take
+from the inverter outputs while they lift n1 and n2. Sign-off's logic, liberty
+and arcs checks passed on the cell at both CI corners
+(``signoff run signoff/slices.toml`` on the sources of e35a753).
+
 Results of anp_keeper33
 -----------------------
 

@@ -178,7 +178,8 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        ``tests/test_margin.py`` holds each edge under its own name in both
        orders, Y 1 % either side of settled before an edge, an output that
        stops at 89.9 %, and a second simulation at a finer time step. The
-       ``up12dd`` rows are pending with their cell.
+       ``up12dd`` rows pass at both CI corners and at the 35 corners of
+       ``make corners`` at e35a753.
    * - Case 5. Schmitt, keeper and resistor pass alone while the stack fails
      - high
      - anp_schmitt33_x1 alone must hold VIH at most 1.88 V and VIL at least
@@ -218,9 +219,8 @@ locked rows.
        VDDIO 3.6 V at -40 and 125 C.
      - The rows ``up12_margin_rise``, ``up12_margin_fall``,
        ``up12_contention_rise`` and ``up12_contention_fall`` and their
-       ``up12dd`` pairs. The rows of anp_up12_x1 pass at both CI corners
-       and at every corner of ``make corners`` (d5f3b40). Those of
-       anp_up12dd_x1 stand in ``signoff/pending`` with the cell.
+       ``up12dd`` pairs. The rows of both up-converters pass at both CI
+       corners and at every corner of ``make corners`` (e35a753).
    * - Lock L2. The low resistor corner was never loaded
      - medium
      - The protection bench prints the resistance at res_bcs, res_typ and
@@ -240,9 +240,10 @@ locked rows.
      - The rows ``down33_stress_hv``, ``up12_stress_hv``,
        ``up12dd_stress_hv`` and ``instack_stress_hv``. The device stress bench
        prints ``hv_over_v`` in ``as_printed``, and the rows of anp_down33_x1
-       and anp_up12_x1 print 0 at both CI corners. ``up12_stress_hv`` misses
-       at -40 C in ``make corners`` and is listed in ``signoff/pending``. The
-       other two rows are pending with their cells.
+       and the two up-converters print 0 at both CI corners.
+       ``up12_stress_hv`` misses at -40 C in ``make corners`` and is listed in
+       ``signoff/pending``, and ``up12dd_stress_hv`` prints 0 at all 35
+       corners (e35a753). ``instack_stress_hv`` is pending with its cell.
    * - Lock L4. Liberty paths were locked
      - low
      - The locked corners name no Liberty file, and ``signoff/slices.toml``
@@ -256,4 +257,76 @@ locked rows.
      - The benches ``down33_static`` and ``up12_static`` list their figures
        in ``as_printed``. Their rows pass with 0.44 pA and 0.44 nA
        (anp_down33_x1) and 0.36 pA and 80 pA (anp_up12_x1) at the typical
-       corner (``signoff run signoff/slices.toml`` at fa80163). The rows of anp_up12dd_x1 are pending with the cell.
+       corner (``signoff run signoff/slices.toml`` at fa80163). The bench
+       ``up12dd_static`` lists them too, and its rows pass with 0.36 pA and
+       262 pA at the typical corner (``signoff run signoff/slices.toml`` on the
+       sources of e35a753).
+
+Review of the up-converter and core-cell changes
+------------------------------------------------
+
+The change that gave anp_up12dd_x1 differential drive with the project's own
+assist devices, added the undriven-node rule and the VDD-off rows, was
+reviewed by reading the changed plan and the locked file and by schematic
+decks with trial sizes ("Design review of the first plan", section "Review of
+the up-converter and core-cell changes"). Its findings are U1 to U4 there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 37 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - U1. The undriven n2 of anp_up12_x1 is not a -40 C effect
+       alone
+     - high for the trial sizes
+     - The device stress bench holds each tenth of the input rail for 0.4 ms.
+       The smallest change that leaves no node undriven was sought for
+       anp_up12_x1, starting with a second lv inverter so that both
+       pull-downs take full-swing in and in_b.
+     - The stress rows at every corner of ``make corners``. The second
+       inverter, drawn in a scratch clone of e3a18c1 and run at the 35
+       corners, moved the undriven node to n1 on the falling edge
+       (``up12_stress_hv`` 0.082 V at ss, -40 C, two corners missing), and
+       four sizings swept in 5 mV steps did not close it, so anp_up12_x1 is
+       unchanged and both stress rows of the corner run stay in
+       ``signoff/pending`` (``doc/anp_up12_x1.rst``). anp_up12dd_x1 joins each
+       latch node to the low input through an hv NMOS that the other latch
+       node gates, and its stress rows print 0 at all 35 corners of
+       ``make corners`` at e35a753, where its node drivers are tabled in
+       ``doc/anp_up12dd_x1.rst``.
+   * - U2. With VDD off and VDDIO on, the latch is held by
+       leakage alone
+     - medium
+     - Locked VDD-off rows for both up-converters, measured 20 ms after VDD
+       falls with A following it: VDDIO current, Y at a rail and the hv
+       terminal pairs.
+     - The bench ``vddoff`` (``anpitch/vddoff.py``, ``tests/test_vddoff.py``)
+       and the rows ``up12_vddoff_*`` and ``up12dd_vddoff_*``. anp_up12dd_x1
+       passes all three at both CI corners and at the 35 corners of
+       ``make corners`` at e35a753. anp_up12_x1 misses ``up12_vddoff_hv`` at
+       every corner (0.113 V at typical), because n2 or in_b is coupled below
+       ground as VDD falls, and the current and Y rows at the sf, 125 C
+       corners, where n1 leaks up. These rows stand in ``signoff/pending``
+       with their figures.
+   * - U3. The clamp's current row fails a healthy cell on
+       sign-off's unit check
+     - medium
+     - The clamp bench lists its figures in ``as_printed``, as the static
+       benches do.
+     - Waits for anp_iso12_x1 and its bench ``iso12_clamp``, whose rows
+       ``iso12_clamp_y`` and ``iso12_clamp_vdd`` stand in ``signoff/pending``.
+       The static and VDD-off benches of the up-converters already list their
+       figures so.
+   * - U4. The undriven-node rule as first written forbids every
+       NAND
+     - low
+     - The rule covers nodes that drive a gate or hold a state, and a cell
+       without a stress bench lists the driver of each gate-driving node in
+       every input state in its design note.
+     - The node-driver table of ``doc/anp_up12dd_x1.rst``, whose cell also has
+       a stress bench. The NAND of anp_iso12_x1, which has no stress bench,
+       waits for that cell (``anpitch:cell:anp_iso12_x1`` in
+       ``signoff/pending``).

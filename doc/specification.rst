@@ -48,8 +48,10 @@ Cells
      - built
      - A and S (bottom and top)
    * - anp_up12dd_x1
-     - Up-converter with the differential-drive assist devices, Y = A.
-     - not built
+     - 1.2 V to 3.3 V up-converter with differential drive, Y = A. Two lv inverters on VDD give
+       both hv pull-downs full-swing in and in_b, and hv devices that the latch nodes gate lift the
+       released node during an edge and hold every node once VDD is off.
+     - built
      - A (top), Y (bottom)
    * - anp_iso12_x1
      - Isolation cell, Y = A and not ISO.

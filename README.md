@@ -1,6 +1,6 @@
 # Anpitch
 
-Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO, and `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output. The cells and their rows are listed in `doc/specification.rst`.
+Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO, `anp_up12dd_x1`, the same converter with differential drive and latch-gated devices that keep every node driven also while VDD is off, and `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output. The cells and their rows are listed in `doc/specification.rst`.
 
 Each cell is built from its own three hand-written sources and two shared files:
 
@@ -71,7 +71,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 ## Sign-off
 
-The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the device stress bench of `doc/stress.rst` and the keeper's hold bench (`doc/anp_keeper33.rst`) run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
+The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the VDD-off bench of the up-converters (`doc/anp_up12dd_x1.rst`), the device stress bench of `doc/stress.rst` and the keeper's hold bench (`doc/anp_keeper33.rst`) run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
 The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here, and one that does not is listed in `signoff/pending`:
 
@@ -90,13 +90,13 @@ The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed o
 
 | folder | contents |
 |---|---|
-| `anpitch/` | the Python package: netlist and recipe readers, planner, drawing driver, LEF writer, characteriser, Liberty and Verilog writers, threshold benches and the corner report |
+| `anpitch/` | the Python package: netlist and recipe readers, planner, drawing driver, LEF writer, characteriser, Liberty and Verilog writers, the benches and the corner report |
 | `klayout/` | the Ruby macro that draws a plan, and the slice QA deck in `klayout/qa/` |
 | `rules/` | the SG13G2 rule table and its generator |
 | `template/` | the slice template and the reader of the kit's I/O LEF |
 | `cells/` | one folder for each cell, with its netlist, recipe and Verilog model |
 | `signoff/` | the sign-off configuration and the pending list |
-| `benches/` | ngspice benches of the schematics, and `windows.toml`, the typical thresholds copied by `make views` |
+| `benches/` | ngspice benches of the schematics and candidates, the comparisons with the kit's cells, and `windows.toml`, the typical thresholds copied by `make views` |
 | `doc/` | the specification, design notes and the design-review table |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the patches of planted faults in `tests/faults/` |
 | `lef/` | committed LEF views, copied by `make views` |

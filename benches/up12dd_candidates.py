@@ -81,7 +81,7 @@ SUFFIXES = {"u": 1e-6, "n": 1e-9}
 
 
 def evaluate(text, names):
-    """A size such as 0.4u or {5u*pd}, with the names of the instance and pd_scale at 1."""
+    """A size such as 0.4u or {5e-6*pd_scale}, with the names of the instance and pd_scale at 1."""
     text = text.strip("{}")
     text = re.sub(r"(\d+(?:\.\d*)?)([un])\b", lambda match: f"({match.group(1)}*{SUFFIXES[match.group(2)]})", text)
 

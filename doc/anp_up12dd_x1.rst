@@ -135,9 +135,11 @@ twelve points: tt, 27 C, 1.2/3.3 V, the slow CI corner (ss, 125 C,
 3.6 V. The edges are those of the margin bench, with the pull-downs at 0.8 of
 their width and 20 fF on Y, and the static currents are the end of 1 ms holds
 of A at each level at drawn width, as in the static bench. Area is the sum of W
-times L over the devices. Every candidate shares the two input inverters, the
-5/0.6 um pull-downs, the 0.4/0.7 um loads and the output inverter of
-anp_up12_x1. At 28667ae:
+times L over the devices. Every candidate has the 5/0.6 um pull-downs and the
+output inverter of anp_up12_x1, and two input inverters of 2/0.13 um PMOS and
+1/0.13 um NMOS, whose PMOS are 4 um wide in the held and crossed candidates
+unless the label says otherwise. The loads are 0.4/0.7 um unless the label
+gives them. At 28667ae:
 
 ===========================  =========  ==============  ================  ================  ===========
 Candidate                    Gate area  tt rise / fall  Slowest rise      Slowest fall      Static,

@@ -139,7 +139,7 @@ times L over the devices. Every candidate has the 5/0.6 um pull-downs and the
 output inverter of anp_up12_x1, and two input inverters of 2/0.13 um PMOS and
 1/0.13 um NMOS, whose PMOS are 4 um wide in the held and crossed candidates
 unless the label says otherwise. The loads are 0.4/0.7 um unless the label
-gives them. At 28667ae:
+gives them, and 0.4/0.5 um in ``gated and follower``. At 28667ae:
 
 ===========================  =========  ==============  ================  ================  ===========
 Candidate                    Gate area  tt rise / fall  Slowest rise      Slowest fall      Static,

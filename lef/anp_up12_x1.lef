@@ -56,27 +56,33 @@ MACRO anp_up12_x1
       LAYER Metal2 ;
         RECT 13.430 3.965 13.630 6.490 ;
         RECT 20.740 5.635 20.940 6.490 ;
-        RECT 22.500 4.260 22.700 6.490 ;
-        RECT 26.440 4.835 26.640 6.490 ;
-        RECT 26.930 4.330 27.130 7.490 ;
+        RECT 22.210 4.835 22.410 6.490 ;
+        RECT 23.390 4.835 23.590 6.490 ;
+        RECT 27.330 4.260 27.530 6.490 ;
+        RECT 29.800 4.340 30.000 6.490 ;
+        RECT 31.290 4.330 31.490 7.490 ;
         RECT 39.825 1.000 40.125 7.490 ;
         RECT 15.030 2.660 15.230 7.990 ;
-        RECT 23.970 4.835 24.170 7.990 ;
-        RECT 24.950 4.835 25.150 7.990 ;
-        RECT 24.460 4.260 24.660 8.990 ;
+        RECT 21.520 4.340 21.720 7.990 ;
+        RECT 26.840 4.835 27.040 7.990 ;
+        RECT 27.820 4.835 28.020 7.990 ;
+        RECT 23.880 4.340 24.080 8.990 ;
+        RECT 25.370 4.260 25.570 8.990 ;
+        RECT 29.310 4.835 29.510 8.990 ;
+        RECT 30.800 4.835 31.000 8.990 ;
         RECT 14.620 3.165 14.820 9.990 ;
-        RECT 22.010 4.835 22.210 9.990 ;
-        RECT 22.990 4.835 23.190 9.990 ;
+        RECT 24.880 4.835 25.080 9.990 ;
+        RECT 25.860 4.835 26.060 9.990 ;
         RECT 15.470 7.200 15.670 10.555 ;
-        RECT 27.370 6.700 27.570 10.555 ;
+        RECT 31.730 6.700 31.930 10.555 ;
         RECT 16.630 9.700 16.830 11.145 ;
-        RECT 28.660 8.700 28.860 11.145 ;
-        RECT 29.740 6.200 29.940 11.145 ;
-        RECT 31.690 6.200 31.890 11.145 ;
-        RECT 17.040 7.700 17.240 11.640 ;
-        RECT 32.130 7.200 32.330 11.640 ;
-        RECT 28.120 6.200 28.320 11.690 ;
-        RECT 30.280 8.700 30.480 11.690 ;
+        RECT 33.020 6.200 33.220 11.145 ;
+        RECT 34.100 8.700 34.300 11.145 ;
+        RECT 36.050 8.700 36.250 11.145 ;
+        RECT 36.490 7.200 36.690 11.640 ;
+        RECT 32.480 8.700 32.680 11.690 ;
+        RECT 34.640 6.200 34.840 11.690 ;
+        RECT 17.040 7.700 17.240 11.790 ;
         RECT 39.825 9.700 40.125 59.000 ;
   END
 END anp_up12_x1

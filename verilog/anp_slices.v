@@ -35,7 +35,7 @@ module anp_up12_x1 (A, Y, VDDIO, VDD, VSS);
 
     assign Y = A;
     specify
-        (A => Y) = (0.3935:1.039:5.901, 1.004:1.242:3.086);
+        (A => Y) = (0.4109:1.04:5.858, 1.125:1.412:3.842);
     endspecify
 endmodule
 

@@ -83,6 +83,7 @@ The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that 
 | `up12_swap` | A and in_b swapped at the gates of anp_up12_x1's pull-downs in its CDL, so that LVS still matches | logic |
 | `keeper_weak` | anp_keeper33's weak pull-down XMN2 drawn 2.0 um long in place of 1.2 um, in its CDL | the row `keeper33_sink` at the slow corner |
 | `nwell_edge` | NW_b1 lowered from the kit's 1.8 um to 1.44 um in the rule table, every cell planned and drawn (`make layouts`) | meant for the slice QA deck (`make qa`), which takes the NWell edge margin from the kit's own rule file; not caught, because no drawn well moves toward an edge (`signoff/pending`, `doc/slice_qa.rst`) |
+| `planner_edge` | the planner's top row hung from the top band with its NWell 0.6 um from the top edge, and its own refusal of such a well removed, planned and drawn for anp_schmitt33_x1 | the slice QA deck (`make qa`), nwell_edge on every cell |
 
 The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, one row for each open item with its reason. CI prints that list at the end of every run. Rows keyed `slices:` or `slices_pvt:` are items that sign-off judges in the configuration of that name, among them the locked rows of cells and benches not built yet (`slices:spec:ROW`). Rows keyed `anpitch:` are the project's own (cells, benches and faults not built yet), which sign-off does not read.
 

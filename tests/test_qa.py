@@ -395,7 +395,7 @@ def test_two_supply_cell_counts_its_fingers_and_rings():
 
 def test_up_converter_counts_its_fingers_and_rings():
     values = qa.variables("anp_up12_x1")
-    assert (values["hv_gates"], values["lv_gates"]) == ("8", "2")
+    assert (values["hv_gates"], values["lv_gates"]) == ("11", "2")
     assert values["rings"] == "ptap:lv:VSS,ptap:hv:VSS,ntap:lv:VDD,ntap:hv:VDDIO"
 
 

@@ -219,7 +219,7 @@ n+ in NWell  XMP2 to XMP4          thick   VDDIO      top
 ===========  ====================  ======  =========  ==========
 
 The rings lie within a box of 27.26 by 16.12 um (439.4 um²) at the lower left
-of the slice, against 20.50 by 14.10 um for anp_up12_x1. The slice QA deck
+of the slice, against 24.86 by 15.62 um for anp_up12_x1. The slice QA deck
 (``doc/slice_qa.rst``) passes on it, and ``tests/test_qa.py`` counts its 12 hv
 and 4 lv gates and its four rings.
 
@@ -282,9 +282,10 @@ with unequal states in both orders, a garbled netlist and a failed run, and
 compares the end of the bench with an operating point of the same netlist at
 VDD 0, with the latch set by ``.nodeset``, at the typical and the slow corner.
 
-anp_up12_x1, which has no holding devices, misses ``up12_vddoff_hv`` at both
-CI corners (0.113 V at typical, 0.065 V at slow). Its VDD-off rows are
-described in ``doc/anp_up12_x1.rst``.
+anp_up12_x1 holds the same nodes with holding devices to VSS and passes its
+VDD-off rows at every corner. As a plain latch it missed ``up12_vddoff_hv`` at
+both CI corners (0.113 V at typical, 0.065 V at slow), as
+``doc/anp_up12_x1.rst`` records.
 
 Corners
 -------
@@ -310,9 +311,9 @@ up12dd_vddoff_hv                0 at every corner
 logic                           passed at every corner
 ==============================  =================================================
 
-The stress rows hold at every -40 C corner, where anp_up12_x1 leaves n2
-undriven, and the VDD-off rows hold at the sf, 125 C corners, where
-anp_up12_x1 loses its high state.
+The stress rows hold at every -40 C corner and the VDD-off rows at the sf,
+125 C corners, where anp_up12_x1 missed as a plain latch before its holding
+devices were added.
 
 Timing views
 ------------
@@ -324,23 +325,24 @@ figures.
 Against anp_up12_x1 and the kit
 -------------------------------
 
-``python3 benches/levelup_compare.py`` at e35a753 runs the extracted
-anp_up12dd_x1, the extracted anp_up12_x1 and the kit's sg13g2_LevelUp, also
-extracted, in one bench (``doc/anp_up12_x1.rst`` describes its decks). At tt,
-27 C, VDD 1.2 V and VDDIO 3.3 V, with 20 fF on Y and 50 ps edges on A:
+``python3 benches/levelup_compare.py`` at 2d4ed52 runs the extracted
+anp_up12dd_x1, the extracted anp_up12_x1 with its holding devices and the
+kit's sg13g2_LevelUp, also extracted, in one bench (``doc/anp_up12_x1.rst``
+describes its decks). At tt, 27 C, VDD 1.2 V and VDDIO 3.3 V, with 20 fF on Y
+and 50 ps edges on A:
 
 =============================  ==============  ==============  ================
 Figure                         anp_up12dd_x1   anp_up12_x1     sg13g2_LevelUp
 =============================  ==============  ==============  ================
-rise delay                     735 ps          451 ps          567 ps
-fall delay                     1240 ps         1127 ps         653 ps
-rise slew                      302 ps          315 ps          234 ps
-fall slew                      472 ps          413 ps          222 ps
-VDD current, A low / high      262 / 231 pA    55 / 80 pA      168 / 171 pA
-VDDIO current, A low / high    360 / 176 fA    356 / 171 fA    799 / 621 fA
-energy per cycle               1103 fJ         907 fJ          857 fJ
-of which from VDD              243 fJ          36 fJ           20 fJ
-box of the guard rings         439.4 um²       289.0 um²       no guard ring
+rise delay                     735 ps          473 ps          567 ps
+fall delay                     1240 ps         1242 ps         653 ps
+rise slew                      302 ps          311 ps          234 ps
+fall slew                      472 ps          428 ps          222 ps
+VDD current, A low / high      262 / 231 pA    85 / 146 pA     168 / 171 pA
+VDDIO current, A low / high    360 / 176 fA    366 / 182 fA    799 / 621 fA
+energy per cycle               1103 fJ         1030 fJ         857 fJ
+of which from VDD              243 fJ          53 fJ           20 fJ
+box of the guard rings         439.4 um²       388.3 um²       no guard ring
 outline                        4800 um²        4800 um²        95.2 um²
 =============================  ==============  ==============  ================
 
@@ -350,37 +352,34 @@ in nanoseconds, rise / fall:
 =================================  ==============  ==============  ================
 Point                              anp_up12dd_x1   anp_up12_x1     sg13g2_LevelUp
 =================================  ==============  ==============  ================
-tt, 27 C, 1.2 / 3.3 V              0.955 / 1.452   0.705 / 1.312   0.890 / 0.823
-ss, 125 C, 1.08 / 3.0 V            1.769 / 2.530   1.456 / 2.313   2.283 / 2.021
-tt, -40 C, 1.08 / 3.6 V            1.160 / 1.394   0.937 / 1.194   1.661 / 1.507
-tt, 125 C, 1.08 / 3.6 V            1.546 / 2.061   1.371 / 1.874   2.015 / 2.092
-ss, -40 C, 1.08 / 3.6 V            1.536 / 1.757   1.283 / 1.496   2.825 / 3.089
-ss, 125 C, 1.08 / 3.6 V            1.947 / 2.453   1.773 / 2.250   2.961 / 3.392
-ff, -40 C, 1.08 / 3.6 V            0.899 / 1.138   0.699 / 0.984   1.042 / 0.887
-ff, 125 C, 1.08 / 3.6 V            1.248 / 1.763   1.067 / 1.590   1.398 / 1.369
-sf, -40 C, 1.08 / 3.6 V            1.244 / 1.446   1.192 / 1.332   3.915 / 4.867
-sf, 125 C, 1.08 / 3.6 V            1.647 / 2.135   1.645 / 2.037   2.966 / 3.965
-fs, -40 C, 1.08 / 3.6 V            1.099 / 1.365   0.783 / 1.136   1.065 / 0.880
-fs, 125 C, 1.08 / 3.6 V            1.468 / 2.009   1.181 / 1.792   1.500 / 1.373
-slowest rise                       1.947           1.773           3.915
-slowest fall                       2.530           2.313           4.867
+tt, 27 C, 1.2 / 3.3 V              0.955 / 1.452   0.724 / 1.471   0.890 / 0.823
+ss, 125 C, 1.08 / 3.0 V            1.769 / 2.530   1.470 / 2.689   2.283 / 2.021
+tt, -40 C, 1.08 / 3.6 V            1.160 / 1.394   0.943 / 1.495   1.661 / 1.507
+tt, 125 C, 1.08 / 3.6 V            1.546 / 2.061   1.418 / 2.309   2.015 / 2.092
+ss, -40 C, 1.08 / 3.6 V            1.536 / 1.757   1.300 / 1.996   2.825 / 3.089
+ss, 125 C, 1.08 / 3.6 V            1.947 / 2.453   1.843 / 2.866   2.961 / 3.392
+ff, -40 C, 1.08 / 3.6 V            0.899 / 1.138   0.711 / 1.183   1.042 / 0.887
+ff, 125 C, 1.08 / 3.6 V            1.248 / 1.763   1.108 / 1.910   1.398 / 1.369
+sf, -40 C, 1.08 / 3.6 V            1.244 / 1.446   1.207 / 1.777   3.915 / 4.867
+sf, 125 C, 1.08 / 3.6 V            1.647 / 2.135   1.725 / 2.607   2.966 / 3.965
+fs, -40 C, 1.08 / 3.6 V            1.099 / 1.365   0.799 / 1.361   1.065 / 0.880
+fs, 125 C, 1.08 / 3.6 V            1.468 / 2.009   1.225 / 2.139   1.500 / 1.373
+slowest rise                       1.947           1.843           3.915
+slowest fall                       2.530           2.866           4.867
 =================================  ==============  ==============  ================
 
-anp_up12dd_x1 is slower than anp_up12_x1 on both edges at every one of the
-twelve points, closest on the rise at sf, 125 C (1.647 against 1.645 ns). Two
-things cost it the time. Its pull-down of n1 waits for two inverters, where
-anp_up12_x1 drives XMN2 from A itself: at the typical point in crosses half of
-VDD 150 ps after A. The holding devices load in, in_b, n1 and n2, and XMN8 and
-XMN9 draw current from the rising inverter output until the latch flips, which
-is also why the cell takes 243 fJ a cycle from VDD. The second lv inverter
-alone, tried on anp_up12_x1 (``doc/anp_up12_x1.rst``), gave 0.86 / 1.36 ns at
-the typical point and 2.03 / 2.33 ns at ss, 125 C, 3.6 V, so the crossed
-devices make up part of the inverter's delay on the rise but not on the fall.
-A drawn trial with the inverter NMOS widened to 2 um gave 1.86 / 2.50 ns as
-the slowest edges, still slower than anp_up12_x1 on every fall. What the cell
-gives for it is that no node of it is ever undriven: its stress rows hold at
-every corner and its VDD-off rows at both CI corners, where anp_up12_x1 misses
-both.
+anp_up12dd_x1 is faster than anp_up12_x1 on the fall at 11 of the 12 points
+and slower on the rise at 11 of them. Its pull-down of n1 waits for two
+inverters, where anp_up12_x1 drives XMN2 from A itself, so it rises later
+everywhere but at sf, 125 C (1.647 against 1.725 ns). On the fall its crossed
+devices lift the released node toward the rising input and help the flip,
+while the holding devices of anp_up12_x1 resist it, so it falls sooner
+everywhere but at fs, -40 C, where the two falls are 4 ps apart (1.365 against
+1.361 ns). At the typical point of the delay table the falls differ by 2 ps.
+Its slowest fall is 0.34 ns shorter and its slowest rise 0.10 ns longer. The
+holding devices of in and in_b draw current from the rising inverter output
+until the latch flips, which is why the cell takes 243 fJ a cycle from VDD
+against 53 fJ.
 
 Against the kit cell, anp_up12dd_x1 is slower on both edges at the typical
 point, on the fall at the slow corner and at every ff and fs point, and on the

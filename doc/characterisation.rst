@@ -173,9 +173,9 @@ cells.
 Results of anp_up12_x1
 ----------------------
 
-The figures are read from the Liberty files committed at fa80163, which
-``make views`` wrote on the same sources (81 ngspice runs a corner for the
-three cells). A is related to VDD and Y to VDDIO, so the delays run from A at
+The figures are read from the Liberty files committed at 4a85047, which
+``make views`` wrote on the same sources (137 ngspice runs a corner for the
+five cells). A is related to VDD and Y to VDDIO, so the delays run from A at
 half of VDD to Y at half of VDDIO.
 
 ==================================  ==============  ==============
@@ -184,28 +184,48 @@ Figure                              typical         slow
 corner                              tt, 27 C,       ss, 125 C,
                                     VDD 1.2 V,      VDD 1.08 V,
                                     VDDIO 3.3 V     VDDIO 3.0 V
-A to Y rise, 0.2 ns, 8 fF           444 ps          854 ps
-A to Y fall, 0.2 ns, 8 fF           1067 ps         1842 ps
-A to Y rise, 4 ns, 20 fF            2216 ps         2798 ps
-A to Y fall, 4 ns, 20 fF            1485 ps         2462 ps
-Y transition rise, 0.2 ns, 8 fF     218 ps          439 ps
-Y transition fall, 0.2 ns, 8 fF     317 ps          507 ps
-A capacitance                       30.5 fF         29.7 fF
-leakage from VDDIO, A low / high    1.17 / 0.57 pW  169 / 82 pW
-leakage from VDD, A low / high      66 / 96 pW      200 / 826 pW
-energy rise + fall from VDDIO,      677 fJ          593 fJ
+A to Y rise, 0.2 ns, 8 fF           463 ps          883 ps
+A to Y fall, 0.2 ns, 8 fF           1194 ps         2124 ps
+A to Y rise, 4 ns, 20 fF            2186 ps         2781 ps
+A to Y fall, 4 ns, 20 fF            1740 ps         2927 ps
+Y transition rise, 0.2 ns, 8 fF     213 ps          418 ps
+Y transition fall, 0.2 ns, 8 fF     326 ps          521 ps
+A capacitance                       39.3 fF         38.3 fF
+leakage from VDDIO, A low / high    1.21 / 0.60 pW  174 / 87 pW
+leakage from VDD, A low / high      102 / 175 pW    211 / 1610 pW
+energy rise + fall from VDDIO,      789 fJ          680 fJ
 0.2 ns, 1 fF
-energy rise + fall from VDD,        36 fJ           28 fJ
+energy rise + fall from VDD,        54 fJ           46 fJ
 0.2 ns, 1 fF
 ==================================  ==============  ==============
 
-At a fast input the falling output is the slower edge, because XMP2 (0.4/0.7
-um) pulls n1 up alone (``doc/anp_up12_x1.rst``). At a slow input the rise
-takes longer: XMN2 overcomes XMP2 only when A is well above half of VDD, so
-the rise delay grows with the input slew. The A capacitance is the gates of
-the input inverter and of XMN2 (5 um of hv gate) and the Metal2 of the chain
-track from the top edge. Sign-off's arcs check of the same Liberty passed
-every item of the three cells.
+At a fast input the falling output is the slower edge. XMP1 lifts in_b
+against XMN7, XMN3 pulls n2 down against XMP3, which XMN5 keeps fully on
+until n2 falls, and only then does XMP2 (0.4/0.7 um) pull n1 up
+(``doc/anp_up12_x1.rst``). The rise delay grows faster with the input slew,
+because XMN2 overcomes XMP2 only when A is well above half of VDD. The rise is
+the slower edge from 4 ns at the typical corner and at 10 ns at the slow one.
+
+Against the plain latch, read from the Liberty files at 1ec4c1d, the fall is
+12 to 19 % slower at the two points of the table and the rise changes by less
+than 5 %. The three holding devices and their wiring add gate and drain load
+to n1, n2 and in_b, and XMN7 holds in_b down while XMP1 lifts it. The 4 um
+XMP1 drives the gate of XMN3 through in_b and wins back more of the delay at a
+slow input than at a fast one. With XMP1 set back to 2 um in the extracted
+netlist of 4a85047, the characteriser's typical decks give a fall of 1261 ps
+at 0.2 ns and 8 fF and 2175 ps at 4 ns and 20 fF (scratch runs, not kept).
+
+The A capacitance is the gates of the input inverter (5 um of lv gate) and of
+XMN2 (5 um of hv gate), the Metal2 of the chain track from the top edge, and
+the wiring between A and n1. That wiring counts about 3.75 times, because n1
+swings 3.3 V the other way while A swings 1.2 V. The capacitance grew by
+8.7 fF at both corners. In the same scratch runs at typical, XMP1 at 2 um
+takes 2.5 fF off, and the coupling between A and n1 set back from 2.33 fF to
+the 0.73 fF of the plain latch, extracted again at 1ec4c1d, takes a further
+6.0 fF. The bottom row was rearranged for the holding devices, which moved
+that wiring. With XMP1 at 2 um the same netlist gives the VDD leakage of
+1ec4c1d within 1 pW, so the increase is that of the wider PMOS. The holding
+devices add 3 to 6 % to the leakage from VDDIO.
 
 Results of anp_up12dd_x1
 ------------------------
@@ -232,14 +252,15 @@ energy rise + fall from VDD,        244 fJ          203 fJ
 0.2 ns, 1 fF
 ==================================  ==============  ==============
 
-The falling output is the slower edge at every slew, as in anp_up12_x1. At a
-slow input the rise is faster than anp_up12_x1's (1454 against 2216 ps at
-4 ns and 20 fF), because the two inverters give XMN2 a full-swing gate instead
-of the slow edge of A itself, and the fall slower (2193 against 1485 ps),
-because in_b now also drives the second inverter and XMN8 until the latch
-flips. A sees only the first inverter and the Metal2 of the chain track, so
-its capacitance is two thirds of anp_up12_x1's. The VDD energy and leakage
-are those of the 4 um inverter PMOS and of the current that XMN6 and XMN7 take
+The falling output is the slower edge at every slew, unlike anp_up12_x1,
+whose rise is the slower edge at a 10 ns input. At a slow input the rise is
+faster than anp_up12_x1's (1454 against 2186 ps at 4 ns and 20 fF), because
+the two inverters give XMN2 a full-swing gate instead of the slow edge of A
+itself, and the fall slower (2193 against 1740 ps), because in_b now also
+drives the second inverter and XMN8 until the latch flips. A sees only the
+first inverter and the Metal2 of the chain track, so its capacitance is about
+half of anp_up12_x1's (20.6 against 39.3 fF). The VDD energy and leakage are
+those of its two 4 um inverter PMOS and of the current that XMN6 and XMN7 take
 from the inverter outputs while they lift n1 and n2. Sign-off's logic, liberty
 and arcs checks passed on the cell at both CI corners
 (``signoff run signoff/slices.toml`` on the sources of e35a753).

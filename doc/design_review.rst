@@ -287,16 +287,14 @@ the up-converter and core-cell changes"). Its findings are U1 to U4 there.
        anp_up12_x1, starting with a second lv inverter so that both
        pull-downs take full-swing in and in_b.
      - The stress rows at every corner of ``make corners``. The second
-       inverter, drawn in a scratch clone of e3a18c1 and run at the 35
-       corners, moved the undriven node to n1 on the falling edge
-       (``up12_stress_hv`` 0.082 V at ss, -40 C, two corners missing), and
-       four sizings swept in 5 mV steps did not close it, so anp_up12_x1 is
-       unchanged and both stress rows of the corner run stay in
-       ``signoff/pending`` (``doc/anp_up12_x1.rst``). anp_up12dd_x1 joins each
-       latch node to the low input through an hv NMOS that the other latch
-       node gates, and its stress rows print 0 at all 35 corners of
-       ``make corners`` at e35a753, where its node drivers are tabled in
-       ``doc/anp_up12dd_x1.rst``.
+       inverter, drawn in a scratch clone of e3a18c1, moved the undriven node
+       to n1 on the falling edge (``up12_stress_hv`` 0.082 V at ss, -40 C).
+       The holding devices of the review below (H1 to H5) close it: anp_up12_x1's stress
+       rows print 0 at all 35 corners of ``make corners`` at 25b5d17
+       (``doc/anp_up12_x1.rst``). anp_up12dd_x1 joins each latch node to the
+       low input through an hv NMOS that the other latch node gates, and its
+       stress rows print 0 at every corner of the same run. Both notes table
+       the node drivers.
    * - U2. With VDD off and VDDIO on, the latch is held by
        leakage alone
      - medium
@@ -304,13 +302,11 @@ the up-converter and core-cell changes"). Its findings are U1 to U4 there.
        falls with A following it: VDDIO current, Y at a rail and the hv
        terminal pairs.
      - The bench ``vddoff`` (``anpitch/vddoff.py``, ``tests/test_vddoff.py``)
-       and the rows ``up12_vddoff_*`` and ``up12dd_vddoff_*``. anp_up12dd_x1
-       passes all three at both CI corners and at the 35 corners of
-       ``make corners`` at e35a753. anp_up12_x1 misses ``up12_vddoff_hv`` at
-       every corner (0.113 V at typical), because n2 or in_b is coupled below
-       ground as VDD falls, and the current and Y rows at the sf, 125 C
-       corners, where n1 leaks up. These rows stand in ``signoff/pending``
-       with their figures.
+       and the rows ``up12_vddoff_*`` and ``up12dd_vddoff_*``. Both
+       up-converters pass all three rows at both CI corners and at the 35
+       corners of ``make corners`` at 25b5d17. As a plain latch anp_up12_x1
+       missed ``up12_vddoff_hv`` at every corner and the current and Y rows at
+       the sf, 125 C corners (``doc/anp_up12_x1.rst``).
    * - U3. The clamp's current row fails a healthy cell on
        sign-off's unit check
      - medium
@@ -330,3 +326,71 @@ the up-converter and core-cell changes"). Its findings are U1 to U4 there.
        a stress bench. The NAND of anp_iso12_x1, which has no stress bench,
        waits for that cell (``anpitch:cell:anp_iso12_x1`` in
        ``signoff/pending``).
+
+Review of the holding devices of anp_up12_x1
+--------------------------------------------
+
+The change that gave anp_up12_x1 weak hv holding devices, stated when the
+VDD-off rows count a dip below ground and recorded that the NWell edge fault
+moves no well, was reviewed by reading the changed plan and by schematic decks
+of the plain and the held latch ("Design review of the first plan", section
+"Review of the holding devices of anp_up12_x1"). Its findings are H1 to H5
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 37 30
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - H1. The plan's anp_up12dd_x1 row still described a plain
+       latch
+     - high for that reading
+     - The Cells row describes the drawn devices.
+     - The circuit table of ``doc/anp_up12dd_x1.rst``, which lists the
+       crossed devices XMN6 and XMN7 and the holders XMN8 and XMN9 of the
+       drawn CDL, and the rows ``up12dd_vddoff_*``, which pass at all 35
+       corners of ``make corners`` at 25b5d17 (no more than 0.43 nA from
+       VDDIO, Y within 1.7e-7 of VDDIO from its rail, no hv pair over VDDIO).
+   * - H2. Trapezoidal ringing can decide a row that has no margin
+     - medium
+     - The plan's figures are requoted from Gear runs, and the candidate deck
+       of the repair integrates with Gear as the benches do.
+     - ``benches/up12_holders.py`` runs the project's own stress, static and
+       VDD-off benches, whose decks set ``method=gear``, on each candidate
+       (``tests/test_up12_holders.py`` compares its least-node figure with a
+       second deck at ss, -40 C). The margin bench keeps trapezoidal
+       integration with a largest step of 10 ps, because it times edges and
+       judges no held level. The stress rows of anp_up12_x1 pass at all 35
+       corners of ``make corners`` at 25b5d17.
+   * - H3. The VDD-off row and its paragraph named different windows
+     - medium
+     - The locked ``about`` of both hv rows counts hv pairs from the start of
+       VDD's fall to 20 ms after it, and current and Y at 20 ms.
+     - The lock copied at 1ec4c1d. ``anpitch/vddoff.py`` takes every sample
+       from the start of the fall. ``tests/test_vddoff.py`` counts a 20 mV
+       excursion during the fall and a 7 mV dip late in the off window that
+       is gone again at the end, and leaves out a dip before the fall. ``up12_vddoff_hv`` and ``up12dd_vddoff_hv`` print
+       0 at all 35 corners of ``make corners`` at 25b5d17.
+   * - H4. The NWell edge fault cannot exercise the QA deck's edge
+       rule
+     - medium
+     - The lowered-table fault stays on the pending list, and a second fault
+       patches a copy of the planner so that a well is drawn into the edge
+       margin.
+     - The fault ``planner_edge`` (``tests/faults/planner_edge.patch``). The
+       bottom row of every slice holds only p+ rings and no NWell, so the
+       patch moves the top row instead: it hangs each top-row group from the
+       top band and drops the planner's own refusal, which draws every NWell
+       0.6 um from the top edge against the 0.9 um that the deck takes from
+       the kit, and ``make qa`` reports nwell_edge on all five slices.
+       ``nwell_edge`` stays in ``signoff/pending``.
+   * - H5. Y is undefined when VDDIO comes up with VDD off
+     - low
+     - The plan states that Y is undefined while VDD is off, and a power-on
+       row comes with the next change of the locked rows.
+     - Nothing yet. ``doc/anp_up12_x1.rst`` states it, and
+       ``anpitch:review:H5`` in ``signoff/pending`` waits for the locked
+       row.

@@ -160,8 +160,8 @@ fail. A kit rule file that is missing, cut in half, not an object, without
 ``drc_rules``, without NW_b1 or grid, or with an NW_b1 that is text, zero,
 negative or null stops the deck with its own message and leaves no report.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 The fault ``nwell_edge`` of ``signoff/slices.toml`` lowers NW_b1 in
 ``rules/sg13g2_rules.toml`` from the kit's 1.8 um to 1.44 um
@@ -180,3 +180,18 @@ committed rule table differs from ``build/views/rules/sg13g2_rules.toml``,
 which ``make`` reads from the kit, in NW_b1 alone, and that pair is what
 sign-off's rebuilt check compares; the fault's own command does not run that
 check.
+
+The fault ``planner_edge`` (``tests/faults/planner_edge.patch``) draws a well
+into the edge margin, which ``nwell_edge`` cannot. The bottom row of every
+slice holds only p+ rings, so the patch moves the top row, where every NWell
+lies: it places each top-row group against the inner edge of the top band
+instead of just above the channel, drops the planner's refusal of a well
+within half of NW_b1 of an edge, and judges the budget on the top band
+against the channel alone. Every NWell of the five slices then lies 0.6 um
+from the top edge, against the 0.9 um that the deck reads from the kit. Its
+build plans and draws anp_schmitt33_x1, and its command, ``make qa``, plans and
+draws the other slices with the same planner and must fail and print
+``nwell_edge``. In a scratch clone of 2d4ed52 with the patch applied,
+``make qa`` exited with 2 and reported nwell_edge on all five slices, and it
+exited with 0 without the patch. Sign-off's faults check passes the fault
+(``signoff run signoff/slices.toml --only faults`` in the same clone).

@@ -37,7 +37,8 @@ Cells
    * - anp_up12_x1
      - 1.2 V to 3.3 V cross-coupled up-converter, Y = A. An lv inverter on VDD makes in_b, hv
        pull-downs driven by A and in_b pull the nodes of a cross-coupled hv PMOS pair on VDDIO, and
-       an hv inverter on VDDIO drives Y.
+       an hv inverter on VDDIO drives Y. Weak hv holding devices that the latch nodes gate tie the
+       low latch node and in_b to VSS.
      - built
      - A (top), Y (bottom)
    * - anp_keeper33
@@ -194,9 +195,9 @@ input-level table of the input receiver lesson.
      - ``*_stress_lv``, ``*_stress_hv``
    * - VDD off
      - anp_up12_x1, anp_up12dd_x1
-     - 20 ms after VDD falls to 0 with A following it, from either held state, at most 1 uA from
-       VDDIO, Y within 0.1 VDDIO of a rail, and no hv terminal pair above VDDIO, the larger of the
-       two states
+     - VDD falls to 0 in 1 us with A following it, from either held state. 20 ms later at most
+       1 uA flows from VDDIO and Y is within 0.1 VDDIO of a rail, and from the start of the fall
+       to then no hv terminal pair is above VDDIO, the larger of the two states
      - ``up12_vddoff_vddio``, ``up12_vddoff_y``, ``up12_vddoff_hv``, ``up12dd_vddoff_vddio``,
        ``up12dd_vddoff_y``, ``up12dd_vddoff_hv``
    * - clamp

@@ -122,32 +122,28 @@ level apart and a doubled output inverter brought it down to the figures
 above (``doc/anp_down33_x1.rst``).
 
 ``signoff run signoff/slices.toml`` at fa80163 printed the same figures for
-anp_down33_x1, and for anp_up12_x1 lv_max_v 1.20003 and 1.08003 V and
-hv_over_v 0 at the typical and slow corners. The lv devices of the
-up-converter are the input inverter on VDD, which sees no more than VDD. At
-e35a753 anp_up12dd_x1 printed lv_max_v 1.20038 and 1.08051 V and hv_over_v 0.
+anp_down33_x1. ``make corners`` at 25b5d17 printed for anp_up12_x1 lv_max_v
+1.20002 and 1.08003 V and hv_over_v 0 at the typical and slow corners. The lv
+devices of the up-converter are the input inverter on VDD, which sees no more
+than VDD. At e35a753 anp_up12dd_x1 printed lv_max_v 1.20038 and 1.08051 V and
+hv_over_v 0.
 
 Corner runs
 -----------
 
-``make corners`` at e35a753 ran the three benches at the 35 corners
-(``doc/corners.rst``). Both stress rows of anp_down33_x1 pass at every corner,
-with lv_max_v at most 1.560 V (sf, -40 C, VDD 1.32 V, VDDIO 3.6 V), and so do
-those of anp_up12dd_x1, with lv_max_v at most 1.321 V and hv_over_v 0. The
-rows of anp_up12_x1 miss at -40 C and stand in ``signoff/pending``:
+``make corners`` at 25b5d17 ran the three benches at the 35 corners
+(``doc/corners.rst``), and every stress row passes at every corner. anp_down33_x1
+gives lv_max_v at most 1.560 V (sf, -40 C, VDD 1.32 V, VDDIO 3.6 V, in the run
+at e35a753, whose sources of that cell are unchanged), anp_up12_x1 and
+anp_up12dd_x1 at most 1.321 V, and all three hv_over_v 0.
 
-==================  ==================================================  ============================
-Row                 Miss                                                Corners
-==================  ==================================================  ============================
-up12_stress_hv      0.216 V over VDDIO at ss, -40 C, VDD 1.08 V, VDDIO  2, and no figure at 11 more,
-                    3.6 V, from n2 left undriven at -40 C               all at -40 C
-up12_stress_lv      no figure where the bench fails on n2               11 at -40 C
-==================  ==================================================  ============================
-
-The node n2 of the up-converter is driven by neither XMN3 nor XMP3 while A
-is held between the threshold of the input inverter and the flip point of the
-latch, and at -40 C its leakage does not settle it within a hold, so the bench
-fails on its settling check (``doc/anp_up12_x1.rst``).
+Before its holding devices, anp_up12_x1 missed ``up12_stress_hv`` at -40 C
+(0.216 V over VDDIO at ss, VDD 1.08 V, VDDIO 3.6 V, and no figure at 11
+corners, in ``make corners`` at e35a753). While A was held between the
+threshold of the input inverter and the flip point of the latch, n2 was driven
+by neither XMN3 nor XMP3, the falling in_b coupled it below ground, and at
+-40 C its leakage did not settle it within a hold. XMN6 now holds n2 in that
+window (``doc/anp_up12_x1.rst``).
 
 Second opinion
 --------------

@@ -1,6 +1,6 @@
 # Anpitch
 
-Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO, `anp_up12dd_x1`, the same converter with differential drive and latch-gated devices that keep every node driven also while VDD is off, and `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output. The cells and their rows are listed in `doc/specification.rst`.
+Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO whose weak holding devices keep the low latch node and in_b at ground, `anp_up12dd_x1`, the same converter with differential drive and crossed devices that help the latch flip and hold it, and `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output. The cells and their rows are listed in `doc/specification.rst`.
 
 Each cell is built from its own three hand-written sources and two shared files:
 

@@ -337,7 +337,8 @@ Timing views
 The Liberty files hold the cell with pg_pins VDDIO, VDD and VSS, A related to
 VDD and Y to VDDIO, so the delays run from A at half of VDD to Y at half of
 VDDIO. ``doc/characterisation.rst`` gives the figures. Sign-off's logic,
-liberty and arcs checks pass on the cell at both CI corners.
+liberty and arcs checks pass on the cell at both CI corners in ``make
+corners`` at 25b5d17.
 
 Corners
 -------

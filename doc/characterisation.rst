@@ -225,7 +225,9 @@ the 0.73 fF of the plain latch, extracted again at 1ec4c1d, takes a further
 6.0 fF. The bottom row was rearranged for the holding devices, which moved
 that wiring. With XMP1 at 2 um the same netlist gives the VDD leakage of
 1ec4c1d within 1 pW, so the increase is that of the wider PMOS. The holding
-devices add 3 to 6 % to the leakage from VDDIO.
+devices add 3 to 6 % to the leakage from VDDIO. Sign-off's logic check passed on the
+cell at every corner of ``make corners`` at 25b5d17, and its liberty and arcs
+checks at the typical and slow corners, which have Liberty files.
 
 Results of anp_up12dd_x1
 ------------------------

@@ -8,7 +8,7 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: e35a753
+:Commit: 25b5d17
 :Date: 2026-12-21
 :Verdict: OPEN
 
@@ -29,7 +29,7 @@ routed    n/a     no items
 logic     pass    186 of 186
 liberty   pass    63 of 63
 arcs      pass    90 of 90
-spec      open    38 of 63
+spec      open    43 of 63
 rebuilt   pass    11 of 11
 goals     n/a     no items
 faults    n/a     no items
@@ -137,41 +137,41 @@ anp_up12_x1
 ================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
 corner            process  temp (C)  VDD (V)  VDDIO (V)  margin_rise  margin_fall  static_vddio  static_vdd   stress_lv  stress_hv  vddoff_vddio  vddoff_y     vddoff_hv
 ================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
-typical           tt       27        1.20     3.30       0.705        1.312        3.55677e-07   7.99507e-05  none       none       3.4604e-07    1.28168e-10  0.113
-slow              ss       125       1.08     3.00       1.4564       2.3129       5.63884e-05   0.000764543  none       none       5.63439e-05   3.5176e-08   0.065
-tt_m40            tt       -40       1.20     3.30       0.5689       1.0547       3.29348e-08   2.02658e-05  none       none       2.98172e-08   9.00325e-12  0.147
-tt_125            tt       125       1.20     3.30       0.867        1.7096       0.000140566   0.00490939   none       none       0.000140503   6.32182e-08  0.062
-ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.0625       1.5054       1.28948e-08   4.33597e-06  none       none       1.14913e-08   2.99997e-12  0.134
-ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.2832       1.4961       1.67587e-08   4.33597e-06  none       none       1.44972e-08   3.33338e-12  0.134
-ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.5608       1.2399       1.28932e-08   8.90622e-06  none       none       1.1482e-08    2.99997e-12  0.135
-ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.5633       1.0888       1.67602e-08   8.90622e-06  none       none       1.4468e-08    3.33338e-12  0.136
-ss_125_1v08_3v60  ss       125       1.08     3.60       1.7727       2.2499       6.30533e-05   0.000764543  none       none       6.29882e-05   2.85253e-08  0.065
-ss_125_1v32_3v00  ss       125       1.32     3.00       0.8228       1.9964       5.63884e-05   0.000926467  none       none       5.63439e-05   3.5176e-08   0.068
-ss_125_1v32_3v60  ss       125       1.32     3.60       0.8452       1.7345       6.30533e-05   0.000926467  none       none       6.29882e-05   2.85253e-08  0.068
-ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.6093       1.06         3.63479e-07   4.72012e-05  none       none       3.3387e-07    1.45474e-10  0.142
-ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.6992       0.984        1.31911e-06   4.72012e-05  none       none       1.16402e-06   4.14787e-10  0.14
-ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.401        0.9494       3.63465e-07   9.06519e-05  none       none       3.33887e-07   1.45474e-10  0.143
-ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.3937       0.8255       1.31911e-06   9.06519e-05  none       none       1.16407e-06   4.14788e-10  0.141
-ff_125_1v08_3v00  ff       125       1.08     3.00       0.9175       1.7303       0.000357597   0.0229946    none       none       0.000357502   1.67183e-07  0.052
-ff_125_1v08_3v60  ff       125       1.08     3.60       1.0669       1.5899       0.000403508   0.0229946    none       none       0.000403356   1.34934e-07  0.052
-ff_125_1v32_3v00  ff       125       1.32     3.00       0.6041       1.5792       0.000357597   0.0272918    none       none       0.000357502   1.67183e-07  0.055
-ff_125_1v32_3v60  ff       125       1.32     3.60       0.6081       1.3593       0.000403508   0.0272918    none       none       0.000403356   1.34934e-07  0.055
-sf_m40_1v08_3v00  sf       -40       1.08     3.00       0.9437       1.2936       6.26158e-08   2.39936e-05  none       none       5.93208e-08   2.47002e-11  0.165
-sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.192        1.3322       2.70235e-07   2.39936e-05  none       none       2.52451e-07   9.31741e-11  0.163
-sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.4737       1.0616       6.26239e-08   4.81679e-05  none       none       5.93203e-08   2.47006e-11  0.166
-sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.4846       0.9315       2.7022e-07    4.81679e-05  none       none       2.52492e-07   9.31746e-11  0.164
-sf_125_1v08_3v00  sf       125       1.08     3.00       1.308        2.0367       0.000162095   0.0102335    none       none       43.5845       0.119686     0.074
-sf_125_1v08_3v60  sf       125       1.08     3.60       1.6453       2.0366       0.000179339   0.0102335    none       none       62.9419       0.0998892    0.074
-sf_125_1v32_3v00  sf       125       1.32     3.00       0.713        1.7482       0.000162095   0.0121914    none       none       43.5845       0.119686     0.076
-sf_125_1v32_3v60  sf       125       1.32     3.60       0.7473       1.5194       0.000179339   0.0121914    none       none       62.9419       0.0998891    0.076
-fs_m40_1v08_3v00  fs       -40       1.08     3.00       0.6995       1.2343       1.29695e-08   9.4462e-06   none       none       1.03507e-08   2.00003e-12  0.114
-fs_m40_1v08_3v60  fs       -40       1.08     3.60       0.7831       1.1357       1.87979e-08   9.4462e-06   none       none       1.57575e-08   2.65723e-12  0.114
-fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.4742       1.1006       1.29611e-08   1.81645e-05  none       none       1.03316e-08   2.00003e-12  0.115
-fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.46         0.9555       1.8792e-08    1.81645e-05  none       none       1.57593e-08   2.65734e-12  0.114
-fs_125_1v08_3v00  fs       125       1.08     3.00       1.0353       1.967        0.000138777   0.00306625   none       none       0.000138767   4.53644e-08  0.045
-fs_125_1v08_3v60  fs       125       1.08     3.60       1.1812       1.7923       0.000159136   0.00306625   none       none       0.000159122   3.66271e-08  0.045
-fs_125_1v32_3v00  fs       125       1.32     3.00       0.6981       1.7934       0.000138777   0.00352872   none       none       0.000138767   4.53644e-08  0.046
-fs_125_1v32_3v60  fs       125       1.32     3.60       0.6928       1.5409       0.000159136   0.00352872   none       none       0.000159122   3.66271e-08  0.046
+typical           tt       27        1.20     3.30       0.7237       1.471        3.66021e-07   0.000146058  1.20002    0.0        3.65938e-07   1.28003e-10  0.0
+slow              ss       125       1.08     3.00       1.4704       2.6892       5.78809e-05   0.00149117   1.08003    0.0        5.78809e-05   3.5176e-08   0.0
+tt_m40            tt       -40       1.20     3.30       0.5831       1.1743       3.64815e-08   4.08539e-05  1.20002    0.0        3.6385e-08    8.91971e-12  0.0
+tt_125            tt       125       1.20     3.30       0.8979       1.9196       0.000145894   0.00933924   1.20002    0.0        0.000145894   6.32183e-08  0.0
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       1.0395       1.7691       1.61556e-08   8.85894e-06  1.08002    0.0        1.65551e-08   3.6667e-12   0.0
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       1.3005       1.9957       2.11333e-08   8.85894e-06  1.08003    0.0        2.1066e-08    4.16667e-12  0.0
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.5741       1.3407       1.61554e-08   1.80831e-05  1.32002    0.0        1.65525e-08   3.6667e-12   0.0
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.5808       1.1989       2.11456e-08   1.80831e-05  1.32002    0.0        2.10672e-08   4.16667e-12  0.0
+ss_125_1v08_3v60  ss       125       1.08     3.60       1.843        2.8656       6.48705e-05   0.00149117   1.08003    0.0        6.48704e-05   2.85253e-08  0.0
+ss_125_1v32_3v00  ss       125       1.32     3.00       0.8492       2.1763       5.78809e-05   0.00181004   1.32002    0.0        5.78809e-05   3.5176e-08   0.0
+ss_125_1v32_3v60  ss       125       1.32     3.60       0.8779       1.929        6.48705e-05   0.00181004   1.32002    0.0        6.48704e-05   2.85253e-08  0.0
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.6184       1.1943       3.66593e-07   9.17934e-05  1.08001    0.0        3.66506e-07   1.45056e-10  0.0
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.7114       1.183        1.32296e-06   9.17934e-05  1.08001    0.0        1.32284e-06   4.1411e-10   0.0
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.4106       1.0282       3.666e-07     0.000178686  1.32001    0.0        3.66504e-07   1.45056e-10  0.0
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.4064       0.9062       1.32295e-06   0.000178686  1.32001    0.0        1.32285e-06   4.1411e-10   0.0
+ff_125_1v08_3v00  ff       125       1.08     3.00       0.9471       1.9603       0.000374338   0.0428057    1.08001    0.0        0.000374338   1.67184e-07  0.0
+ff_125_1v08_3v60  ff       125       1.08     3.60       1.1085       1.9101       0.000423794   0.0428057    1.08001    0.0        0.000423794   1.34935e-07  0.0
+ff_125_1v32_3v00  ff       125       1.32     3.00       0.624        1.7265       0.000374338   0.0509431    1.32001    0.0        0.000374338   1.67184e-07  0.0
+ff_125_1v32_3v60  ff       125       1.32     3.60       0.6333       1.5093       0.000423794   0.0509431    1.32001    0.0        0.000423794   1.34935e-07  0.0
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       0.9083       1.5224       6.58204e-08   4.93674e-05  1.08002    0.0        6.56686e-08   2.45565e-11  0.0
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       1.2071       1.7773       2.74397e-07   4.93674e-05  1.08004    0.0        2.74255e-07   9.28497e-11  0.0
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.4856       1.1563       6.58172e-08   9.85841e-05  1.32001    0.0        6.56648e-08   2.45565e-11  0.0
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.4987       1.036        2.74397e-07   9.85841e-05  1.32001    0.0        2.74258e-07   9.28497e-11  0.0
+sf_125_1v08_3v00  sf       125       1.08     3.00       1.3128       2.3813       0.000164774   0.0192234    1.08002    0.0        0.000164774   1.15686e-07  0.0
+sf_125_1v08_3v60  sf       125       1.08     3.60       1.7247       2.6071       0.000182587   0.0192234    1.08002    0.0        0.000182587   9.38161e-08  0.0
+sf_125_1v32_3v00  sf       125       1.32     3.00       0.7375       1.9189       0.000164774   0.0229604    1.32002    0.0        0.000164774   1.15686e-07  0.0
+sf_125_1v32_3v60  sf       125       1.32     3.60       0.7756       1.7058       0.000182587   0.0229604    1.32002    0.0        0.000182587   9.38161e-08  0.0
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       0.712        1.3822       1.60893e-08   1.75393e-05  1.08002    0.0        1.59892e-08   2.99997e-12  0.0
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       0.7994       1.3607       2.26291e-08   1.75393e-05  1.08002    0.0        2.269e-08     3.05558e-12  0.0
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.4838       1.1833       1.60888e-08   3.44586e-05  1.32002    0.0        1.59918e-08   2.99997e-12  0.0
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.4734       1.0402       2.26289e-08   3.44586e-05  1.32002    0.0        2.26852e-08   3.05558e-12  0.0
+fs_125_1v08_3v00  fs       125       1.08     3.00       1.0687       2.2125       0.000147785   0.00344433   1.08002    0.0        0.000147785   4.53645e-08  0.0
+fs_125_1v08_3v60  fs       125       1.08     3.60       1.2246       2.139        0.000170044   0.00344433   1.08002    0.0        0.000170044   3.66272e-08  0.0
+fs_125_1v32_3v00  fs       125       1.32     3.00       0.7185       1.9474       0.000147785   0.00415401   1.32002    0.0        0.000147785   4.53645e-08  0.0
+fs_125_1v32_3v60  fs       125       1.32     3.60       0.7194       1.6972       0.000170044   0.00415401   1.32002    0.0        0.000170044   3.66272e-08  0.0
 ================  =======  ========  =======  =========  ===========  ===========  ============  ===========  =========  =========  ============  ===========  =========
 
 The columns after VDDIO are the rows ``up12_*``, with the values that sign-off
@@ -186,41 +186,41 @@ ns:
 ================  =======  ===========================  ===========================
 corner            process  temp=-40 vdd=1.08 vddio=3.6  temp=125 vdd=1.08 vddio=3.6
 ================  =======  ===========================  ===========================
-typical           tt       0.937                        1.3711
-slow              ss       1.2832                       1.7727
-tt_m40            tt       0.937                        1.3711
-tt_125            tt       0.937                        1.3711
-ss_m40_1v08_3v00  ss       1.2832                       1.7727
-ss_m40_1v08_3v60  ss       1.2832                       1.7727
-ss_m40_1v32_3v00  ss       1.2832                       1.7727
-ss_m40_1v32_3v60  ss       1.2832                       1.7727
-ss_125_1v08_3v60  ss       1.2832                       1.7727
-ss_125_1v32_3v00  ss       1.2832                       1.7727
-ss_125_1v32_3v60  ss       1.2832                       1.7727
-ff_m40_1v08_3v00  ff       0.6992                       1.0669
-ff_m40_1v08_3v60  ff       0.6992                       1.0669
-ff_m40_1v32_3v00  ff       0.6992                       1.0669
-ff_m40_1v32_3v60  ff       0.6992                       1.0669
-ff_125_1v08_3v00  ff       0.6992                       1.0669
-ff_125_1v08_3v60  ff       0.6992                       1.0669
-ff_125_1v32_3v00  ff       0.6992                       1.0669
-ff_125_1v32_3v60  ff       0.6992                       1.0669
-sf_m40_1v08_3v00  sf       1.192                        1.6453
-sf_m40_1v08_3v60  sf       1.192                        1.6453
-sf_m40_1v32_3v00  sf       1.192                        1.6453
-sf_m40_1v32_3v60  sf       1.192                        1.6453
-sf_125_1v08_3v00  sf       1.192                        1.6453
-sf_125_1v08_3v60  sf       1.192                        1.6453
-sf_125_1v32_3v00  sf       1.192                        1.6453
-sf_125_1v32_3v60  sf       1.192                        1.6453
-fs_m40_1v08_3v00  fs       0.7831                       1.1812
-fs_m40_1v08_3v60  fs       0.7831                       1.1812
-fs_m40_1v32_3v00  fs       0.7831                       1.1812
-fs_m40_1v32_3v60  fs       0.7831                       1.1812
-fs_125_1v08_3v00  fs       0.7831                       1.1812
-fs_125_1v08_3v60  fs       0.7831                       1.1812
-fs_125_1v32_3v00  fs       0.7831                       1.1812
-fs_125_1v32_3v60  fs       0.7831                       1.1812
+typical           tt       0.9426                       1.4176
+slow              ss       1.3005                       1.843
+tt_m40            tt       0.9426                       1.4176
+tt_125            tt       0.9426                       1.4176
+ss_m40_1v08_3v00  ss       1.3005                       1.843
+ss_m40_1v08_3v60  ss       1.3005                       1.843
+ss_m40_1v32_3v00  ss       1.3005                       1.843
+ss_m40_1v32_3v60  ss       1.3005                       1.843
+ss_125_1v08_3v60  ss       1.3005                       1.843
+ss_125_1v32_3v00  ss       1.3005                       1.843
+ss_125_1v32_3v60  ss       1.3005                       1.843
+ff_m40_1v08_3v00  ff       0.7114                       1.1085
+ff_m40_1v08_3v60  ff       0.7114                       1.1085
+ff_m40_1v32_3v00  ff       0.7114                       1.1085
+ff_m40_1v32_3v60  ff       0.7114                       1.1085
+ff_125_1v08_3v00  ff       0.7114                       1.1085
+ff_125_1v08_3v60  ff       0.7114                       1.1085
+ff_125_1v32_3v00  ff       0.7114                       1.1085
+ff_125_1v32_3v60  ff       0.7114                       1.1085
+sf_m40_1v08_3v00  sf       1.2071                       1.7247
+sf_m40_1v08_3v60  sf       1.2071                       1.7247
+sf_m40_1v32_3v00  sf       1.2071                       1.7247
+sf_m40_1v32_3v60  sf       1.2071                       1.7247
+sf_125_1v08_3v00  sf       1.2071                       1.7247
+sf_125_1v08_3v60  sf       1.2071                       1.7247
+sf_125_1v32_3v00  sf       1.2071                       1.7247
+sf_125_1v32_3v60  sf       1.2071                       1.7247
+fs_m40_1v08_3v00  fs       0.7994                       1.2246
+fs_m40_1v08_3v60  fs       0.7994                       1.2246
+fs_m40_1v32_3v00  fs       0.7994                       1.2246
+fs_m40_1v32_3v60  fs       0.7994                       1.2246
+fs_125_1v08_3v00  fs       0.7994                       1.2246
+fs_125_1v08_3v60  fs       0.7994                       1.2246
+fs_125_1v32_3v00  fs       0.7994                       1.2246
+fs_125_1v32_3v60  fs       0.7994                       1.2246
 ================  =======  ===========================  ===========================
 
 ``up12_contention_fall`` is run at the points of its ``at`` key, which replace
@@ -230,41 +230,41 @@ ns:
 ================  =======  ===========================  ===========================
 corner            process  temp=-40 vdd=1.08 vddio=3.6  temp=125 vdd=1.08 vddio=3.6
 ================  =======  ===========================  ===========================
-typical           tt       1.1935                       1.8737
-slow              ss       1.4961                       2.2499
-tt_m40            tt       1.1935                       1.8737
-tt_125            tt       1.1935                       1.8737
-ss_m40_1v08_3v00  ss       1.4961                       2.2499
-ss_m40_1v08_3v60  ss       1.4961                       2.2499
-ss_m40_1v32_3v00  ss       1.4961                       2.2499
-ss_m40_1v32_3v60  ss       1.4961                       2.2499
-ss_125_1v08_3v60  ss       1.4961                       2.2499
-ss_125_1v32_3v00  ss       1.4961                       2.2499
-ss_125_1v32_3v60  ss       1.4961                       2.2499
-ff_m40_1v08_3v00  ff       0.984                        1.5899
-ff_m40_1v08_3v60  ff       0.984                        1.5899
-ff_m40_1v32_3v00  ff       0.984                        1.5899
-ff_m40_1v32_3v60  ff       0.984                        1.5899
-ff_125_1v08_3v00  ff       0.984                        1.5899
-ff_125_1v08_3v60  ff       0.984                        1.5899
-ff_125_1v32_3v00  ff       0.984                        1.5899
-ff_125_1v32_3v60  ff       0.984                        1.5899
-sf_m40_1v08_3v00  sf       1.3322                       2.0366
-sf_m40_1v08_3v60  sf       1.3322                       2.0366
-sf_m40_1v32_3v00  sf       1.3322                       2.0366
-sf_m40_1v32_3v60  sf       1.3322                       2.0366
-sf_125_1v08_3v00  sf       1.3322                       2.0366
-sf_125_1v08_3v60  sf       1.3322                       2.0366
-sf_125_1v32_3v00  sf       1.3322                       2.0366
-sf_125_1v32_3v60  sf       1.3322                       2.0366
-fs_m40_1v08_3v00  fs       1.1357                       1.7923
-fs_m40_1v08_3v60  fs       1.1357                       1.7923
-fs_m40_1v32_3v00  fs       1.1357                       1.7923
-fs_m40_1v32_3v60  fs       1.1357                       1.7923
-fs_125_1v08_3v00  fs       1.1357                       1.7923
-fs_125_1v08_3v60  fs       1.1357                       1.7923
-fs_125_1v32_3v00  fs       1.1357                       1.7923
-fs_125_1v32_3v60  fs       1.1357                       1.7923
+typical           tt       1.4954                       2.3091
+slow              ss       1.9957                       2.8656
+tt_m40            tt       1.4954                       2.3091
+tt_125            tt       1.4954                       2.3091
+ss_m40_1v08_3v00  ss       1.9957                       2.8656
+ss_m40_1v08_3v60  ss       1.9957                       2.8656
+ss_m40_1v32_3v00  ss       1.9957                       2.8656
+ss_m40_1v32_3v60  ss       1.9957                       2.8656
+ss_125_1v08_3v60  ss       1.9957                       2.8656
+ss_125_1v32_3v00  ss       1.9957                       2.8656
+ss_125_1v32_3v60  ss       1.9957                       2.8656
+ff_m40_1v08_3v00  ff       1.183                        1.9101
+ff_m40_1v08_3v60  ff       1.183                        1.9101
+ff_m40_1v32_3v00  ff       1.183                        1.9101
+ff_m40_1v32_3v60  ff       1.183                        1.9101
+ff_125_1v08_3v00  ff       1.183                        1.9101
+ff_125_1v08_3v60  ff       1.183                        1.9101
+ff_125_1v32_3v00  ff       1.183                        1.9101
+ff_125_1v32_3v60  ff       1.183                        1.9101
+sf_m40_1v08_3v00  sf       1.7773                       2.6071
+sf_m40_1v08_3v60  sf       1.7773                       2.6071
+sf_m40_1v32_3v00  sf       1.7773                       2.6071
+sf_m40_1v32_3v60  sf       1.7773                       2.6071
+sf_125_1v08_3v00  sf       1.7773                       2.6071
+sf_125_1v08_3v60  sf       1.7773                       2.6071
+sf_125_1v32_3v00  sf       1.7773                       2.6071
+sf_125_1v32_3v60  sf       1.7773                       2.6071
+fs_m40_1v08_3v00  fs       1.3607                       2.139
+fs_m40_1v08_3v60  fs       1.3607                       2.139
+fs_m40_1v32_3v00  fs       1.3607                       2.139
+fs_m40_1v32_3v60  fs       1.3607                       2.139
+fs_125_1v08_3v00  fs       1.3607                       2.139
+fs_125_1v08_3v60  fs       1.3607                       2.139
+fs_125_1v32_3v00  fs       1.3607                       2.139
+fs_125_1v32_3v60  fs       1.3607                       2.139
 ================  =======  ===========================  ===========================
 
 anp_up12dd_x1
@@ -469,11 +469,6 @@ No row of these cells has a value at any corner of the run.
 Misses
 ------
 
-- ``spec`` ``up12_stress_lv``, error: 11 of 35 runs gave no value: at tt_m40, the command of bench up12_stress exited with 1: anpitch: error: the hold at 0.72 V has not settled by 2800 us; see build/signoff/slices_pvt/spec/up12_stress/tt_m40/command.log (open in ``signoff/pending``: No figure at the 11 corners at -40 C where the stress bench fails because n2 has not settled (see up12_stress_hv). At the other 24 corners lv_max_v is VDD, at most 1.32 V.)
-- ``spec`` ``up12_stress_hv``, error: 11 of 35 runs gave no value: at tt_m40, the command of bench up12_stress exited with 1: anpitch: error: the hold at 0.72 V has not settled by 2800 us; see build/signoff/slices_pvt/spec/up12_stress/tt_m40/command.log (open in ``signoff/pending``: Missed at 13 of the 17 corners at -40 C. Between the fall of in_b and the flip of the latch, n2 is driven by neither XMN3 nor XMP3, the falling in_b couples it below ground, and leakage at -40 C does not bring it back within a hold. At ss, VDD 1.08 V the bench prints 0.215 V (VDDIO 3.0 V) and 0.216 V (3.6 V), with n2 at -0.22 V; at 11 corners n2 is still moving at the end of the 0.4 ms hold and the bench fails without a figure. Only ff and fs at VDD 1.32 V pass.)
-- ``spec`` ``up12_vddoff_vddio``, fail: 62.9419 uA (at most 1) at sf_125_1v08_3v60; 35 values from 1.0332e-08 to 62.942, 4 outside (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
-- ``spec`` ``up12_vddoff_y``, fail: 0.119686 (at most 0.1) at sf_125_1v08_3v00; 35 values from 2e-12 to 0.11969, 2 outside (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
-- ``spec`` ``up12_vddoff_hv``, fail: 0.166 V (at most 0) at sf_m40_1v32_3v00; 35 values from 0.045 to 0.166, 35 outside (open in ``signoff/pending``: The bench up12_vddoff is not built yet.)
 - ``spec`` ``iso12_clamp_y``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``iso12_clamp_vdd``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``pullup33_resistance``, fail: there is no [[bench]] named pullup33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
@@ -494,5 +489,3 @@ Misses
 - ``spec`` ``instack_ramp_gap_fall``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_stress_lv``, fail: there is no [[bench]] named instack_stress yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_stress_hv``, fail: there is no [[bench]] named instack_stress yet (open in ``signoff/pending``: The demonstrator is not built yet.)
-- ``up12_stress_lv`` has no value at any corner.
-- ``up12_stress_hv`` has no value at any corner.

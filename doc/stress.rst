@@ -133,9 +133,9 @@ Corner runs
 
 ``make corners`` at 25b5d17 ran the three benches at the 35 corners
 (``doc/corners.rst``), and every stress row passes at every corner. anp_down33_x1
-gives lv_max_v at most 1.560 V (sf, -40 C, VDD 1.32 V, VDDIO 3.6 V, in the run
-at e35a753, whose sources of that cell are unchanged), anp_up12_x1 and
-anp_up12dd_x1 at most 1.321 V, and all three hv_over_v 0.
+gives lv_max_v at most 1.560 V (sf, -40 C, VDD 1.32 V, VDDIO 3.6 V),
+anp_up12_x1 at most 1.320 V and anp_up12dd_x1 at most 1.321 V, and all three
+hv_over_v 0.
 
 Before its holding devices, anp_up12_x1 missed ``up12_stress_hv`` at -40 C
 (0.216 V over VDDIO at ss, VDD 1.08 V, VDDIO 3.6 V, and no figure at 11

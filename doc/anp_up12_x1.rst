@@ -190,17 +190,18 @@ of a hold.
 With holders the latch nodes dip below ground only for the nanosecond of an
 input edge: the -40 mV of the drawn candidate is n1 at the flip on a falling
 step of A at tt, 27 C, and over the -40 C runs the least node is -23 mV (ff).
-Every held candidate gives 0 in the stress and VDD-off hv figures at every
-point. Without the in_b holder, in_b is still coupled 0.127 V below ground as
-VDD falls from A high. The holders cost the falling edge most, because XMP1
-must lift in_b against XMN7 and XMN3 must pull n2 down against the fully on
-XMP3 until n1 falls. The 4 um input PMOS takes back part of it: the slowest
-fall is 1.675 ns against 1.817 ns with the 2 um PMOS, 9 % more than the plain
-latch's 1.534 ns, and the typical fall costs 6 %. Longer latch holders are slower
-on both edges and dip further at the flip. Wider ones are slower on both
-edges (1.359 and 1.860 ns) for a dip of 14 mV instead of 23 mV at -40 C. A
-longer in_b holder is slower on the fall. The candidate drawn is the fourth. Its cost in VDD leakage
-is that of the wider PMOS, 43 nA against 23 nA at ff, 125 C.
+Every candidate with all three holders gives 0 in the stress and VDD-off hv
+figures at every point. Without the in_b holder, in_b is still coupled
+0.127 V below ground as VDD falls from A high. The holders cost the falling
+edge most, because XMP1 must lift in_b against XMN7 and XMN3 must pull n2
+down against the fully on XMP3 until n1 falls. The 4 um input PMOS takes back
+part of it: the slowest fall is 1.675 ns against 1.817 ns with the 2 um PMOS,
+9 % more than the plain latch's 1.534 ns, and the typical fall costs 6 %.
+Longer latch holders are slower on both edges and dip further at the flip.
+Wider ones are slower on both edges (1.359 and 1.860 ns) for a dip of 14 mV
+instead of 23 mV at -40 C. A longer in_b holder is slower on the fall. The
+candidate drawn is the fourth. Its cost in VDD leakage is that of the wider
+PMOS, 43 nA against 23 nA at ff, 125 C.
 
 Node drivers
 ~~~~~~~~~~~~
@@ -297,7 +298,7 @@ Figure                                 typical         slow            Limit
 =====================================  ==============  ==============  ==========
 margin rise                            0.724 ns        1.470 ns        5 ns
 margin fall                            1.471 ns        2.689 ns        5 ns
-contention rise, -40 / 125 C           0.943 / 1.418   1.301 / 1.843   5 ns
+contention rise, -40 / 125 C           0.943 / 1.418   1.300 / 1.843   5 ns
 contention fall, -40 / 125 C           1.495 / 2.309   1.996 / 2.866   5 ns
 static current from VDDIO, worst       0.37 pA         58 pA           1 uA
 static current from VDD, worst         146 pA          1.49 nA         1 uA
@@ -320,8 +321,10 @@ On the extracted netlists the holding devices cost more than in the schematic
 runs. Against the plain latch in ``python3 benches/levelup_compare.py`` at
 e35a753, the same bench at 2d4ed52 gives a fall 12 % slower at typical, 16 %
 at slow and 19 to 33 % at the ten contention points (worst at ss and sf,
--40 C), where the candidate deck gave 6 to 19 %. The rise costs 1 to 5 %. The
-extra time is the wiring of the holders' gates and drains on n1, n2 and in_b.
+-40 C), where the candidate deck gave 6 to 19 %. The rise costs 1 to 5 %.
+Scratch runs of the characteriser's decks on edited copies of the extracted
+netlist, which were not kept (``doc/characterisation.rst``), put most of the
+extra fall time at a fast input in the wiring of the rearranged bottom row.
 The slowest fall, 2.866 ns at ss, 125 C, VDDIO 3.6 V, keeps 2.1 ns to the
 limit.
 

@@ -159,13 +159,13 @@ Candidate                  tt rise /    Slowest rise     Slowest fall     Least 
                            fall (ns)    (ns)             (ns)             (mV)              hv over      runs
                                                                                             VDDIO (V)    failed
 =========================  ===========  ===============  ===============  ================  ===========  ==========
-plain, input PMOS 2 um     0.526 /      1.190 (ss,       1.534 (slow)     -317 (n2, sf,     0.187        5 of 7
+plain, inverter 2u        0.526 /      1.190 (ss,       1.534 (slow)     -317 (n2, sf,     0.187        5 of 7
                            0.897        125 C)                            -40 C)
-plain, input PMOS 4 um     0.526 /      1.189 (ss,       1.502 (slow)     -320 (n2, ss,     0.190        5 of 7
+plain, inverter 4u        0.526 /      1.189 (ss,       1.502 (slow)     -320 (n2, ss,     0.190        5 of 7
                            0.876        125 C)                            -40 C)
-held, input PMOS 2 um      0.536 /      1.249 (ss,       1.817 (ss,       -29 (n2, tt,      0            0
+held, inverter 2u         0.536 /      1.249 (ss,       1.817 (ss,       -29 (n2, tt,      0            0
                            0.990        125 C)           125 C)           27 C)
-held, input PMOS 4 um      0.536 /      1.249 (ss,       1.675 (ss,       -40 (n1, tt,      0            0
+held, inverter 4u         0.536 /      1.249 (ss,       1.675 (ss,       -40 (n1, tt,      0            0
                            0.954        125 C)           125 C)           27 C)
 held, latch 0.3/1.0        0.553 /      1.289 (ss,       1.770 (ss,       -66 (n1, tt,      0            0
                            1.005        125 C)           125 C)           27 C)
@@ -177,8 +177,9 @@ latch held, in_b not       0.535 /      1.239 (ss,       1.560 (slow)     -38 (n
                            0.913        125 C)                            27 C)
 =========================  ===========  ===============  ===============  ================  ===========  ==========
 
-Unless named, a held candidate has latch holders of 0.3/0.6 um, an in_b
-holder of 0.3/1.0 um and the input PMOS at 4 um. The slowest edges are those
+The labels are those of the deck. Unless its label says otherwise, a held
+candidate has latch holders of 0.3/0.6 um, an in_b holder of 0.3/1.0 um and
+the input PMOS (the inverter) at 4 um. The slowest edges are those
 of the margin bench, with the pull-downs at 0.8 of their width and 20 fF on
 Y, and the slow point is ss, 125 C, 1.08/3.0 V. Every candidate draws at most
 0.46 nA from VDDIO and 43 nA from VDD in the static runs (ff, 125 C), and at

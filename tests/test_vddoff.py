@@ -389,9 +389,6 @@ def test_unknown_cell_fails():
 # second opinion: an op with VDD and A at 0 and the latch set to each state
 
 STATES = {"low": ("n1", "n2"), "high": ("n2", "n1")}
-# at 27 C the node n1 of the high state still creeps up from its dip below ground 20 ms after the fall
-CREEPING = pytest.mark.xfail(strict=False, reason="the VDDIO current of the high state at typical is still far "
-                                                  "below the op's 20 ms after VDD falls, while n1 creeps up")
 
 
 def ci_corner(name):
@@ -439,8 +436,8 @@ def op_point(folder, corner, level):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("corner_name, level", [("typical", "low"), pytest.param("typical", "high", marks=CREEPING),
-                                                ("slow", "low"), ("slow", "high")])
+@pytest.mark.parametrize("corner_name, level", [("typical", "low"), ("typical", "high"), ("slow", "low"),
+                                                ("slow", "high")])
 def test_vddio_current_agrees_with_op(compared, corner_name, level):
     figures, op = compared(corner_name)
     amperes = abs(op[level]["i(vvddio)"])

@@ -140,8 +140,12 @@ def stress_run(bench, folder):
     return found, node, ""
 
 
+def candidate_folder(candidate, runs=RUNS):
+    return runs / re.sub(r"\W+", "_", candidate.label).strip("_")
+
+
 def run(candidate, kind, corner, runs=RUNS):
-    folder = runs / re.sub(r"\W+", "_", candidate.label).strip("_")
+    folder = candidate_folder(candidate, runs)
     netlist = folder / f"{CELL}.cdl"
     header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
     folder = folder / kind / corner.name
@@ -156,7 +160,7 @@ def run(candidate, kind, corner, runs=RUNS):
         if kind == "stress":
             found, node, failure = stress_run(bench, folder)
             return Run(kind, corner.name, found, failure, node)
-    except (AnpitchError, characterise.CharacteriseError) as error:
+    except AnpitchError as error:
         return Run(kind, corner.name, {}, str(error))
     raise BenchError(f"no bench {kind}")
 
@@ -229,7 +233,7 @@ def main(argv=None):
     except OSError:
         raise BenchError(f"no template {TEMPLATE}") from None
     for candidate in chosen:
-        folder = RUNS / re.sub(r"\W+", "_", candidate.label).strip("_")
+        folder = candidate_folder(candidate)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{CELL}.cdl").write_text(candidate.netlist(template))
 

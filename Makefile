@@ -23,7 +23,7 @@ RULES_VIEW := build/views/rules/sg13g2_rules.toml
 TEMPLATE_VIEW := build/views/template/slice.toml
 WINDOWS_VIEW := build/views/benches/windows.toml
 
-SOURCES := $(wildcard anpitch/*.py)
+SOURCES := $(wildcard anpitch/*.py anpitch/*/*.py)
 MACROS := $(wildcard klayout/*.rb)
 SHARED_INPUTS := template/slice.toml rules/sg13g2_rules.toml
 CELL_SOURCES := $(foreach cell,$(CELLS),$(wildcard cells/$(cell)/$(cell).*))

@@ -4,10 +4,12 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from anpitch import (ROOT, characterise, configuration, hold, lef, liberty, margin, planner, qa, report, static,
-                     stress, thresholds, vddoff, verilog)
+from anpitch import ROOT, configuration
+from anpitch.benches import hold, margin, static, stress, thresholds, vddoff
+from anpitch.layout import lef, planner, qa
+from anpitch.views import characterise, liberty, report, verilog
 from anpitch.errors import AnpitchError
-from anpitch.rules import RuleTable
+from anpitch.layout.rules import RuleTable
 
 
 def plan(cell, root=ROOT, rules=None):

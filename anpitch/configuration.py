@@ -3,7 +3,7 @@ from pathlib import Path
 
 from anpitch import ROOT
 from anpitch.errors import AnpitchError
-from anpitch.rules import read_toml, shown_path
+from anpitch.layout.rules import read_toml, shown_path
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTOR_SECTIONS = ("typ", "bcs", "wcs")

@@ -13,9 +13,10 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch import cdl, characterise
+from anpitch.layout import cdl
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
-from anpitch.hold import VIH, VIL
+from anpitch.benches.hold import VIH, VIL
 
 
 def load(name):

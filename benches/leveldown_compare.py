@@ -17,11 +17,12 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch import characterise, thresholds
-from anpitch.characterise import CharacteriseError, crossings, read_waves, value_at
+from anpitch.benches import thresholds
+from anpitch.views import characterise
+from anpitch.views.characterise import CharacteriseError, crossings, read_waves, value_at
 from anpitch.errors import AnpitchError
-from anpitch.geometry import LAYERS
-from anpitch.kit import KIT_NAME
+from anpitch.layout.geometry import LAYERS
+from anpitch.layout.kit import KIT_NAME
 
 RUNS = ROOT / "build" / "bench" / "leveldown_compare"
 CELL = "anp_down33_x1"

@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 import leveldown_compare as leveldown
-from anpitch import characterise, margin, thresholds
-from anpitch.characterise import CharacteriseError
+from anpitch.benches import margin, thresholds
+from anpitch.views import characterise
+from anpitch.views.characterise import CharacteriseError
 from anpitch.configuration import PROCESSES, Corner
 from anpitch.errors import AnpitchError
 from leveldown_compare import BenchError, Job, amperes, box_text, plan_area, reaches, relative

@@ -9,7 +9,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch import characterise
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
 
 DECK = Path(__file__).with_suffix(".sp")

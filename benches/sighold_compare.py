@@ -12,10 +12,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 import leveldown_compare as leveldown
-from anpitch import characterise, configuration, hold
-from anpitch.characterise import CharacteriseError
+from anpitch import configuration
+from anpitch.benches import hold
+from anpitch.views import characterise
+from anpitch.views.characterise import CharacteriseError
 from anpitch.errors import AnpitchError
-from anpitch.kit import KIT_NAME
+from anpitch.layout.kit import KIT_NAME
 from leveldown_compare import BenchError, amperes, box_text, plan_area, relative
 
 RUNS = ROOT / "build" / "bench" / "sighold_compare"

@@ -12,7 +12,8 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch import characterise, margin, static, stress, thresholds, vddoff
+from anpitch.benches import margin, static, stress, thresholds, vddoff
+from anpitch.views import characterise
 from anpitch.configuration import PROCESSES, Corner
 from anpitch.errors import AnpitchError
 

@@ -12,8 +12,9 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch import characterise, margin, static
-from anpitch.characterise import CharacteriseError
+from anpitch.benches import margin, static
+from anpitch.views import characterise
+from anpitch.views.characterise import CharacteriseError
 from anpitch.configuration import Corner
 from anpitch.errors import AnpitchError
 

@@ -137,7 +137,7 @@ Thresholds and static current
 
 The threshold bench ``down33_thresholds`` (``doc/thresholds.rst``) steps A on
 the extracted slice and counts a toggle when Y crosses half of VDD. The static
-bench ``down33_static`` (``anpitch/static.py``) holds A low for 1 ms, then
+bench ``down33_static`` (``anpitch/benches/static.py``) holds A low for 1 ms, then
 high for 1 ms, and averages the current of each supply over the last 100 us of
 each hold. It holds so long because n1 of the trigger reaches its level through
 subthreshold current alone, which at 27 C takes hundreds of microseconds. A

@@ -145,7 +145,7 @@ Hold bench
 ----------
 
 ``keeper33_hold`` (``python3 -m anpitch hold --signoff anp_keeper33``, code in
-``anpitch/hold.py``) runs on the netlist that sign-off extracts. VDDIO and VSS
+``anpitch/benches/hold.py``) runs on the netlist that sign-off extracts. VDDIO and VSS
 are ideal sources, S is held by a source, and A is swept by a source in two DC
 sweeps of 10 mV steps:
 

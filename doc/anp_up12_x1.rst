@@ -253,7 +253,7 @@ Switching margin
 ----------------
 
 The bench ``up12_margin`` (``python3 -m anpitch margin --signoff
-anp_up12_x1``, code in ``anpitch/margin.py``) runs on the netlist that sign-off
+anp_up12_x1``, code in ``anpitch/benches/margin.py``) runs on the netlist that sign-off
 extracts. It copies the subcircuit into its deck with every hv NMOS whose gate
 is on a VDD-domain net and whose drain or source is on a VDDIO-domain net
 scaled to 0.8 of its width (w, ad and as, with pd and ps as drawn). The domains
@@ -280,7 +280,7 @@ within 2 %.
 Static current, device stress and VDD off
 -----------------------------------------
 
-``up12_static`` is the static bench of anp_down33_x1 (``anpitch/static.py``),
+``up12_static`` is the static bench of anp_down33_x1 (``anpitch/benches/static.py``),
 with A held at 0 V and at VDD for 1 ms each. ``up12_stress`` is the device
 stress bench of ``doc/stress.rst``, with A stepped in tenths of VDD and each
 step held 0.4 ms. ``up12_vddoff`` (``python3 -m anpitch vddoff --signoff

@@ -69,7 +69,7 @@ the lv PMOS that drives its node only until the latch has flipped, which is why
 XMP1 and XMP5 are 4 um wide. No lv gate sees a VDDIO-domain net. Every hv
 device with a terminal on n1, n2 or Y, gates included, is at least 0.6 um long
 (NMOS) or 0.5 um (PMOS). The margin bench weakens only XMN2 and XMN3, the
-devices that pull a VDDIO net to ground (``anpitch/margin.py``).
+devices that pull a VDDIO net to ground (``anpitch/benches/margin.py``).
 
 Node drivers
 ~~~~~~~~~~~~
@@ -257,7 +257,7 @@ VDD off
 -------
 
 The bench ``up12dd_vddoff`` (``python3 -m anpitch vddoff --signoff
-anp_up12dd_x1``, code in ``anpitch/vddoff.py``) starts each held state of A
+anp_up12dd_x1``, code in ``anpitch/benches/vddoff.py``) starts each held state of A
 from its operating point, holds it 10 us, lowers VDD to 0 in 1 us with A
 following it (A held high falls with VDD, A held low stays at 0) and runs on
 for 20 ms with VDDIO held. It prints the larger of the two states:

@@ -2,7 +2,7 @@ Characterisation
 ================
 
 The timing and power views of every slice with logic are measured by
-``python3 -m anpitch characterise`` (``anpitch/characterise.py``) on the
+``python3 -m anpitch characterise`` (``anpitch/views/characterise.py``) on the
 netlist that ``signoff extract signoff/slices.toml CELL`` writes to
 ``build/extracted/CELL.spice``, at each corner of ``signoff/slices.toml`` and
 the files it includes. The models are the kit's ``mos_PROCESS`` sections of

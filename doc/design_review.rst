@@ -301,7 +301,7 @@ the up-converter and core-cell changes"). Its findings are U1 to U4 there.
      - Locked VDD-off rows for both up-converters, measured 20 ms after VDD
        falls with A following it: VDDIO current, Y at a rail and the hv
        terminal pairs.
-     - The bench ``vddoff`` (``anpitch/vddoff.py``, ``tests/test_vddoff.py``)
+     - The bench ``vddoff`` (``anpitch/benches/vddoff.py``, ``tests/test_vddoff.py``)
        and the rows ``up12_vddoff_*`` and ``up12dd_vddoff_*``. Both
        up-converters pass all three rows at both CI corners and at the 35
        corners of ``make corners`` at 25b5d17. As a plain latch anp_up12_x1
@@ -369,7 +369,7 @@ there.
      - medium
      - The locked ``about`` of both hv rows counts hv pairs from the start of
        VDD's fall to 20 ms after it, and current and Y at 20 ms.
-     - The lock copied at 1ec4c1d. ``anpitch/vddoff.py`` takes every sample
+     - The lock copied at 1ec4c1d. ``anpitch/benches/vddoff.py`` takes every sample
        from the start of the fall. ``tests/test_vddoff.py`` counts a 20 mV
        excursion during the fall and a 7 mV dip late in the off window that
        is gone again at the end, and leaves out a dip before the fall. ``up12_vddoff_hv`` and ``up12dd_vddoff_hv`` print

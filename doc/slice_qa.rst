@@ -10,7 +10,7 @@ deck ``klayout/qa/slice_qa.lydrc``, which runs on the drawn GDS of every cell:
 
    python3 -m anpitch qa CELL...
 
-The driver, ``anpitch/qa.py``, runs ``klayout -b -r`` on
+The driver, ``anpitch/layout/qa.py``, runs ``klayout -b -r`` on
 ``build/gds/CELL.gds`` and writes ``build/qa/CELL.lyrdb``, one category a
 check. ``make qa`` runs it on every cell and ``make test`` calls ``make qa``
 first. The command exits with 1 and prints one line naming the cell and the

@@ -4,7 +4,7 @@ Device stress bench
 The stress bench finds the largest voltage across the terminals of each device
 of a slice while A steps from 0 V to its own rail and back. It runs on the
 extracted netlist, so every device of the layout is judged, fingers included.
-The code is ``anpitch/stress.py``. Sign-off runs it as the command benches
+The code is ``anpitch/benches/stress.py``. Sign-off runs it as the command benches
 ``down33_stress`` (``python3 -m anpitch stress --signoff anp_down33_x1``),
 ``up12_stress`` and ``up12dd_stress`` (the same for anp_up12_x1 and
 anp_up12dd_x1) at every corner of the

@@ -4,7 +4,7 @@ Threshold benches
 VIH, VIL and the hysteresis of a receiver slice are measured on its extracted
 netlist by the stepped-input method of the article on IO circuits, ground
 bounce and VIH/VIL measurement (section on measuring VIH and VIL under ground
-bounce). The code is ``anpitch/thresholds.py``. Sign-off runs it as two command
+bounce). The code is ``anpitch/benches/thresholds.py``. Sign-off runs it as two command
 benches a cell, on the netlist that it extracts itself, at every corner of the
 configuration:
 

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.kit import KIT_NAME, RULE_FILE, display_path, toml_string  # noqa: E402
+from anpitch.layout.kit import KIT_NAME, RULE_FILE, display_path, toml_string  # noqa: E402
 
 SCRIPT = "rules/read_kit_rules.py"
 OUTPUT = ROOT / "rules" / "sg13g2_rules.toml"

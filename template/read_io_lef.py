@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.kit import KIT_NAME, display_path, toml_string  # noqa: E402
+from anpitch.layout.kit import KIT_NAME, display_path, toml_string  # noqa: E402
 
 SCRIPT = "template/read_io_lef.py"
 TEMPLATE = ROOT / "template" / "slice.toml"

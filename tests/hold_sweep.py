@@ -1,6 +1,6 @@
 import math
 
-from anpitch import hold
+from anpitch.benches import hold
 
 
 def sweep_text(sweep, current):

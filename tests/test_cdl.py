@@ -1,6 +1,6 @@
 import pytest
 
-from anpitch import cdl
+from anpitch.layout import cdl
 from anpitch.errors import AnpitchError
 
 GOOD = """* title

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from anpitch import ROOT, characterise, liberty
-from anpitch.characterise import CharacteriseError
+from anpitch import ROOT
+from anpitch.views import characterise, liberty
+from anpitch.views.characterise import CharacteriseError
 from anpitch.configuration import Corner
 from cell_copy import copy_cell
 

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from anpitch import ROOT, cdl, characterise, liberty
+from anpitch import ROOT
+from anpitch.layout import cdl
+from anpitch.views import characterise, liberty
 from anpitch.configuration import Corner
 
 CELL = "anp_schmitt33_x1"

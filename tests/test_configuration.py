@@ -1,6 +1,7 @@
 import pytest
 
-from anpitch import ROOT, characterise, cli, configuration
+from anpitch import ROOT, cli, configuration
+from anpitch.views import characterise
 from anpitch.configuration import Corner
 from anpitch.errors import AnpitchError
 

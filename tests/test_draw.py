@@ -4,9 +4,10 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from anpitch import ROOT, geometry, planner
-from anpitch.geometry import LAYERS, Rules
-from anpitch.rules import RuleTable
+from anpitch import ROOT
+from anpitch.layout import geometry, planner
+from anpitch.layout.geometry import LAYERS, Rules
+from anpitch.layout.rules import RuleTable
 
 CELL = "anp_schmitt33_x1"
 MACRO = ROOT / "klayout" / "draw_slice.rb"

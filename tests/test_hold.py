@@ -3,8 +3,10 @@ import re
 
 import pytest
 
-from anpitch import ROOT, characterise, cli, configuration, hold, thresholds
-from anpitch.hold import FALLING, RISING, VIH, VIL, HoldError
+from anpitch import ROOT, cli, configuration
+from anpitch.benches import hold, thresholds
+from anpitch.views import characterise
+from anpitch.benches.hold import FALLING, RISING, VIH, VIL, HoldError
 from hold_sweep import sweep_text
 
 CELL = "anp_keeper33"

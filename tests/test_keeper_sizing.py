@@ -2,7 +2,8 @@ import importlib.util
 
 import pytest
 
-from anpitch import ROOT, hold
+from anpitch import ROOT
+from anpitch.benches import hold
 
 spec = importlib.util.spec_from_file_location("keeper_sizing", ROOT / "benches" / "keeper_sizing.py")
 keeper_sizing = importlib.util.module_from_spec(spec)

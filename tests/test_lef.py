@@ -4,9 +4,10 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from anpitch import ROOT, lef, planner
+from anpitch import ROOT
+from anpitch.layout import lef, planner
 from anpitch.errors import AnpitchError
-from anpitch.geometry import LAYERS
+from anpitch.layout.geometry import LAYERS
 
 CELL = "anp_schmitt33_x1"
 

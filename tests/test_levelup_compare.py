@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from anpitch import margin
+from anpitch.benches import margin
 from anpitch.configuration import PROCESSES
 from anpitch.errors import AnpitchError
 

@@ -2,8 +2,10 @@ import re
 
 import pytest
 
-from anpitch import ROOT, characterise, configuration, margin, thresholds
-from anpitch.margin import EDGE, FALL_AT, HOLD, RISE_AT, STOP, MarginError
+from anpitch import ROOT, configuration
+from anpitch.benches import margin, thresholds
+from anpitch.views import characterise
+from anpitch.benches.margin import EDGE, FALL_AT, HOLD, RISE_AT, STOP, MarginError
 
 CELL = "anp_up12_x1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"

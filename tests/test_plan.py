@@ -8,10 +8,11 @@ import tomllib
 
 import pytest
 
-from anpitch import ROOT, cdl, geometry, planner
+from anpitch import ROOT
+from anpitch.layout import cdl, geometry, planner
 from anpitch.errors import AnpitchError
-from anpitch.rules import RuleTable
-from anpitch.template import Template
+from anpitch.layout.rules import RuleTable
+from anpitch.layout.template import Template
 from cell_copy import copy_cell
 
 CASES = ROOT / "tests" / "cases"

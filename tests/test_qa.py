@@ -9,10 +9,11 @@ from typing import Callable
 import klayout.db as db
 import pytest
 
-from anpitch import ROOT, kit, planner, qa
+from anpitch import ROOT
+from anpitch.layout import kit, planner, qa
 from anpitch.errors import AnpitchError
-from anpitch.geometry import LAYERS
-from anpitch.rules import RuleTable
+from anpitch.layout.geometry import LAYERS
+from anpitch.layout.rules import RuleTable
 from cell_copy import copy_cell
 
 CELL = "anp_schmitt33_x1"

@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from anpitch import ROOT, cli, report
+from anpitch import ROOT, cli
+from anpitch.views import report
 from anpitch.errors import AnpitchError
 
 FIXTURES = ROOT / "tests" / "fixtures" / "corners"

@@ -9,7 +9,7 @@ import pytest
 
 from anpitch import ROOT
 from anpitch.errors import AnpitchError
-from anpitch.rules import RuleTable, snap_up
+from anpitch.layout.rules import RuleTable, snap_up
 
 SCRIPT = ROOT / "rules" / "read_kit_rules.py"
 TABLE = ROOT / "rules" / "sg13g2_rules.toml"

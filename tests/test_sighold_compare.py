@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from anpitch import hold
+from anpitch.benches import hold
 from hold_sweep import sweep_text
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "sighold_compare.py"

@@ -2,9 +2,11 @@ import re
 
 import pytest
 
-from anpitch import ROOT, characterise, cli, configuration, static, thresholds
+from anpitch import ROOT, cli, configuration
+from anpitch.benches import static, thresholds
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
-from anpitch.static import EDGE, HOLD, STOP, WINDOW, StaticError
+from anpitch.benches.static import EDGE, HOLD, STOP, WINDOW, StaticError
 
 CELL = "anp_down33_x1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"

@@ -3,8 +3,11 @@ import tomllib
 
 import pytest
 
-from anpitch import ROOT, cdl, characterise, cli, configuration, stress, thresholds
-from anpitch.stress import HOLD, StressError
+from anpitch import ROOT, cli, configuration
+from anpitch.benches import stress, thresholds
+from anpitch.layout import cdl
+from anpitch.views import characterise
+from anpitch.benches.stress import HOLD, StressError
 
 CELL = "anp_down33_x1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"

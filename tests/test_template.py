@@ -8,8 +8,8 @@ import pytest
 
 from anpitch import ROOT
 from anpitch.errors import AnpitchError
-from anpitch.rules import RuleTable
-from anpitch.template import Template
+from anpitch.layout.rules import RuleTable
+from anpitch.layout.template import Template
 
 SCRIPT = ROOT / "template" / "read_io_lef.py"
 TEMPLATE = ROOT / "template" / "slice.toml"

@@ -6,8 +6,9 @@ import sys
 
 import pytest
 
-from anpitch import ROOT, thresholds
-from anpitch.thresholds import HOLD, Figures, ThresholdError
+from anpitch import ROOT
+from anpitch.benches import thresholds
+from anpitch.benches.thresholds import HOLD, Figures, ThresholdError
 
 CELL = "anp_schmitt33_x1"
 SUPPLY = 3.3

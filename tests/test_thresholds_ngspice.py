@@ -1,6 +1,8 @@
 import pytest
 
-from anpitch import ROOT, characterise, configuration, thresholds
+from anpitch import ROOT, configuration
+from anpitch.benches import thresholds
+from anpitch.views import characterise
 
 CELL = "anp_schmitt33_x1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from anpitch import characterise, stress, thresholds
-from anpitch.kit import KIT_NAME
+from anpitch.benches import stress, thresholds
+from anpitch.views import characterise
+from anpitch.layout.kit import KIT_NAME
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "up12_holders.py"
 spec = importlib.util.spec_from_file_location("up12_holders", BENCH)

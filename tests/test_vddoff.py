@@ -3,8 +3,10 @@ import tomllib
 
 import pytest
 
-from anpitch import ROOT, characterise, cli, configuration, thresholds, vddoff
-from anpitch.vddoff import FALL_AT, FALL_END, STOP, WINDOW, VddoffError
+from anpitch import ROOT, cli, configuration
+from anpitch.benches import thresholds, vddoff
+from anpitch.views import characterise
+from anpitch.benches.vddoff import FALL_AT, FALL_END, STOP, WINDOW, VddoffError
 
 CELL = "anp_up12_x1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"

@@ -2,7 +2,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, static, stress, thresholds
+from anpitch import ROOT
+from anpitch.benches import static, stress, thresholds
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
 
 # LVCMOS33 input limits, at which the held node is loaded

@@ -6,8 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, configuration
-from anpitch import recipe as recipes
+from anpitch import ROOT, configuration
+from anpitch.views import characterise
+from anpitch.layout import recipe as recipes
 from anpitch.errors import AnpitchError
 
 STEP_MV = 10

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from anpitch import ROOT, configuration
 from anpitch.errors import AnpitchError
-from anpitch.rules import shown_path
+from anpitch.layout.rules import shown_path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 STRETCH_NOTE = re.compile(r"stretch row (\S+), ([^:]+): (.*)")

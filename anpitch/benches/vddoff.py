@@ -2,7 +2,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, static, stress, thresholds
+from anpitch import ROOT
+from anpitch.benches import static, stress, thresholds
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
 
 # each state starts from its own operating point, so a short hold before the fall is settled

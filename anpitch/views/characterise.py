@@ -9,12 +9,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from anpitch import ROOT, cdl, liberty
-from anpitch import recipe as recipes
+from anpitch import ROOT
+from anpitch.layout import cdl
+from anpitch.views import liberty
+from anpitch.layout import recipe as recipes
 from anpitch.configuration import Corner, read_corners
 from anpitch.errors import AnpitchError
-from anpitch.kit import KIT_NAME
-from anpitch.template import Template
+from anpitch.layout.kit import KIT_NAME
+from anpitch.layout.template import Template
 
 # the pad side drives slow edges, the core side loads Y with a gate or two and the chain track
 SLEWS = (0.2e-9, 0.5e-9, 1.5e-9, 4e-9, 10e-9)

@@ -2,11 +2,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from anpitch import ROOT, cdl
-from anpitch import recipe as recipes
+from anpitch import ROOT
+from anpitch.layout import cdl
+from anpitch.layout import recipe as recipes
 from anpitch.errors import AnpitchError
-from anpitch.geometry import LAYERS
-from anpitch.template import Template
+from anpitch.layout.geometry import LAYERS
+from anpitch.layout.template import Template
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 POWER = {"VDDIO", "VDD"}

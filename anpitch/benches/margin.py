@@ -1,7 +1,9 @@
 import re
 from pathlib import Path
 
-from anpitch import ROOT, characterise, static, stress, thresholds
+from anpitch import ROOT
+from anpitch.benches import static, stress, thresholds
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
 
 # A is held low from the operating point, steps up, is held high and steps down again

@@ -1,9 +1,9 @@
 import math
 from pathlib import Path
 
-from . import ROOT
-from .errors import AnpitchError
-from .rules import read_toml, shown_path, snap_up
+from anpitch import ROOT
+from anpitch.errors import AnpitchError
+from anpitch.layout.rules import read_toml, shown_path, snap_up
 
 DEFAULT_PATH = ROOT / "template" / "slice.toml"
 

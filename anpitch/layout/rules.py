@@ -3,8 +3,8 @@ import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-from . import ROOT
-from .errors import AnpitchError
+from anpitch import ROOT
+from anpitch.errors import AnpitchError
 
 DEFAULT_PATH = ROOT / "rules" / "sg13g2_rules.toml"
 

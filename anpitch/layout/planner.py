@@ -2,11 +2,12 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from anpitch import ROOT, cdl, geometry, recipe as recipes
+from anpitch import ROOT
+from anpitch.layout import cdl, geometry, recipe as recipes
 from anpitch.errors import AnpitchError
-from anpitch.geometry import Rules, Shapes, shift
-from anpitch.rules import RuleTable
-from anpitch.template import Template
+from anpitch.layout.geometry import Rules, Shapes, shift
+from anpitch.layout.rules import RuleTable
+from anpitch.layout.template import Template
 
 # lengths for which the process specification (HV-NMOS and HV-PMOS sections) allows 3.3 V on the gate
 VDDIO_LENGTH = {"nmos": 600, "pmos": 500}

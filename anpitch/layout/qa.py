@@ -2,9 +2,10 @@ import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from anpitch import ROOT, kit
+from anpitch import ROOT
+from anpitch.layout import kit
 from anpitch.errors import AnpitchError
-from anpitch.planner import Planner
+from anpitch.layout.planner import Planner
 
 DECK = ROOT / "klayout" / "qa" / "slice_qa.lydrc"
 CHECKS = ("guard_ring", "ring_metal", "ring_net", "thick_oxide", "nwell_edge", "edge_band", "side_margin",

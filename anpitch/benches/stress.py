@@ -3,7 +3,9 @@ from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
-from anpitch import ROOT, characterise, static, thresholds
+from anpitch import ROOT
+from anpitch.benches import static, thresholds
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
 
 STEPS = 10

@@ -1,7 +1,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, characterise, thresholds
+from anpitch import ROOT
+from anpitch.benches import thresholds
+from anpitch.views import characterise
 from anpitch.errors import AnpitchError
 
 # each level is held 1 ms, because n1 of the trigger reaches its level through subthreshold

@@ -13,10 +13,10 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.layout import cdl
-from anpitch.views import characterise
-from anpitch.errors import AnpitchError
+from anpitch.benches import shared
 from anpitch.benches.hold import VIH, VIL
+from anpitch.benches.shared import BenchError
+from anpitch.layout import cdl
 
 
 def load(name):
@@ -38,10 +38,6 @@ SWEEP = "sweep.txt"
 OPERATING = "operating.txt"
 WORKERS = 3
 FIGURES = ("sink", "source", "rise", "fall")
-
-
-class BenchError(AnpitchError):
-    pass
 
 
 SLOW = Point("ss", 125.0, 3.0)
@@ -91,10 +87,7 @@ class Run:
 # sizes
 
 def read_sizes(netlist=NETLIST):
-    try:
-        circuit = cdl.parse(netlist, CELL)
-    except AnpitchError as error:
-        raise BenchError(str(error)) from None
+    circuit = cdl.parse(netlist, CELL)
     devices = {device.name.upper(): device for device in circuit.devices}
     sizes = {}
     for name, model in (("XMN2", "sg13_hv_nmos"), ("XMP2", "sg13_hv_pmos")):
@@ -193,10 +186,7 @@ def deck(point, sizes):
 
 def run_point(point, sizes, runs=RUNS):
     folder = Path(runs) / point.name
-    try:
-        characterise.simulate(folder, deck(point, sizes))
-    except (AnpitchError, OSError) as error:
-        raise BenchError(str(error)) from None
+    shared.simulate(folder, deck(point, sizes))
 
     try:
         nmos, pmos = read_laws(folder / SWEEP, point.vddio)

@@ -2,7 +2,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -17,10 +16,10 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.benches import thresholds
-from anpitch.views import characterise
-from anpitch.views.characterise import CharacteriseError, crossings, read_waves, value_at
+from anpitch.benches import shared
+from anpitch.benches.shared import BenchError, crossings, read_waves, value_at
 from anpitch.errors import AnpitchError
+from anpitch.views import characterise
 from anpitch.layout.geometry import LAYERS
 from anpitch.layout.kit import KIT_NAME
 
@@ -65,10 +64,6 @@ STATIC_OPTIONS = "gmin=1e-18 abstol=1e-18"
 
 OUR_NETS = {"A": "a", "Y": "y", "VDDIO": "vddio", "VDD": "vdd", "VSS": "0"}
 KIT_NETS = {"vdd": "vdd", "vss": "0", "iovdd": "vddio", "iovss": "0", "pad": "a", "core": "y"}
-
-
-class BenchError(AnpitchError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -125,30 +120,24 @@ def reaches(waves, stop):
 def threshold(waves, half, start, stop, rising):
     """Input level at the first crossing of half by the output in [start, stop)."""
     way = "rising" if rising else "falling"
-    try:
-        reaches(waves, stop)
-        times = waves["time"]
-        found = crossings(times, waves["v(y)"], half, start, stop)
-        if not found:
-            raise BenchError(f"Y never crosses {half:g} V on the {way} sweep")
-        at, direction = found[0]
-        if direction != (1 if rising else -1):
-            raise BenchError(f"Y first crosses {half:g} V against the input on the {way} sweep, "
-                             f"at {at * 1e9:.4g} ns")
-        return value_at(times, waves["v(a)"], at)
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
+    reaches(waves, stop)
+    times = waves["time"]
+    found = crossings(times, waves["v(y)"], half, start, stop)
+    if not found:
+        raise BenchError(f"Y never crosses {half:g} V on the {way} sweep")
+    at, direction = found[0]
+    if direction != (1 if rising else -1):
+        raise BenchError(f"Y first crosses {half:g} V against the input on the {way} sweep, "
+                         f"at {at * 1e9:.4g} ns")
+    return value_at(times, waves["v(a)"], at)
 
 
 def delay(waves, rising, input_swing=VDDIO, output_swing=VDD):
     """From A at half of input_swing to Y at half of output_swing, for the input edge in its window."""
     start, stop = windows()[rising]
-    try:
-        reaches(waves, stop)
-        edge = characterise.measure_edge(waves, ["v(a)", "v(y)"], input_swing, output_swing, start, stop,
-                                         rising, rising)
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
+    reaches(waves, stop)
+    edge = characterise.measure_edge(waves, ["v(a)", "v(y)"], input_swing, output_swing, start, stop,
+                                     rising, rising)
     return edge["delay"]
 
 
@@ -296,22 +285,8 @@ def extract_kit(runs, config, cell):
     return netlist, None
 
 
-def pdk_root():
-    try:
-        return Path(os.environ["PDK_ROOT"])
-    except KeyError:
-        raise BenchError("PDK_ROOT is not set") from None
-
-
-def subckt_ports(netlist, cell):
-    try:
-        return thresholds.subckt_ports(netlist, cell)
-    except AnpitchError as error:
-        raise BenchError(str(error)) from None
-
-
 def instance(netlist, cell, nets):
-    ports = subckt_ports(netlist, cell)
+    ports = shared.subckt_ports(netlist, cell)
     if sorted(ports) != sorted(nets):
         raise BenchError(f"{cell} has the ports {' '.join(ports)}, expected {' '.join(nets)}")
     return f"xdut {' '.join(nets[port] for port in ports)} {cell}"
@@ -319,7 +294,7 @@ def instance(netlist, cell, nets):
 
 def kit_netlist(folder):
     """A copy of the kit's io netlist with the floating sub! of its resistors on ground."""
-    source = pdk_root() / KIT_LIBRARY / "spice" / "sg13g2_io.spi"
+    source = shared.pdk_root() / KIT_LIBRARY / "spice" / "sg13g2_io.spi"
     try:
         text = source.read_text()
     except OSError as error:
@@ -361,10 +336,7 @@ def decks(cell, netlist, line, runs):
 # runs
 
 def simulate(folder, deck):
-    try:
-        text = characterise.simulate(folder, deck)
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
+    text = shared.simulate(folder, deck)
 
     # ngspice goes on after a singular matrix, which the kit netlist gives while sub! floats
     if re.search(r"(?i)singular matrix", text):
@@ -500,7 +472,7 @@ def main(argv=None):
         kit = kit_netlist(args.runs)
         jobs = decks(CELL, NETLIST, instance(NETLIST, CELL, OUR_NETS), args.runs)
         jobs += decks(KIT_CELL, kit, instance(kit, KIT_CELL, KIT_NETS), args.runs)
-        library = pdk_root() / KIT_LIBRARY
+        library = shared.pdk_root() / KIT_LIBRARY
         areas = {CELL: plan_area(PLAN),
                  KIT_CELL: kit_area(library / "gds" / "sg13g2_io.gds", library / "lef" / "sg13g2_io.lef")}
         results = run_all(jobs)

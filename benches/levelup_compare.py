@@ -14,11 +14,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 import leveldown_compare as leveldown
-from anpitch.benches import margin, thresholds
-from anpitch.views import characterise
-from anpitch.views.characterise import CharacteriseError
+from anpitch.benches import margin, shared
 from anpitch.configuration import PROCESSES, Corner
 from anpitch.errors import AnpitchError
+from anpitch.views import characterise
 from leveldown_compare import BenchError, Job, amperes, box_text, plan_area, reaches, relative
 
 RUNS = ROOT / "build" / "bench" / "levelup_compare"
@@ -29,7 +28,7 @@ KIT_CELL = "sg13g2_LevelUp"
 TABLE_CELLS = (*CELLS, KIT_CELL)
 KIT_CONFIG = BENCHES / "levelup_kit.toml"
 DECK = BENCHES / "levelup_compare.sp"
-WAVES = thresholds.WAVES
+WAVES = shared.WAVES
 COLUMNS = ("v(a)", "v(y)", "i(vvdd)", "i(vvddio)")
 SUPPLIES = ("vdd", "vddio")
 EDGES = ("rise", "fall")
@@ -111,12 +110,9 @@ def windows():
 def edge(waves, rises, input_swing=TYPICAL.vdd, output_swing=TYPICAL.vddio):
     """Delay and output slew of one input edge, and the charge each supply gives in its window."""
     start, middle, stop = windows()[rises]
-    try:
-        reaches(waves, stop)
-        found = characterise.measure_edge(waves, ["v(a)", "v(y)"], input_swing, output_swing, start, stop,
-                                          rises, rises)
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
+    reaches(waves, stop)
+    found = characterise.measure_edge(waves, ["v(a)", "v(y)"], input_swing, output_swing, start, stop,
+                                      rises, rises)
     charges = {supply: drawn_charge(waves, supply, start, stop) for supply in SUPPLIES}
     return {"delay": found["delay"], "slew": found["slew"], "charges": charges,
             "spans": (middle - start, stop - middle)}
@@ -128,7 +124,7 @@ def drawn_charge(waves, supply, start, stop):
     name = f"i(v{supply})"
     if name not in waves:
         raise BenchError(f"the waves hold no {name}")
-    return -characterise.integral(waves["time"], waves[name], start, stop)
+    return -shared.integral(waves["time"], waves[name], start, stop)
 
 
 def switching_energy(charge, volts, spans, static_before, static_after):
@@ -137,10 +133,7 @@ def switching_energy(charge, volts, spans, static_before, static_after):
 
 
 def measure_edges(path):
-    try:
-        waves = characterise.read_waves(path, COLUMNS)
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
+    waves = shared.read_waves(path, COLUMNS)
     return {"rise": edge(waves, True), "fall": edge(waves, False)}
 
 
@@ -158,7 +151,7 @@ def energies(result, rails=TYPICAL):
 
 
 def margin_edges(path, point):
-    waves = margin.read_waves(path)
+    waves = shared.read_waves(path, margin.COLUMNS)
     return (margin.edge_delay(waves, point.vdd, point.vddio, margin.RISE_AT, rises=True),
             margin.edge_delay(waves, point.vdd, point.vddio, margin.FALL_AT, rises=False))
 
@@ -220,7 +213,7 @@ def kit_spice(runs):
 
 
 def wrapper(netlist, cell=KIT_CELL):
-    ports = leveldown.subckt_ports(netlist, cell)
+    ports = shared.subckt_ports(netlist, cell)
     if sorted(ports) != sorted(WRAPPER_PORTS):
         raise BenchError(f"{cell} has the ports {' '.join(ports)}, expected {' '.join(WRAPPER_PORTS)}")
     return "\n".join([f".subckt {WRAPPER} {' '.join(WRAPPER_DOMAINS)}",
@@ -238,7 +231,7 @@ def read_netlist(path):
 # decks
 
 def header(point):
-    return "\n".join([characterise.models(point), f".temp {point.temp:g}"])
+    return shared.header(point)
 
 
 def substitute(cell, netlist, line, what, **values):
@@ -262,8 +255,8 @@ def margin_jobs(cell, text, domains, bench_of, folder):
 
 def edge_deck(cell, netlist, line):
     return substitute(cell, netlist, line, "delays and switching energy", options=EDGE_OPTIONS,
-                      input=thresholds.pwl(input_points(TYPICAL.vdd)),
-                      control="\n".join(thresholds.transient_control(STEP / 2, STOP, STEP, COLUMNS)))
+                      input=shared.pwl(input_points(TYPICAL.vdd)),
+                      control="\n".join(shared.transient_control(STEP / 2, STOP, STEP, COLUMNS)))
 
 
 def static_deck(cell, netlist, line, level):
@@ -283,16 +276,13 @@ def decks(cell, netlist, line, runs, bench_of, domains, extra=""):
 
 def our_bench(cell, netlist):
     def bench_of(point):
-        try:
-            return thresholds.load_bench(cell, point, header(point), netlist)
-        except AnpitchError as error:
-            raise BenchError(str(error)) from None
+        return shared.load_bench(cell, point, header(point), netlist)
     return bench_of
 
 
 def kit_bench(netlist):
     def bench_of(point):
-        return thresholds.Bench(WRAPPER, list(WRAPPER_DOMAINS), WRAPPER_DOMAINS, header(point), Path(netlist),
+        return shared.Bench(WRAPPER, list(WRAPPER_DOMAINS), WRAPPER_DOMAINS, header(point), Path(netlist),
                                 point.name, point.vdd, point.vddio)
     return bench_of
 
@@ -498,7 +488,7 @@ def main(argv=None):
         jobs += decks(KIT_CELL, kit, leveldown.instance(kit, KIT_CELL, KIT_NETS), args.runs, kit_bench(kit),
                       KIT_DOMAINS, extra)
 
-        gds = leveldown.pdk_root() / leveldown.KIT_LIBRARY / "gds" / "sg13g2_io.gds"
+        gds = shared.pdk_root() / leveldown.KIT_LIBRARY / "gds" / "sg13g2_io.gds"
         areas = {cell: plan_area(plan_path(cell)) for cell in CELLS} | {KIT_CELL: gds_box(gds)}
         results = run_all(jobs, args.workers)
         text = render(results, areas, sources, refusal)

@@ -9,8 +9,8 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.views import characterise
-from anpitch.errors import AnpitchError
+from anpitch.benches import shared
+from anpitch.benches.shared import BenchError
 
 DECK = Path(__file__).with_suffix(".sp")
 RUN = ROOT / "build" / "bench" / "levelup_scheme_b"
@@ -24,10 +24,6 @@ VOLTAGE_TOLERANCE = 5e-3
 CURRENT_TOLERANCE = 0.01
 
 LINE = re.compile(r"([a-z][a-z0-9_]*)\s*=\s*(.*)")
-
-
-class BenchError(AnpitchError):
-    pass
 
 
 def quantities():
@@ -108,10 +104,7 @@ def largest_differences(figures):
 # runs
 
 def run(folder=RUN, deck=DECK):
-    try:
-        text = characterise.simulate(Path(folder), Path(deck).read_text())
-    except (AnpitchError, OSError) as error:
-        raise BenchError(str(error)) from None
+    text = shared.simulate(Path(folder), Path(deck).read_text())
     try:
         return parse(text)
     except BenchError as error:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,9 +12,7 @@ sys.path.insert(0, str(BENCHES))
 
 import leveldown_compare as leveldown
 from anpitch import configuration
-from anpitch.benches import hold
-from anpitch.views import characterise
-from anpitch.views.characterise import CharacteriseError
+from anpitch.benches import hold, shared
 from anpitch.errors import AnpitchError
 from anpitch.layout.kit import KIT_NAME
 from leveldown_compare import BenchError, amperes, box_text, plan_area, relative
@@ -89,11 +86,8 @@ def flip(rows, holding, what):
 
 def kit_figures(rising, falling, vdd):
     """Hold currents at the input limits, overdrive and flip level of each sweep, in amperes and volts."""
-    try:
-        sink = -hold.at(rising, LOW_LIMIT * vdd, "rising")
-        source = hold.at(falling, HIGH_LIMIT * vdd, "falling")
-    except AnpitchError as error:
-        raise BenchError(str(error)) from None
+    sink = -hold.at(rising, LOW_LIMIT * vdd, "rising")
+    source = hold.at(falling, HIGH_LIMIT * vdd, "falling")
     overdrive_rise, flip_rise = flip(rising, -1, "rising")
     overdrive_fall, flip_fall = flip(falling, 1, "falling")
     return {"sink": sink, "source": source, "overdrive_rise": overdrive_rise, "overdrive_fall": overdrive_fall,
@@ -102,29 +96,18 @@ def kit_figures(rising, falling, vdd):
 
 def hold_figures(lines):
     """The printed figures of the hold bench, in amperes."""
-    found = {}
-    for line in lines:
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise BenchError(f"the hold bench printed {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BenchError(f"the hold bench printed {line!r}")
-        found[match.group(1)] = value * 1e-6
+    found = shared.read_figures(lines, "the hold bench")
     missing = [name for name in HOLD_FIGURES if name not in found]
     if missing:
         raise BenchError(f"the hold bench printed no {missing[0]}")
-    return {"sink": found["sink_ua"], "source": found["source_ua"], "overdrive_rise": found["overdrive_rise_ua"],
-            "overdrive_fall": found["overdrive_fall_ua"]}
+    return {"sink": found["sink_ua"] * 1e-6, "source": found["source_ua"] * 1e-6,
+            "overdrive_rise": found["overdrive_rise_ua"] * 1e-6, "overdrive_fall": found["overdrive_fall_ua"] * 1e-6}
 
 
 # decks
 
 def header(corner):
-    return "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
+    return shared.header(corner)
 
 
 def sweep_deck(corner, netlist, line):
@@ -180,7 +163,7 @@ def extract_kit(runs):
 
 
 def kit_spice():
-    path = leveldown.pdk_root() / KIT_LIBRARY / "spice" / "sg13g2_stdcell.spice"
+    path = shared.pdk_root() / KIT_LIBRARY / "spice" / "sg13g2_stdcell.spice"
     if not path.is_file():
         raise BenchError(f"no kit netlist {path}")
     return path
@@ -189,10 +172,7 @@ def kit_spice():
 # runs
 
 def simulate(folder, deck):
-    try:
-        text = characterise.simulate(Path(folder), deck)
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
+    text = shared.simulate(Path(folder), deck)
     if re.search(r"(?i)singular matrix", text):
         raise BenchError(f"{relative(folder)}: ngspice reported a singular matrix, see ngspice.log")
     return text
@@ -202,8 +182,8 @@ def leakage(folder, cell, corner, netlist, line, supply, drives, level):
     """Current drawn from the supply with the node held at level, in amperes."""
     text = simulate(folder, leakage_deck(cell, corner, netlist, line, supply, drives, level))
     try:
-        held = leveldown.printed(text, "v(a)")
-        drawn = -leveldown.printed(text, f"i(v{supply})")
+        held = shared.printed(text, "v(a)")
+        drawn = -shared.printed(text, f"i(v{supply})")
     except BenchError as error:
         raise BenchError(f"{relative(folder)}: {error}") from None
     if abs(held - level) > HELD * corner.volts(supply):
@@ -238,14 +218,11 @@ def measure_kit(corner, netlist, runs):
 
 
 def typical():
-    try:
-        corners = configuration.read_corners(ROOT / characterise.CONFIG, ROOT)
-    except AnpitchError as error:
-        raise BenchError(str(error)) from None
+    corners = configuration.read_corners(ROOT / shared.CONFIG, ROOT)
     for corner in corners:
         if corner.name == CORNER:
             return corner
-    raise BenchError(f"no corner {CORNER} in {characterise.CONFIG}")
+    raise BenchError(f"no corner {CORNER} in {shared.CONFIG}")
 
 
 # outlines
@@ -340,7 +317,7 @@ def main(argv=None):
             kit = kit_spice()
             sources[KIT_CELL] = "kit SPICE"
         outlines = {CELL: plan_outline(PLAN),
-                    KIT_CELL: lef_size(leveldown.pdk_root() / KIT_LIBRARY / "lef" / "sg13g2_stdcell.lef",
+                    KIT_CELL: lef_size(shared.pdk_root() / KIT_LIBRARY / "lef" / "sg13g2_stdcell.lef",
                                        KIT_CELL)}
         results = {CELL: measure_ours(corner, args.runs), KIT_CELL: measure_kit(corner, kit, args.runs)}
     except AnpitchError as error:

@@ -12,15 +12,15 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.benches import margin, static, stress, thresholds, vddoff
-from anpitch.views import characterise
+from anpitch.benches import margin, shared, static, stress, vddoff
+from anpitch.benches.shared import BenchError
 from anpitch.configuration import PROCESSES, Corner
 from anpitch.errors import AnpitchError
 
 TEMPLATE = BENCHES / "up12_holders.sp"
 RUNS = ROOT / "build" / "bench" / "up12_holders"
 CELL = "anp_up12_x1"
-WAVES = thresholds.WAVES
+WAVES = shared.WAVES
 HELD_NODES = ("n1", "n2", "in_b")
 
 HOLDERS = {
@@ -28,10 +28,6 @@ HOLDERS = {
               "XMN6 n2 n1 VSS VSS sg13_hv_nmos w=${wlatch}u l=${llatch}u ng=1 m=1"),
     "input": ("XMN7 in_b n2 VSS VSS sg13_hv_nmos w=${winput}u l=${linput}u ng=1 m=1",),
 }
-
-
-class BenchError(AnpitchError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -100,27 +96,11 @@ class Run:
     node: str = ""
 
 
-def figures(lines):
-    found = {}
-    for line in lines:
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise BenchError(f"cannot read the bench line {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BenchError(f"the bench line {line!r} holds no number")
-        found[match.group(1)] = value
-    return found
-
-
 def least_node(waves, bench, nodes=HELD_NODES):
     """The lowest voltage of any of the nodes over every sample, with the node."""
     lows = {}
     for node in nodes:
-        column = stress.probe(bench, node)
+        column = shared.probe(bench, node)
         if column not in waves:
             raise BenchError(f"the stress run has no {column}")
         lows[node] = min(waves[column])
@@ -130,12 +110,12 @@ def least_node(waves, bench, nodes=HELD_NODES):
 
 def stress_run(bench, folder):
     devices = stress.read_devices(bench.netlist, bench.cell)
-    characterise.simulate(folder, stress.deck(bench, devices))
+    shared.simulate(folder, stress.deck(bench, devices))
     waves = stress.read_waves(folder / WAVES, bench, devices)
     volts, node = least_node(waves, bench)
     found = {"least_v": volts}
     try:
-        found |= figures(stress.stress(waves, bench, devices).lines())
+        found |= shared.read_figures(stress.stress(waves, bench, devices).lines())
     except stress.StressError as error:
         return found, node, str(error)
     return found, node, ""
@@ -148,16 +128,16 @@ def candidate_folder(candidate, runs=RUNS):
 def run(candidate, kind, corner, runs=RUNS):
     folder = candidate_folder(candidate, runs)
     netlist = folder / f"{CELL}.cdl"
-    header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
+    header = shared.header(corner)
     folder = folder / kind / corner.name
     try:
-        bench = thresholds.load_bench(CELL, corner, header, netlist, ROOT)
+        bench = shared.load_bench(CELL, corner, header, netlist, ROOT)
         if kind == "margin":
-            return Run(kind, corner.name, figures(margin.measure(bench, folder)))
+            return Run(kind, corner.name, shared.read_figures(margin.measure(bench, folder)))
         if kind == "static":
-            return Run(kind, corner.name, figures(static.measure(bench, folder)))
+            return Run(kind, corner.name, shared.read_figures(static.measure(bench, folder)))
         if kind == "vddoff":
-            return Run(kind, corner.name, figures(vddoff.measure(bench, folder)))
+            return Run(kind, corner.name, shared.read_figures(vddoff.measure(bench, folder)))
         if kind == "stress":
             found, node, failure = stress_run(bench, folder)
             return Run(kind, corner.name, found, failure, node)

@@ -12,9 +12,8 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from anpitch.benches import margin, static
-from anpitch.views import characterise
-from anpitch.views.characterise import CharacteriseError
+from anpitch.benches import margin, shared, static
+from anpitch.benches.shared import BenchError
 from anpitch.configuration import Corner
 from anpitch.errors import AnpitchError
 
@@ -50,10 +49,6 @@ POINTS = (
     *(Corner(f"{process}_{'cold' if temp < 0 else 'hot'}", process, temp, 1.08, 3.6, "typ")
       for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40.0, 125.0)),
 )
-
-
-class BenchError(AnpitchError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -142,7 +137,7 @@ def gate_area(text, name, parameters):
 
 def header(point, title):
     return [f"* {title}",
-            characterise.models(point),
+            shared.models(point),
             f".temp {point.temp:g}",
             f".include {LIBRARY}",
             ""]
@@ -203,11 +198,11 @@ def static_deck(point, subcircuit, parameters):
 def run(label, subcircuit, parameters, point, runs=RUNS):
     folder = runs / re.sub(r"\W+", "_", label).strip("_") / point.name
     try:
-        characterise.simulate(folder / "edges", edge_deck(point, subcircuit, parameters))
-        waves = characterise.read_waves(folder / "edges" / WAVES, ("v(a)", "v(y)"))
-        characterise.simulate(folder / "static", static_deck(point, subcircuit, parameters))
-        held = characterise.read_waves(folder / "static" / WAVES, static.COLUMNS)
-    except CharacteriseError as error:
+        shared.simulate(folder / "edges", edge_deck(point, subcircuit, parameters))
+        waves = shared.read_waves(folder / "edges" / WAVES, ("v(a)", "v(y)"))
+        shared.simulate(folder / "static", static_deck(point, subcircuit, parameters))
+        held = shared.read_waves(folder / "static" / WAVES, static.COLUMNS)
+    except BenchError as error:
         raise BenchError(f"{label} at {point.name}: {error}") from None
     currents = static.currents(held, point.vdd)
     try:

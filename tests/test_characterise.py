@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from anpitch.benches import shared
 from anpitch import ROOT
 from anpitch.views import characterise, liberty
 from anpitch.views.characterise import CharacteriseError
@@ -90,7 +91,7 @@ def test_glitch_fails():
     waves = buffer_waves(delay=300e-12, output_ramp=250e-12)
     times = waves["time"]
     waves["v(y)"] = [3.3 if 1.3e-9 < time < 1.35e-9 else value for time, value in zip(times, waves["v(y)"])]
-    with pytest.raises(CharacteriseError, match="crossings"):
+    with pytest.raises(shared.BenchError, match="crossings"):
         measure(waves)
 
 
@@ -117,8 +118,8 @@ def test_charges_of_a_constant_current():
 def test_integral_of_a_triangle():
     times = [0.0, 1e-9, 2e-9, 4e-9]
     values = [0.0, 1e-3, 0.0, 0.0]
-    assert characterise.integral(times, values, 0.0, 4e-9) == pytest.approx(1e-12, rel=1e-6, abs=0)
-    assert characterise.integral(times, values, 0.5e-9, 1e-9) == pytest.approx(0.375e-12, rel=1e-6, abs=0)
+    assert shared.integral(times, values, 0.0, 4e-9) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert shared.integral(times, values, 0.5e-9, 1e-9) == pytest.approx(0.375e-12, rel=1e-6, abs=0)
 
 
 # simulator output
@@ -126,14 +127,14 @@ def test_integral_of_a_triangle():
 def test_waves_round_trip(tmp_path):
     waves = buffer_waves(delay=300e-12, output_ramp=250e-12, step=10e-12)
     write_waves(tmp_path / "waves.txt", waves)
-    read = characterise.read_waves(tmp_path / "waves.txt", NAMES)
+    read = shared.read_waves(tmp_path / "waves.txt", NAMES)
     assert read["v(y)"][-1] == pytest.approx(3.3)
     assert len(read["time"]) == len(waves["time"])
 
 
 def test_missing_output_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="no simulator output"):
-        characterise.read_waves(tmp_path / "waves.txt", NAMES)
+    with pytest.raises(shared.BenchError, match="no simulator output"):
+        shared.read_waves(tmp_path / "waves.txt", NAMES)
 
 
 def test_garbled_number_fails(tmp_path):
@@ -141,27 +142,27 @@ def test_garbled_number_fails(tmp_path):
     lines = (tmp_path / "waves.txt").read_text().splitlines()
     lines[50] = lines[50].replace("e-", "x-", 1)
     (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(CharacteriseError, match="line 51"):
-        characterise.read_waves(tmp_path / "waves.txt", NAMES)
+    with pytest.raises(shared.BenchError, match="line 51"):
+        shared.read_waves(tmp_path / "waves.txt", NAMES)
 
 
 def test_truncated_output_fails(tmp_path):
     write_waves(tmp_path / "waves.txt", buffer_waves(delay=300e-12, output_ramp=250e-12, step=10e-12))
     text = (tmp_path / "waves.txt").read_text()
     (tmp_path / "waves.txt").write_text(text[: len(text) // 2 + 7])
-    with pytest.raises(CharacteriseError, match="fields"):
-        characterise.read_waves(tmp_path / "waves.txt", NAMES)
+    with pytest.raises(shared.BenchError, match="fields"):
+        shared.read_waves(tmp_path / "waves.txt", NAMES)
 
 
 def test_wrong_columns_fail(tmp_path):
     write_waves(tmp_path / "waves.txt", buffer_waves(delay=300e-12, output_ramp=250e-12, step=10e-12))
-    with pytest.raises(CharacteriseError, match="columns"):
-        characterise.read_waves(tmp_path / "waves.txt", ["v(a)", "v(y)", "i(v_vddio)", "i(v_a)", "i(v_vss)"])
+    with pytest.raises(shared.BenchError, match="columns"):
+        shared.read_waves(tmp_path / "waves.txt", ["v(a)", "v(y)", "i(v_vddio)", "i(v_a)", "i(v_vss)"])
 
 
 def test_output_cut_before_the_edge_ends_fails():
     waves = buffer_waves(delay=300e-12, output_ramp=250e-12, stop=6e-9)
-    with pytest.raises(CharacteriseError, match="no sample"):
+    with pytest.raises(shared.BenchError, match="no sample"):
         measure(waves, stop=12e-9)
 
 
@@ -293,8 +294,8 @@ def test_decks_of_the_slow_corner_load_res_wcs(tmp_path):
 @pytest.mark.ngspice
 def test_failed_ngspice_run_names_its_folder(tmp_path):
     folder = tmp_path / "broken_run"
-    with pytest.raises(CharacteriseError, match="broken_run"):
-        characterise.simulate(folder, "* broken\nv1 a 0 1\nxdut a nosuchcell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(shared.BenchError, match="broken_run"):
+        shared.simulate(folder, "* broken\nv1 a 0 1\nxdut a nosuchcell\n.control\nop\n.endc\n.end\n")
 
 
 @pytest.mark.ngspice

@@ -1,7 +1,7 @@
 import pytest
 
+from anpitch.benches import shared
 from anpitch import ROOT, cli, configuration
-from anpitch.views import characterise
 from anpitch.configuration import Corner
 from anpitch.errors import AnpitchError
 
@@ -150,7 +150,7 @@ def test_corner_refused(tmp_path, case):
 
 @pytest.mark.parametrize("res", ["bcs", "typ", "wcs"])
 def test_decks_load_the_corner_resistor_section(res):
-    lines = characterise.models(Corner("any", "ss", 125.0, 1.08, 3.0, res)).splitlines()
+    lines = shared.models(Corner("any", "ss", 125.0, 1.08, 3.0, res)).splitlines()
     assert lines == [".lib cornerMOShv.lib mos_ss", ".lib cornerMOSlv.lib mos_ss", f".lib cornerRES.lib res_{res}"]
 
 
@@ -183,7 +183,7 @@ def rppd_ohms(rsh):
 @pytest.mark.parametrize("res", ["bcs", "typ", "wcs"])
 def test_rppd_follows_the_resistor_section(tmp_path, res):
     corner = Corner("any", "tt", 27.0, 1.2, 3.3, res)
-    log = characterise.simulate(tmp_path, RPPD_DECK.format(res=res, models=characterise.models(corner)))
+    log = shared.simulate(tmp_path, RPPD_DECK.format(res=res, models=shared.models(corner)))
     current = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith("-i(vr)")]
     assert len(current) == 1, log
     ohms = 1.0 / current[0]

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from anpitch import ROOT, cli, configuration
-from anpitch.benches import hold, thresholds
+from anpitch.benches import hold, shared, thresholds
 from anpitch.views import characterise
 from anpitch.benches.hold import FALLING, RISING, VIH, VIL, HoldError
 from hold_sweep import sweep_text
@@ -15,11 +15,11 @@ PORTS = ["A", "S", "VDDIO", "VSS"]
 DOMAINS = {"A": "vddio", "S": "vddio", "VDDIO": "vddio", "VSS": "ground"}
 VDDIO = 3.3
 CORNER = configuration.Corner("typical", "tt", 27.0, 1.2, VDDIO, "typ")
-HEADER = "\n".join([characterise.models(CORNER), f".temp {CORNER.temp:g}"])
+HEADER = "\n".join([shared.models(CORNER), f".temp {CORNER.temp:g}"])
 
 
 def bench_of(domains=DOMAINS, ports=PORTS):
-    return thresholds.Bench(CELL, ports, domains, "", NETLIST, "typical", 1.2, VDDIO, hold.SIGNALS)
+    return shared.Bench(CELL, ports, domains, "", NETLIST, "typical", 1.2, VDDIO, hold.SIGNALS)
 
 
 def sweep_of(name):
@@ -195,13 +195,13 @@ def test_failed_run_fails(tmp_path, monkeypatch, copied, said, code, message):
     good = write_sweeps(tmp_path / "good", SINKING, SOURCING)
     sweeps = [good / RISING, good / FALLING] if copied else []
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", sweeps, said, code))
-    with pytest.raises(HoldError, match=message):
+    with pytest.raises(shared.BenchError, match=message):
         hold.measure(bench_of(), tmp_path / "run")
 
 
 def test_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    with pytest.raises(HoldError, match="not on PATH"):
+    with pytest.raises(shared.BenchError, match="not on PATH"):
         hold.measure(bench_of(), tmp_path / "run")
 
 
@@ -248,8 +248,8 @@ def netlist_copy(folder, device=DEVICE):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("garble", GARBLES)
 def test_garbled_netlist_fails(tmp_path, garble):
-    bench = thresholds.load_bench(CELL, CORNER, HEADER, netlist_copy(tmp_path, GARBLES[garble]), signals=hold.SIGNALS)
-    with pytest.raises(HoldError, match="cannot read|ngspice failed"):
+    bench = shared.load_bench(CELL, CORNER, HEADER, netlist_copy(tmp_path, GARBLES[garble]), signals=hold.SIGNALS)
+    with pytest.raises(shared.BenchError, match="cannot read|ngspice failed"):
         hold.measure(bench, tmp_path / "run")
 
 
@@ -276,14 +276,14 @@ def test_signoff_run_on_a_garbled_netlist_exits_with_one_line(tmp_path, monkeypa
 
 def op_currents(folder, corner, points):
     """i(va) at each (A, S) in points, in ngspice's sign."""
-    ports = thresholds.subckt_ports(NETLIST, CELL)
-    lines = [f"* op of {CELL} at {corner.name}", characterise.models(corner), f".include {NETLIST}",
+    ports = shared.subckt_ports(NETLIST, CELL)
+    lines = [f"* op of {CELL} at {corner.name}", shared.models(corner), f".include {NETLIST}",
              f".temp {corner.temp:g}", ".option reltol=1e-4", f"vvddio vddio 0 {corner.vddio:g}", "vvss vss 0 0",
              "va a 0 0", "vs s 0 0", f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
              ".control", "set num_threads=1"]
     for a_volts, s_volts in points:
         lines += [f"alter va dc = {a_volts:g}", f"alter vs dc = {s_volts:g}", "op", "print i(va)"]
-    log = characterise.simulate(folder, "\n".join(lines + [".endc", ".end"]) + "\n")
+    log = shared.simulate(folder, "\n".join(lines + [".endc", ".end"]) + "\n")
     values = re.findall(r"(?im)^i\(va\)\s*=\s*(\S+)\s*$", log)
     assert len(values) == len(points), f"i(va) printed {len(values)} times"
     return [float(value) for value in values]

@@ -6,9 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from anpitch.benches import margin
+from anpitch.benches import margin, shared
 from anpitch.configuration import PROCESSES
-from anpitch.errors import AnpitchError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "levelup_compare.py"
 spec = importlib.util.spec_from_file_location("levelup_compare", BENCH)
@@ -147,7 +146,7 @@ def test_garbled_waves_fail(tmp_path):
 
 
 def test_missing_margin_waves_fail(tmp_path):
-    with pytest.raises(AnpitchError, match="no simulator output"):
+    with pytest.raises(shared.BenchError, match="no simulator output"):
         levelup.margin_edges(tmp_path / "waves.txt", levelup.TYPICAL)
 
 

@@ -3,8 +3,7 @@ import re
 import pytest
 
 from anpitch import ROOT, configuration
-from anpitch.benches import margin, thresholds
-from anpitch.views import characterise
+from anpitch.benches import margin, shared
 from anpitch.benches.margin import EDGE, FALL_AT, HOLD, RISE_AT, STOP, MarginError
 
 CELL = "anp_up12_x1"
@@ -82,7 +81,7 @@ def test_output_nmos_on_a_vddio_gate_is_no_pull_down():
     (TEXT.replace("w=2.5u l=0.6u\nX2", "l=0.6u\nX2"), "cannot read"),
 ])
 def test_garbled_netlist_fails(text, message):
-    with pytest.raises(MarginError, match=message):
+    with pytest.raises(shared.BenchError, match=message):
         margin.weakened(text, CELL, DOMAINS)
 
 
@@ -101,8 +100,8 @@ def waves(rise, fall, low=0.0, high=VDDIO, step=5e-12):
     for index in range(count + 1):
         when = index * step
         times.append(when)
-        inputs.append(characterise.value_at(corners, levels, when))
-        outputs.append(characterise.value_at(output_times, output_levels, when))
+        inputs.append(shared.value_at(corners, levels, when))
+        outputs.append(shared.value_at(output_times, output_levels, when))
     return {"time": times, "v(a)": inputs, "v(y)": outputs}
 
 
@@ -159,13 +158,13 @@ def test_truncated_run_fails():
 def test_garbled_waves_fail(tmp_path):
     path = tmp_path / margin.WAVES
     path.write_text("time v(a) v(y)\n0 0 0\n1e-9 0.5 nan?\n")
-    with pytest.raises(MarginError):
-        margin.read_waves(path)
+    with pytest.raises(shared.BenchError):
+        shared.read_waves(path, margin.COLUMNS)
 
 
 def test_missing_waves_fail(tmp_path):
-    with pytest.raises(MarginError):
-        margin.read_waves(tmp_path / margin.WAVES)
+    with pytest.raises(shared.BenchError):
+        shared.read_waves(tmp_path / margin.WAVES, margin.COLUMNS)
 
 
 # second simulation at another time step
@@ -174,8 +173,8 @@ def test_missing_waves_fail(tmp_path):
 def test_edges_agree_at_a_finer_time_step(tmp_path):
     assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run 'signoff extract signoff/slices.toml {CELL}'"
     corner = configuration.Corner("typical", "tt", 27.0, VDD, VDDIO, "typ")
-    header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
-    bench = thresholds.load_bench(CELL, corner, header, NETLIST)
+    header = "\n".join([shared.models(corner), f".temp {corner.temp:g}"])
+    bench = shared.load_bench(CELL, corner, header, NETLIST)
     coarse = figures(margin.measure(bench, tmp_path / "coarse"))
     fine = figures(margin.measure(bench, tmp_path / "fine", largest_step=margin.LARGEST_STEP / 5))
 

@@ -3,8 +3,7 @@ import re
 import pytest
 
 from anpitch import ROOT, cli, configuration
-from anpitch.benches import static, thresholds
-from anpitch.views import characterise
+from anpitch.benches import shared, static, thresholds
 from anpitch.errors import AnpitchError
 from anpitch.benches.static import EDGE, HOLD, STOP, WINDOW, StaticError
 
@@ -24,7 +23,7 @@ def waves(vddio, vdd, stop=STOP):
     corners, levels = zip(*static.input_points(VDDIO))
     run = {"time": times, "v(a)": [], "i(v_vddio)": [], "i(v_vdd)": []}
     for when in times:
-        run["v(a)"].append(characterise.value_at(corners, levels, when))
+        run["v(a)"].append(shared.value_at(corners, levels, when))
         for name, (low, high) in (("i(v_vddio)", vddio), ("i(v_vdd)", vdd)):
             run[name].append(SPIKE if when == HOLD + EDGE / 2 else low if when <= HOLD else high)
     return run
@@ -77,25 +76,25 @@ def test_picoamp_leakage_is_not_printed_as_zero():
 # simulator output
 
 def test_garbled_waves_fail(tmp_path):
-    path = tmp_path / static.WAVES
+    path = tmp_path / shared.WAVES
     write_waves(path, waves(vddio=(-1e-9, -1e-9), vdd=(-1e-9, -1e-9)))
     rows = path.read_text().splitlines()
     rows[3] = rows[3].replace("e", "x", 1)
     path.write_text("\n".join(rows) + "\n")
-    with pytest.raises(StaticError, match="line 4"):
-        static.read_waves(path)
+    with pytest.raises(shared.BenchError, match="line 4"):
+        shared.read_waves(path, static.COLUMNS)
 
 
 def test_missing_waves_fail(tmp_path):
-    with pytest.raises(StaticError, match="no simulator output"):
-        static.read_waves(tmp_path / static.WAVES)
+    with pytest.raises(shared.BenchError, match="no simulator output"):
+        shared.read_waves(tmp_path / shared.WAVES, static.COLUMNS)
 
 
 def test_run_stopping_in_the_high_hold_fails(tmp_path):
-    path = tmp_path / static.WAVES
+    path = tmp_path / shared.WAVES
     write_waves(path, waves(vddio=(-1e-9, -1e-9), vdd=(-1e-9, -1e-9), stop=STOP - WINDOW / 2))
     with pytest.raises(StaticError, match="ends at"):
-        static.currents(static.read_waves(path), VDDIO)
+        static.currents(shared.read_waves(path, static.COLUMNS), VDDIO)
 
 
 # fixture
@@ -117,7 +116,7 @@ def test_unset_signoff_variable_fails(name, monkeypatch, tmp_path, capsys):
 @pytest.mark.parametrize("domains, message", [({"VDD": "vpp"}, "no place"), ({"VDD": "vddio"}, "vdd domain")])
 def test_supply_outside_the_fixture_fails(domains, message):
     nets = {"A": "vddio", "Y": "vdd", "VDDIO": "vddio", "VDD": "vdd", "VSS": "ground"} | domains
-    bench = thresholds.Bench(CELL, ["A", "Y", "VDDIO", "VDD", "VSS"], nets, "", NETLIST, "typical", 1.2, VDDIO)
+    bench = shared.Bench(CELL, ["A", "Y", "VDDIO", "VDD", "VSS"], nets, "", NETLIST, "typical", 1.2, VDDIO)
     with pytest.raises(AnpitchError, match=message):
         static.deck(bench)
 
@@ -130,13 +129,13 @@ def test_unknown_cell_fails():
 # second opinion: an op at each input level against the transient
 
 def op_currents(folder, corner):
-    ports = thresholds.subckt_ports(NETLIST, CELL)
-    deck = "\n".join([f"* op of {CELL} at {corner.name}", characterise.models(corner), f".include {NETLIST}",
+    ports = shared.subckt_ports(NETLIST, CELL)
+    deck = "\n".join([f"* op of {CELL} at {corner.name}", shared.models(corner), f".include {NETLIST}",
                       f".temp {corner.temp:g}", f"vvddio vddio 0 {corner.vddio:g}", f"vvdd vdd 0 {corner.vdd:g}",
                       "vvss vss 0 0", "va a 0 0", f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
                       ".control", "set num_threads=1", "op", "print i(vvddio) i(vvdd)",
                       f"alter va dc = {corner.vddio:g}", "op", "print i(vvddio) i(vvdd)", ".endc", ".end"]) + "\n"
-    log = characterise.simulate(folder, deck)
+    log = shared.simulate(folder, deck)
     found = {}
     for supply in static.SUPPLIES:
         values = re.findall(rf"(?im)^i\(v{supply}\)\s*=\s*(\S+)\s*$", log)
@@ -151,8 +150,8 @@ def test_transient_agrees_with_op(tmp_path):
 
     # leakage at 27 C is pA, fast and hot gives tens of nA, which the tolerances resolve
     corner = configuration.Corner("fast_hot", "ff", 125.0, 1.32, 3.6, "typ")
-    header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
-    bench = thresholds.load_bench(CELL, corner, header, NETLIST)
+    header = "\n".join([shared.models(corner), f".temp {corner.temp:g}"])
+    bench = shared.load_bench(CELL, corner, header, NETLIST)
     figures = printed(static.measure(bench, tmp_path / "static"))
     op = op_currents(tmp_path / "op", corner)
 

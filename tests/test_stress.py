@@ -4,9 +4,8 @@ import tomllib
 import pytest
 
 from anpitch import ROOT, cli, configuration
-from anpitch.benches import stress, thresholds
+from anpitch.benches import shared, stress
 from anpitch.layout import cdl
-from anpitch.views import characterise
 from anpitch.benches.stress import HOLD, StressError
 
 CELL = "anp_down33_x1"
@@ -36,12 +35,12 @@ def write_netlist(folder, lines):
 
 
 def bench_of(netlist):
-    return thresholds.Bench(CELL, PORTS, DOMAINS, "", netlist, "typical", VDD, VDDIO)
+    return shared.Bench(CELL, PORTS, DOMAINS, "", netlist, "typical", VDD, VDDIO)
 
 
 def held_levels(when):
     """Nets of the inverter and the rails, c and b held at the rails opposite to each other."""
-    return {"A": characterise.value_at(*zip(*stress.input_points(VDDIO)), when), "VDD": VDD, "VDDIO": VDDIO,
+    return {"A": shared.value_at(*zip(*stress.input_points(VDDIO)), when), "VDD": VDD, "VDDIO": VDDIO,
             "VSS": 0.0, "Y": 0.0, "c": VDD, "b": 0.0}
 
 
@@ -57,7 +56,7 @@ def waves(bench, devices, nets=None, spikes=(), stop=None):
         values = held_levels(when) | (nets or {})
         values |= {net: volts for at, net, volts in spikes if at == when}
         for net in {net for device in devices for net in device.nets} | {"A"}:
-            run.setdefault(stress.probe(bench, net), []).append(values[net])
+            run.setdefault(shared.probe(bench, net), []).append(values[net])
     return run
 
 
@@ -73,7 +72,7 @@ def run_bench(tmp_path, lines, nets=None, spikes=()):
     """The printed figures of synthetic waves, through the waves file that the simulator would write."""
     bench = bench_of(write_netlist(tmp_path, lines))
     devices = stress.read_devices(bench.netlist, CELL)
-    path = write_waves(tmp_path / stress.WAVES, waves(bench, devices, nets, spikes), stress.columns(bench, devices))
+    path = write_waves(tmp_path / shared.WAVES, waves(bench, devices, nets, spikes), stress.columns(bench, devices))
     return printed(stress.stress(stress.read_waves(path, bench, devices), bench, devices).lines())
 
 
@@ -149,7 +148,7 @@ def test_hv_excess_prints_no_minus_zero(tmp_path):
     lines = [*INVERTER[:2], "X1 p g p VSS sg13_hv_nmos w=1u l=0.6u"]
     bench = bench_of(write_netlist(tmp_path, lines))
     devices = stress.read_devices(bench.netlist, CELL)
-    path = write_waves(tmp_path / stress.WAVES, waves(bench, devices, nets={"p": VDDIO - 2e-4, "g": 0.0}),
+    path = write_waves(tmp_path / shared.WAVES, waves(bench, devices, nets={"p": VDDIO - 2e-4, "g": 0.0}),
                        stress.columns(bench, devices))
     lines = stress.stress(stress.read_waves(path, bench, devices), bench, devices).lines()
     assert "hv_over_v = 0" in lines
@@ -173,7 +172,7 @@ def test_passive_lines_are_passed_over(tmp_path):
 
 def test_continuation_line_is_joined(tmp_path):
     path = write_netlist(tmp_path, [*INVERTER, "X9 VSS g VSS VSS sg13_lv_nmos", "+ w=1u l=0.13u"])
-    assert stress.read_devices(path, CELL)[-1] == stress.Device("X9", "sg13_lv_nmos", ("VSS", "g", "VSS", "VSS"))
+    assert stress.read_devices(path, CELL)[-1] == shared.Device("X9", "sg13_lv_nmos", ("VSS", "g", "VSS", "VSS"))
 
 
 @pytest.mark.parametrize("line", ["X9 VSS g VSS sg13_lv_nmos w=1u l=0.13u", "X9 VSS g VSS VSS sg13_lv_nmos w=1u l",
@@ -183,7 +182,7 @@ def test_continuation_line_is_joined(tmp_path):
                                   ".param w=1u"])
 def test_garbled_line_fails(tmp_path, line):
     path = write_netlist(tmp_path, [*INVERTER, line])
-    with pytest.raises(StressError, match=f"line {len(INVERTER) + 3}: cannot read"):
+    with pytest.raises(shared.BenchError, match=f"line {len(INVERTER) + 3}: cannot read"):
         stress.read_devices(path, CELL)
 
 
@@ -204,7 +203,7 @@ def test_netlist_without_hv_device_fails(tmp_path):
 def test_netlist_without_the_cell_fails(tmp_path, text, message):
     path = tmp_path / "cells.spice"
     path.write_text(text)
-    with pytest.raises(StressError, match=message):
+    with pytest.raises(shared.BenchError, match=message):
         stress.read_devices(path, CELL)
 
 
@@ -232,8 +231,8 @@ def synthetic(tmp_path, lines=INVERTER, **options):
 def test_missing_node_fails(tmp_path):
     bench, devices, run = synthetic(tmp_path)
     names = [name for name in stress.columns(bench, devices) if name != "v(xdut.b)"]
-    path = write_waves(tmp_path / stress.WAVES, run, names)
-    with pytest.raises(StressError, match=r"no v\(xdut\.b\), the gate of X0"):
+    path = write_waves(tmp_path / shared.WAVES, run, names)
+    with pytest.raises(shared.BenchError, match=r"no v\(xdut\.b\), the gate of X0"):
         stress.read_waves(path, bench, devices)
 
 
@@ -244,36 +243,36 @@ def test_port_is_probed_at_the_fixture_node(tmp_path):
 
 def test_garbled_waves_fail(tmp_path):
     bench, devices, run = synthetic(tmp_path)
-    path = write_waves(tmp_path / stress.WAVES, run, stress.columns(bench, devices))
+    path = write_waves(tmp_path / shared.WAVES, run, stress.columns(bench, devices))
     rows = path.read_text().splitlines()
     rows[5] = rows[5].replace("e", "x", 1)
     path.write_text("\n".join(rows) + "\n")
-    with pytest.raises(StressError, match="line 6 is not numeric"):
+    with pytest.raises(shared.BenchError, match="line 6 is not numeric"):
         stress.read_waves(path, bench, devices)
 
 
 def test_waves_cut_mid_line_fail(tmp_path):
     bench, devices, run = synthetic(tmp_path)
-    path = write_waves(tmp_path / stress.WAVES, run, stress.columns(bench, devices))
+    path = write_waves(tmp_path / shared.WAVES, run, stress.columns(bench, devices))
     rows = path.read_text().splitlines()
     rows[-1] = " ".join(rows[-1].split()[:3])
     path.write_text("\n".join(rows) + "\n")
-    with pytest.raises(StressError, match="fields"):
+    with pytest.raises(shared.BenchError, match="fields"):
         stress.read_waves(path, bench, devices)
 
 
 def test_run_stopping_before_the_last_hold_ends_fails(tmp_path):
     stop = stress.stop_time(VDDIO) - HOLD / 2
     bench, devices, run = synthetic(tmp_path, stop=stop)
-    path = write_waves(tmp_path / stress.WAVES, run, stress.columns(bench, devices))
+    path = write_waves(tmp_path / shared.WAVES, run, stress.columns(bench, devices))
     with pytest.raises(StressError, match="ends at"):
         stress.stress(stress.read_waves(path, bench, devices), bench, devices)
 
 
 def test_missing_waves_fail(tmp_path):
     bench, devices, _ = synthetic(tmp_path)
-    with pytest.raises(StressError, match="no simulator output"):
-        stress.read_waves(tmp_path / stress.WAVES, bench, devices)
+    with pytest.raises(shared.BenchError, match="no simulator output"):
+        stress.read_waves(tmp_path / shared.WAVES, bench, devices)
 
 
 def test_hold_that_has_not_settled_fails(tmp_path):
@@ -317,8 +316,8 @@ def test_deck_keeps_every_edge_of_the_input():
 def test_rails_give_vdd_and_vddio(tmp_path):
     assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run 'signoff extract signoff/slices.toml {CELL}'"
     corner = configuration.Corner("typical", "tt", 27.0, VDD, VDDIO, "typ")
-    header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
-    bench = thresholds.load_bench(CELL, corner, header, NETLIST)
+    header = "\n".join([shared.models(corner), f".temp {corner.temp:g}"])
+    bench = shared.load_bench(CELL, corner, header, NETLIST)
     figures = printed(stress.measure(bench, tmp_path))
     assert figures["lv_held_v"] == pytest.approx(VDD, abs=5e-3)
     assert figures["hv_max_v"] == pytest.approx(VDDIO, abs=5e-3)
@@ -326,7 +325,7 @@ def test_rails_give_vdd_and_vddio(tmp_path):
     assert figures["lv_max_v"] >= figures["lv_held_v"]
 
     devices = stress.read_devices(NETLIST, CELL)
-    run = stress.read_waves(tmp_path / stress.WAVES, bench, devices)
+    run = stress.read_waves(tmp_path / shared.WAVES, bench, devices)
     rails = [(end, level) for end, level in stress.hold_ends(VDDIO) if level in (0.0, VDDIO)]
     assert len(rails) == 3
     for end, level in rails:
@@ -339,6 +338,6 @@ def test_rails_give_vdd_and_vddio(tmp_path):
 def test_failed_run_fails(tmp_path):
     assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run 'signoff extract signoff/slices.toml {CELL}'"
     corner = configuration.Corner("typical", "tt", 27.0, VDD, VDDIO, "typ")
-    bench = thresholds.load_bench(CELL, corner, "* no models", NETLIST)
-    with pytest.raises(StressError, match="ngspice failed"):
+    bench = shared.load_bench(CELL, corner, "* no models", NETLIST)
+    with pytest.raises(shared.BenchError, match="ngspice failed"):
         stress.measure(bench, tmp_path)

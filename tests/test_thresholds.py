@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from anpitch import ROOT
-from anpitch.benches import thresholds
+from anpitch.benches import shared, thresholds
 from anpitch.benches.thresholds import HOLD, Figures, ThresholdError
 
 CELL = "anp_schmitt33_x1"
@@ -377,7 +377,7 @@ def test_ramp_gaps_are_absolute(sign):
 
 def test_waves_round_trip(tmp_path):
     write_waves(tmp_path / "waves.txt", small_waves())
-    read = thresholds.read_waves(tmp_path / "waves.txt")
+    read = shared.read_waves(tmp_path / "waves.txt", thresholds.COLUMNS)
     assert read["v(y)"] == pytest.approx(small_waves()["v(y)"])
 
 
@@ -387,8 +387,8 @@ def test_truncated_waves_fail(tmp_path):
     lines = path.read_text().splitlines()
     lines[-1] = lines[-1].rsplit(" ", 2)[0]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ThresholdError, match="fields"):
-        thresholds.read_waves(path)
+    with pytest.raises(shared.BenchError, match="fields"):
+        shared.read_waves(path, thresholds.COLUMNS)
 
 
 def test_garbled_number_in_the_waves_fails(tmp_path):
@@ -397,20 +397,20 @@ def test_garbled_number_in_the_waves_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[3] = lines[3].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ThresholdError, match="line 4"):
-        thresholds.read_waves(path)
+    with pytest.raises(shared.BenchError, match="line 4"):
+        shared.read_waves(path, thresholds.COLUMNS)
 
 
 def test_missing_waves_fail(tmp_path):
-    with pytest.raises(ThresholdError, match="no simulator output"):
-        thresholds.read_waves(tmp_path / "waves.txt")
+    with pytest.raises(shared.BenchError, match="no simulator output"):
+        shared.read_waves(tmp_path / "waves.txt", thresholds.COLUMNS)
 
 
 def test_waves_with_the_wrong_columns_fail(tmp_path):
     path = tmp_path / "waves.txt"
     write_waves(path, small_waves(), names=("v(a)", "v(y)", "v(vddio_chip)", "v(vss_chip)"))
-    with pytest.raises(ThresholdError, match="columns"):
-        thresholds.read_waves(path)
+    with pytest.raises(shared.BenchError, match="columns"):
+        shared.read_waves(path, thresholds.COLUMNS)
 
 
 # windows of the other corners
@@ -515,21 +515,21 @@ def test_input_times_advance(wave, centres):
 # fixture
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(ThresholdError, match="no netlist"):
-        thresholds.subckt_ports(tmp_path / f"{CELL}.spice", CELL)
+    with pytest.raises(shared.BenchError, match="no netlist"):
+        shared.subckt_ports(tmp_path / f"{CELL}.spice", CELL)
 
 
 def test_netlist_without_the_subcircuit_fails(tmp_path):
     path = tmp_path / f"{CELL}.spice"
     path.write_text(f".subckt {CELL}_b A Y VDDIO VSS\n.ends\n")
-    with pytest.raises(ThresholdError, match=f"no subcircuit {CELL}"):
-        thresholds.subckt_ports(path, CELL)
+    with pytest.raises(shared.BenchError, match=f"no subcircuit {CELL}"):
+        shared.subckt_ports(path, CELL)
 
 
 def test_ports_in_netlist_order(tmp_path):
     path = tmp_path / f"{CELL}.spice"
     path.write_text(f"* extracted\n.SUBCKT {CELL} A Y VDDIO VSS\n.ends\n")
-    assert thresholds.subckt_ports(path, CELL) == ["A", "Y", "VDDIO", "VSS"]
+    assert shared.subckt_ports(path, CELL) == ["A", "Y", "VDDIO", "VSS"]
 
 
 def signoff_environment(monkeypatch, tmp_path):
@@ -546,35 +546,35 @@ def signoff_environment(monkeypatch, tmp_path):
 def test_bench_without_a_signoff_variable_fails(monkeypatch, tmp_path, name):
     signoff_environment(monkeypatch, tmp_path)
     monkeypatch.delenv(name)
-    with pytest.raises(ThresholdError, match=name):
-        thresholds.bench_from_signoff(CELL)
+    with pytest.raises(shared.BenchError, match=name):
+        shared.bench_from_signoff(CELL)
 
 
 def test_corner_without_signoff_variables_fails(monkeypatch):
     for name in SIGNOFF:
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(ThresholdError, match="is not set"):
-        thresholds.signoff_corner()
+    with pytest.raises(shared.BenchError, match="is not set"):
+        shared.signoff_corner()
 
 
 def test_corner_with_a_garbled_number_fails(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setenv("SIGNOFF_TEMP", "warm")
-    with pytest.raises(ThresholdError, match="not a number"):
-        thresholds.signoff_corner()
+    with pytest.raises(shared.BenchError, match="not a number"):
+        shared.signoff_corner()
 
 
 def test_corner_of_the_slow_run_keeps_its_resistor_section(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setenv("SIGNOFF_RES", "wcs")
-    assert thresholds.signoff_corner().res == "wcs"
+    assert shared.signoff_corner().res == "wcs"
 
 
 def test_corner_with_an_unknown_resistor_section_fails(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setenv("SIGNOFF_RES", "high")
-    with pytest.raises(ThresholdError, match="SIGNOFF_RES 'high' is none of typ, bcs, wcs"):
-        thresholds.signoff_corner()
+    with pytest.raises(shared.BenchError, match="SIGNOFF_RES 'high' is none of typ, bcs, wcs"):
+        shared.signoff_corner()
 
 
 def test_command_bench_outside_signoff_fails_in_one_line():

@@ -1,7 +1,7 @@
 import pytest
 
 from anpitch import ROOT, configuration
-from anpitch.benches import thresholds
+from anpitch.benches import shared, thresholds
 from anpitch.views import characterise
 
 CELL = "anp_schmitt33_x1"
@@ -18,19 +18,19 @@ def typical_corner():
 
 
 def dc_vt_plus(folder, corner):
-    ports = thresholds.subckt_ports(NETLIST, CELL)
-    deck = "\n".join([f"* dc sweep of {CELL} at {corner.name}", characterise.models(corner),
+    ports = shared.subckt_ports(NETLIST, CELL)
+    deck = "\n".join([f"* dc sweep of {CELL} at {corner.name}", shared.models(corner),
                       f".include {NETLIST}", f".temp {corner.temp:g}",
                       f"vddio vddio 0 {corner.vddio:g}", "vss vss 0 0", "va a 0 0",
                       f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                       f"dc va 0 {corner.vddio:g} {STEP:g}", "wrdata dc.txt v(a) v(y)", ".endc", ".end"]) + "\n"
-    characterise.simulate(folder, deck)
+    shared.simulate(folder, deck)
 
     rows = [[float(text) for text in line.split()] for line in (folder / "dc.txt").read_text().splitlines()[1:]]
     assert len(rows) == round(corner.vddio / STEP) + 1
     inputs, outputs = [row[1] for row in rows], [row[2] for row in rows]
-    found = characterise.crossings(inputs, outputs, corner.vddio / 2, 0.0, corner.vddio + STEP)
+    found = shared.crossings(inputs, outputs, corner.vddio / 2, 0.0, corner.vddio + STEP)
     assert len(found) == 1 and found[0][1] == 1, found
     return found[0][0]
 
@@ -58,8 +58,8 @@ def test_ground_bounce_of_the_fixture_is_l_di_dt(tmp_path):
     assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run make first"
     bench, _ = thresholds.bench_from_build(CELL, thresholds.TYPICAL)
     quiet_input = [(0.0, 0.0), (4 * thresholds.PERIOD, 0.0)]
-    bounced = thresholds.simulate(tmp_path / "bounce", thresholds.deck(bench, quiet_input, True))
-    quiet = thresholds.simulate(tmp_path / "quiet", thresholds.deck(bench, quiet_input, False))
+    bounced = shared.simulate_waves(tmp_path / "bounce", thresholds.deck(bench, quiet_input, True), thresholds.COLUMNS)
+    quiet = shared.simulate_waves(tmp_path / "quiet", thresholds.deck(bench, quiet_input, False), thresholds.COLUMNS)
 
     # most of the aggressor's edge flows through the VSS pin, the decoupling carries the rest
     hand = thresholds.PIN_INDUCTANCE * thresholds.AGGRESSOR / thresholds.AGGRESSOR_EDGE

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from anpitch.benches import stress, thresholds
-from anpitch.views import characterise
+from anpitch.benches import shared, stress
 from anpitch.layout.kit import KIT_NAME
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "up12_holders.py"
@@ -36,7 +35,7 @@ def sizes(words):
 
 
 def bench():
-    return thresholds.Bench(CELL, PORTS, DOMAINS, "", Path("unused.cdl"), "typical", 1.2, 3.3)
+    return shared.Bench(CELL, PORTS, DOMAINS, "", Path("unused.cdl"), "typical", 1.2, 3.3)
 
 
 def waves(n1, n2, in_b):
@@ -107,20 +106,20 @@ def test_template_without_a_place_for_a_given_size_fails(placeholder, fixed):
 # bench lines
 
 def test_figures_are_read():
-    found = holders.figures(["rise_ns = 1.2345", "  vddio_ua = 3.2e-05  ", "hv_over_v = -0.1"])
+    found = shared.read_figures(["rise_ns = 1.2345", "  vddio_ua = 3.2e-05  ", "hv_over_v = -0.1"])
     assert found == {"rise_ns": 1.2345, "vddio_ua": 3.2e-5, "hv_over_v": -0.1}
 
 
 @pytest.mark.parametrize("line", ["rise_ns 1.2", "rise_ns = 1.2 ns", "rise_ns == 1.2", "= 1.2", ""])
 def test_garbled_line_fails(line):
-    with pytest.raises(BenchError, match="cannot read"):
-        holders.figures(["fall_ns = 1.0", line])
+    with pytest.raises(shared.BenchError, match="cannot read"):
+        shared.read_figures(["fall_ns = 1.0", line])
 
 
 @pytest.mark.parametrize("value", ["1.2ns", "-", "1,2", "nan"])
 def test_non_number_fails(value):
-    with pytest.raises(BenchError, match="no number"):
-        holders.figures([f"rise_ns = {value}"])
+    with pytest.raises(shared.BenchError, match="no number"):
+        shared.read_figures([f"rise_ns = {value}"])
 
 
 # least node
@@ -236,13 +235,13 @@ def least_by_meas(folder, netlist, point):
              f"vio vddio_chip 0 {point.vddio:g}", f"vcore vdd 0 {rail:g}", "vground vss_chip 0 0",
              f"vin a 0 pwl({pairs})",
              f"xdut a y vddio_chip vdd vss_chip {CELL}",
-             f"cy y 0 {thresholds.LOAD:g}",
+             f"cy y 0 {shared.LOAD:g}",
              ".control", "set num_threads=1",
              f"tran {stress.EDGE / 10:g} {stress.stop_time(rail):.9g} 0 {stress.LARGEST_STEP:g}",
              *[f"meas tran least_{node} min v(xdut.{node})" for node in holders.HELD_NODES],
              ".endc", ".end"]
     folder.mkdir()
-    shutil.copy(characterise.spiceinit(), folder / ".spiceinit")
+    shutil.copy(shared.spiceinit(), folder / ".spiceinit")
     (folder / "check.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK=KIT_NAME, OMP_NUM_THREADS="1"))

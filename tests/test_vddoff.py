@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from anpitch import ROOT, cli, configuration
-from anpitch.benches import thresholds, vddoff
+from anpitch.benches import shared, thresholds, vddoff
 from anpitch.views import characterise
 from anpitch.benches.vddoff import FALL_AT, FALL_END, STOP, WINDOW, VddoffError
 
@@ -40,7 +40,7 @@ def write_netlist(folder, lines):
 
 
 def bench_of(netlist, domains=DOMAINS):
-    return thresholds.Bench(CELL, PORTS, dict(domains), "", netlist, "typical", VDD, VDDIO)
+    return shared.Bench(CELL, PORTS, dict(domains), "", netlist, "typical", VDD, VDDIO)
 
 
 def synthetic(bench, level, held=None, off=None, spikes=(), stop=STOP):
@@ -56,7 +56,7 @@ def synthetic(bench, level, held=None, off=None, spikes=(), stop=STOP):
     after = before | (off or {})
     run = {"time": times}
     for when in times:
-        values = {name: characterise.value_at(*zip(*points), min(when, STOP)) for name, points in drive.items()}
+        values = {name: shared.value_at(*zip(*points), min(when, STOP)) for name, points in drive.items()}
         values |= before if when < FALL_END else after
         values |= {name: volts for at, name, volts in spikes if at == when}
         for name in names:
@@ -233,7 +233,7 @@ def test_run_stopping_before_20_ms_fails(tmp_path, short):
                                   "M9 VSS g VSS VSS nmos", "Cw9 A 3e-15"])
 def test_garbled_device_line_fails(tmp_path, line):
     path = write_netlist(tmp_path, [*CONVERTER, line])
-    with pytest.raises(VddoffError, match=f"line {len(CONVERTER) + 3}: cannot read"):
+    with pytest.raises(shared.BenchError, match=f"line {len(CONVERTER) + 3}: cannot read"):
         vddoff.hv_devices(path, CELL)
 
 
@@ -248,12 +248,12 @@ def test_netlist_without_hv_device_fails(tmp_path):
 def test_netlist_without_the_cell_fails(tmp_path, text, message):
     path = tmp_path / "cells.spice"
     path.write_text(text)
-    with pytest.raises(VddoffError, match=message):
+    with pytest.raises(shared.BenchError, match=message):
         vddoff.hv_devices(path, CELL)
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(VddoffError, match="no netlist"):
+    with pytest.raises(shared.BenchError, match="no netlist"):
         vddoff.hv_devices(tmp_path / "none.spice", CELL)
 
 
@@ -279,7 +279,7 @@ def written(tmp_path, drop=None):
                                              ("v(xdut.n1)", r"no v\(xdut\.n1\), the gate of X3")])
 def test_missing_column_fails(tmp_path, column, message):
     bench, devices, path = written(tmp_path, column)
-    with pytest.raises(VddoffError, match=message):
+    with pytest.raises(shared.BenchError, match=message):
         vddoff.read_waves(path, bench, devices)
 
 
@@ -288,13 +288,13 @@ def test_garbled_waves_fail(tmp_path):
     rows = path.read_text().splitlines()
     rows[5] = rows[5].replace("e", "x", 1)
     path.write_text("\n".join(rows) + "\n")
-    with pytest.raises(VddoffError, match="line 6 is not numeric"):
+    with pytest.raises(shared.BenchError, match="line 6 is not numeric"):
         vddoff.read_waves(path, bench, devices)
 
 
 def test_missing_waves_fail(tmp_path):
     bench = bench_of(write_netlist(tmp_path, CONVERTER))
-    with pytest.raises(VddoffError, match="no simulator output"):
+    with pytest.raises(shared.BenchError, match="no simulator output"):
         vddoff.read_waves(tmp_path / vddoff.WAVES, bench, vddoff.hv_devices(bench.netlist, CELL))
 
 
@@ -312,7 +312,7 @@ def fake_simulator(monkeypatch, bench, devices, failing=None, **options):
         write_waves(folder / vddoff.WAVES, synthetic(bench, level, **options.get(level, {})),
                     vddoff.columns(bench, devices))
 
-    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(shared, "simulate", simulate)
     return decks
 
 
@@ -330,14 +330,14 @@ def test_measure_runs_both_states(tmp_path, monkeypatch):
 def test_failed_run_fails(tmp_path, monkeypatch, failing):
     bench = bench_of(write_netlist(tmp_path, CONVERTER))
     fake_simulator(monkeypatch, bench, vddoff.hv_devices(bench.netlist, CELL), failing=failing)
-    with pytest.raises(VddoffError, match="ngspice failed"):
+    with pytest.raises(shared.BenchError, match="ngspice failed"):
         vddoff.measure(bench, tmp_path / "runs")
 
 
 def test_measure_of_a_short_run_fails(tmp_path, monkeypatch):
     bench = bench_of(write_netlist(tmp_path, CONVERTER))
     fake_simulator(monkeypatch, bench, vddoff.hv_devices(bench.netlist, CELL), low={"stop": STOP / 2})
-    with pytest.raises(VddoffError, match="A held low ends at"):
+    with pytest.raises(shared.BenchError, match="A held low ends at"):
         vddoff.measure(bench, tmp_path / "runs")
 
 
@@ -384,7 +384,7 @@ def test_input_outside_the_vdd_domain_fails(tmp_path):
 
 
 def test_unknown_cell_fails():
-    with pytest.raises(thresholds.ThresholdError, match="anp_none_x1"):
+    with pytest.raises(shared.BenchError, match="anp_none_x1"):
         vddoff.bench_from_build("anp_none_x1", thresholds.TYPICAL)
 
 
@@ -408,8 +408,8 @@ def compared(tmp_path_factory):
         assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run 'signoff extract signoff/slices.toml {CELL}'"
         folder = tmp_path_factory.mktemp(corner_name)
         corner = ci_corner(corner_name)
-        header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
-        bench = thresholds.load_bench(CELL, corner, header, NETLIST)
+        header = "\n".join([shared.models(corner), f".temp {corner.temp:g}"])
+        bench = shared.load_bench(CELL, corner, header, NETLIST)
         figures = printed(vddoff.measure(bench, folder / "vddoff"))
         found[corner_name] = figures, {level: op_point(folder / f"op_{level}", corner, level) for level in STATES}
         return found[corner_name]
@@ -419,8 +419,8 @@ def compared(tmp_path_factory):
 
 def op_point(folder, corner, level):
     high, low = STATES[level]
-    ports = thresholds.subckt_ports(NETLIST, CELL)
-    deck = "\n".join([f"* op of {CELL} with VDD off, latch {level}, at {corner.name}", characterise.models(corner),
+    ports = shared.subckt_ports(NETLIST, CELL)
+    deck = "\n".join([f"* op of {CELL} with VDD off, latch {level}, at {corner.name}", shared.models(corner),
                       f".include {NETLIST}", f".temp {corner.temp:g}",
                       f".option method=gear reltol=1e-4 abstol={vddoff.ABSTOL:g}",
                       f"vvddio vddio 0 {corner.vddio:g}", "vvdd vdd 0 0", "vvss vss 0 0", "va a 0 0",
@@ -428,7 +428,7 @@ def op_point(folder, corner, level):
                       f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
                       ".control", "set num_threads=1", "option numdgt=12", "op", "print i(vvddio)", "print v(y)",
                       ".endc", ".end"]) + "\n"
-    log = characterise.simulate(folder, deck)
+    log = shared.simulate(folder, deck)
     values = {}
     for name in ("i(vvddio)", "v(y)"):
         found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
@@ -460,6 +460,6 @@ def test_output_agrees_with_op(compared, corner_name, level):
 @pytest.mark.ngspice
 def test_failed_ngspice_run_fails(tmp_path):
     assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}, run 'signoff extract signoff/slices.toml {CELL}'"
-    bench = thresholds.load_bench(CELL, ci_corner("typical"), "* no models", NETLIST)
-    with pytest.raises(VddoffError, match="ngspice failed"):
+    bench = shared.load_bench(CELL, ci_corner("typical"), "* no models", NETLIST)
+    with pytest.raises(shared.BenchError, match="ngspice failed"):
         vddoff.measure(bench, tmp_path)

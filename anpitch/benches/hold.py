@@ -3,9 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from anpitch import ROOT
-from anpitch.benches import static, stress, thresholds
-from anpitch.views import characterise
-from anpitch.errors import AnpitchError
+from anpitch.benches import shared
 
 # LVCMOS33 input limits, at which the held node is loaded
 VIL = 0.8
@@ -18,7 +16,7 @@ RISING = "rising.txt"
 FALLING = "falling.txt"
 
 
-class HoldError(AnpitchError):
+class HoldError(shared.BenchError):
     pass
 
 
@@ -60,7 +58,7 @@ class Hold:
 # deck
 
 def deck(bench):
-    supplies = static.supply_nodes(bench, domains=())
+    supplies = shared.supply_nodes(bench, domains=())
     if set(supplies) != {"vddio", "ground"}:
         raise HoldError(f"{bench.cell}: the hold bench feeds a cell on VDDIO and ground, not on "
                         f"{' and '.join(sorted(supplies))}")
@@ -73,7 +71,7 @@ def deck(bench):
              "",
              "va a 0 0",
              "vs s 0 0",
-             f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}",
+             shared.instance(bench),
              "",
              ".control",
              "set num_threads=1",
@@ -135,14 +133,8 @@ def figures(rising, falling):
 
 def measure(bench, folder):
     folder = Path(folder)
-    try:
-        stress.netlist_devices(bench.netlist, bench.cell)
-    except stress.StressError as error:
-        raise HoldError(str(error)) from None
-    try:
-        characterise.simulate(folder, deck(bench))
-    except characterise.CharacteriseError as error:
-        raise HoldError(str(error)) from None
+    shared.netlist_devices(bench.netlist, bench.cell)
+    shared.simulate(folder, deck(bench))
     rising, falling = (read_sweep(folder / sweep.file, sweep) for sweep in sweeps(bench.vddio))
     return figures(rising, falling).lines()
 
@@ -150,10 +142,8 @@ def measure(bench, folder):
 # benches
 
 def bench_from_signoff(cell):
-    bench, folder = thresholds.bench_from_signoff(cell, SIGNALS)
-    return bench, folder / "hold"
+    return shared.bench_from_signoff(cell, "hold", SIGNALS)
 
 
 def bench_from_build(cell, corner_name, root=ROOT):
-    bench, _ = thresholds.bench_from_build(cell, corner_name, root, SIGNALS)
-    return bench, Path(root) / "build" / "hold" / corner_name / cell
+    return shared.bench_from_build(cell, corner_name, "hold", root, SIGNALS)

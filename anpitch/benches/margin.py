@@ -2,9 +2,7 @@ import re
 from pathlib import Path
 
 from anpitch import ROOT
-from anpitch.benches import static, stress, thresholds
-from anpitch.views import characterise
-from anpitch.errors import AnpitchError
+from anpitch.benches import shared
 
 # A is held low from the operating point, steps up, is held high and steps down again
 SETTLE = 20e-9
@@ -16,13 +14,13 @@ STOP = FALL_AT + EDGE + HOLD
 LARGEST_STEP = 10e-12
 SCALE = 0.8
 SETTLED = 0.01
-LOAD = thresholds.LOAD
-WAVES = thresholds.WAVES
+LOAD = shared.LOAD
+WAVES = shared.WAVES
 COLUMNS = ("v(a)", "v(y)")
 PULL_DOWN = "sg13_hv_nmos"
 
 
-class MarginError(AnpitchError):
+class MarginError(shared.BenchError):
     pass
 
 
@@ -32,10 +30,7 @@ def pull_downs(text, cell, domains, name="netlist"):
     """hv NMOS with the gate on a VDD-domain net, one of drain and source on a VDDIO-domain net and the other on
     ground, each with the number of its line."""
     domains = {net.lower(): domain for net, domain in domains.items()}
-    try:
-        devices = stress.numbered_devices(text, cell, name)
-    except stress.StressError as error:
-        raise MarginError(str(error)) from None
+    devices = shared.numbered_devices(text, cell, name)
     found = []
     for number, device in devices:
         if device.model != PULL_DOWN:
@@ -79,31 +74,21 @@ def input_points(rail):
 
 
 def deck(bench, netlist, largest_step=LARGEST_STEP):
-    try:
-        lines = static.fixture(bench, input_points(bench.volts("A")))
-    except static.StaticError as error:
-        raise MarginError(str(error)) from None
+    fixture = shared.fixture(bench, input_points(bench.volts("A")))
     lines = [f"* switching margin of {bench.cell} at {bench.corner}, pull-downs at {SCALE:g} of their width",
              bench.header,
              "",
              "* netlist of the cell, pull-downs weakened",
              netlist.rstrip(),
              "",
-             *lines,
+             *fixture,
              f"cload y 0 {LOAD:g}",
              "",
-             *thresholds.transient_control(largest_step / 10, STOP, largest_step, COLUMNS)]
+             *shared.transient_control(largest_step / 10, STOP, largest_step, COLUMNS)]
     return "\n".join(lines) + "\n"
 
 
 # measurement
-
-def read_waves(path):
-    try:
-        return characterise.read_waves(path, COLUMNS)
-    except characterise.CharacteriseError as error:
-        raise MarginError(str(error)) from None
-
 
 def edge_delay(waves, input_rail, output_rail, at, rises):
     """From A at half its swing to Y at 90 % (rising) or 10 % (falling) of its rail, Y settled before."""
@@ -112,16 +97,16 @@ def edge_delay(waves, input_rail, output_rail, at, rises):
     if times[-1] < end * (1 - 1e-9):
         raise MarginError(f"the run ends at {times[-1] * 1e9:.4g} ns, before the hold after {at * 1e9:.4g} ns ends")
     settled = 0.0 if rises else output_rail
-    before = characterise.value_at(times, waves["v(y)"], at)
+    before = shared.value_at(times, waves["v(y)"], at)
     if abs(before - settled) > SETTLED * output_rail:
         raise MarginError(f"Y is at {before:.4g} V at {at * 1e9:.4g} ns, not settled at {settled:g} V before "
                           f"the {'rising' if rises else 'falling'} edge")
-    trigger = characterise.crossings(times, waves["v(a)"], input_rail / 2, at, at + EDGE * 1.01)
+    trigger = shared.crossings(times, waves["v(a)"], input_rail / 2, at, at + EDGE * 1.01)
     if len(trigger) != 1 or trigger[0][1] != (1 if rises else -1):
         raise MarginError(f"A does not cross {input_rail / 2:g} V once {'up' if rises else 'down'} at "
                           f"{at * 1e9:.4g} ns")
     level = (0.9 if rises else 0.1) * output_rail
-    target = [when for when, sense in characterise.crossings(times, waves["v(y)"], level, at, end)
+    target = [when for when, sense in shared.crossings(times, waves["v(y)"], level, at, end)
               if sense == (1 if rises else -1)]
     if not target:
         raise MarginError(f"Y never reaches {level:.4g} V within {HOLD * 1e9:g} ns of the "
@@ -142,20 +127,15 @@ def measure(bench, folder, largest_step=LARGEST_STEP):
     except OSError:
         raise MarginError(f"no netlist {bench.netlist}") from None
     scaled, _ = weakened(text, bench.cell, bench.domains, name=Path(bench.netlist).name)
-    try:
-        characterise.simulate(folder, deck(bench, scaled, largest_step))
-    except characterise.CharacteriseError as error:
-        raise MarginError(str(error)) from None
-    return lines(read_waves(folder / WAVES), bench.volts("A"), bench.volts("Y"))
+    waves = shared.simulate_waves(folder, deck(bench, scaled, largest_step), COLUMNS)
+    return lines(waves, bench.volts("A"), bench.volts("Y"))
 
 
 # benches
 
 def bench_from_signoff(cell):
-    bench, folder = thresholds.bench_from_signoff(cell)
-    return bench, folder / "margin"
+    return shared.bench_from_signoff(cell, "margin")
 
 
 def bench_from_build(cell, corner_name, root=ROOT):
-    bench, _ = thresholds.bench_from_build(cell, corner_name, root)
-    return bench, Path(root) / "build" / "margin" / corner_name / cell
+    return shared.bench_from_build(cell, corner_name, "margin", root)

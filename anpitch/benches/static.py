@@ -1,10 +1,7 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 from anpitch import ROOT
-from anpitch.benches import thresholds
-from anpitch.views import characterise
-from anpitch.errors import AnpitchError
+from anpitch.benches import shared
 
 # each level is held 1 ms, because n1 of the trigger reaches its level through subthreshold
 # current alone, and its tail keeps the VDDIO current far above its leakage for hundreds of us at 27 C
@@ -15,12 +12,11 @@ LARGEST_STEP = 10e-6
 STOP = 2 * HOLD + EDGE
 ABSTOL = 1e-15
 SETTLED = 0.01
-WAVES = thresholds.WAVES
 SUPPLIES = ("vddio", "vdd")
 COLUMNS = ("v(a)", *(f"i(v_{domain})" for domain in SUPPLIES))
 
 
-class StaticError(AnpitchError):
+class StaticError(shared.BenchError):
     pass
 
 
@@ -47,28 +43,6 @@ def input_points(rail):
 
 # deck
 
-def supply_nodes(bench, domains=(*SUPPLIES, "ground")):
-    """The node and voltage of each supply domain, which every port of that domain is tied to."""
-    nodes = {}
-    for port in bench.ports:
-        if port not in bench.signals:
-            nodes.setdefault(bench.domains[port], (thresholds.connection(bench, port), bench.volts(port)))
-    missing = [domain for domain in domains if domain not in nodes]
-    if missing:
-        raise StaticError(f"{bench.cell} has no supply port in the {missing[0]} domain")
-    return nodes
-
-
-def fixture(bench, points):
-    """Ideal supplies, A driven through points and the cell, as the benches of held inputs share them."""
-    nodes = supply_nodes(bench)
-    lines = ["* ideal supplies"]
-    lines += [f"v_{domain} {node} 0 {volts:g}" for domain, (node, volts) in nodes.items()]
-    return lines + ["",
-                    f"va a 0 {thresholds.pwl(points)}",
-                    f"xdut {' '.join(thresholds.connection(bench, port) for port in bench.ports)} {bench.cell}"]
-
-
 def deck(bench):
     lines = [f"* static supply current of {bench.cell} at {bench.corner}",
              bench.header, f".include {bench.netlist}",
@@ -76,20 +50,13 @@ def deck(bench):
              # 3.3 V would add as much on every node
              f".option method=gear reltol=1e-4 abstol={ABSTOL:g}",
              "",
-             *fixture(bench, input_points(bench.volts("A"))),
+             *shared.fixture(bench, input_points(bench.volts("A"))),
              "",
-             *thresholds.transient_control(EDGE / 10, STOP, LARGEST_STEP, COLUMNS)]
+             *shared.transient_control(EDGE / 10, STOP, LARGEST_STEP, COLUMNS)]
     return "\n".join(lines) + "\n"
 
 
 # measurement
-
-def read_waves(path):
-    try:
-        return characterise.read_waves(path, COLUMNS)
-    except characterise.CharacteriseError as error:
-        raise StaticError(str(error)) from None
-
 
 def currents(waves, rail):
     """The current of each supply averaged over the end of each hold, as a magnitude in amperes."""
@@ -101,13 +68,13 @@ def currents(waves, rail):
     for level, start, stop in windows():
         expected = rail if level == "high" else 0.0
         for when in (start, stop):
-            volts = characterise.value_at(times, waves["v(a)"], when)
+            volts = shared.value_at(times, waves["v(a)"], when)
             if abs(volts - expected) > SETTLED * rail:
                 raise StaticError(f"A is at {volts:.4g} V at {when * 1e6:.4g} us, not held {level} at {expected:g} V")
 
         # a supply that takes current back still has a static path through the cell, so both signs count
         for domain in SUPPLIES:
-            average = characterise.integral(times, waves[f"i(v_{domain})"], start, stop) / (stop - start)
+            average = shared.integral(times, waves[f"i(v_{domain})"], start, stop) / (stop - start)
             found[domain][level] = abs(average)
     return {domain: Currents(**levels) for domain, levels in found.items()}
 
@@ -120,21 +87,15 @@ def lines(found):
 
 
 def measure(bench, folder):
-    folder = Path(folder)
-    try:
-        characterise.simulate(folder, deck(bench))
-    except characterise.CharacteriseError as error:
-        raise StaticError(str(error)) from None
-    return lines(currents(read_waves(folder / WAVES), bench.volts("A")))
+    waves = shared.simulate_waves(folder, deck(bench), COLUMNS)
+    return lines(currents(waves, bench.volts("A")))
 
 
 # benches
 
 def bench_from_signoff(cell):
-    bench, folder = thresholds.bench_from_signoff(cell)
-    return bench, folder / "static"
+    return shared.bench_from_signoff(cell, "static")
 
 
 def bench_from_build(cell, corner_name, root=ROOT):
-    bench, _ = thresholds.bench_from_build(cell, corner_name, root)
-    return bench, Path(root) / "build" / "static" / corner_name / cell
+    return shared.bench_from_build(cell, corner_name, "static", root)

@@ -1,15 +1,11 @@
 import math
-import os
-import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from anpitch import ROOT, configuration
-from anpitch.views import characterise
-from anpitch.layout import recipe as recipes
-from anpitch.errors import AnpitchError
+from anpitch import ROOT
+from anpitch.benches import shared
 
 STEP_MV = 10
 PERIOD = 20e-9
@@ -20,7 +16,6 @@ JUMP_SLEW = 0.5e9
 LARGEST_STEP = 0.5e-9
 TYPICAL = "typical"
 WINDOWS = "benches/windows.toml"
-WAVES = "waves.txt"
 COLUMNS = ("v(a)", "v(y)", "v(vss_chip)", "v(vddio_chip)")
 
 # package of each supply pin and the aggressor of the bounce run
@@ -30,12 +25,11 @@ DECOUPLING = 100e-12
 DECOUPLING_RESISTANCE = 1.0
 AGGRESSOR = 20e-3
 AGGRESSOR_EDGE = 1e-9
-LOAD = 20e-15
 # 1 Tohm left a gate cut by the gate-cut fault too loose for ngspice at slow (timestep too small)
 RSHUNT = 1e9
 
 
-class ThresholdError(AnpitchError):
+class ThresholdError(shared.BenchError):
     pass
 
 
@@ -174,12 +168,6 @@ def ramp_wave(rising, falling, supply):
     return points
 
 
-def pwl(points):
-    pairs = [f"{when:.7g} {volts:.4f}" for when, volts in points]
-    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-    return "pwl(\n+ " + "\n+ ".join(rows) + ")"
-
-
 # measurement
 
 def output_crossings(waves, sweep, half, what):
@@ -189,7 +177,7 @@ def output_crossings(waves, sweep, half, what):
         raise ThresholdError(f"the {sweep.name} {what} ends at {sweep.end * 1e6:.4g} us, "
                              f"the run at {times[-1] * 1e6:.4g} us")
     level = [y - ground for y, ground in zip(waves["v(y)"], waves["v(vss_chip)"])]
-    return characterise.crossings(times, level, half, sweep.start - HOLD, sweep.end)
+    return shared.crossings(times, level, half, sweep.start - HOLD, sweep.end)
 
 
 def direction(sweep, inverting):
@@ -229,7 +217,7 @@ def ramp_crossing(waves, sweep, half, inverting=False):
         raise OutsideSweep(f"the output crosses at {when * 1e6:.4g} us, before the {sweep.name} ramp moves")
     if sense != direction(sweep, inverting):
         raise ThresholdError(f"the output moves against the input on the {sweep.name} ramp")
-    return characterise.value_at(waves["time"], waves["v(a)"], when)
+    return shared.value_at(waves["time"], waves["v(a)"], when)
 
 
 def figures(stepped, half, ramp=None, inverting=False, rising=None, falling=None):
@@ -240,13 +228,6 @@ def figures(stepped, half, ramp=None, inverting=False, rising=None, falling=None
         ramp_plus = ramp_crossing(ramp, rising, half, inverting)
         ramp_minus = ramp_crossing(ramp, falling, half, inverting)
     return Figures(up.first, down.first, up.beyond, down.beyond, ramp_plus, ramp_minus)
-
-
-def read_waves(path):
-    try:
-        return characterise.read_waves(path, COLUMNS)
-    except characterise.CharacteriseError as error:
-        raise ThresholdError(str(error)) from None
 
 
 # windows of the other corners
@@ -279,51 +260,7 @@ def render_windows(results, command):
     return "\n".join(lines) + "\n"
 
 
-# fixture
-
-@dataclass
-class Bench:
-    cell: str
-    ports: list
-    domains: dict
-    header: str
-    netlist: Path
-    corner: str
-    vdd: float
-    vddio: float
-    signals: tuple = ("A", "Y")
-
-    @property
-    def half(self):
-        return self.volts("Y") / 2
-
-    def volts(self, net):
-        return {"vddio": self.vddio, "vdd": self.vdd, "ground": 0.0}[self.domains[net]]
-
-
-def subckt_ports(netlist, cell):
-    try:
-        text = Path(netlist).read_text(errors="replace")
-    except OSError:
-        raise ThresholdError(f"no netlist {netlist}")
-    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
-    if not found:
-        raise ThresholdError(f"{Path(netlist).name} holds no subcircuit {cell}")
-    return found.group(1).split()
-
-
-def connection(bench, port):
-    domain = bench.domains.get(port)
-    if port in bench.signals:
-        return port.lower()
-    if domain == "vddio":
-        return "vddio_chip"
-    if domain == "ground":
-        return "vss_chip"
-    if domain == "vdd":
-        return "vdd"
-    raise ThresholdError(f"{bench.cell}: port {port} has no place in the fixture of the bench")
-
+# deck
 
 def deck(bench, points, bounce):
     aggressor = AGGRESSOR if bounce else 0.0
@@ -348,32 +285,12 @@ def deck(bench, points, bounce):
              f"iagg_ss 0 vss_chip pulse(0 {aggressor:g} {3 * PERIOD / 4:g} {AGGRESSOR_EDGE:g} {AGGRESSOR_EDGE:g} "
              f"{width:g} {PERIOD:g})",
              "",
-             f"va a 0 {pwl(points)}",
-             f"cload y vss_chip {LOAD:g}",
-             f"xdut {' '.join(connection(bench, port) for port in bench.ports)} {bench.cell}",
+             f"va a 0 {shared.pwl(points)}",
+             f"cload y vss_chip {shared.LOAD:g}",
+             shared.instance(bench),
              "",
-             *transient_control(EDGE / 2, points[-1][0], LARGEST_STEP, COLUMNS)]
+             *shared.transient_control(EDGE / 2, points[-1][0], LARGEST_STEP, COLUMNS)]
     return "\n".join(lines) + "\n"
-
-
-def transient_control(step, stop, largest_step, columns):
-    return [".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
-            f"tran {step:g} {stop:.7g} 0 {largest_step:g}",
-            f"wrdata {WAVES} {' '.join(columns)}",
-            ".endc",
-            ".end"]
-
-
-def simulate(folder, text):
-    try:
-        characterise.simulate(folder, text)
-    except characterise.CharacteriseError as error:
-        raise ThresholdError(str(error)) from None
-    return read_waves(folder / WAVES)
 
 
 def run(bench, folder, centres=None, ramp=True, bounce=False):
@@ -397,7 +314,7 @@ def measure_sweeps(bench, folder, sweep_pair, ramp, bounce):
     if ramp:
         jobs["ramp"] = deck(bench, ramp_wave(rising, falling, supply), bounce)
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        waves = dict(zip(jobs, pool.map(lambda name: simulate(folder / name, jobs[name]), jobs)))
+        waves = dict(zip(jobs, pool.map(lambda name: shared.simulate_waves(folder / name, jobs[name], COLUMNS), jobs)))
 
     result = figures(waves["stepped"], bench.half, waves.get("ramp"), rising=rising, falling=falling)
     return result, bounce_peak(waves["stepped"])
@@ -410,56 +327,12 @@ def bounce_peak(waves):
 
 # benches
 
-def load_bench(cell, corner, header, netlist, root=ROOT, signals=("A", "Y")):
-    recipe = recipes.load(Path(root) / "cells" / cell / f"{cell}.toml", cell)
-    ports = subckt_ports(netlist, cell)
-    for port in signals:
-        if port not in ports:
-            raise ThresholdError(f"{cell} has no port {port}")
-    missing = [port for port in ports if port not in recipe.nets]
-    if missing:
-        raise ThresholdError(f"{cell}: the recipe gives no domain of port {missing[0]}")
-    return Bench(cell, ports, recipe.nets, header, Path(netlist).resolve(), corner.name, corner.vdd, corner.vddio,
-                 tuple(signals))
-
-
-def signoff_corner():
-    try:
-        corner = configuration.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                                      float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
-                                      float(os.environ["SIGNOFF_VDDIO"]), os.environ["SIGNOFF_RES"])
-    except KeyError as error:
-        raise ThresholdError(f"{error.args[0]} is not set; sign-off runs this bench") from None
-    except ValueError as error:
-        raise ThresholdError(f"a sign-off corner value is not a number ({error})") from None
-    if corner.res not in configuration.RESISTOR_SECTIONS:
-        raise ThresholdError(f"SIGNOFF_RES {corner.res!r} is none of {', '.join(configuration.RESISTOR_SECTIONS)}")
-    return corner
-
-
 def bench_from_signoff(cell, signals=("A", "Y")):
-    corner = signoff_corner()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        raise ThresholdError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    return load_bench(cell, corner, f".include {Path(header).resolve()}", netlist, signals=signals), \
-        Path(folder) / "runs"
+    return shared.bench_from_signoff(cell, signals=signals)
 
 
 def bench_from_build(cell, corner_name, root=ROOT, signals=("A", "Y")):
-    corners = configuration.read_corners(Path(root) / characterise.CONFIG, root)
-    corners = {corner.name: corner for corner in corners}
-    if corner_name not in corners:
-        raise ThresholdError(f"no corner {corner_name} in {characterise.CONFIG}")
-    corner = corners[corner_name]
-    netlist = Path(root) / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file():
-        raise ThresholdError(f"no {netlist.relative_to(root)}, run 'signoff extract' first")
-    header = "\n".join([characterise.models(corner), f".temp {corner.temp:g}"])
-    return load_bench(cell, corner, header, netlist, root, signals), \
-        Path(root) / "build" / "thresholds" / corner.name / cell
+    return shared.bench_from_build(cell, corner_name, "thresholds", root, signals)
 
 
 def measure(bench, folder, windows=None, bounce=False):

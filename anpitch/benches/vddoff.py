@@ -3,9 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from anpitch import ROOT
-from anpitch.benches import static, stress, thresholds
-from anpitch.views import characterise
-from anpitch.errors import AnpitchError
+from anpitch.benches import shared, static, stress
 
 # each state starts from its own operating point, so a short hold before the fall is settled
 SETTLE = 10e-6
@@ -22,13 +20,13 @@ LARGEST_STEP = 50e-6
 ABSTOL = static.ABSTOL
 TRTOL = 1
 SETTLED = 0.01
-LOAD = thresholds.LOAD
-WAVES = thresholds.WAVES
+LOAD = shared.LOAD
+WAVES = shared.WAVES
 LEVELS = ("low", "high")
 CURRENT = "i(v_vddio)"
 
 
-class VddoffError(AnpitchError):
+class VddoffError(shared.BenchError):
     pass
 
 
@@ -62,36 +60,29 @@ def input_level(bench, level):
 # deck
 
 def vdd_node(bench):
-    try:
-        return static.supply_nodes(bench)["vdd"][0]
-    except AnpitchError as error:
-        raise VddoffError(str(error)) from None
+    return shared.supply_nodes(bench)["vdd"][0]
 
 
 def columns(bench, devices):
     probes = dict.fromkeys(["v(a)", f"v({vdd_node(bench)})", "v(y)", CURRENT])
     for device in devices:
         for net in device.nets:
-            probes.setdefault(stress.probe(bench, net), None)
+            probes.setdefault(shared.probe(bench, net), None)
     return tuple(probes)
 
 
 def fixture(bench, level):
     if bench.domains.get("A") != "vdd":
         raise VddoffError(f"{bench.cell}: A is in the {bench.domains.get('A')} domain, so it cannot follow VDD down")
-    try:
-        nodes = static.supply_nodes(bench)
-        ports = [thresholds.connection(bench, port) for port in bench.ports]
-    except AnpitchError as error:
-        raise VddoffError(str(error)) from None
+    nodes = shared.supply_nodes(bench)
     lines = ["* VDDIO and ground held, VDD falling"]
     for domain, (node, volts) in nodes.items():
-        source = thresholds.pwl(supply_points(volts)) if domain == "vdd" else f"{volts:g}"
+        source = shared.pwl(supply_points(volts)) if domain == "vdd" else f"{volts:g}"
         lines.append(f"v_{domain} {node} 0 {source}")
     return lines + ["",
-                    f"va a 0 {thresholds.pwl(supply_points(input_level(bench, level)))}",
+                    f"va a 0 {shared.pwl(supply_points(input_level(bench, level)))}",
                     f"cload y 0 {LOAD:g}",
-                    f"xdut {' '.join(ports)} {bench.cell}"]
+                    shared.instance(bench)]
 
 
 def deck(bench, devices, level):
@@ -104,40 +95,26 @@ def deck(bench, devices, level):
              "",
              *fixture(bench, level),
              "",
-             *thresholds.transient_control(EDGE / FALL_STEPS, STOP, LARGEST_STEP, columns(bench, devices))]
+             *shared.transient_control(EDGE / FALL_STEPS, STOP, LARGEST_STEP, columns(bench, devices))]
     return "\n".join(lines) + "\n"
 
 
 # netlist
 
 def hv_devices(netlist, cell):
-    try:
-        devices = stress.netlist_devices(netlist, cell)
-    except stress.StressError as error:
-        raise VddoffError(str(error)) from None
+    devices = shared.netlist_devices(netlist, cell)
     found = [device for device in devices if not device.low_voltage]
     if not found:
-        raise VddoffError(f"{cell} has no hv device ({', '.join(stress.HV_MODELS)}) in {Path(netlist).name}")
+        raise VddoffError(f"{cell} has no hv device ({', '.join(shared.HV_MODELS)}) in {Path(netlist).name}")
     return found
 
 
 # measurement
 
 def read_waves(path, bench, devices):
-    path = Path(path)
-    if path.is_file():
-        header = path.read_text(errors="replace").split("\n", 1)[0].lower().split()
-        for name, what in (("v(y)", "the output Y"), (CURRENT, "the VDDIO supply current")):
-            if name not in header:
-                raise VddoffError(f"{path.name} has no {name}, {what}")
-        for device in devices:
-            for terminal, net in device.terminals().items():
-                if stress.probe(bench, net) not in header:
-                    raise VddoffError(f"{path.name} has no {stress.probe(bench, net)}, the {terminal} of {device.name}")
-    try:
-        return characterise.read_waves(path, columns(bench, devices))
-    except characterise.CharacteriseError as error:
-        raise VddoffError(str(error)) from None
+    probes = [("v(y)", "the output Y"), (CURRENT, "the VDDIO supply current")]
+    shared.check_header(path, probes + stress.terminal_probes(bench, devices))
+    return shared.read_waves(path, columns(bench, devices))
 
 
 def check_drive(waves, bench, level):
@@ -149,7 +126,7 @@ def check_drive(waves, bench, level):
     expected += [(when, 0.0, 0.0) for when in (FALL_END, STOP - WINDOW, STOP)]
     for when, a_volts, vdd_volts in expected:
         for name, values, volts in (("A", waves["v(a)"], a_volts), ("VDD", vdd, vdd_volts)):
-            found = characterise.value_at(times, values, when)
+            found = shared.value_at(times, values, when)
             if abs(found - volts) > tolerance:
                 raise VddoffError(f"{name} is at {found:.4g} V at {when * 1e6:.6g} us with A held {level}, "
                                   f"not at {volts:g} V")
@@ -162,18 +139,18 @@ def state(waves, bench, devices, level):
                           f"{OFF * 1e3:g} ms with VDD off end at {STOP * 1e3:.6g} ms")
     check_drive(waves, bench, level)
 
-    before = characterise.value_at(times, waves["v(y)"], FALL_AT)
+    before = shared.value_at(times, waves["v(y)"], FALL_AT)
     if min(abs(before), abs(bench.vddio - before)) > SETTLED * bench.vddio:
         raise VddoffError(f"Y is at {before:.4g} V before VDD falls with A held {level}, not settled at a rail")
 
     # a current taken back into VDDIO is a static path as well, so the magnitude counts
-    current = abs(characterise.integral(times, waves[CURRENT], STOP - WINDOW, STOP) / WINDOW)
-    y = characterise.value_at(times, waves["v(y)"], STOP)
+    current = abs(shared.integral(times, waves[CURRENT], STOP - WINDOW, STOP) / WINDOW)
+    y = shared.value_at(times, waves["v(y)"], STOP)
 
     # every sample from the start of the fall
-    nets = {net: waves[stress.probe(bench, net)] for device in devices for net in device.nets}
+    nets = {net: waves[shared.probe(bench, net)] for device in devices for net in device.nets}
     first = next(index for index, when in enumerate(times) if when >= FALL_AT * (1 - 1e-9))
-    hv_max = max(stress.largest({net: values[index] for net, values in nets.items()}, devices, False)
+    hv_max = max(shared.largest({net: values[index] for net, values in nets.items()}, devices, False)
                  for index in range(first, len(times)))
     return State(current, y, hv_max, before)
 
@@ -203,19 +180,12 @@ def lines(found, rail):
     return [f"{name} = {value}" for name, value in figures]
 
 
-def simulate(folder, text):
-    try:
-        characterise.simulate(folder, text)
-    except characterise.CharacteriseError as error:
-        raise VddoffError(str(error)) from None
-
-
 def measure(bench, folder):
     folder = Path(folder)
     devices = hv_devices(bench.netlist, bench.cell)
     decks = {level: deck(bench, devices, level) for level in LEVELS}
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        list(pool.map(lambda level: simulate(folder / level, decks[level]), LEVELS))
+        list(pool.map(lambda level: shared.simulate(folder / level, decks[level]), LEVELS))
     runs = {level: read_waves(folder / level / WAVES, bench, devices) for level in LEVELS}
     return lines(states(runs, bench, devices), bench.vddio)
 
@@ -223,10 +193,8 @@ def measure(bench, folder):
 # benches
 
 def bench_from_signoff(cell):
-    bench, folder = thresholds.bench_from_signoff(cell)
-    return bench, folder / "vddoff"
+    return shared.bench_from_signoff(cell, "vddoff")
 
 
 def bench_from_build(cell, corner_name, root=ROOT):
-    bench, _ = thresholds.bench_from_build(cell, corner_name, root)
-    return bench, Path(root) / "build" / "vddoff" / corner_name / cell
+    return shared.bench_from_build(cell, corner_name, "vddoff", root)

@@ -2,21 +2,19 @@ import itertools
 import math
 import os
 import re
-import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from anpitch import ROOT
-from anpitch.layout import cdl
-from anpitch.views import liberty
-from anpitch.layout import recipe as recipes
+from anpitch.benches.shared import (CONFIG, WAVES, BenchError, integral, models, one_crossing, read_waves, simulate,
+                                    value_at)
 from anpitch.configuration import Corner, read_corners
-from anpitch.errors import AnpitchError
-from anpitch.layout.kit import KIT_NAME
+from anpitch.layout import cdl
+from anpitch.layout import recipe as recipes
 from anpitch.layout.template import Template
+from anpitch.views import liberty
 
 # the pad side drives slow edges, the core side loads Y with a gate or two and the chain track
 SLEWS = (0.2e-9, 0.5e-9, 1.5e-9, 4e-9, 10e-9)
@@ -30,11 +28,9 @@ SETTLED = 0.01
 # ac runs across the swing of an output that the slices above and below share
 LOAD_LEVELS = 33
 LOAD_FREQUENCY = 1e6
-CONFIG = "signoff/slices.toml"
-WAVES = "waves.txt"
 
 
-class CharacteriseError(AnpitchError):
+class CharacteriseError(BenchError):
     pass
 
 
@@ -172,11 +168,6 @@ def load_cell(name, root=ROOT):
 
 # decks
 
-def models(corner):
-    return "\n".join([f".lib cornerMOShv.lib mos_{corner.process}", f".lib cornerMOSlv.lib mos_{corner.process}",
-                      f".lib cornerRES.lib res_{corner.res}"])
-
-
 def source_name(port):
     return f"v_{port.lower()}"
 
@@ -245,116 +236,7 @@ def load_deck(run):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    path = Path(pdk_root) / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise CharacteriseError(f"no {path}")
-    return path
-
-
-def simulate(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.iterdir():
-        if stale.is_file():
-            stale.unlink()
-    shutil.copy(spiceinit(), folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK=KIT_NAME, OMP_NUM_THREADS="1")
-    try:
-        with open(folder / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise CharacteriseError(f"{folder}: ngspice is not on PATH")
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|aborted|timestep too small", text):
-        raise CharacteriseError(f"{folder}: ngspice failed (exit {done.returncode}), see ngspice.log")
-    return text
-
-
 # measurement
-
-def read_waves(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"no simulator output {path.name}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise CharacteriseError(f"{path.name} is empty")
-    header = [name.lower() for name in lines[0].split()]
-    wanted = ["time", *[name.lower() for name in names]]
-    if header != wanted:
-        raise CharacteriseError(f"{path.name} has columns {' '.join(header)}, expected {' '.join(wanted)}")
-    columns = [[] for _ in wanted]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(wanted):
-            raise CharacteriseError(f"{path.name} line {number} has {len(fields)} fields, expected {len(wanted)}")
-        try:
-            values = [float(text) for text in fields]
-        except ValueError:
-            raise CharacteriseError(f"{path.name} line {number} is not numeric: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CharacteriseError(f"{path.name} line {number} is not finite: {line.strip()!r}")
-        if columns[0] and values[0] <= columns[0][-1]:
-            raise CharacteriseError(f"{path.name} line {number}: time does not advance")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise CharacteriseError(f"{path.name} holds fewer than two samples")
-    return dict(zip(wanted, columns))
-
-
-def crossings(times, values, level, start, stop):
-    """Times at which the wave passes level inside [start, stop), each with its direction (+1 up, -1 down)."""
-    found = []
-    for index in range(1, len(times)):
-        if times[index] <= start or times[index - 1] >= stop:
-            continue
-        before, after = values[index - 1] - level, values[index] - level
-        if (before < 0) == (after < 0):
-            continue
-        at = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
-        if start <= at < stop:
-            found.append((at, 1 if after >= 0 else -1))
-    return found
-
-
-def value_at(times, values, when):
-    if not times[0] <= when <= times[-1]:
-        raise CharacteriseError(f"no sample at {when * 1e9:.4g} ns, the run ends at {times[-1] * 1e9:.4g} ns")
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            share = (when - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
-
-
-def integral(times, values, start, stop):
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
-        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
-        total += (at_left + at_right) / 2 * (right - left)
-    return total
-
-
-def one_crossing(times, values, level, direction, start, stop, what):
-    found = crossings(times, values, level, start, stop)
-    if len(found) != 1 or found[0][1] != direction:
-        way = "rising" if direction > 0 else "falling"
-        seen = ", ".join(f"{at * 1e9:.4g} ns {'up' if sign > 0 else 'down'}" for at, sign in found) or "none"
-        raise CharacteriseError(f"{what} should cross {level:.4g} V once {way} between {start * 1e9:.4g} and "
-                                f"{stop * 1e9:.4g} ns, crossings: {seen}")
-    return found[0][0]
-
 
 def measure_edge(waves, names, input_swing, output_swing, start, stop, input_rises, output_rises):
     """Delay, slew and charges of one input edge, in seconds and coulombs."""
@@ -396,7 +278,7 @@ def transient(run):
         for start, end, input_rises in ((first, second, True), (second, stop, False)):
             edges.append(measure_edge(waves, names, input_swing, output_swing, start, end, input_rises,
                                       input_rises == positive))
-    except CharacteriseError as error:
+    except BenchError as error:
         raise CharacteriseError(f"{run.folder}: {error}") from None
     return edges
 

@@ -5,7 +5,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from anpitch import ROOT, configuration
-from anpitch.benches import hold, margin, static, stress, thresholds, vddoff
+from anpitch.benches import clamp, hold, margin, static, stress, thresholds, vddoff
 from anpitch.layout import lef, planner, qa
 from anpitch.views import characterise, liberty, report, verilog
 from anpitch.errors import AnpitchError
@@ -78,6 +78,7 @@ PLAIN_BENCHES = {
     "stress": (stress, "largest device voltages over a stepped swing of A"),
     "hold": (hold, "keeper currents against a driver of A, with S held as the receiver leaves it"),
     "vddoff": (vddoff, "VDDIO current, Y and hv device voltages 20 ms after VDD falls with A following it"),
+    "clamp": (clamp, "Y and the VDD current of an isolation cell with ISO high and A held at each level"),
 }
 
 

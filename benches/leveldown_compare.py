@@ -141,23 +141,9 @@ def delay(waves, rising, input_swing=VDDIO, output_swing=VDD):
     return edge["delay"]
 
 
-def printed(text, name):
-    """A value that the log prints once as NAME = VALUE."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError(f"the log prints {name} {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    return value
-
-
 def supply_currents(text):
     """Currents drawn from VDDIO and VDD, from the printed operating point."""
-    return {supply: -printed(text, f"i(v{supply})") for supply in ("vddio", "vdd")}
+    return {supply: -shared.printed(text, f"i(v{supply})") for supply in ("vddio", "vdd")}
 
 
 # areas

@@ -161,6 +161,16 @@ def test_shared_diffusion(plan):
     assert stacks["XMN2+XMN1"]["gate_nets"] == ["A", "A"]
 
 
+def test_net_inside_one_shared_strip_is_not_routed():
+    primitives = planner.Planner("anp_iso12_x1").plan()["primitives"]
+    wired = {item["net"] for item in primitives if item["type"] == "wire" and "net" in item}
+    assert {"p1", "p2"}.isdisjoint(wired)
+    assert {"n1", "A", "ISO", "Y"} <= wired
+    for stack in (item for item in primitives if item["type"] == "mos"):
+        for net, via in zip(stack["strip_nets"], stack["strip_vias"]):
+            assert via == (net in {"n1", "Y"}), (stack["name"], net)
+
+
 def fingers(device, count):
     def edit(text):
         changed, found = re.subn(rf"^({device} .*) ng=1", rf"\g<1> ng={count}", text, flags=re.MULTILINE)

@@ -504,6 +504,27 @@ def test_other_window_failures_are_not_run_again(monkeypatch, tmp_path):
     assert len(calls) == 1
 
 
+class CoreBench:
+    corner = thresholds.TYPICAL
+    cell = "anp_schmitt12_x1"
+
+    def volts(self, net):
+        return 1.2
+
+
+@pytest.mark.parametrize("vih, vil", [(0.79, 0.41), (0.78, 0.42)])
+def test_ratios_are_over_the_input_supply(monkeypatch, tmp_path, vih, vil):
+    found = Figures(vih - 0.01, vil + 0.01, vih, vil)
+    monkeypatch.setattr(thresholds, "measure_sweeps", fake_sweeps([found], []))
+    lines = dict(line.split(" = ") for line in thresholds.measure(CoreBench(), tmp_path))
+    assert float(lines["vih_ratio"]) == pytest.approx(vih / 1.2, rel=1e-5)
+    assert float(lines["vil_ratio"]) == pytest.approx(vil / 1.2, rel=1e-5)
+
+    # 0.79 V is one step past 0.65 of 1.2 V and 0.41 V one step short of 0.35 of it, 0.78 V and 0.42 V are on them
+    assert (float(lines["vih_ratio"]) > 0.65) == (vih > 0.785)
+    assert (float(lines["vil_ratio"]) < 0.35) == (vil < 0.415)
+
+
 @pytest.mark.parametrize("wave", [thresholds.stepped_wave, thresholds.ramp_wave])
 @pytest.mark.parametrize("centres", [None, CENTRES])
 def test_input_times_advance(wave, centres):

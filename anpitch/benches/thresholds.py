@@ -338,7 +338,9 @@ def bench_from_build(cell, corner_name, root=ROOT, signals=("A", "Y")):
 def measure(bench, folder, windows=None, bounce=False):
     centres = None if bench.corner == TYPICAL else read_windows(bench.cell, windows)
     result, peak, missed = run(bench, folder, centres, ramp=not bounce, bounce=bounce)
-    return result.lines() + [f"ground_bounce = {peak:.4f}", f"windows_missed = {missed}"]
+    supply = bench.volts("A")
+    return result.lines() + [f"vih_ratio = {result.vih / supply:.6g}", f"vil_ratio = {result.vil / supply:.6g}",
+                             f"ground_bounce = {peak:.4f}", f"windows_missed = {missed}"]
 
 
 def write_windows(cells, out, root=ROOT):

@@ -283,6 +283,13 @@ class Planner:
 
     def route(self, rows):
         pins = [pin for placed in rows.values() for entry in placed for pin in self.pins_of(entry)]
+
+        # a net that only joins two devices through their shared diffusion needs no wire
+        counts = {}
+        for pin in pins:
+            counts[pin.net] = counts.get(pin.net, 0) + 1
+        self.unrouted = {net for net, count in counts.items() if count == 1 and net not in self.recipe.ports}
+        pins = [pin for pin in pins if pin.net not in self.unrouted]
         self.pins = pins
 
         reach = self.rules.Mn_a + self.rules.Mn_b
@@ -487,7 +494,7 @@ class Planner:
                     self.add("mos", shapes.bbox(), name="+".join(stack.devices), kind=stack.kind, hv=stack.hv,
                              x=um(stack.x), y=um(stack.y), w=um(stack.w), lengths=[um(v) for v in stack.lengths],
                              gate_nets=stack.gate_nets, strip_nets=stack.strip_nets, head=entry["head"],
-                             strip_vias=[net != group.supply for net in stack.strip_nets])
+                             strip_vias=[net != group.supply and net not in self.unrouted for net in stack.strip_nets])
 
                     # supply strips join the ring on the side away from the channel
                     strips = [rect for layer, rect in shapes.items if layer == "Metal1"]
@@ -502,6 +509,8 @@ class Planner:
                         self.add("wire", rect, layer="Metal1", rect=rect_um(rect), net=net)
 
                 for pin in self.pins_of(entry):
+                    if pin.net in self.unrouted:
+                        continue
                     if pin.on_ring:
                         self.via(pin.x - via_half, pin.y - via_half, pin.x + via_half, pin.y + via_half)
                     self.branch(pin, trunk_y[pin.net], via_half, landing)

@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/slices.toml
-CELLS := anp_schmitt33_x1 anp_down33_x1 anp_up12_x1 anp_keeper33 anp_up12dd_x1 anp_iso12_x1
-TIMED_CELLS := anp_schmitt33_x1 anp_down33_x1 anp_up12_x1 anp_keeper33 anp_up12dd_x1 anp_iso12_x1
-THRESHOLD_CELLS := anp_schmitt33_x1 anp_down33_x1
+CELLS := anp_schmitt33_x1 anp_down33_x1 anp_up12_x1 anp_keeper33 anp_up12dd_x1 anp_iso12_x1 anp_schmitt12_x1
+TIMED_CELLS := anp_schmitt33_x1 anp_down33_x1 anp_up12_x1 anp_keeper33 anp_up12dd_x1 anp_iso12_x1 anp_schmitt12_x1
+THRESHOLD_CELLS := anp_schmitt33_x1 anp_down33_x1 anp_schmitt12_x1
 CONFIG_FILES := $(CONFIG) signoff/slices.limits.toml signoff/cells.toml
 BENCH_CELL := anp_schmitt33_x1
 KIT := $(PDK_ROOT)/ihp-sg13g2

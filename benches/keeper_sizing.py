@@ -26,7 +26,7 @@ def load(name):
     return module
 
 
-hv_params = load("hv_params")
+schmitt_params = load("schmitt_params")
 Point = load("schmitt_dc").Point
 
 CELL = "anp_keeper33"
@@ -75,8 +75,8 @@ def label(point):
 @dataclass(frozen=True)
 class Run:
     point: Point
-    nmos: hv_params.SquareLaw
-    pmos: hv_params.SquareLaw
+    nmos: schmitt_params.SquareLaw
+    pmos: schmitt_params.SquareLaw
     simulated: Currents
 
     @property
@@ -102,7 +102,7 @@ def read_sizes(netlist=NETLIST):
 # hand calculation
 
 def drain_current(law, vgs, vds):
-    return hv_params.current(law, vgs - law.vt, vds)
+    return schmitt_params.current(law, vgs - law.vt, vds)
 
 
 def hand(nmos, pmos, vddio):
@@ -153,8 +153,8 @@ def read_laws(path, vddio):
     if abs(vgs[0]) > 1e-6 or abs(vgs[-1] - vddio) > 1e-3:
         raise BenchError(f"{Path(path).name} sweeps {vgs[0]:g} to {vgs[-1]:g} V, not 0 to {vddio:g} V")
     try:
-        return hv_params.tangent(vgs, columns["n"]), hv_params.tangent(vgs, columns["p"])
-    except hv_params.BenchError as error:
+        return schmitt_params.tangent(vgs, columns["n"]), schmitt_params.tangent(vgs, columns["p"])
+    except schmitt_params.BenchError as error:
         raise BenchError(f"{Path(path).name}: {error}") from None
 
 

@@ -1,21 +1,21 @@
-* anp_schmitt33_x1 dc thresholds, triangle ramp
-.lib cornerMOShv.lib mos_${corner}
-.lib cornerMOSlv.lib mos_${corner}
+* ${cell} dc thresholds, triangle ramp
+${libraries}
 .lib cornerRES.lib res_typ
 .include ${netlist}
 .temp ${temp}
 
-vddio vddio 0 ${vddio}
+${rail} ${rail} 0 ${supply}
 vss vss 0 0
-va a 0 pwl(0 0 10m ${vddio} 20m 0)
-xdut a y vddio vss anp_schmitt33_x1
+va a 0 pwl(0 0 10m ${supply} 20m 0)
+xdut ${pins} ${cell}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* at 7 digits the time column repeats during an edge, and read_waves refuses a time that does not advance
+option numdgt=12
 tran 1u 20m 0 1u
-wrdata ${sweep} v(a) v(y) v(xdut.x) v(xdut.n1) v(xdut.n2)
+wrdata ${sweep} ${probes}
 .endc
 .end

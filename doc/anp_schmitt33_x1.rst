@@ -79,9 +79,9 @@ threshold at its own source-bulk voltage and uses the triode equation for XMN1
 and XMP1, which the higher threshold of XMN2 and XMP2 pushes out of
 saturation.
 
-The parameters come from ``python3 benches/hv_params.py``, which reads the
+The parameters come from ``python3 benches/schmitt_params.py``, which reads the
 sizes of XMN1, XMN3, XMP1 and XMP3 from the CDL and runs one device of each
-size at mos_tt and 27 C in ``build/bench/hv_params/``. Each device is
+size at mos_tt and 27 C in ``build/bench/schmitt_params/``. Each device is
 diode-connected (\|VDS\| = \|VGS\|, 0 to 3.3 V in 5 mV steps), so it stays in
 saturation, and the sweep is repeated at a source-bulk reverse bias of 0 to
 2 V in 0.25 V steps. Vt and K are read from the tangent to sqrt(ID) against
@@ -107,8 +107,8 @@ Formula and simulation at tt, 27 C
 =================================  ========  ========  ==========  =====================================================
 Source                             Vt+ (V)   Vt- (V)   Hyst. (V)   Command
 =================================  ========  ========  ==========  =====================================================
-Formula, closed form               1.546     1.547     −0.000      ``python3 benches/hv_params.py``
-Formula, with body bias            1.583     1.529     0.054       ``python3 benches/hv_params.py``
+Formula, closed form               1.546     1.547     −0.000      ``python3 benches/schmitt_params.py``
+Formula, with body bias            1.583     1.529     0.054       ``python3 benches/schmitt_params.py``
 DC sweep of the schematic          1.600     1.177     0.423       ``python3 benches/schmitt_dc.py``
 Staircase, extracted, quiet        1.61      1.17      0.44        ``signoff run signoff/slices.toml``, typical
 Ramp, extracted, quiet             1.603     1.174     0.428       ``signoff run signoff/slices.toml``, typical
@@ -146,7 +146,7 @@ The table was made by ``python3 benches/schmitt_dc.py --all``, with each point
 in its own folder under ``build/bench/schmitt_dc/``. ``tests/test_schmitt_dc.py``
 runs the tt, 27 C point again beside two ``.dc`` sweeps of the same schematic,
 one up and one down, and requires both thresholds to agree within 5 mV.
-``tests/test_hv_params.py`` compares the square law of XMN1 with a separate
+``tests/test_schmitt_params.py`` compares the square law of XMN1 with a separate
 operating point 0.4 V above its threshold, within 25 %.
 
 ======  ========  =========  ========  ========  ==========

@@ -9,7 +9,7 @@ spec = importlib.util.spec_from_file_location("keeper_sizing", ROOT / "benches" 
 keeper_sizing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(keeper_sizing)
 
-Law = keeper_sizing.hv_params.SquareLaw
+Law = keeper_sizing.schmitt_params.SquareLaw
 
 
 def write_sweep(path, nmos, pmos, vddio=3.3):

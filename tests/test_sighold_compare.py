@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from anpitch.benches import hold
+from anpitch.benches import hold, shared
 from hold_sweep import sweep_text
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "sighold_compare.py"
@@ -119,4 +119,4 @@ def test_incomplete_hold_figures_fail(lines):
 @pytest.mark.parametrize("text", ["", "i(vvdd) = 1e-10\ni(vvdd) = 1e-10\n", "i(vvdd) = junk\n"])
 def test_operating_point_print_must_be_one_number(text):
     with pytest.raises(BenchError):
-        sighold.leveldown.printed(text, "i(vvdd)")
+        shared.printed(text, "i(vvdd)")

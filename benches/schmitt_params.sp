@@ -1,6 +1,5 @@
-* sg13g2 hv device parameters for the schmitt hand formulas
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
+* sg13g2 ${flavour} device parameters for the schmitt hand formulas
+.lib cornerMOS${flavour}.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
 
@@ -10,14 +9,14 @@ vbn bn 0 0
 vbp bp 0 0
 
 vin1 gn dn1 0
-xn1 dn1 dn1 0 bn sg13_hv_nmos w=${wn1}u l=${ln1}u ng=1 m=1
+xn1 dn1 dn1 0 bn ${nmos} w=${wn1}u l=${ln1}u ng=1 m=1
 vin3 gn dn3 0
-xn3 dn3 dn3 0 bn sg13_hv_nmos w=${wn3}u l=${ln3}u ng=1 m=1
+xn3 dn3 dn3 0 bn ${nmos} w=${wn3}u l=${ln3}u ng=1 m=1
 
 vip1 dp1 gp 0
-xp1 dp1 dp1 0 bp sg13_hv_pmos w=${wp1}u l=${lp1}u ng=1 m=1
+xp1 dp1 dp1 0 bp ${pmos} w=${wp1}u l=${lp1}u ng=1 m=1
 vip3 dp3 gp 0
-xp3 dp3 dp3 0 bp sg13_hv_pmos w=${wp3}u l=${lp3}u ng=1 m=1
+xp3 dp3 dp3 0 bp ${pmos} w=${wp3}u l=${lp3}u ng=1 m=1
 
 .control
 set num_threads=1
@@ -27,7 +26,7 @@ option numdgt=7
 foreach vsb ${vsb_list}
   alter vbn dc = -$$vsb
   alter vbp dc = $$vsb
-  dc vg 0 3.3 0.005
+  dc vg 0 ${supply} 0.005
   let n1 = i(vin1)
   let n3 = i(vin3)
   let p1 = i(vip1)

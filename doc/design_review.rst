@@ -312,20 +312,23 @@ the up-converter and core-cell changes"). Its findings are U1 to U4 there.
      - medium
      - The clamp bench lists its figures in ``as_printed``, as the static
        benches do.
-     - Waits for anp_iso12_x1 and its bench ``iso12_clamp``, whose rows
-       ``iso12_clamp_y`` and ``iso12_clamp_vdd`` stand in ``signoff/pending``.
-       The static and VDD-off benches of the up-converters already list their
-       figures so.
+     - The bench ``iso12_clamp`` (``anpitch/benches/clamp.py``,
+       ``tests/test_clamp.py``) lists all eight of its figures in
+       ``as_printed``, as the static and VDD-off benches do. Its rows
+       ``iso12_clamp_y`` and ``iso12_clamp_vdd`` pass at both CI corners, where
+       the cell prints 83.4 pA and 1.15 nA against the 1 uA limit
+       (``doc/anp_iso12_x1.rst``).
    * - U4. The undriven-node rule as first written forbids every
        NAND
      - low
      - The rule covers nodes that drive a gate or hold a state, and a cell
        without a stress bench lists the driver of each gate-driving node in
        every input state in its design note.
-     - The node-driver table of ``doc/anp_up12dd_x1.rst``, whose cell also has
-       a stress bench. The NAND of anp_iso12_x1, which has no stress bench,
-       waits for that cell (``anpitch:cell:anp_iso12_x1`` in
-       ``signoff/pending``).
+     - The node-driver tables of ``doc/anp_up12dd_x1.rst``, whose cell also has
+       a stress bench, and of ``doc/anp_iso12_x1.rst`` and
+       ``doc/anp_schmitt12_x1.rst``, whose cells have none. anp_iso12_x1 is
+       two NOR stages, and its only node that can be left undriven is p1
+       between two series PMOS, which drives no gate.
 
 Review of the holding devices of anp_up12_x1
 --------------------------------------------

@@ -55,16 +55,18 @@ Cells
      - built
      - A (top), Y (bottom)
    * - anp_iso12_x1
-     - Isolation cell, Y = A and not ISO.
-     - not built
+     - Isolation cell, Y = A and not ISO, from two lv NOR stages on VDD. ISO clamps Y low and cuts
+       the path from VDD through A's input stage, so a floating A draws no current while ISO is high.
+     - built
      - A (bottom), ISO and Y (top)
    * - anp_pullup33, anp_pulldown33
      - Long-L weak pull-up and pull-down on the pad node.
      - not built
      - A (bottom and top)
    * - anp_schmitt12_x1
-     - 1.2 V Schmitt buffer from lv devices, Y = A.
-     - not built
+     - 1.2 V Schmitt buffer, Y = A. The six-transistor trigger of lv devices on VDD and an lv output
+       inverter.
+     - built
      - A (bottom), Y (top)
    * - anp_secprot
      - Secondary protection, an rppd from PAD to Y and an hv clamp NMOS from Y to VSS.

@@ -14,11 +14,14 @@ Bench                     Command                                               
 ``schmitt33_thresholds``  ``python3 -m anpitch thresholds --signoff CELL``             binding
 ``schmitt33_bounce``      ``python3 -m anpitch thresholds --signoff --bounce CELL``    stretch
 ``down33_thresholds``     ``python3 -m anpitch thresholds --signoff CELL``             binding
+``schmitt12_thresholds``  ``python3 -m anpitch thresholds --signoff CELL``             binding
 ========================  ===========================================================  ========
 
 anp_down33_x1 has no bounce bench yet. Its Y is in the VDD domain, so its
 toggles are crossings of half of VDD, and VDD comes from the board with no
-package model.
+package model. anp_schmitt12_x1 is on VDD alone, so its input steps from 0 to
+VDD, its toggles are crossings of half of VDD, and the package pins and
+aggressors of the fixture reach no port of it (``doc/anp_schmitt12_x1.rst``).
 
 Outside sign-off, ``python3 -m anpitch thresholds [--corner NAME] CELL`` runs
 the quiet bench on ``build/extracted/CELL.spice`` at a corner of
@@ -67,11 +70,13 @@ ramp_vt_plus   the input at the first crossing of a ramp of 10 mV per 2T, rising
 ramp_vt_minus  the same on the falling ramp
 ramp_gap_rise  the distance of ramp_vt_plus from vt_plus
 ramp_gap_fall  the distance of ramp_vt_minus from vt_minus
+vih_ratio      vih over the supply of the input, VDDIO or VDD at the corner
+vil_ratio      vil over the same supply
 =============  ===============================================================
 
 Each sweep starts after one hold at its own rail, 0 V for the rising sweep
 and the input's supply for the falling one. At the typical corner both sweeps
-cover the whole staircase, 331 steps each way at 3.3 V. At every other corner
+cover the whole staircase, 331 steps each way at 3.3 V and 121 at 1.2 V. At every other corner
 each sweep keeps only the 61 steps from 0.3 V below to 0.3 V above the typical
 threshold of its direction, read from ``benches/windows.toml``. That file is
 written by ``python3 -m anpitch thresholds --windows`` (``make``), copied by

@@ -1,6 +1,6 @@
 # Anpitch
 
-Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO whose weak holding devices keep the low latch node and in_b at ground, `anp_up12dd_x1`, the same converter with differential drive and crossed devices that help the latch flip and hold it, and `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output. The cells and their rows are listed in `doc/specification.rst`.
+Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO whose weak holding devices keep the low latch node and in_b at ground, `anp_up12dd_x1`, the same converter with differential drive and crossed devices that help the latch flip and hold it, `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output, and two cells of the 1.2 V core domain, `anp_schmitt12_x1`, a Schmitt buffer of thin-oxide devices, and `anp_iso12_x1`, an isolation cell whose ISO input clamps Y low and cuts the path through A's input stage. The cells and their rows are listed in `doc/specification.rst`.
 
 Each cell is built from its own three hand-written sources and two shared files:
 
@@ -71,7 +71,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 ## Sign-off
 
-The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the VDD-off bench of the up-converters (`doc/anp_up12dd_x1.rst`), the device stress bench of `doc/stress.rst` and the keeper's hold bench (`doc/anp_keeper33.rst`) run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
+The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the VDD-off bench of the up-converters (`doc/anp_up12dd_x1.rst`), the device stress bench of `doc/stress.rst`, the keeper's hold bench (`doc/anp_keeper33.rst`) and the clamp bench of the isolation cell (`doc/anp_iso12_x1.rst`) run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
 The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here, and one that does not is listed in `signoff/pending`:
 
@@ -91,13 +91,16 @@ The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed o
 
 | folder | contents |
 |---|---|
-| `anpitch/` | the Python package: netlist and recipe readers, planner, drawing driver, LEF writer, characteriser, Liberty and Verilog writers, the benches and the corner report |
+| `anpitch/` | the Python package: the command line (`cli.py`) and the configuration reader at the top, and three folders below it |
+| `anpitch/layout/` | netlist and recipe readers, rule table and template access, geometry, planner, QA driver, LEF writer |
+| `anpitch/views/` | characteriser, Liberty and Verilog writers, and the corner report |
+| `anpitch/benches/` | `shared.py`, the fixture, deck writing, ngspice runs, waveform and figure readers and crossings that every bench uses, and one module a bench (thresholds, static, stress, margin, hold, vddoff, clamp) with its stimulus and figures |
 | `klayout/` | the Ruby macro that draws a plan, and the slice QA deck in `klayout/qa/` |
 | `rules/` | the SG13G2 rule table and its generator |
 | `template/` | the slice template and the reader of the kit's I/O LEF |
 | `cells/` | one folder for each cell, with its netlist, recipe and Verilog model |
 | `signoff/` | the sign-off configuration and the pending list |
-| `benches/` | ngspice benches of the schematics and candidates, the comparisons with the kit's cells, and `windows.toml`, the typical thresholds copied by `make views` |
+| `benches/` | ngspice benches of the schematics and candidates and the comparisons with the kit's cells, which read decks, runs and waveforms through `anpitch/benches/shared.py`, and `windows.toml`, the typical thresholds copied by `make views` |
 | `doc/` | the specification, design notes and the design-review table |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the patches of planted faults in `tests/faults/` |
 | `lef/` | committed LEF views, copied by `make views` |

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import importlib.util
-import math
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -116,39 +115,8 @@ def hand(nmos, pmos, vddio):
 
 # simulator output
 
-def read_table(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no simulator output {path.name}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise BenchError(f"{path.name} is empty")
-
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BenchError(f"{path.name} has no column {missing[0]}")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BenchError(f"{path.name} line {number} has {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path.name} line {number} is not numeric: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path.name} line {number} is not finite: {line.strip()!r}")
-        for name in names:
-            columns[name].append(values[header.index(name)])
-    if not columns[names[0]]:
-        raise BenchError(f"{path.name} holds no data")
-    return columns
-
-
 def read_laws(path, vddio):
-    columns = read_table(path, ("v-sweep", "n", "p"))
+    columns = shared.read_table(path, ("v-sweep", "n", "p"))
     vgs = columns["v-sweep"]
     if abs(vgs[0]) > 1e-6 or abs(vgs[-1] - vddio) > 1e-3:
         raise BenchError(f"{Path(path).name} sweeps {vgs[0]:g} to {vgs[-1]:g} V, not 0 to {vddio:g} V")
@@ -159,7 +127,7 @@ def read_laws(path, vddio):
 
 
 def read_operating(path):
-    columns = read_table(path, FIGURES)
+    columns = shared.read_table(path, FIGURES)
     if len(columns["sink"]) != 1:
         raise BenchError(f"{Path(path).name} holds {len(columns['sink'])} rows, the operating point has one")
     return Currents(*(columns[name][0] for name in FIGURES))

@@ -102,21 +102,6 @@ def tangent(vgs, current):
     return SquareLaw(vgs[index] - root[index] / slope, 2 * slope * slope)
 
 
-def read_columns(path):
-    if not path.is_file():
-        raise BenchError(f"no sweep output {path.name}")
-    lines = path.read_text().splitlines()
-    names = lines[0].split() if lines else []
-    columns = {name: [] for name in names}
-    try:
-        for line in lines[1:]:
-            for name, field in zip(names, line.split(), strict=True):
-                columns[name].append(float(field))
-    except ValueError:
-        raise BenchError(f"{path.name} is not numeric: {line.strip()!r}") from None
-    return columns
-
-
 def labels(schmitt):
     return [f"{vsb:g}" for vsb in schmitt.biases]
 
@@ -142,7 +127,7 @@ def simulate(schmitt, folder):
     laws = {name: [] for name in COLUMNS}
     for label in labels(schmitt):
         try:
-            columns = read_columns(folder / f"sweep_{label}")
+            columns = shared.read_table(folder / f"sweep_{label}", ("v-sweep", *COLUMNS.values()))
             vgs = columns["v-sweep"]
             for name, column in COLUMNS.items():
                 laws[name].append(tangent(vgs, columns[column]))

@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from anpitch import ROOT
+from anpitch.benches import shared
 
 spec = importlib.util.spec_from_file_location("schmitt_params", ROOT / "benches" / "schmitt_params.py")
 schmitt_params = importlib.util.module_from_spec(spec)
@@ -104,10 +105,10 @@ def test_tangent_fails_without_a_rising_current():
 def test_garbled_sweep_fails(tmp_path):
     path = tmp_path / "sweep_0"
     path.write_text("v-sweep n1\n0.0 1e-9\n0.005 x\n")
-    with pytest.raises(schmitt_params.BenchError, match="not numeric"):
-        schmitt_params.read_columns(path)
-    with pytest.raises(schmitt_params.BenchError, match="no sweep output"):
-        schmitt_params.read_columns(tmp_path / "none")
+    with pytest.raises(shared.BenchError, match="not numeric"):
+        shared.read_table(path, ("v-sweep", "n1"))
+    with pytest.raises(shared.BenchError, match="no simulator output"):
+        shared.read_table(tmp_path / "none", ("v-sweep", "n1"))
 
 
 @pytest.mark.ngspice

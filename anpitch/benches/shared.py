@@ -306,6 +306,38 @@ def read_waves(path, names):
     return dict(zip(wanted, columns))
 
 
+def read_table(path, names):
+    """The named columns of a wrdata table, such as a dc sweep, each row whole, numeric and finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no simulator output {path.name}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise BenchError(f"{path.name} is empty")
+
+    header = [name.lower() for name in lines[0].split()]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path.name} has no column {missing[0]}")
+
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise BenchError(f"{path.name} line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path.name} line {number} is not numeric: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path.name} line {number} is not finite: {line.strip()!r}")
+        for name in names:
+            columns[name].append(values[header.index(name)])
+    if not columns[names[0]]:
+        raise BenchError(f"{path.name} holds no data")
+    return columns
+
+
 def check_header(path, probes):
     """Each (probe, what) pair must be a column of the output, named in the error when it is not."""
     path = Path(path)

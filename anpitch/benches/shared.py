@@ -275,7 +275,8 @@ def read_figures(lines, where="bench output"):
 
 # waveforms
 
-def read_waves(path, names):
+def table_lines(path):
+    """The header and the numbered rows of a wrdata file, each row whole, numeric and finite."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no simulator output {path.name}")
@@ -283,59 +284,48 @@ def read_waves(path, names):
     if not lines:
         raise BenchError(f"{path.name} is empty")
     header = [name.lower() for name in lines[0].split()]
-    wanted = ["time", *[name.lower() for name in names]]
-    if header != wanted:
-        raise BenchError(f"{path.name} has columns {' '.join(header)}, expected {' '.join(wanted)}")
-    columns = [[] for _ in wanted]
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(wanted):
-            raise BenchError(f"{path.name} line {number} has {len(fields)} fields, expected {len(wanted)}")
+        if len(fields) != len(header):
+            raise BenchError(f"{path.name} line {number} has {len(fields)} fields, expected {len(header)}")
         try:
             values = [float(text) for text in fields]
         except ValueError:
             raise BenchError(f"{path.name} line {number} is not numeric: {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise BenchError(f"{path.name} line {number} is not finite: {line.strip()!r}")
+        rows.append((number, values))
+    return header, rows
+
+
+def read_waves(path, names):
+    """A transient run's columns, exactly time and names in that order, with time advancing."""
+    header, rows = table_lines(path)
+    file_name = Path(path).name
+    wanted = ["time", *[name.lower() for name in names]]
+    if header != wanted:
+        raise BenchError(f"{file_name} has columns {' '.join(header)}, expected {' '.join(wanted)}")
+    columns = [[] for _ in wanted]
+    for number, values in rows:
         if columns[0] and values[0] <= columns[0][-1]:
-            raise BenchError(f"{path.name} line {number}: time does not advance")
+            raise BenchError(f"{file_name} line {number}: time does not advance")
         for column, value in zip(columns, values):
             column.append(value)
     if len(columns[0]) < 2:
-        raise BenchError(f"{path.name} holds fewer than two samples")
+        raise BenchError(f"{file_name} holds fewer than two samples")
     return dict(zip(wanted, columns))
 
 
 def read_table(path, names):
-    """The named columns of a wrdata table, such as a dc sweep, each row whole, numeric and finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no simulator output {path.name}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise BenchError(f"{path.name} is empty")
-
-    header = [name.lower() for name in lines[0].split()]
+    """The named columns of a wrdata table, such as a dc sweep, in any order among others."""
+    header, rows = table_lines(path)
     missing = [name for name in names if name not in header]
     if missing:
-        raise BenchError(f"{path.name} has no column {missing[0]}")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BenchError(f"{path.name} line {number} has {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path.name} line {number} is not numeric: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path.name} line {number} is not finite: {line.strip()!r}")
-        for name in names:
-            columns[name].append(values[header.index(name)])
-    if not columns[names[0]]:
-        raise BenchError(f"{path.name} holds no data")
-    return columns
+        raise BenchError(f"{Path(path).name} has no column {missing[0]}")
+    if not rows:
+        raise BenchError(f"{Path(path).name} holds no data")
+    return {name: [values[header.index(name)] for _, values in rows] for name in names}
 
 
 def check_header(path, probes):

@@ -174,8 +174,11 @@ capacitances include the Metal2 tracks through the slice: 9.9 fF on A and
 Corners
 -------
 
-``doc/corners.rst`` holds the run of ``make corners`` with this cell at all 35
-corners.
+``doc/corners.rst`` holds the run of ``make corners`` at 985434b, in which both
+rows of this cell pass at all 35 corners. The highest Y is 1.5e-5 VDD (ff,
+125 C, VDD 1.08 V) and the largest VDD current 29.2 nA (ff, 125 C, VDD 1.32 V),
+both with ISO high. VDDIO does not reach the cell, so the corners that differ
+only in VDDIO print the same figures.
 
 Against the kit
 ---------------

@@ -197,8 +197,21 @@ edge to the channel.
 Corners
 -------
 
-``doc/corners.rst`` holds the run of ``make corners`` with this cell at all 35
-corners.
+``doc/corners.rst`` holds the run of ``make corners`` at 985434b, in which every
+row of this cell passes at all 35 corners:
+
+=========================  ===========  ============================================
+Row                        Limit        Worst of the 35 corners
+=========================  ===========  ============================================
+``schmitt12_vih``          ≤ 0.65       0.614 (sf, -40 C and 125 C, VDD 1.32 V)
+``schmitt12_vil``          ≥ 0.35       0.380 (fs, -40 C, VDD 1.08 V)
+``schmitt12_hysteresis``   ≥ 0.1 V      0.16 V (ff, sf and fs at 125 C, VDD 1.08 V)
+``schmitt12_ramp_gap_*``   ≤ 0.01 V     0.0071 V (tt, -40 C and sf, -40 C, 1.32 V)
+windows missed             0            0
+=========================  ===========  ============================================
+
+VDDIO does not reach the cell, so the corners that differ only in VDDIO print
+the same figures.
 
 Against the kit
 ---------------

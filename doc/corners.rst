@@ -8,7 +8,7 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: 25b5d17
+:Commit: 985434b
 :Date: 2026-12-21
 :Verdict: OPEN
 
@@ -19,18 +19,18 @@ Checks
 check     status  items passed
 ========  ======  ============
 lock      pass    1 of 1
-drc       pass    5 of 5
+drc       pass    7 of 7
 abutment  n/a     no items
-lvs       pass    10 of 10
-pex       pass    5 of 5
-lef       pass    15 of 15
-original  pass    5 of 5
+lvs       pass    14 of 14
+pex       pass    7 of 7
+lef       pass    21 of 21
+original  pass    7 of 7
 routed    n/a     no items
-logic     pass    186 of 186
-liberty   pass    63 of 63
-arcs      pass    90 of 90
-spec      open    43 of 63
-rebuilt   pass    11 of 11
+logic     pass    260 of 260
+liberty   pass    85 of 85
+arcs      pass    138 of 138
+spec      open    51 of 64
+rebuilt   pass    13 of 13
 goals     n/a     no items
 faults    n/a     no items
 ========  ======  ============
@@ -403,6 +403,53 @@ fs_125_1v32_3v00  fs       1.3646                       2.0087
 fs_125_1v32_3v60  fs       1.3646                       2.0087
 ================  =======  ===========================  ===========================
 
+anp_iso12_x1
+------------
+
+================  =======  ========  =======  =========  ===========  ===========
+corner            process  temp (C)  VDD (V)  VDDIO (V)  y            vdd
+================  =======  ========  =======  =========  ===========  ===========
+typical           tt       27        1.20     3.30       4.21005e-08  8.33676e-05
+slow              ss       125       1.08     3.00       7.99833e-07  0.00115233
+tt_m40            tt       -40       1.20     3.30       5.52496e-09  1.65971e-06
+tt_125            tt       125       1.20     3.30       2.70761e-06  0.00549358
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       9.58477e-10  3.61735e-08
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       9.58477e-10  3.61735e-08
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       1.9449e-09   6.91417e-08
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       1.9449e-09   6.91417e-08
+ss_125_1v08_3v60  ss       125       1.08     3.60       7.99833e-07  0.00115233
+ss_125_1v32_3v00  ss       125       1.32     3.00       5.74914e-07  0.00137888
+ss_125_1v32_3v60  ss       125       1.32     3.60       5.74914e-07  0.00137888
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       2.53708e-08  2.79988e-05
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       2.53708e-08  2.79988e-05
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       3.66493e-08  3.49691e-05
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       3.66493e-08  3.49691e-05
+ff_125_1v08_3v00  ff       125       1.08     3.00       1.52266e-05  0.0251818
+ff_125_1v08_3v60  ff       125       1.08     3.60       1.52266e-05  0.0251818
+ff_125_1v32_3v00  ff       125       1.32     3.00       1.15978e-05  0.0291657
+ff_125_1v32_3v60  ff       125       1.32     3.60       1.15978e-05  0.0291657
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       5.58461e-09  6.70536e-06
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       5.58461e-09  6.70536e-06
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       6.43042e-09  8.44213e-06
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       6.43042e-09  8.44213e-06
+sf_125_1v08_3v00  sf       125       1.08     3.00       7.45516e-06  0.0112597
+sf_125_1v08_3v60  sf       125       1.08     3.60       7.45516e-06  0.0112597
+sf_125_1v32_3v00  sf       125       1.32     3.00       5.29624e-06  0.0130993
+sf_125_1v32_3v60  sf       125       1.32     3.60       5.29624e-06  0.0130993
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       6.43233e-09  2.43694e-07
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       6.43233e-09  2.43694e-07
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       1.37483e-08  3.17883e-07
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       1.37483e-08  3.17883e-07
+fs_125_1v08_3v00  fs       125       1.08     3.00       1.39846e-06  0.00223324
+fs_125_1v08_3v60  fs       125       1.08     3.60       1.39846e-06  0.00223324
+fs_125_1v32_3v00  fs       125       1.32     3.00       1.08942e-06  0.00263931
+fs_125_1v32_3v60  fs       125       1.32     3.60       1.08942e-06  0.00263931
+================  =======  ========  =======  =========  ===========  ===========
+
+The columns after VDDIO are the rows ``iso12_clamp_*``, with the values that
+sign-off printed in ``spec/values.csv``. Values have no unit, except ``vdd`` in
+uA.
+
 anp_keeper33
 ------------
 
@@ -449,17 +496,60 @@ fs_125_1v32_3v60  fs       125       1.32     3.60       40.9564  50.1278  65.23
 The columns after VDDIO are the rows ``keeper33_*``, with the values that
 sign-off printed in ``spec/values.csv``. All values are in uA.
 
+anp_schmitt12_x1
+----------------
+
+================  =======  ========  =======  =========  ========  ========  ==========  =============  =============  ==============
+corner            process  temp (C)  VDD (V)  VDDIO (V)  vih       vil       hysteresis  ramp_gap_rise  ramp_gap_fall  windows_missed
+================  =======  ========  =======  =========  ========  ========  ==========  =============  =============  ==============
+typical           tt       27        1.20     3.30       0.591667  0.408333  0.2         0.0012         0.0016         0.0
+slow              ss       125       1.08     3.00       0.592593  0.416667  0.17        0.0006         0.0037         0.0
+tt_m40            tt       -40       1.20     3.30       0.6       0.4       0.22        0.0071         0.0055         0.0
+tt_125            tt       125       1.20     3.30       0.591667  0.425     0.18        0.0002         0.0008         0.0
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       0.611111  0.388889  0.22        0.0026         0.0021         0.0
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       0.611111  0.388889  0.22        0.0026         0.0021         0.0
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       0.606061  0.409091  0.24        0.0012         0.0008         0.0
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       0.606061  0.409091  0.24        0.0012         0.0008         0.0
+ss_125_1v08_3v60  ss       125       1.08     3.60       0.592593  0.416667  0.17        0.0006         0.0037         0.0
+ss_125_1v32_3v00  ss       125       1.32     3.00       0.598485  0.424242  0.21        0.0017         0.0066         0.0
+ss_125_1v32_3v60  ss       125       1.32     3.60       0.598485  0.424242  0.21        0.0017         0.0066         0.0
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       0.583333  0.398148  0.18        0.0014         0.0012         0.0
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       0.583333  0.398148  0.18        0.0014         0.0012         0.0
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       0.590909  0.409091  0.22        0.0062         0.0061         0.0
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       0.590909  0.409091  0.22        0.0062         0.0061         0.0
+ff_125_1v08_3v00  ff       125       1.08     3.00       0.583333  0.416667  0.16        0.0013         0.0064         0.0
+ff_125_1v08_3v60  ff       125       1.08     3.60       0.583333  0.416667  0.16        0.0013         0.0064         0.0
+ff_125_1v32_3v00  ff       125       1.32     3.00       0.598485  0.431818  0.2         0.0036         0.0006         0.0
+ff_125_1v32_3v60  ff       125       1.32     3.60       0.598485  0.431818  0.2         0.0036         0.0006         0.0
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       0.611111  0.407407  0.2         0.0013         0.0008         0.0
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       0.611111  0.407407  0.2         0.0013         0.0008         0.0
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       0.613636  0.424242  0.23        0.0071         0.0009         0.0
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       0.613636  0.424242  0.23        0.0071         0.0009         0.0
+sf_125_1v08_3v00  sf       125       1.08     3.00       0.601852  0.435185  0.16        0.0028         0.0001         0.0
+sf_125_1v08_3v60  sf       125       1.08     3.60       0.601852  0.435185  0.16        0.0028         0.0001         0.0
+sf_125_1v32_3v00  sf       125       1.32     3.00       0.613636  0.439394  0.21        0.0035         0.0037         0.0
+sf_125_1v32_3v60  sf       125       1.32     3.60       0.613636  0.439394  0.21        0.0035         0.0037         0.0
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       0.583333  0.37963   0.2         0.0047         0.0026         0.0
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       0.583333  0.37963   0.2         0.0047         0.0026         0.0
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       0.583333  0.401515  0.22        0.0035         0.0003         0.0
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       0.583333  0.401515  0.22        0.0035         0.0003         0.0
+fs_125_1v08_3v00  fs       125       1.08     3.00       0.574074  0.407407  0.16        0.0044         0.0012         0.0
+fs_125_1v08_3v60  fs       125       1.08     3.60       0.574074  0.407407  0.16        0.0044         0.0012         0.0
+fs_125_1v32_3v00  fs       125       1.32     3.00       0.583333  0.416667  0.2         0.0009         0.0014         0.0
+fs_125_1v32_3v60  fs       125       1.32     3.60       0.583333  0.416667  0.2         0.0009         0.0014         0.0
+================  =======  ========  =======  =========  ========  ========  ==========  =============  =============  ==============
+
+The columns after VDDIO are the rows ``schmitt12_*``, with the values that
+sign-off printed in ``spec/values.csv``. Values have no unit, except
+``hysteresis``, ``ramp_gap_rise`` and ``ramp_gap_fall`` in V.
+
 Cells without values
 --------------------
 
 No row of these cells has a value at any corner of the run.
 
-- anp_iso12_x1: ``iso12_clamp_y``, ``iso12_clamp_vdd``
 - anp_pullup33: ``pullup33_resistance``
 - anp_pulldown33: ``pulldown33_resistance``
-- anp_schmitt12_x1: ``schmitt12_vih``, ``schmitt12_vil``,
-  ``schmitt12_hysteresis``, ``schmitt12_ramp_gap_rise``,
-  ``schmitt12_ramp_gap_fall``
 - anp_secprot: ``secprot_resistance_bcs``, ``secprot_resistance_typ``,
   ``secprot_resistance_wcs``, ``secprot_leakage``
 - anp_instack: ``instack_vih``, ``instack_vil``, ``instack_hysteresis``,
@@ -469,15 +559,8 @@ No row of these cells has a value at any corner of the run.
 Misses
 ------
 
-- ``spec`` ``iso12_clamp_y``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``iso12_clamp_vdd``, fail: there is no [[bench]] named iso12_clamp yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``pullup33_resistance``, fail: there is no [[bench]] named pullup33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``pulldown33_resistance``, fail: there is no [[bench]] named pulldown33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``schmitt12_vih``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``schmitt12_vil``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``schmitt12_hysteresis``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``schmitt12_ramp_gap_rise``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
-- ``spec`` ``schmitt12_ramp_gap_fall``, fail: there is no [[bench]] named schmitt12_thresholds yet (open in ``signoff/pending``: The cell is not built yet.)
 - ``spec`` ``secprot_resistance_bcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``secprot_resistance_typ``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``secprot_resistance_wcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)

@@ -179,7 +179,7 @@ def static_deck(point, subcircuit, parameters):
               f"v_vddio vddio 0 {point.vddio:g}",
               f"va a 0 pwl({wave})",
               instance(subcircuit, parameters),
-              f".option method=gear reltol=1e-4 abstol={static.ABSTOL:g}",
+              f".option method=gear reltol=1e-4 abstol={shared.ABSTOL:g}",
               "",
               ".control",
               "set num_threads=1",

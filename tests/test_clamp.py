@@ -339,7 +339,7 @@ def test_deck_holds_iso_high_and_steps_a(tmp_path):
     assert re.search(rf"(?m)^xdut a iso y vdd vss_chip {CELL}$", text)
     assert re.search(rf"(?m)^cload y 0 {shared.LOAD:g}$", text)
     assert re.search(rf"(?m)^\.include {re.escape(str(bench.netlist))}$", text)
-    assert f"abstol={clamp.ABSTOL:g}" in text and "set num_threads=1" in text
+    assert f"abstol={shared.ABSTOL:g}" in text and "set num_threads=1" in text
 
     points = pwl_points(text, "va")
     assert points == [(0.0, 0.0), (pytest.approx(HOLD), 0.0), (pytest.approx(HOLD + EDGE), VDD / 2),
@@ -375,7 +375,7 @@ def compared(tmp_path_factory):
 def op_point(folder, corner, share):
     ports = shared.subckt_ports(NETLIST, CELL)
     deck = "\n".join([f"* op of {CELL} with ISO high and A at {share:g} VDD, at {corner.name}", shared.header(corner),
-                      f".include {NETLIST}", f".option method=gear reltol=1e-4 abstol={clamp.ABSTOL:g}",
+                      f".include {NETLIST}", f".option method=gear reltol=1e-4 abstol={shared.ABSTOL:g}",
                       f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", f"viso iso 0 {corner.vdd:g}",
                       f"va a 0 {share * corner.vdd:g}", f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
                       ".control", "set num_threads=1", "option numdgt=12", "op", "print i(vvdd)", "print v(y)",

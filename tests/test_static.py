@@ -73,6 +73,18 @@ def test_picoamp_leakage_is_not_printed_as_zero():
     assert figures["vdd_ua"] == pytest.approx(2e-7, rel=1e-5)
 
 
+def test_input_off_its_level_inside_a_window_fails():
+    """A spike of A inside the low window with A held at both ends of it."""
+    run = waves(vddio=(-1e-9, -1e-9), vdd=(-1e-9, -1e-9))
+    inside = HOLD - WINDOW / 2
+    for when, volts in ((HOLD - WINDOW, 0.0), (inside - 1e-6, 0.0), (inside, VDDIO), (inside + 1e-6, 0.0)):
+        index = next(index for index, sample in enumerate(run["time"]) if sample > when)
+        for name in run:
+            run[name].insert(index, when if name == "time" else volts if name == "v(a)" else run[name][index - 1])
+    with pytest.raises(StaticError, match=r"A is at 3.3 V at 950 us, not held low"):
+        static.currents(run, VDDIO)
+
+
 # simulator output
 
 def test_garbled_waves_fail(tmp_path):

@@ -373,7 +373,7 @@ def test_deck_lowers_vdd_with_a_following_it(tmp_path, level):
     assert all(later > earlier for earlier, later in zip(fall, fall[1:]))
     assert [when for when, _ in a] == [when for when, _ in vdd]
     assert [volts for _, volts in a] == ([volts for _, volts in vdd] if level == "high" else [0.0] * len(vdd))
-    assert f"abstol={vddoff.ABSTOL:g}" in text and "set num_threads=1" in text
+    assert f"abstol={shared.ABSTOL:g}" in text and "set num_threads=1" in text
     assert re.search(rf"(?m)^v_vddio vddio_chip 0 {VDDIO:g}$", text)
 
 
@@ -422,7 +422,7 @@ def op_point(folder, corner, level):
     ports = shared.subckt_ports(NETLIST, CELL)
     deck = "\n".join([f"* op of {CELL} with VDD off, latch {level}, at {corner.name}", shared.models(corner),
                       f".include {NETLIST}", f".temp {corner.temp:g}",
-                      f".option method=gear reltol=1e-4 abstol={vddoff.ABSTOL:g}",
+                      f".option method=gear reltol=1e-4 abstol={shared.ABSTOL:g}",
                       f"vvddio vddio 0 {corner.vddio:g}", "vvdd vdd 0 0", "vvss vss 0 0", "va a 0 0",
                       f".nodeset v(xdut.{high})={corner.vddio:g} v(xdut.{low})=0",
                       f"xdut {' '.join(port.lower() for port in ports)} {CELL}",

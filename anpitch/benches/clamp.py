@@ -8,7 +8,6 @@ HOLD = 100e-6
 WINDOW = 10e-6
 EDGE = 1e-9
 LARGEST_STEP = 1e-6
-ABSTOL = 1e-15
 SETTLED = 0.01
 SIGNALS = ("A", "ISO", "Y")
 LEVELS = (("low", 0.0), ("half", 0.5), ("high", 1.0))
@@ -50,7 +49,7 @@ def deck(bench):
     lines = [f"* clamp of {bench.cell} at {bench.corner}, ISO high",
              bench.header, f".include {bench.netlist}",
              # as in the static bench, abstol is cut to 1 fA and rshunt left out, so pA of leakage are resolved
-             f".option method=gear reltol=1e-4 abstol={ABSTOL:g}",
+             f".option method=gear reltol=1e-4 abstol={shared.ABSTOL:g}",
              "",
              *shared.fixture(bench, input_points(bench.vdd), domains=("vdd", "ground")),
              f"viso iso 0 {bench.vdd:g}",
@@ -71,18 +70,11 @@ def held(waves, rail):
     found = {}
     for name, share, start, stop in windows():
         stop = min(stop, times[-1])
-        inside = [index for index, when in enumerate(times) if start <= when <= stop]
-
-        # every sample of the window, and the window's ends between samples
         for net, volts in (("A", share * rail), ("ISO", rail)):
-            column = waves[f"v({net.lower()})"]
-            seen = [(when, shared.value_at(times, column, when)) for when in (start, stop)]
-            seen += [(times[index], column[index]) for index in inside]
-            for when, level in seen:
+            for when, level in shared.window_values(times, waves[f"v({net.lower()})"], start, stop):
                 if abs(level - volts) > SETTLED * rail:
                     raise ClampError(f"{net} is at {level:.4g} V at {when * 1e6:.4g} us, not held at {volts:.4g} V")
-        y = max([shared.value_at(times, waves["v(y)"], start), shared.value_at(times, waves["v(y)"], stop)]
-                + [waves["v(y)"][index] for index in inside])
+        y = max(level for _, level in shared.window_values(times, waves["v(y)"], start, stop))
 
         # current that VDD takes back is a static path as well, so the magnitude counts
         current = abs(shared.integral(times, waves[CURRENT], start, stop) / (stop - start))

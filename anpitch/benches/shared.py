@@ -13,6 +13,8 @@ from anpitch.layout import recipe as recipes
 from anpitch.layout.kit import KIT_NAME
 
 CONFIG = "signoff/slices.toml"
+# abstol of the benches that resolve pA of leakage, which leave rshunt out as well
+ABSTOL = 1e-15
 WAVES = "waves.txt"
 LOAD = 20e-15
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -372,6 +374,12 @@ def value_at(times, values, when):
             share = (when - times[index - 1]) / (times[index] - times[index - 1])
             return values[index - 1] + share * (values[index] - values[index - 1])
     return values[-1]
+
+
+def window_values(times, values, start, stop):
+    """The wave at both ends of a window and at every sample inside it, as (time, value) pairs."""
+    found = [(start, value_at(times, values, start)), (stop, value_at(times, values, stop))]
+    return found + [(when, value) for when, value in zip(times, values) if start <= when <= stop]
 
 
 def integral(times, values, start, stop):

@@ -10,7 +10,6 @@ WINDOW = 100e-6
 EDGE = 1e-9
 LARGEST_STEP = 10e-6
 STOP = 2 * HOLD + EDGE
-ABSTOL = 1e-15
 SETTLED = 0.01
 SUPPLIES = ("vddio", "vdd")
 COLUMNS = ("v(a)", *(f"i(v_{domain})" for domain in SUPPLIES))
@@ -48,7 +47,7 @@ def deck(bench):
              bench.header, f".include {bench.netlist}",
              # abstol is cut to 1 fA and rshunt left out, because leakage at 27 C is a few pA and 1 Tohm at
              # 3.3 V would add as much on every node
-             f".option method=gear reltol=1e-4 abstol={ABSTOL:g}",
+             f".option method=gear reltol=1e-4 abstol={shared.ABSTOL:g}",
              "",
              *shared.fixture(bench, input_points(bench.volts("A"))),
              "",
@@ -67,8 +66,7 @@ def currents(waves, rail):
     found = {domain: {} for domain in SUPPLIES}
     for level, start, stop in windows():
         expected = rail if level == "high" else 0.0
-        for when in (start, stop):
-            volts = shared.value_at(times, waves["v(a)"], when)
+        for when, volts in shared.window_values(times, waves["v(a)"], start, stop):
             if abs(volts - expected) > SETTLED * rail:
                 raise StaticError(f"A is at {volts:.4g} V at {when * 1e6:.4g} us, not held {level} at {expected:g} V")
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from anpitch import ROOT
-from anpitch.benches import shared, static, stress
+from anpitch.benches import shared, stress
 
 # each state starts from its own operating point, so a short hold before the fall is settled
 SETTLE = 10e-6
@@ -17,7 +17,6 @@ FALL_END = FALL_AT + EDGE
 STOP = FALL_END + OFF
 WINDOW = 0.5e-3
 LARGEST_STEP = 50e-6
-ABSTOL = static.ABSTOL
 TRTOL = 1
 SETTLED = 0.01
 LOAD = shared.LOAD
@@ -91,7 +90,7 @@ def deck(bench, devices, level):
              # as in the static bench, abstol is cut to 1 fA and rshunt left out to resolve pA of leakage; trtol
              # is cut from 7 to 1, because the default put the dip of a latch node below ground after the fall
              # 2 mV deeper than a run of 10 ns steps
-             f".option method=gear reltol=1e-4 abstol={ABSTOL:g} trtol={TRTOL:g}",
+             f".option method=gear reltol=1e-4 abstol={shared.ABSTOL:g} trtol={TRTOL:g}",
              "",
              *fixture(bench, level),
              "",

@@ -16,8 +16,10 @@ module DrawSlice
     "Metal2.text" => [10, 25],
     "pSD" => [14, 0],
     "Via1" => [19, 0],
+    "SalBlock" => [28, 0],
     "NWell" => [31, 0],
     "ThickGateOx" => [44, 0],
+    "EXTBlock" => [111, 0],
   }
 
   def self.stop(message)
@@ -259,6 +261,42 @@ module DrawSlice
     shapes
   end
 
+  def self.rppd(rules, x, y, w, l, nets, head)
+    r = rules
+    stop("a resistor has two terminals") if nets.length != 2
+    cut = r["Cnt_a"]
+    end_length = r["Cnt_d"] + cut + r["Rppd_c"]
+    poly = [0, 0, 2 * end_length + l, w]
+    local = Shapes.new
+    local.add("GatPoly", poly)
+    local.add("SalBlock", [end_length, -r["Sal_c"], end_length + l, w + r["Sal_c"]])
+    local.add("EXTBlock", grow(poly, r["Rppd_d"]))
+    local.add("pSD", grow(poly, r["Rppd_b"]))
+
+    cuts = row_of(r["Cnt_d"], w - 2 * r["Cnt_d"], cut, r["Cnt_b"], r)
+    stop(format("w %.3f um holds no contact", w / 1000.0)) if cuts.empty?
+    metal = cut + 2 * r["M1_c1"]
+    strip_top = cuts[-1] + cut + r["M1_c1"]
+    strip_bottom = [cuts[0] - r["M1_c1"], strip_top - r.length_for_area("M1_d", metal)].min
+    via, via_half = r["V1_a"], r["V1_a"] / 2
+    landing_half = r["Mn_a"] / 2
+    [r["Cnt_d"], poly[2] - r["Cnt_d"] - cut].each do |left|
+      centre = left + cut / 2
+      cuts.each { |bottom| local.add("Cont", [left, bottom, left + cut, bottom + cut]) }
+      local.add("Metal1", [centre - metal / 2, strip_bottom, centre + metal / 2, strip_top])
+      via_top = strip_top - r["V1_c1"]
+      local.add("Via1", [centre - via_half, via_top - via, centre + via_half, via_top])
+      local.add("Metal2", [centre - landing_half, via_top - via - r["V1_c1"], centre + landing_half, via_top])
+    end
+
+    shapes = Shapes.new
+    local.items.each do |layer, rect|
+      rect = [rect[0], w - rect[3], rect[2], w - rect[1]] if head == "bottom"
+      shapes.add(layer, shift(rect, x, y))
+    end
+    shapes
+  end
+
   def self.ring(rules, kind, hv, inner, width)
     r = rules
     shapes = Shapes.new
@@ -405,6 +443,9 @@ module DrawSlice
       mos(rules, item.choice("kind", %w[nmos pmos]), item.flag("hv"), item.nm("x"), item.nm("y"), item.nm("w"),
           item.lengths("lengths"), item.nets("gate_nets"), item.nets("strip_nets"),
           item.choice("head", %w[top bottom]), item.flags("strip_vias"))
+    when "rppd"
+      rppd(rules, item.nm("x"), item.nm("y"), item.nm("w"), item.nm("l"), item.nets("nets"),
+           item.choice("head", %w[top bottom]))
     when "via1"
       via_array(rules, item.rect("region"))
     when "wire"

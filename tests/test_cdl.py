@@ -54,3 +54,40 @@ def test_garbled_schematic_fails(tmp_path, old, new, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(AnpitchError, match="cannot read schematic"):
         cdl.parse(tmp_path / "none.cdl")
+
+
+# the isolation resistor
+
+RESISTOR = """.SUBCKT prot PAD Y VSS
+*.PININFO PAD:I Y:O VSS:B
+XR1 PAD Y VSS rppd w=2u l=4u
+XMN1 Y VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=4 m=1
+.ENDS
+"""
+
+
+def test_resistor_is_read_apart_from_the_devices(tmp_path):
+    circuit = parse(tmp_path, RESISTOR)
+    assert [device.name for device in circuit.devices] == ["XMN1"]
+    (resistor,) = circuit.resistors
+    assert (resistor.plus, resistor.minus, resistor.bulk, resistor.w, resistor.l) == ("PAD", "Y", "VSS", 2.0, 4.0)
+    assert circuit.nets() == ["PAD", "Y", "VSS"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" l=4u", "", "XR1 has no l"),
+    ("w=2u", "w=2x", "cannot read length '2x'"),
+    ("l=4u", "l=4u b=1", "XR1 has b=1"),
+    ("l=4u", "l=4u m=2", "XR1 has m=2"),
+    ("l=4u", "l=4u ps=0.18u", "XR1 has unknown parameter 'ps'"),
+    ("XR1 PAD Y VSS rppd", "XR1 PAD Y rppd", "XR1 needs four nodes and a model"),
+    ("rppd", "rhigh", "XR1 has unknown model 'rhigh'"),
+])
+def test_garbled_resistor_fails(tmp_path, old, new, message):
+    with pytest.raises(AnpitchError, match=message):
+        parse(tmp_path, RESISTOR.replace(old, new, 1))
+
+
+def test_straight_resistor_may_say_so(tmp_path):
+    (resistor,) = parse(tmp_path, RESISTOR.replace("l=4u", "l=4u b=0 m=1")).resistors
+    assert resistor.l == 4.0

@@ -46,6 +46,9 @@ def expected_shapes(document, rules):
                                      primitive["strip_nets"], primitive["head"], primitive["strip_vias"])
         elif kind == "via1":
             shapes = geometry.via_array(rules, rect_nm(primitive["region"]))
+        elif kind == "rppd":
+            shapes, _ = geometry.rppd(rules, nm(primitive["x"]), nm(primitive["y"]), nm(primitive["w"]),
+                                      nm(primitive["l"]), primitive["nets"], primitive["head"])
         elif kind == "wire":
             boxes.append((LAYERS[primitive["layer"]], rect_nm(primitive["rect"])))
             continue
@@ -126,6 +129,22 @@ def test_drawing_matches_python_geometry(plan, tmp_path):
     assert drawn_boxes == boxes
     assert drawn_texts == texts
     assert {net for _, net, _ in texts} == set(document["ports"])
+
+
+def test_resistor_is_drawn_as_the_python_geometry(tmp_path):
+    plan = planner.write("anp_secprot", out=tmp_path / "plan.json")
+    out = tmp_path / "gds" / "anp_secprot.gds"
+    out.parent.mkdir()
+    result = draw(plan, out)
+    assert result.returncode == 0, result.stderr
+
+    document = json.loads(plan.read_text())
+    assert [item["type"] for item in document["primitives"]].count("rppd") == 1
+    boxes, texts = expected_shapes(document, Rules(RuleTable.load(RULES)))
+    _, drawn_boxes, drawn_texts, others = drawn_shapes(out)
+    assert others == []
+    assert drawn_boxes == boxes and drawn_texts == texts
+    assert {LAYERS["SalBlock"], LAYERS["EXTBlock"]} <= {layer for layer, _ in drawn_boxes}
 
 
 def test_refuses_a_bbox_off_by_one_grid_step(plan, tmp_path):

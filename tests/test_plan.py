@@ -55,7 +55,7 @@ def test_bad_input_stops_with_one_line(name, tmp_path):
 def test_every_bad_input_kind_has_a_case():
     assert set(BAD) >= {"cdl_garbled", "unknown_model", "unbuildable_length", "unbuildable_width",
                         "short_hv_nmos_on_vddio", "short_hv_pmos_on_vddio", "unplaced_net", "missing_rule", "over_budget",
-                        "lv_gate_on_vddio"}
+                        "lv_gate_on_vddio", "unbuildable_rppd_width", "unbuildable_rppd_length"}
 
 
 @pytest.fixture(scope="module")
@@ -81,6 +81,9 @@ def shapes_of(plan):
                                    item["edge"], nm(item["past"]))
         elif kind == "via1":
             shapes = geometry.via_array(rules, tuple(nm(v) for v in item["region"]))
+        elif kind == "rppd":
+            shapes, _ = geometry.rppd(rules, nm(item["x"]), nm(item["y"]), nm(item["w"]), nm(item["l"]),
+                                      item["nets"], item["head"])
         else:
             shapes = geometry.Shapes()
             shapes.add(item["layer"], tuple(nm(v) for v in item["rect"]))
@@ -577,3 +580,82 @@ def test_keeper_ports_pass_through_the_slice(keeper_shapes, port, x):
     assert any(wire["rect"][1] == 0.0 and wire["rect"][3] == height for wire in wires)
     pins = [item["rect"] for item, _ in keeper_shapes if item["type"] == "pin" and item["net"] == port]
     assert sorted(rect[1] for rect in pins) == [0.0, height - 1.0]
+
+
+# the isolation resistor of the protection slice
+
+SECPROT = "anp_secprot"
+
+
+@pytest.fixture(scope="module")
+def secprot_shapes():
+    return shapes_of(planner.Planner(SECPROT).plan())
+
+
+def test_longest_resistor_is_drawn_at_its_size(secprot_shapes):
+    longest = max(cdl.parse(ROOT / "cells" / SECPROT / f"{SECPROT}.cdl", SECPROT).resistors,
+                  key=lambda resistor: resistor.l)
+    item, shapes = next((item, shapes) for item, shapes in secprot_shapes if item["type"] == "rppd")
+    assert (item["name"], item["w"], item["l"], item["nets"]) == (longest.name, longest.w, longest.l, ["PAD", "Y"])
+    layers = shapes.layer_boxes()
+    poly, block = layers["GatPoly"], layers["SalBlock"]
+
+    # the body is the poly under SalBlock, which Magic measures as w and l
+    assert poly[3] - poly[1] == round(longest.w * 1000)
+    assert block[2] - block[0] == round(longest.l * 1000)
+    assert block[1] == poly[1] - RULES.Sal_c and block[3] == poly[3] + RULES.Sal_c
+    assert layers["EXTBlock"] == geometry.grow(poly, RULES.Rppd_d)
+    assert layers["pSD"] == geometry.grow(poly, RULES.Rppd_b)
+
+    # each head's contacts sit exactly Rppd_c from SalBlock, inside the poly by Cnt_d
+    cuts = [rect for layer, rect in shapes.items if layer == "Cont"]
+    left = [rect for rect in cuts if rect[2] <= block[0]]
+    right = [rect for rect in cuts if rect[0] >= block[2]]
+    assert len(left) == len(right) == len(cuts) // 2 > 1
+    assert {block[0] - rect[2] for rect in left} == {RULES.Rppd_c}
+    assert {rect[0] - block[2] for rect in right} == {RULES.Rppd_c}
+    assert all(rect[0] - poly[0] >= RULES.Cnt_d and poly[2] - rect[2] >= RULES.Cnt_d
+               and rect[1] - poly[1] >= RULES.Cnt_d and poly[3] - rect[3] >= RULES.Cnt_d for rect in cuts)
+    assert not any(layer == "Activ" and rect[0] < poly[2] and rect[2] > poly[0] and rect[1] < poly[3]
+                   and rect[3] > poly[1] for _, found in secprot_shapes for layer, rect in found.items)
+
+
+def test_pad_enters_below_and_y_leaves_above_on_the_pad_track(secprot_shapes):
+    height = next(item for item, _ in secprot_shapes if item["type"] == "band" and item["edge"] == "top")["y1"]
+    pins = {item["net"]: item["rect"] for item, _ in secprot_shapes if item["type"] == "pin" and item["net"] != "VSS"}
+    assert pins == {"PAD": [19.5, 0.0, 20.5, 1.0], "Y": [19.5, height - 1.0, 20.5, height]}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("XR1 PAD Y VSS rppd", "XR1 PAD Y Y rppd"), "XR1 has its body on Y"),
+    (lambda text: text.replace("w=2u l=4u", "w=0.5u l=0.5u"), None),
+    (lambda text: text.replace("w=2u l=4u", "w=0.495u l=4u"), "XR1 w 0.495 um cannot be built"),
+    (lambda text: text.replace("w=2u l=4u", "w=2u l=0.495u"), "XR1 l 0.495 um cannot be built"),
+])
+def test_resistor_size_at_and_past_the_kit_limits(tmp_path, edit, message):
+    root = copy_cell(tmp_path, edit_cdl=edit, cell=SECPROT)
+    if message is None:
+        (item,) = [item for item in planner.Planner(SECPROT, root=root).plan()["primitives"] if item["type"] == "rppd"]
+        assert (item["w"], item["l"]) == (0.5, 0.5)
+        return
+    with pytest.raises(AnpitchError, match=message):
+        planner.Planner(SECPROT, root=root).plan()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('devices = ["XR1"]', 'devices = []'), "resistor 1: no devices"),
+    (lambda text: text.replace('devices = ["XR1"]', 'devices = ["XR2"]'), "places resistor XR2, which the schematic"),
+    (lambda text: text.replace('devices = ["XR1"]', 'devices = ["XR1", "XR1"]'), "places XR1 twice"),
+    (lambda text: text.replace('row = "bottom"', 'row = "middle"'), "unknown row 'middle'"),
+    (lambda text: text.replace('[[resistor]]', '[[spare]]'), "unknown key 'spare'"),
+])
+def test_resistor_rows_of_the_recipe(tmp_path, edit, message):
+    root = copy_cell(tmp_path, edit_recipe=edit, cell=SECPROT)
+    with pytest.raises(AnpitchError, match=message):
+        planner.Planner(SECPROT, root=root).plan()
+
+
+def test_resistor_in_no_row_is_refused(tmp_path):
+    root = copy_cell(tmp_path, edit_recipe=lambda text: text.split("[[resistor]]")[0], cell=SECPROT)
+    with pytest.raises(AnpitchError, match="resistor XR1 is in no resistor row of the recipe"):
+        planner.Planner(SECPROT, root=root).plan()

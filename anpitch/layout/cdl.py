@@ -10,6 +10,7 @@ MODELS = {
     "sg13_lv_nmos": ("nmos", False),
     "sg13_lv_pmos": ("pmos", False),
 }
+RESISTORS = ("rppd",)
 
 SCALE_UM = {"u": 1.0, "n": 1e-3, "p": 1e-6, "": 1e6}
 
@@ -37,17 +38,31 @@ class Device:
 
 
 @dataclass
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+
+
+@dataclass
 class Subckt:
     name: str
     ports: list
     devices: list = field(default_factory=list)
     path: str = ""
     directions: dict = field(default_factory=dict)
+    resistors: list = field(default_factory=list)
 
     def nets(self):
         found = list(self.ports)
-        for device in self.devices:
-            for net in (device.drain, device.gate, device.source, device.bulk):
+        terminals = [(device.drain, device.gate, device.source, device.bulk) for device in self.devices]
+        terminals += [(resistor.plus, resistor.minus, resistor.bulk) for resistor in self.resistors]
+        for nets in terminals:
+            for net in nets:
                 if net not in found:
                     found.append(net)
         return found
@@ -111,7 +126,8 @@ def parse(path, cell=None):
         elif head[0] in "XM":
             if current is None:
                 raise AnpitchError(f"{where}: device outside a .SUBCKT")
-            current.devices.append(device(words, where))
+            found = device(words, where)
+            (current.resistors if isinstance(found, Resistor) else current.devices).append(found)
         else:
             raise AnpitchError(f"{where}: cannot parse '{line}'")
     if current is not None:
@@ -128,6 +144,10 @@ def parse(path, cell=None):
 def device(words, where):
     positional = [word for word in words[1:] if "=" not in word]
     params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    if words[0][0].upper() == "X" and len(positional) == 4 and positional[-1] in RESISTORS:
+        return resistor(words[0], positional, params, where)
+    if len(positional) == 4 and positional[-1] not in MODELS:
+        raise AnpitchError(f"{where}: {words[0]} has unknown model '{positional[-1]}'")
     if len(positional) != 5:
         raise AnpitchError(f"{where}: {words[0]} needs four nodes and a model")
     drain, gate, source, bulk, model = positional
@@ -148,3 +168,21 @@ def device(words, where):
         raise AnpitchError(f"{where}: {words[0]} has m={multiplier}; write the fingers as ng instead")
     return Device(words[0], model, drain, gate, source, bulk,
                   length_um(params["w"], where), length_um(params["l"], where), fingers, multiplier)
+
+
+def resistor(name, positional, params, where):
+    plus, minus, bulk, model = positional
+    params = {key.lower(): value for key, value in params.items()}
+    for key in ("w", "l"):
+        if key not in params:
+            raise AnpitchError(f"{where}: {name} has no {key}")
+
+    # a bent resistor would need its PCell's l, and the drawer places straight ones only
+    unknown = set(params) - {"w", "l", "b", "m"}
+    if unknown:
+        raise AnpitchError(f"{where}: {name} has unknown parameter '{sorted(unknown)[0]}'")
+    if params.get("b", "0") != "0":
+        raise AnpitchError(f"{where}: {name} has b={params['b']}; only a straight resistor (b=0) is drawn")
+    if params.get("m", "1") != "1":
+        raise AnpitchError(f"{where}: {name} has m={params['m']}; draw parallel resistors as devices of their own")
+    return Resistor(name, model, plus, minus, bulk, length_um(params["w"], where), length_um(params["l"], where))

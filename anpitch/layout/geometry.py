@@ -13,8 +13,10 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "SalBlock": (28, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "EXTBlock": (111, 0),
 }
 
 # spacing between shapes of different primitives, by kit rule name
@@ -34,6 +36,11 @@ SPACING = {
     ("ThickGateOx", "GatPoly"): "TGO_d",
     ("NWell", "NWell"): "NW_b1",
     ("NWell", "Activ"): "NW_d1",
+    ("SalBlock", "SalBlock"): "Sal_b",
+    ("SalBlock", "GatPoly"): "Sal_d",
+    ("SalBlock", "Activ"): "Sal_d",
+    ("EXTBlock", "EXTBlock"): "EXTB_b",
+    ("EXTBlock", "pSD"): "EXTB_c",
 }
 
 
@@ -213,6 +220,57 @@ def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vi
         along = rules.pSD_i1 if hv else rules.pSD_i
         local.add("pSD", (-rules.pSD_c, -along, width + rules.pSD_c, max(w + along, pad_top)))
 
+    for layer, rect in local.items:
+        if head == "bottom":
+            rect = (rect[0], w - rect[3], rect[2], w - rect[1])
+        shapes.add(layer, shift(rect, x, y))
+    for pin in pins:
+        pin["x"] += x
+        pin["y"] = y + (w - pin["y"] if head == "bottom" else pin["y"])
+    return shapes, pins
+
+
+def rppd_end(rules):
+    """Poly past each end of a resistor's body: the contact, its enclosure and the fixed gap to SalBlock."""
+    return rules.Cnt_d + rules.Cnt_a + rules.Rppd_c
+
+
+def rppd(rules, x, y, w, l, nets, head):
+    """Shapes and pins of a straight rppd, its body of length l along x between two contact heads.
+
+    (x, y) is the lower left corner of the poly; head is the side of the heads' Via1.
+    """
+    if len(nets) != 2:
+        raise AnpitchError("rppd: a resistor has two terminals")
+    cut = rules.Cnt_a
+    end = rppd_end(rules)
+    poly = (0, 0, 2 * end + l, w)
+    local = Shapes()
+    local.add("GatPoly", poly)
+    local.add("SalBlock", (end, -rules.Sal_c, end + l, w + rules.Sal_c))
+    local.add("EXTBlock", grow(poly, rules.Rppd_d))
+    local.add("pSD", grow(poly, rules.Rppd_b))
+
+    cuts = row_of(rules.Cnt_d, w - 2 * rules.Cnt_d, cut, rules.Cnt_b, rules)
+    if not cuts:
+        raise AnpitchError(f"rppd: w {w / 1000:.3f} um holds no contact")
+    metal = cut + 2 * rules.M1_c1
+    strip_top = cuts[-1] + cut + rules.M1_c1
+    strip_bottom = min(cuts[0] - rules.M1_c1, strip_top - rules.length_for_area("M1_d", metal))
+    via, via_half = rules.V1_a, rules.V1_a // 2
+    landing_half = rules.Mn_a // 2
+    pins = []
+    for net, left in zip(nets, (rules.Cnt_d, poly[2] - rules.Cnt_d - cut)):
+        centre = left + cut // 2
+        for bottom in cuts:
+            local.add("Cont", (left, bottom, left + cut, bottom + cut))
+        local.add("Metal1", (centre - metal // 2, strip_bottom, centre + metal // 2, strip_top))
+        via_top = strip_top - rules.V1_c1
+        local.add("Via1", (centre - via_half, via_top - via, centre + via_half, via_top))
+        local.add("Metal2", (centre - landing_half, via_top - via - rules.V1_c1, centre + landing_half, via_top))
+        pins.append({"net": net, "x": centre, "y": via_top - via_half, "role": "strip"})
+
+    shapes = Shapes()
     for layer, rect in local.items:
         if head == "bottom":
             rect = (rect[0], w - rect[3], rect[2], w - rect[1])

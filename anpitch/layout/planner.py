@@ -136,6 +136,28 @@ class Planner:
                                    f"a VDDIO-domain net")
             if not device.hv and "vddio" in domains:
                 raise AnpitchError(f"{self.cell}: thin-oxide {device.name} touches a VDDIO-domain net")
+        self.check_resistors()
+
+    def check_resistors(self):
+        grid = self.rules.grid
+        placed = [name for entry in self.recipe.resistors for name in entry.devices]
+        names = [resistor.name for resistor in self.circuit.resistors]
+        for name in placed:
+            if name not in names:
+                raise AnpitchError(f"{self.cell}: recipe places resistor {name}, which the schematic lacks")
+            if placed.count(name) > 1:
+                raise AnpitchError(f"{self.cell}: recipe places {name} twice")
+        for resistor in self.circuit.resistors:
+            if resistor.name not in placed:
+                raise AnpitchError(f"{self.cell}: resistor {resistor.name} is in no resistor row of the recipe")
+            if self.recipe.nets[resistor.bulk] != "ground":
+                raise AnpitchError(f"{self.cell}: {resistor.name} has its body on {resistor.bulk}, but an rppd "
+                                   f"lies on the substrate, which is ground")
+            for key, least in (("w", self.rules.Rppd_a), ("l", self.rules.Rppd_e)):
+                size = nm(getattr(resistor, key))
+                if size < least or size % grid:
+                    raise AnpitchError(f"{self.cell}: {resistor.name} {key} {getattr(resistor, key)} um cannot be "
+                                       f"built (at least {um(least)} um on the {um(grid)} um grid)")
 
     # stacks
 
@@ -246,7 +268,28 @@ class Planner:
             placed.append({"group": group, "stacks": stacks, "inner": inner, "ring": ring,
                            "width": ring_width, "head": head})
             cursor = ring.bbox()[2] + self.rules.nm("NW_b1")
+
+        resistors = {resistor.name: resistor for resistor in self.circuit.resistors}
+        for name in [name for entry in self.recipe.resistors if entry.row == row for name in entry.devices]:
+            entry = {"resistor": resistors[name], "x": 0, "y": 0, "head": head}
+            shapes, pins = self.rppd(entry)
+            x = cursor - shapes.bbox()[0]
+            if placed:
+                x = max(x, self.clearance_x(self.group_shapes(placed[-1]), shapes))
+            while True:
+                needed = self.column_shift([(pin["x"] + x, pin["net"]) for pin in pins], avoid)
+                if not needed:
+                    break
+                x = self.rules.up(x + needed)
+            entry["x"] = x
+            placed.append(entry)
+            cursor = self.group_shapes(entry).bbox()[2] + self.rules.nm("NW_b1")
         return placed
+
+    def rppd(self, entry):
+        resistor = entry["resistor"]
+        return geometry.rppd(self.rules, entry["x"], entry["y"], nm(resistor.w), nm(resistor.l),
+                             [resistor.plus, resistor.minus], entry["head"])
 
     def ring_reach(self, group, hv, width):
         """How far the ring's well, implant or oxide reaches past its outer edge."""
@@ -401,8 +444,9 @@ class Planner:
         below = [(pin.x, pin.net) for entry in rows["bottom"] for pin in self.pins_of(entry)]
         rows["top"] = self.place_row("top", start, below)
         for entry in rows["bottom"] + rows["top"]:
-            if entry["ring"].bbox()[2] > self.width - margin:
-                raise AnpitchError(f"{self.cell}: group {entry['group'].name} runs past the side margin")
+            if self.group_shapes(entry).bbox()[2] > self.width - margin:
+                name = entry["resistor"].name if "resistor" in entry else f"group {entry['group'].name}"
+                raise AnpitchError(f"{self.cell}: {name} runs past the side margin")
         self.route(rows)
 
         # bottom band and bottom row
@@ -454,12 +498,17 @@ class Planner:
 
     def lift(self, entry, distance):
         distance = self.rules.up(distance or 0)
+        if "resistor" in entry:
+            entry["y"] += distance
+            return
         for stack in entry["stacks"]:
             stack.y += distance
         entry["inner"] = shift(entry["inner"], 0, distance)
         entry["ring"] = Shapes([(layer, shift(rect, 0, distance)) for layer, rect in entry["ring"].items])
 
     def group_shapes(self, entry):
+        if "resistor" in entry:
+            return self.rppd(entry)[0]
         shapes = Shapes(entry["ring"].items)
         for stack in entry["stacks"]:
             shapes.items += self.mos(stack, entry["head"])[0].items
@@ -484,6 +533,15 @@ class Planner:
 
         for row, placed in rows.items():
             for entry in placed:
+                if "resistor" in entry:
+                    resistor = entry["resistor"]
+                    self.add("rppd", self.rppd(entry)[0].bbox(), name=resistor.name, x=um(entry["x"]),
+                             y=um(entry["y"]), w=resistor.w, l=resistor.l, nets=[resistor.plus, resistor.minus],
+                             head=entry["head"])
+                    for pin in self.pins_of(entry):
+                        if pin.net not in self.unrouted:
+                            self.branch(pin, trunk_y[pin.net], via_half, landing)
+                    continue
                 group, inner, width = entry["group"], entry["inner"], entry["width"]
                 hv = entry["stacks"][0].hv
                 kind = self.template.rings[group.ring]["kind"]
@@ -554,8 +612,10 @@ class Planner:
                 self.add("pin", pin, layer="Metal2", rect=rect_um(pin), net=port)
 
     def pins_of(self, entry):
-        group = entry["group"]
         row = "bottom" if entry["head"] == "top" else "top"
+        if "resistor" in entry:
+            return [Pin(pin["net"], pin["x"], pin["y"], row) for pin in self.rppd(entry)[1]]
+        group = entry["group"]
         pins = []
         for stack in entry["stacks"]:
             for pin in self.mos(stack, entry["head"])[1]:

@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from anpitch.errors import AnpitchError
@@ -19,6 +19,13 @@ class Group:
 
 
 @dataclass
+class Resistors:
+    name: str
+    row: str
+    devices: list
+
+
+@dataclass
 class Recipe:
     cell: str
     kind: str
@@ -27,6 +34,7 @@ class Recipe:
     groups: list
     path: str = ""
     netlist: str = ""
+    resistors: list = field(default_factory=list)
 
 
 def need(table, key, where, kind=None):
@@ -47,7 +55,7 @@ def load(path, cell):
     except tomllib.TOMLDecodeError as error:
         raise AnpitchError(f"{path.name}: garbled recipe ({error})")
     where = path.name
-    unknown = set(data) - {"kind", "ports", "nets", "group", "netlist"}
+    unknown = set(data) - {"kind", "ports", "nets", "group", "resistor", "netlist"}
     if unknown:
         raise AnpitchError(f"{where}: unknown key '{sorted(unknown)[0]}'")
 
@@ -78,8 +86,22 @@ def load(path, cell):
             raise AnpitchError(f"{here}: no devices")
         groups.append(group)
 
+    resistors = []
+    tables = data.get("resistor", [])
+    if not isinstance(tables, list):
+        raise AnpitchError(f"{where}: 'resistor' has the wrong type")
+    for index, table in enumerate(tables):
+        here = f"{where} resistor {index + 1}"
+        entry = Resistors(need(table, "name", here, str), need(table, "row", here, str),
+                          need(table, "devices", here, list))
+        if entry.row not in ROWS:
+            raise AnpitchError(f"{here}: unknown row '{entry.row}'")
+        if not entry.devices:
+            raise AnpitchError(f"{here}: no devices")
+        resistors.append(entry)
+
     # the schematic that is drawn, a file of the cell's folder
     netlist = data.get("netlist", f"{cell}.cdl")
     if not isinstance(netlist, str) or Path(netlist).name != netlist or not netlist.endswith(".cdl"):
         raise AnpitchError(f"{where}: netlist must name a .cdl file in the cell's folder")
-    return Recipe(cell, need(data, "kind", where, str), ports, nets, groups, str(path), netlist)
+    return Recipe(cell, need(data, "kind", where, str), ports, nets, groups, str(path), netlist, resistors)

@@ -5,7 +5,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from anpitch import ROOT, configuration
-from anpitch.benches import clamp, hold, margin, static, stress, thresholds, vddoff
+from anpitch.benches import clamp, dc, hold, margin, pull, static, stress, thresholds, vddoff
 from anpitch.layout import lef, planner, qa
 from anpitch.views import characterise, liberty, report, verilog
 from anpitch.errors import AnpitchError
@@ -79,6 +79,8 @@ PLAIN_BENCHES = {
     "hold": (hold, "keeper currents against a driver of A, with S held as the receiver leaves it"),
     "vddoff": (vddoff, "VDDIO current, Y and hv device voltages 20 ms after VDD falls with A following it"),
     "clamp": (clamp, "Y and the VDD current of an isolation cell with ISO high and A held at each level"),
+    "pull": (pull, "equivalent resistance of a pull cell from the current into A at 0 V and VDDIO, and A left open"),
+    "dc": (dc, "PAD to Y resistance at each rppd section, and the leakage into Y with PAD open"),
 }
 
 

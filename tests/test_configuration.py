@@ -174,8 +174,8 @@ SHEET = {"bcs": 234.0, "typ": 260.0, "wcs": 286.0}
 
 
 def rppd_ohms(rsh):
-    # the kit's rppd subcircuit widens W by 6 nm and adds 35 Ohm um of head resistance at each end
-    width, length = 1.006, 2.0
+    # the kit's rppd subcircuit widens W by 6 nm and its model by 6 nm more, and each end adds 35 Ohm um of head
+    width, length = 1.012, 2.0
     return rsh * length / width + 2 * 35.0 / 1.0
 
 

@@ -51,3 +51,39 @@ def test_printed_value_must_be_one_number(log, message):
     with pytest.raises(shared.BenchError, match=message):
         shared.printed(log, "v(y)")
     assert shared.printed("v(y) = 1.5e-3\n", "v(y)") == 1.5e-3
+
+
+# netlist devices
+
+SECPROT = ["X0 Y VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=4", "X1 PAD Y VSS rppd w=2u l=4u"]
+
+
+def netlist(path, lines):
+    return write(path, "\n".join(["* secondary protection", ".subckt anp_secprot PAD Y VSS", *lines,
+                                  ".ends anp_secprot"]) + "\n")
+
+
+@pytest.mark.parametrize("resistor", ["X1 PAD Y VSS rppd w=2u l=4u", "X1 PAD Y VSS rppd w=2u l=4u m=1 b=0",
+                                      "XR1 PAD Y VSS RPPD l=4e-6 w=2e-6", "X1 PAD Y VSS rppd w=2um l=4um"])
+def test_kit_resistor_is_read_past_and_never_handed_on(tmp_path, resistor):
+    path = netlist(tmp_path / "secprot.spice", [SECPROT[0], resistor])
+    devices = shared.netlist_devices(path, "anp_secprot")
+    assert devices == [shared.Device("X0", "sg13_hv_nmos", ("Y", "VSS", "VSS", "VSS"))]
+    assert shared.numbered_devices(path.read_text(), "anp_secprot", path.name) == [(3, devices[0])]
+    assert shared.largest({"Y": 3.3, "VSS": 0.0}, devices, low_voltage=False) == 3.3
+
+
+def test_resistor_alone_is_no_mos_device(tmp_path):
+    path = netlist(tmp_path / "secprot.spice", SECPROT[1:])
+    with pytest.raises(shared.BenchError, match="no MOS device"):
+        shared.netlist_devices(path, "anp_secprot")
+
+
+@pytest.mark.parametrize("line", ["X1 PAD Y VSS rppd w=2u", "X1 PAD Y VSS rppd l=4u", "X1 PAD Y VSS rppd w=2u l=4x",
+                                  "X1 PAD Y VSS rppd 2u 4u", "X1 PAD Y rppd w=2u l=4u", "X1 PAD Y VSS rhigh w=2u l=4u",
+                                  "X1 PAD Y w=1 rppd w=2u l=4u", "X1 PAD Y VSS rppd w=2u l=4u ( )", "R1 PAD Y rppd",
+                                  "X1 PAD Y VSS VSS rppd w=2u l=4u"])
+def test_unreadable_resistor_line_fails(tmp_path, line):
+    path = netlist(tmp_path / "secprot.spice", [SECPROT[0], line])
+    with pytest.raises(shared.BenchError, match="line 4: cannot read"):
+        shared.netlist_devices(path, "anp_secprot")

@@ -178,7 +178,7 @@ def test_continuation_line_is_joined(tmp_path):
 @pytest.mark.parametrize("line", ["X9 VSS g VSS sg13_lv_nmos w=1u l=0.13u", "X9 VSS g VSS VSS sg13_lv_nmos w=1u l",
                                   "X9 VSS g VSS VSS sg13_lv_nmos w=1u", "X9 VSS g VSS VSS sg13_lv_nmos w=1u l=0.13x",
                                   "X9 VSS g VSS VSS sg13_lv_nfet w=1u l=0.13u", "M9 VSS g VSS VSS nmos",
-                                  "Cw9 A 3e-15", "R9 A c rppd w=1u l=2u", "XR9 A c VSS rppd w=1u l=2u",
+                                  "Cw9 A 3e-15", "R9 A c rppd w=1u l=2u", "XR9 A c VSS rppd w=1u",
                                   ".param w=1u"])
 def test_garbled_line_fails(tmp_path, line):
     path = write_netlist(tmp_path, [*INVERTER, line])

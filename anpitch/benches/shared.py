@@ -19,11 +19,15 @@ WAVES = "waves.txt"
 LOAD = 20e-15
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+RESISTOR_MODELS = ("rppd",)
 TERMINALS = ("drain", "gate", "source", "bulk")
 PARAMETER = re.compile(r"\w+=\S+")
 VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.I)
 SIZE = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?([unp]m?)?", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# the scale column of a dc sweep in wrdata, and how close a held node must sit to its level
+SWEEP_SCALE = "v-sweep"
+HELD = 1e-6
 
 
 class BenchError(AnpitchError):
@@ -184,6 +188,11 @@ def pwl(points):
     return "pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
+def control(commands):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            *commands, ".endc", ".end"]
+
+
 def transient_control(step, stop, largest_step, columns):
     return [".control",
             "set num_threads=1",
@@ -330,6 +339,21 @@ def read_table(path, names):
     return {name: [values[header.index(name)] for _, values in rows] for name in names}
 
 
+def sweep_ends(path, columns, levels, what):
+    """The rows of a sweep of exactly two points, the swept node at each of levels in turn."""
+    scale, node, current = columns
+    table = read_table(path, columns)
+    name = Path(path).name
+    if len(table[scale]) != len(levels):
+        raise BenchError(f"{name} holds {len(table[scale])} rows, the sweep of {what} has {len(levels)}")
+    for index, level in enumerate(levels):
+        for column in (scale, node):
+            if abs(table[column][index] - level) > HELD:
+                raise BenchError(f"{name} line {index + 2}: {column} is {table[column][index]:.6g} V, the "
+                                 f"sweep holds {what} at {level:g} V")
+    return table[current]
+
+
 def check_header(path, probes):
     """Each (probe, what) pair must be a column of the output, named in the error when it is not."""
     path = Path(path)
@@ -447,14 +471,26 @@ def parse_device(words):
     """A MOS instance (X d g s b MODEL key=value ...) with its w and l, or None."""
     if len(words) < 6 or words[0][0] not in "Xx" or words[5].lower() not in LV_MODELS + HV_MODELS:
         return None
-    if not all(PARAMETER.fullmatch(word) for word in words[6:]):
-        return None
-
-    # ngspice builds a device that lacks w or l at the model's default size and says nothing
-    sizes = {key.lower(): value for key, value in (word.split("=", 1) for word in words[6:])}
-    if not all(SIZE.fullmatch(sizes.get(key, "")) for key in ("w", "l")):
+    if not sized(words[6:]):
         return None
     return Device(words[0], words[5].lower(), tuple(words[1:5]))
+
+
+def sized(parameters):
+    """Every word a key=value pair, among them a w and an l that read as sizes."""
+    if not all(PARAMETER.fullmatch(word) for word in parameters):
+        return False
+
+    # ngspice builds a device that lacks w or l at the model's default size and says nothing
+    sizes = {key.lower(): value for key, value in (word.split("=", 1) for word in parameters)}
+    return all(SIZE.fullmatch(sizes.get(key, "")) for key in ("w", "l"))
+
+
+def is_resistor(words):
+    """A kit resistor (X a b body MODEL w= l= ...), which ngspice simulates and no MOS check is handed."""
+    if len(words) < 5 or words[0][0] not in "Xx" or words[4].lower() not in RESISTOR_MODELS:
+        return False
+    return not any(re.search(r"[=(){}]", word) for word in words[1:4]) and sized(words[5:])
 
 
 def is_passive(words):
@@ -467,7 +503,8 @@ def is_passive(words):
 
 
 def numbered_devices(text, cell, name):
-    """Each MOS device of the subcircuit with the number of its line; any other line but R, C or a comment fails."""
+    """Each MOS device of the subcircuit with the number of its line; any other line but R, C, a kit resistor or a
+    comment fails."""
     devices = []
     for number, line in subcircuit_lines(text, cell, name):
         words = line.split()
@@ -476,7 +513,7 @@ def numbered_devices(text, cell, name):
         device = parse_device(words)
         if device:
             devices.append((number, device))
-        elif not is_passive(words):
+        elif not (is_passive(words) or is_resistor(words)):
             raise BenchError(f"{name} line {number}: cannot read {line.strip()!r} in {cell}")
     return devices
 

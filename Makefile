@@ -1,6 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/slices.toml
-CELLS := anp_schmitt33_x1 anp_down33_x1 anp_up12_x1 anp_keeper33 anp_up12dd_x1 anp_iso12_x1 anp_schmitt12_x1
+CELLS := anp_schmitt33_x1 anp_down33_x1 anp_up12_x1 anp_keeper33 anp_up12dd_x1 anp_iso12_x1 anp_schmitt12_x1 \
+	anp_pullup33 anp_pulldown33 anp_secprot
+# cells with logic; the pull and protection cells have none, and no Liberty
 TIMED_CELLS := anp_schmitt33_x1 anp_down33_x1 anp_up12_x1 anp_keeper33 anp_up12dd_x1 anp_iso12_x1 anp_schmitt12_x1
 THRESHOLD_CELLS := anp_schmitt33_x1 anp_down33_x1 anp_schmitt12_x1
 CONFIG_FILES := $(CONFIG) signoff/slices.limits.toml signoff/cells.toml
@@ -16,7 +18,7 @@ endif
 PLANS := $(CELLS:%=build/plan/%.json)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/views/lef/%.lef)
-EXTRACTED := $(TIMED_CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/views/lib/anp_slices_%.lib)
 VERILOG := build/views/verilog/anp_slices.v
 RULES_VIEW := build/views/rules/sg13g2_rules.toml
@@ -31,7 +33,7 @@ CELL_SOURCES := $(foreach cell,$(CELLS),$(wildcard cells/$(cell)/$(cell).*))
 .PHONY: all layouts views qa test bench corners clean
 .DELETE_ON_ERROR:
 
-all: $(LEFS) $(LIBS) $(VERILOG) $(RULES_VIEW) $(TEMPLATE_VIEW) $(WINDOWS_VIEW)
+all: $(LEFS) $(EXTRACTED) $(LIBS) $(VERILOG) $(RULES_VIEW) $(TEMPLATE_VIEW) $(WINDOWS_VIEW)
 
 # the cell folder shares its name with the files, so the stem is expanded twice
 .SECONDEXPANSION:
@@ -51,7 +53,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG_FILES)
 	signoff extract $(CONFIG) $*
 
 # one characterisation a corner, each running its ngspice jobs on every core
-$(LIBS): build/views/lib/anp_slices_%.lib: $(EXTRACTED) $(CELL_SOURCES) $(SHARED_INPUTS) $(SOURCES) $(CONFIG_FILES)
+$(LIBS): build/views/lib/anp_slices_%.lib: $(TIMED_CELLS:%=build/extracted/%.spice) $(CELL_SOURCES) $(SHARED_INPUTS) $(SOURCES) $(CONFIG_FILES)
 	$(PYTHON) -m anpitch characterise --corner $* $(TIMED_CELLS)
 
 $(VERILOG): $(LIBS) $(CELL_SOURCES) $(SOURCES) $(CONFIG_FILES)

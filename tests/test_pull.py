@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import tomllib
@@ -318,3 +319,33 @@ def test_schematic_at_the_typical_corner(tmp_path, cell):
     assert abs(pulled) / corner.vddio == pytest.approx(1e3 / figures["resistance_kohm"], rel=1e-3)
     assert abs(idle) < 1e-4 * abs(pulled), figures
     assert open_ok, figures
+
+
+# the extracted cell against the hand calculation of its device in saturation
+
+def sizing():
+    spec = importlib.util.spec_from_file_location("pull_sizing", ROOT / "benches" / "pull_sizing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell, held", [("anp_pullup33", "i_low_ua"), ("anp_pulldown33", "i_high_ua")])
+def test_pad_current_matches_the_square_law_of_its_device(cell, held, tmp_path):
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"no {netlist.relative_to(ROOT)}; run make first"
+
+    # the square law comes from two gate voltages far below VDDIO, where the pad current is not measured
+    module = sizing()
+    law = module.run_point(module.TYPICAL, cell, runs=tmp_path / "sizing").law
+    hand = law.current(module.TYPICAL.vddio)
+
+    bench, _ = pull.bench_from_build(cell, "typical")
+    figures = shared.read_figures(pull.measure(bench, tmp_path / "bench"))
+
+    # a pull-up sources current out of A at 0 V and a pull-down sinks it at VDDIO, each saturated there
+    measured = figures[held] * 1e-6
+    assert (measured < 0) == (cell == "anp_pullup33")
+    assert abs(measured) == pytest.approx(hand, rel=0.15)
+    assert figures["resistance_kohm"] * 1e3 == pytest.approx(bench.vddio / hand, rel=0.15)

@@ -82,6 +82,7 @@ The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that 
 | `rule_spacing` | Cnt_b lowered from the kit's 0.18 um to 0.15 um in the rule table, planned and drawn for anp_schmitt33_x1 | drc, the kit's Cnt.b |
 | `up12_swap` | A and in_b swapped at the gates of anp_up12_x1's pull-downs in its CDL, so that LVS still matches | logic |
 | `keeper_weak` | anp_keeper33's weak pull-down XMN2 drawn 2.0 um long in place of 1.2 um, in its CDL | the row `keeper33_sink` at the slow corner |
+| `rppd_short` | every rppd drawn 0.2 um shorter than its schematic, through the schematic reader, planned and drawn for anp_secprot | lvs, which reads the body of anp_secprot at l 3.8 um against 4 um |
 | `nwell_edge` | NW_b1 lowered from the kit's 1.8 um to 1.44 um in the rule table, every cell planned and drawn (`make layouts`) | meant for the slice QA deck (`make qa`), which takes the NWell edge margin from the kit's own rule file; not caught, because no drawn well moves toward an edge (`signoff/pending`, `doc/slice_qa.rst`) |
 | `planner_edge` | the planner's top row hung from the top band with its NWell 0.6 um from the top edge, and its own refusal of such a well removed, planned and drawn for anp_schmitt33_x1 | the slice QA deck (`make qa`), nwell_edge on every cell |
 

@@ -180,6 +180,16 @@ module DrawSlice
      head_gap: r.up(head_gap), strip_metal: r["Cnt_a"] + 2 * r["M1_c1"]}
   end
 
+  # shapes drawn with their heads up, turned over for heads at the bottom and moved to (x, y)
+  def self.oriented(local, x, y, height, head)
+    shapes = Shapes.new
+    local.items.each do |layer, rect|
+      rect = [rect[0], height - rect[3], rect[2], height - rect[1]] if head == "bottom"
+      shapes.add(layer, shift(rect, x, y))
+    end
+    shapes
+  end
+
   def self.mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vias)
     r = rules
     if strip_nets.length != lengths.length + 1 || gate_nets.length != lengths.length
@@ -253,12 +263,7 @@ module DrawSlice
       local.add("pSD", [-r["pSD_c"], -along, width + r["pSD_c"], [w + along, pad_top].max])
     end
 
-    shapes = Shapes.new
-    local.items.each do |layer, rect|
-      rect = [rect[0], w - rect[3], rect[2], w - rect[1]] if head == "bottom"
-      shapes.add(layer, shift(rect, x, y))
-    end
-    shapes
+    oriented(local, x, y, w, head)
   end
 
   def self.rppd(rules, x, y, w, l, nets, head)
@@ -289,12 +294,7 @@ module DrawSlice
       local.add("Metal2", [centre - landing_half, via_top - via - r["V1_c1"], centre + landing_half, via_top])
     end
 
-    shapes = Shapes.new
-    local.items.each do |layer, rect|
-      rect = [rect[0], w - rect[3], rect[2], w - rect[1]] if head == "bottom"
-      shapes.add(layer, shift(rect, x, y))
-    end
-    shapes
+    oriented(local, x, y, w, head)
   end
 
   def self.ring(rules, kind, hv, inner, width)

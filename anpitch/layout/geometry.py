@@ -143,6 +143,19 @@ def mos_dimensions(rules, hv, lengths):
             "head_gap": rules.up(head_gap), "strip_metal": rules.Cnt_a + 2 * rules.M1_c1}
 
 
+def oriented(local, pins, x, y, height, head):
+    """Shapes and pins drawn with their heads up, turned over for heads at the bottom and moved to (x, y)."""
+    shapes = Shapes()
+    for layer, rect in local.items:
+        if head == "bottom":
+            rect = (rect[0], height - rect[3], rect[2], height - rect[1])
+        shapes.add(layer, shift(rect, x, y))
+    for pin in pins:
+        pin["x"] += x
+        pin["y"] = y + (height - pin["y"] if head == "bottom" else pin["y"])
+    return shapes, pins
+
+
 def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vias=None):
     """Shapes and pins of a row of gates on one Activ, gates vertical.
 
@@ -156,7 +169,6 @@ def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vi
     via, via_half = rules.V1_a, rules.V1_a // 2
     # Metal2 ends past a Via1 by V1_c1, because the deck's table has no Mn_c1 (0.05 um in the layout rules)
     landing_half = rules.Mn_a // 2
-    shapes = Shapes()
     pins = []
 
     lefts = []
@@ -220,14 +232,7 @@ def mos(rules, kind, hv, x, y, w, lengths, gate_nets, strip_nets, head, strip_vi
         along = rules.pSD_i1 if hv else rules.pSD_i
         local.add("pSD", (-rules.pSD_c, -along, width + rules.pSD_c, max(w + along, pad_top)))
 
-    for layer, rect in local.items:
-        if head == "bottom":
-            rect = (rect[0], w - rect[3], rect[2], w - rect[1])
-        shapes.add(layer, shift(rect, x, y))
-    for pin in pins:
-        pin["x"] += x
-        pin["y"] = y + (w - pin["y"] if head == "bottom" else pin["y"])
-    return shapes, pins
+    return oriented(local, pins, x, y, w, head)
 
 
 def rppd_end(rules):
@@ -270,15 +275,7 @@ def rppd(rules, x, y, w, l, nets, head):
         local.add("Metal2", (centre - landing_half, via_top - via - rules.V1_c1, centre + landing_half, via_top))
         pins.append({"net": net, "x": centre, "y": via_top - via_half, "role": "strip"})
 
-    shapes = Shapes()
-    for layer, rect in local.items:
-        if head == "bottom":
-            rect = (rect[0], w - rect[3], rect[2], w - rect[1])
-        shapes.add(layer, shift(rect, x, y))
-    for pin in pins:
-        pin["x"] += x
-        pin["y"] = y + (w - pin["y"] if head == "bottom" else pin["y"])
-    return shapes, pins
+    return oriented(local, pins, x, y, w, head)
 
 
 def mos_width(rules, hv, lengths):

@@ -87,15 +87,20 @@ class Planner:
             if "strap" in place and place["strap"] not in self.template.straps:
                 raise AnpitchError(f"{self.cell}: port {port} on unknown strap '{place['strap']}'")
 
-    def check_devices(self):
-        grid = self.rules.grid
-        placed = [name for group in self.recipe.groups for name in group.devices]
-        names = [device.name for device in self.circuit.devices]
+    def placed(self, rows, devices, kind):
+        """The names that the recipe's rows place, each once and each in the schematic."""
+        placed = [name for row in rows for name in row]
+        names = [device.name for device in devices]
         for name in placed:
             if name not in names:
-                raise AnpitchError(f"{self.cell}: recipe places {name}, which the schematic lacks")
+                raise AnpitchError(f"{self.cell}: recipe places {kind}{name}, which the schematic lacks")
             if placed.count(name) > 1:
                 raise AnpitchError(f"{self.cell}: recipe places {name} twice")
+        return placed
+
+    def check_devices(self):
+        grid = self.rules.grid
+        placed = self.placed([group.devices for group in self.recipe.groups], self.circuit.devices, "")
         devices = {device.name: device for device in self.circuit.devices}
         for group in self.recipe.groups:
             ring = self.template.rings.get(group.ring)
@@ -140,13 +145,7 @@ class Planner:
 
     def check_resistors(self):
         grid = self.rules.grid
-        placed = [name for entry in self.recipe.resistors for name in entry.devices]
-        names = [resistor.name for resistor in self.circuit.resistors]
-        for name in placed:
-            if name not in names:
-                raise AnpitchError(f"{self.cell}: recipe places resistor {name}, which the schematic lacks")
-            if placed.count(name) > 1:
-                raise AnpitchError(f"{self.cell}: recipe places {name} twice")
+        placed = self.placed([entry.devices for entry in self.recipe.resistors], self.circuit.resistors, "resistor ")
         for resistor in self.circuit.resistors:
             if resistor.name not in placed:
                 raise AnpitchError(f"{self.cell}: resistor {resistor.name} is in no resistor row of the recipe")

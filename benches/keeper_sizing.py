@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -18,15 +17,8 @@ from anpitch.benches.shared import BenchError
 from anpitch.layout import cdl
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-schmitt_params = load("schmitt_params")
-Point = load("schmitt_dc").Point
+schmitt_params = shared.script("schmitt_params")
+Point = shared.script("schmitt_dc").Point
 
 CELL = "anp_keeper33"
 DECK = Path(__file__).with_suffix(".sp")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import math
 import sys
 import tomllib
@@ -20,14 +19,7 @@ from anpitch.errors import AnpitchError
 from anpitch.layout import cdl
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-schmitt_dc = load("schmitt_dc")
+schmitt_dc = shared.script("schmitt_dc")
 Point = schmitt_dc.Point
 
 DECK = Path(__file__).with_suffix(".sp")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import re
 import sys
 import tomllib
@@ -19,14 +18,7 @@ from anpitch.layout import cdl
 from anpitch.layout.kit import KIT_NAME
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-schmitt_dc = load("schmitt_dc")
+schmitt_dc = shared.script("schmitt_dc")
 Point = schmitt_dc.Point
 
 CELL = "anp_secprot"

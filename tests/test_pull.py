@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import tomllib
@@ -323,13 +322,6 @@ def test_schematic_at_the_typical_corner(tmp_path, cell):
 
 # the extracted cell against the hand calculation of its device in saturation
 
-def sizing():
-    spec = importlib.util.spec_from_file_location("pull_sizing", ROOT / "benches" / "pull_sizing.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.mark.ngspice
 @pytest.mark.parametrize("cell, held", [("anp_pullup33", "i_low_ua"), ("anp_pulldown33", "i_high_ua")])
 def test_pad_current_matches_the_square_law_of_its_device(cell, held, tmp_path):
@@ -337,7 +329,7 @@ def test_pad_current_matches_the_square_law_of_its_device(cell, held, tmp_path):
     assert netlist.is_file(), f"no {netlist.relative_to(ROOT)}; run make first"
 
     # the square law comes from two gate voltages far below VDDIO, where the pad current is not measured
-    module = sizing()
+    module = shared.script("pull_sizing")
     law = module.run_point(module.TYPICAL, cell, runs=tmp_path / "sizing").law
     hand = law.current(module.TYPICAL.vddio)
 

@@ -87,3 +87,9 @@ def test_unreadable_resistor_line_fails(tmp_path, line):
     path = netlist(tmp_path / "secprot.spice", [SECPROT[0], line])
     with pytest.raises(shared.BenchError, match="line 4: cannot read"):
         shared.netlist_devices(path, "anp_secprot")
+
+
+def test_script_of_the_benches_folder_loads_as_a_module():
+    assert shared.script("schmitt_dc").Point.__name__ == "Point"
+    with pytest.raises(FileNotFoundError):
+        shared.script("no_such_script")

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -178,6 +179,14 @@ def bench_from_build(cell, corner_name, name, root=ROOT, signals=("A", "Y")):
         raise BenchError(f"no {netlist.relative_to(root)}, run 'signoff extract' first")
     return (load_bench(cell, corner, header(corner), netlist, root, signals),
             Path(root) / "build" / name / corner.name / cell)
+
+
+def script(name):
+    """A script of benches/ as a module, for the schematic decks that build on one another."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # deck writing

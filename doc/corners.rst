@@ -8,7 +8,7 @@ again and commit the new page.
 
 :Sign-off: version 1.6c
 :Configuration: ``slices_pvt``
-:Commit: 985434b
+:Commit: c98b7ff
 :Date: 2026-12-21
 :Verdict: OPEN
 
@@ -19,18 +19,18 @@ Checks
 check     status  items passed
 ========  ======  ============
 lock      pass    1 of 1
-drc       pass    7 of 7
+drc       pass    10 of 10
 abutment  n/a     no items
-lvs       pass    14 of 14
-pex       pass    7 of 7
-lef       pass    21 of 21
-original  pass    7 of 7
+lvs       pass    20 of 20
+pex       pass    10 of 10
+lef       pass    30 of 30
+original  pass    10 of 10
 routed    n/a     no items
-logic     pass    260 of 260
+logic     pass    263 of 263
 liberty   pass    85 of 85
 arcs      pass    138 of 138
-spec      open    51 of 64
-rebuilt   pass    13 of 13
+spec      open    59 of 66
+rebuilt   pass    16 of 16
 goals     n/a     no items
 faults    n/a     no items
 ========  ======  ============
@@ -496,6 +496,100 @@ fs_125_1v32_3v60  fs       125       1.32     3.60       40.9564  50.1278  65.23
 The columns after VDDIO are the rows ``keeper33_*``, with the values that
 sign-off printed in ``spec/values.csv``. All values are in uA.
 
+anp_pullup33
+------------
+
+================  =======  ========  =======  =========  ==========  ====
+corner            process  temp (C)  VDD (V)  VDDIO (V)  resistance  open
+================  =======  ========  =======  =========  ==========  ====
+typical           tt       27        1.20     3.30       96.2379     1.0
+slow              ss       125       1.08     3.00       147.846     1.0
+tt_m40            tt       -40       1.20     3.30       80.6026     1.0
+tt_125            tt       125       1.20     3.30       121.082     1.0
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       99.0967     1.0
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       79.1668     1.0
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       99.0967     1.0
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       79.1668     1.0
+ss_125_1v08_3v60  ss       125       1.08     3.60       118.616     1.0
+ss_125_1v32_3v00  ss       125       1.32     3.00       147.846     1.0
+ss_125_1v32_3v60  ss       125       1.32     3.60       118.616     1.0
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       83.7131     1.0
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       68.0482     1.0
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       83.7131     1.0
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       68.0482     1.0
+ff_125_1v08_3v00  ff       125       1.08     3.00       125.495     1.0
+ff_125_1v08_3v60  ff       125       1.08     3.60       102.113     1.0
+ff_125_1v32_3v00  ff       125       1.32     3.00       125.495     1.0
+ff_125_1v32_3v60  ff       125       1.32     3.60       102.113     1.0
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       87.0879     1.0
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       70.4425     1.0
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       87.0879     1.0
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       70.4425     1.0
+sf_125_1v08_3v00  sf       125       1.08     3.00       130.516     1.0
+sf_125_1v08_3v60  sf       125       1.08     3.60       105.775     1.0
+sf_125_1v32_3v00  sf       125       1.32     3.00       130.516     1.0
+sf_125_1v32_3v60  sf       125       1.32     3.60       105.775     1.0
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       94.7467     1.0
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       75.9616     1.0
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       94.7467     1.0
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       75.9616     1.0
+fs_125_1v08_3v00  fs       125       1.08     3.00       141.653     1.0
+fs_125_1v08_3v60  fs       125       1.08     3.60       113.979     1.0
+fs_125_1v32_3v00  fs       125       1.32     3.00       141.653     1.0
+fs_125_1v32_3v60  fs       125       1.32     3.60       113.979     1.0
+================  =======  ========  =======  =========  ==========  ====
+
+The columns after VDDIO are the rows ``pullup33_*``, with the values that
+sign-off printed in ``spec/values.csv``. Values are in kOhm, except ``open``,
+which has no unit.
+
+anp_pulldown33
+--------------
+
+================  =======  ========  =======  =========  ==========  ====
+corner            process  temp (C)  VDD (V)  VDDIO (V)  resistance  open
+================  =======  ========  =======  =========  ==========  ====
+typical           tt       27        1.20     3.30       97.4656     0.0
+slow              ss       125       1.08     3.00       170.62      0.0
+tt_m40            tt       -40       1.20     3.30       72.1779     0.0
+tt_125            tt       125       1.20     3.30       139.175     0.0
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       90.3664     0.0
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       74.3547     0.0
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       90.3664     0.0
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       74.3547     0.0
+ss_125_1v08_3v60  ss       125       1.08     3.60       141.189     0.0
+ss_125_1v32_3v00  ss       125       1.32     3.00       170.62      0.0
+ss_125_1v32_3v60  ss       125       1.32     3.60       141.189     0.0
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       71.153      0.0
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       58.3408     0.0
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       71.153      0.0
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       58.3408     0.0
+ff_125_1v08_3v00  ff       125       1.08     3.00       138.086     0.0
+ff_125_1v08_3v60  ff       125       1.08     3.60       114.453     0.0
+ff_125_1v32_3v00  ff       125       1.32     3.00       138.086     0.0
+ff_125_1v32_3v60  ff       125       1.32     3.60       114.453     0.0
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       85.33       0.0
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       70.2101     0.0
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       85.33       0.0
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       70.2101     0.0
+sf_125_1v08_3v00  sf       125       1.08     3.00       162.238     0.0
+sf_125_1v08_3v60  sf       125       1.08     3.60       134.377     0.0
+sf_125_1v32_3v00  sf       125       1.32     3.00       162.238     0.0
+sf_125_1v32_3v60  sf       125       1.32     3.60       134.377     0.0
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       75.7026     0.0
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       62.1768     0.0
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       75.7026     0.0
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       62.1768     0.0
+fs_125_1v08_3v00  fs       125       1.08     3.00       145.946     0.0
+fs_125_1v08_3v60  fs       125       1.08     3.60       120.982     0.0
+fs_125_1v32_3v00  fs       125       1.32     3.00       145.946     0.0
+fs_125_1v32_3v60  fs       125       1.32     3.60       120.982     0.0
+================  =======  ========  =======  =========  ==========  ====
+
+The columns after VDDIO are the rows ``pulldown33_*``, with the values that
+sign-off printed in ``spec/values.csv``. Values are in kOhm, except ``open``,
+which has no unit.
+
 anp_schmitt12_x1
 ----------------
 
@@ -543,15 +637,58 @@ The columns after VDDIO are the rows ``schmitt12_*``, with the values that
 sign-off printed in ``spec/values.csv``. Values have no unit, except
 ``hysteresis``, ``ramp_gap_rise`` and ``ramp_gap_fall`` in V.
 
+anp_secprot
+-----------
+
+================  =======  ========  =======  =========  ==============  ==============  ==============  ===========
+corner            process  temp (C)  VDD (V)  VDDIO (V)  resistance_bcs  resistance_typ  resistance_wcs  leakage
+================  =======  ========  =======  =========  ==============  ==============  ==============  ===========
+typical           tt       27        1.20     3.30       500.209         551.899         603.589         0.000199114
+slow              ss       125       1.08     3.00       506.488         559.238         611.987         0.0339429
+tt_m40            tt       -40       1.20     3.30       497.973         549.167         600.361         1.43031e-05
+tt_125            tt       125       1.20     3.30       506.488         559.238         611.987         0.103769
+ss_m40_1v08_3v00  ss       -40       1.08     3.00       497.973         549.167         600.361         1.29218e-05
+ss_m40_1v08_3v60  ss       -40       1.08     3.60       497.973         549.167         600.361         1.62739e-05
+ss_m40_1v32_3v00  ss       -40       1.32     3.00       497.973         549.167         600.361         1.29218e-05
+ss_m40_1v32_3v60  ss       -40       1.32     3.60       497.973         549.167         600.361         1.62739e-05
+ss_125_1v08_3v60  ss       125       1.08     3.60       506.488         559.238         611.987         0.0401916
+ss_125_1v32_3v00  ss       125       1.32     3.00       506.488         559.238         611.987         0.0339429
+ss_125_1v32_3v60  ss       125       1.32     3.60       506.488         559.238         611.987         0.0401916
+ff_m40_1v08_3v00  ff       -40       1.08     3.00       497.973         549.167         600.361         1.38846e-05
+ff_m40_1v08_3v60  ff       -40       1.08     3.60       497.973         549.167         600.361         1.68877e-05
+ff_m40_1v32_3v00  ff       -40       1.32     3.00       497.973         549.167         600.361         1.38846e-05
+ff_m40_1v32_3v60  ff       -40       1.32     3.60       497.973         549.167         600.361         1.68877e-05
+ff_125_1v08_3v00  ff       125       1.08     3.00       506.488         559.238         611.987         0.283439
+ff_125_1v08_3v60  ff       125       1.08     3.60       506.488         559.238         611.987         0.336941
+ff_125_1v32_3v00  ff       125       1.32     3.00       506.488         559.238         611.987         0.283439
+ff_125_1v32_3v60  ff       125       1.32     3.60       506.488         559.238         611.987         0.336941
+sf_m40_1v08_3v00  sf       -40       1.08     3.00       497.973         549.167         600.361         1.28639e-05
+sf_m40_1v08_3v60  sf       -40       1.08     3.60       497.973         549.167         600.361         1.5925e-05
+sf_m40_1v32_3v00  sf       -40       1.32     3.00       497.973         549.167         600.361         1.28639e-05
+sf_m40_1v32_3v60  sf       -40       1.32     3.60       497.973         549.167         600.361         1.5925e-05
+sf_125_1v08_3v00  sf       125       1.08     3.00       506.488         559.238         611.987         0.0568978
+sf_125_1v08_3v60  sf       125       1.08     3.60       506.488         559.238         611.987         0.0674272
+sf_125_1v32_3v00  sf       125       1.32     3.00       506.488         559.238         611.987         0.0568978
+sf_125_1v32_3v60  sf       125       1.32     3.60       506.488         559.238         611.987         0.0674272
+fs_m40_1v08_3v00  fs       -40       1.08     3.00       497.973         549.167         600.361         1.31557e-05
+fs_m40_1v08_3v60  fs       -40       1.08     3.60       497.973         549.167         600.361         1.59937e-05
+fs_m40_1v32_3v00  fs       -40       1.32     3.00       497.973         549.167         600.361         1.31557e-05
+fs_m40_1v32_3v60  fs       -40       1.32     3.60       497.973         549.167         600.361         1.59937e-05
+fs_125_1v08_3v00  fs       125       1.08     3.00       506.488         559.238         611.987         0.164515
+fs_125_1v08_3v60  fs       125       1.08     3.60       506.488         559.238         611.987         0.195356
+fs_125_1v32_3v00  fs       125       1.32     3.00       506.488         559.238         611.987         0.164515
+fs_125_1v32_3v60  fs       125       1.32     3.60       506.488         559.238         611.987         0.195356
+================  =======  ========  =======  =========  ==============  ==============  ==============  ===========
+
+The columns after VDDIO are the rows ``secprot_*``, with the values that
+sign-off printed in ``spec/values.csv``. Values are in Ohm, except ``leakage``
+in nA.
+
 Cells without values
 --------------------
 
 No row of these cells has a value at any corner of the run.
 
-- anp_pullup33: ``pullup33_resistance``
-- anp_pulldown33: ``pulldown33_resistance``
-- anp_secprot: ``secprot_resistance_bcs``, ``secprot_resistance_typ``,
-  ``secprot_resistance_wcs``, ``secprot_leakage``
 - anp_instack: ``instack_vih``, ``instack_vil``, ``instack_hysteresis``,
   ``instack_ramp_gap_rise``, ``instack_ramp_gap_fall``, ``instack_stress_lv``,
   ``instack_stress_hv``
@@ -559,12 +696,6 @@ No row of these cells has a value at any corner of the run.
 Misses
 ------
 
-- ``spec`` ``pullup33_resistance``, fail: there is no [[bench]] named pullup33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``pulldown33_resistance``, fail: there is no [[bench]] named pulldown33_pull yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``secprot_resistance_bcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``secprot_resistance_typ``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``secprot_resistance_wcs``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
-- ``spec`` ``secprot_leakage``, fail: there is no [[bench]] named secprot_dc yet (open in ``signoff/pending``: The cell and its bench are not built yet.)
 - ``spec`` ``instack_vih``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_vil``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)
 - ``spec`` ``instack_hysteresis``, fail: there is no [[bench]] named instack_thresholds yet (open in ``signoff/pending``: The demonstrator is not built yet.)

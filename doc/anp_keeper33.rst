@@ -252,7 +252,10 @@ most 82.3 mV of it, so the stack keeps at least 189 mV to 2.0 V and 180 mV to
 0.8 V. These are sums of two slices' figures and not a simulation of the
 stack. The row ``instack_vih`` and its neighbours will judge the stack itself
 with the resistor at its own corner, and they stand in ``signoff/pending``
-until anp_instack is built. Mismatch was not simulated.
+until anp_instack is built. Mismatch was not simulated. ``doc/anp_secprot.rst``
+(Stack budget) sums the same keeper figures with the measured resistance of
+anp_secprot at each corner of the run at c98b7ff in place of 700 Ohm, which
+gives at most 70.6 mV and 59.3 mV.
 
 Timing views
 ------------

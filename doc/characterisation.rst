@@ -16,6 +16,13 @@ each port in the recipe: VDDIO at the corner's ``vddio`` parameter, VDD at its
 cells into ``build/views/verilog/anp_slices.v`` and adds a specify block of
 each arc.
 
+anp_pullup33, anp_pulldown33 and anp_secprot have no Liberty, because they have
+no logic and so no arc to characterise. The Makefile extracts them but leaves
+them out of the characteriser. Sign-off judges each by the rows of its bench
+(``doc/anp_pullup33.rst``, ``doc/anp_pulldown33.rst`` and
+``doc/anp_secprot.rst``), and its liberty check notes the three cells as ones
+without a Liberty.
+
 Arcs and runs
 -------------
 

@@ -155,9 +155,13 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        res_wcs whatever the corner loads, and the slow corner loads res_wcs,
        at which the stack's thresholds are worst (Lock L2 below).
      - The locked rows ``secprot_resistance_bcs``, ``secprot_resistance_typ``
-       and ``secprot_resistance_wcs``, and the demonstrator's rows at the slow
-       corner. Both cells are not built, so their rows stand in
-       ``signoff/pending``.
+       and ``secprot_resistance_wcs`` of the bench ``secprot_dc``, which
+       prints all three sections at every corner (``doc/anp_secprot.rst``).
+       They pass at both CI corners (``.ci/run`` at c98b7ff) and at the 35
+       corners of ``make corners`` at c98b7ff, from 497.97 Ohm (res_bcs,
+       -40 C) to 611.99 Ohm (res_wcs, 125 C). The demonstrator's rows at the
+       slow corner wait for anp_instack, which is not built, and stand in
+       ``signoff/pending`` with ``anpitch:review:case2``.
    * - Case 3. The pad node cannot pass through the Schmitt slice
      - high
      - A of anp_schmitt33_x1 has a pin on both the bottom and the top edge,
@@ -191,7 +195,9 @@ plan, and cases 1, 2 and 4 were confirmed on the schematic decks in
        them at 19 points with ``python3 benches/schmitt_dc.py --all``, a design
        run and no pass mark. ``doc/anp_keeper33.rst`` (Stack budget) adds the
        keeper's measured currents through 700 Ohm to the trigger's thresholds
-       at each corner of the run at 728b040.
+       at each corner of the run at 728b040, and ``doc/anp_secprot.rst``
+       (Stack budget) through the measured resistance of anp_secprot at each
+       corner of the run at c98b7ff, with ``benches/stack_budget.py``.
 
 Review of the locked rows
 -------------------------
@@ -227,7 +233,8 @@ locked rows.
        res_wcs itself, one row each. The slow corner loads res_wcs, at which
        the stack's thresholds are worst.
      - The rows ``secprot_resistance_bcs``, ``secprot_resistance_typ`` and
-       ``secprot_resistance_wcs``, pending while anp_secprot is not built. Every
+       ``secprot_resistance_wcs``, which pass at every corner of ``make
+       corners`` at c98b7ff (``doc/anp_secprot.rst``). Every
        deck of the characteriser and the threshold benches loads its corner's
        resistor section, and ``tests/test_configuration.py`` simulates an rppd
        of 1 by 2 um at each section against the kit's sheet resistances

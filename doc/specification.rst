@@ -60,8 +60,11 @@ Cells
      - built
      - A (bottom), ISO and Y (top)
    * - anp_pullup33, anp_pulldown33
-     - Long-L weak pull-up and pull-down on the pad node.
-     - not built
+     - Long-L weak pull-up and pull-down on the pad node. anp_pullup33 is one hv PMOS (2/4.9 um)
+       from VDDIO to A with its gate on VSS, and anp_pulldown33 one hv NMOS (0.5/4.8 um) from A to
+       VSS with its gate on VDDIO. A runs on the pad-node track from the bottom edge to the top
+       edge in one piece of Metal2.
+     - built
      - A (bottom and top)
    * - anp_schmitt12_x1
      - 1.2 V Schmitt buffer, Y = A. The six-transistor trigger of lv devices on VDD and an lv output
@@ -69,8 +72,9 @@ Cells
      - built
      - A (bottom), Y (top)
    * - anp_secprot
-     - Secondary protection, an rppd from PAD to Y and an hv clamp NMOS from Y to VSS.
-     - not built
+     - Secondary protection, an rppd (w 2 um, l 4 um) from PAD to Y and an hv clamp NMOS
+       (10/0.6 um) from Y to VSS with its gate on VSS. PAD and Y are on the pad-node track.
+     - built
      - PAD (bottom), Y (top)
    * - anp_instack
      - Demonstrator stack of anp_secprot, anp_schmitt33_x1, anp_keeper33 and anp_down33_x1, Y = PAD.
@@ -217,7 +221,18 @@ input-level table of the input receiver lesson.
 
 ``signoff/cells.toml`` lists the cells, their benches and the project's own rows, which the locked
 file does not hold: the rows that allow no missed threshold window (one for each cell with a
-threshold bench) and the stretch rows under ground bounce of ``thresholds.rst``. Locked rows of cells and benches that are not built yet stand
+threshold bench), the stretch rows under ground bounce of ``thresholds.rst``, and the level of A
+left open, at least 0.99 VDDIO for anp_pullup33 (``pullup33_open``) and at most 0.01 VDDIO for
+anp_pulldown33 (``pulldown33_open``). Locked rows of cells and benches that are not built yet stand
 in ``signoff/pending`` under ``slices:spec:ROW`` and ``slices_pvt:spec:ROW``. The simulations behind
 the rules for anp_down33_x1, the rppd corners and the switching margin are in
 ``doc/review_cases.rst``.
+
+anp_pullup33, anp_pulldown33 and anp_secprot have no logic. ``signoff/cells.toml`` names a bench
+and a reason for each, and the bench's rows judge the cell in place of the logic and arcs checks.
+The pull bench (``pullup33_pull`` and ``pulldown33_pull``, ``python3 -m anpitch pull``) gives
+the pull resistance and the open level of A, and the dc bench (``secprot_dc``,
+``python3 -m anpitch dc``) gives the DC resistance at each resistor section and the leakage into
+Y. The three cells have no Liberty, and their Verilog models are the ``pullup``, ``pulldown`` and
+``rtran`` primitives. Their design notes are ``doc/anp_pullup33.rst``, ``doc/anp_pulldown33.rst``
+and ``doc/anp_secprot.rst``.

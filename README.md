@@ -1,6 +1,6 @@
 # Anpitch
 
-Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO whose weak holding devices keep the low latch node and in_b at ground, `anp_up12dd_x1`, the same converter with differential drive and crossed devices that help the latch flip and hold it, `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output, and two cells of the 1.2 V core domain, `anp_schmitt12_x1`, a Schmitt buffer of thin-oxide devices, and `anp_iso12_x1`, an isolation cell whose ISO input clamps Y low and cuts the path through A's input stage. The cells and their rows are listed in `doc/specification.rst`.
+Anpitch synthesises the input slices of a pad ring in the IHP SG13G2 process. A slice is a layout strip 80 um wide, as wide as the kit's sg13g2_IOPadIn, and the slices of one input are stacked to the 180 um height of that cell, pad side at the bottom and core side at the top. The built cells are `anp_schmitt33_x1`, a 3.3 V Schmitt buffer on VDDIO, `anp_down33_x1`, the same trigger followed by a converter to the 1.2 V VDD domain, `anp_up12_x1`, a cross-coupled converter from VDD up to VDDIO whose weak holding devices keep the low latch node and in_b at ground, `anp_up12dd_x1`, the same converter with differential drive and crossed devices that help the latch flip and hold it, `anp_keeper33`, a bus-hold keeper whose weak long-L inverter holds the pad node at the level of the receiver's output, two cells of the 1.2 V core domain, `anp_schmitt12_x1`, a Schmitt buffer of thin-oxide devices, and `anp_iso12_x1`, an isolation cell whose ISO input clamps Y low and cuts the path through A's input stage, and three cells without logic on the pad node, `anp_pullup33` and `anp_pulldown33`, a long-L hv PMOS and NMOS that pull an undriven pad node to VDDIO or to ground, and `anp_secprot`, the secondary protection, an rppd from PAD to Y and an hv clamp NMOS from Y to ground. The cells and their rows are listed in `doc/specification.rst`.
 
 Each cell is built from its own three hand-written sources and two shared files:
 
@@ -21,7 +21,7 @@ The flow runs in these steps, each a subcommand of `python3 -m anpitch` or a `si
 | `qa CELL...` | `build/qa/CELL.lyrdb` | runs the slice QA deck `klayout/qa/slice_qa.lydrc` with `klayout -b` on the GDS and fails on any violation of the template's conventions (`doc/slice_qa.rst`) |
 | `lef CELL` | `build/views/lef/CELL.lef` | writes the CLASS BLOCK abstract |
 | `signoff extract signoff/slices.toml CELL` | `build/extracted/CELL.spice` | extracts the layout with Magic, the netlist that is characterised and signed off |
-| `characterise CELL...` | `build/views/lib/anp_slices_CORNER.lib` | runs ngspice on the extracted netlists at each corner of `signoff/slices.toml` and its included files, and writes one Liberty file a corner (`doc/characterisation.rst`) |
+| `characterise CELL...` | `build/views/lib/anp_slices_CORNER.lib` | runs ngspice on the extracted netlists of the cells with logic at each corner of `signoff/slices.toml` and its included files, and writes one Liberty file a corner (`doc/characterisation.rst`) |
 | `verilog CELL...` | `build/views/verilog/anp_slices.v` | joins the Verilog models and adds a specify block of each arc, with delays from the Liberty tables |
 | `thresholds --windows CELL...` | `build/views/benches/windows.toml` | runs the staircase on the extracted netlists at the typical corner and writes the thresholds that centre the windows of the other corners (`doc/thresholds.rst`) |
 | sign-off | `build/signoff/slices/` | `signoff run signoff/slices.toml` |
@@ -56,7 +56,7 @@ make test
 
 | target | action |
 |---|---|
-| `all` | plans, draws, abstracts, extracts and characterises every cell whose sources changed, writes the Verilog views and rebuilds the rule table and the template from the kit under `build/views/` (default) |
+| `all` | plans, draws, abstracts and extracts every cell whose sources changed, characterises each of them that has logic, writes the Verilog views and rebuilds the rule table and the template from the kit under `build/views/` (default) |
 | `layouts` | plans and draws every cell whose sources changed, and nothing more |
 | `qa` | draws every cell whose sources changed and runs the slice QA deck on each |
 | `test` | `all` and `qa`, then pytest and the sign-off run |
@@ -71,7 +71,7 @@ Only `views` and `corners` write a committed path. Run `views`, and commit the r
 
 ## Sign-off
 
-The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the VDD-off bench of the up-converters (`doc/anp_up12dd_x1.rst`), the device stress bench of `doc/stress.rst`, the keeper's hold bench (`doc/anp_keeper33.rst`) and the clamp bench of the isolation cell (`doc/anp_iso12_x1.rst`) run as command benches in both. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
+The CI corners and every measured row of the specification are locked in `signoff/slices.limits.toml`, a copy of the specification's locked file that is committed as it is and never edited, and sign-off's lock check compares the two. Two configurations include that file and `signoff/cells.toml`, which holds the cells, benches and the project's own rows. `signoff/slices.toml` gives the typical and slow corners their Liberty files and holds the planted faults, and is the one that CI runs. `signoff/slices_pvt.toml` adds the other 33 corners of the specification and is run by `make corners`. The threshold benches of `doc/thresholds.rst`, the static and switching-margin benches of the converters (`doc/anp_down33_x1.rst`, `doc/anp_up12_x1.rst`), the VDD-off bench of the up-converters (`doc/anp_up12dd_x1.rst`), the device stress bench of `doc/stress.rst`, the keeper's hold bench (`doc/anp_keeper33.rst`), the clamp bench of the isolation cell (`doc/anp_iso12_x1.rst`), the pull bench of the pull cells (`doc/anp_pullup33.rst`, `doc/anp_pulldown33.rst`) and the dc bench of the protection cell (`doc/anp_secprot.rst`) run as command benches in both. `anp_pullup33`, `anp_pulldown33` and `anp_secprot` have no logic and no Liberty. `signoff/cells.toml` gives each of them its bench and a reason, and the bench's rows judge the cell in place of the logic and arcs checks. Outside sign-off, `python3 -m anpitch pull anp_pullup33 anp_pulldown33` and `python3 -m anpitch dc anp_secprot` run the two benches on the netlists in `build/extracted/` at the typical corner, or at another corner of `signoff/slices.toml` with `--corner`, and print their figures. Every part of anpitch that reads corners (the characteriser, the threshold benches, the corner report and the Makefile, through `python3 -m anpitch corners`) reads them through the included files as sign-off does, and a corner's `res` chooses the resistor section of every deck.
 
 The planted faults of `signoff/slices.toml` are patches in `tests/faults/` that sign-off applies to a copy of the project. Each must fail the check named here, and one that does not is listed in `signoff/pending`:
 
@@ -95,13 +95,13 @@ The last line of a `signoff` run is its verdict. Only `SIGNOFF PASS` is signed o
 | `anpitch/` | the Python package: the command line (`cli.py`) and the configuration reader at the top, and three folders below it |
 | `anpitch/layout/` | netlist and recipe readers, rule table and template access, geometry, planner, QA driver, LEF writer |
 | `anpitch/views/` | characteriser, Liberty and Verilog writers, and the corner report |
-| `anpitch/benches/` | `shared.py`, the fixture, deck writing, ngspice runs, waveform and figure readers and crossings that every bench uses, and one module a bench (thresholds, static, stress, margin, hold, vddoff, clamp) with its stimulus and figures |
+| `anpitch/benches/` | `shared.py`, the fixture, deck writing, ngspice runs, waveform and figure readers and crossings that every bench uses, and one module a bench (thresholds, static, stress, margin, hold, vddoff, clamp, pull, dc) with its stimulus and figures |
 | `klayout/` | the Ruby macro that draws a plan, and the slice QA deck in `klayout/qa/` |
 | `rules/` | the SG13G2 rule table and its generator |
 | `template/` | the slice template and the reader of the kit's I/O LEF |
 | `cells/` | one folder for each cell, with its netlist, recipe and Verilog model |
 | `signoff/` | the sign-off configuration and the pending list |
-| `benches/` | ngspice benches of the schematics and candidates and the comparisons with the kit's cells, which read decks, runs and waveforms through `anpitch/benches/shared.py`, and `windows.toml`, the typical thresholds copied by `make views` |
+| `benches/` | ngspice benches of the schematics and candidates and the comparisons with the kit's cells, which read decks, runs and waveforms through `anpitch/benches/shared.py`, `stack_budget.py`, which sums the keeper's widening of the stack's thresholds through anp_secprot from the rows of a corner run (`doc/anp_secprot.rst`), and `windows.toml`, the typical thresholds copied by `make views` |
 | `doc/` | the specification, design notes and the design-review table |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the patches of planted faults in `tests/faults/` |
 | `lef/` | committed LEF views, copied by `make views` |

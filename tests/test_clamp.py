@@ -1,4 +1,3 @@
-import os
 import re
 import tomllib
 
@@ -6,7 +5,7 @@ import pytest
 
 from anpitch import ROOT, cli
 from anpitch.benches import clamp, shared
-from anpitch.layout.kit import KIT_NAME
+from stand_in import stand_in_ngspice
 from anpitch.benches.clamp import EDGE, HOLD, STOP, WINDOW, ClampError
 
 CELL = "anp_iso12_x1"
@@ -289,20 +288,8 @@ def test_input_outside_the_vdd_domain_fails(tmp_path, monkeypatch, domains):
 def fake_ngspice(tmp_path, monkeypatch, code, message):
     """An ngspice on PATH that writes healthy waves, prints message and exits with code, run as a sign-off bench."""
     waves = write_waves(tmp_path / "healthy" / shared.WAVES, synthetic())
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text(f"#!/bin/sh\ncp {waves} {shared.WAVES}\necho '{message}'\nexit {code}\n")
-    program.chmod(0o755)
-    spiceinit = tmp_path / "pdk" / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("set ngbehavior=hsa\n")
-    values = {"PATH": f"{program.parent}{os.pathsep}{os.environ['PATH']}", "PDK_ROOT": str(tmp_path / "pdk"),
-              "SIGNOFF_CORNER": "typical", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": f"{VDD:g}",
-              "SIGNOFF_VDDIO": "3.3", "SIGNOFF_RES": "typ", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-              "SIGNOFF_NETLIST": str(write_netlist(tmp_path)), "SIGNOFF_DIR": str(tmp_path / "signoff")}
-    for variable, value in values.items():
-        monkeypatch.setenv(variable, value)
-    return tmp_path / "signoff" / "runs" / "clamp"
+    body = f"cp {waves} {shared.WAVES}\necho '{message}'\nexit {code}\n"
+    return stand_in_ngspice(tmp_path, monkeypatch, body, write_netlist(tmp_path), vdd=VDD) / "clamp"
 
 
 def test_stand_in_ngspice_run_prints_the_figures(tmp_path, monkeypatch, capsys):

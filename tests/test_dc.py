@@ -1,4 +1,3 @@
-import os
 import re
 import tomllib
 
@@ -7,7 +6,7 @@ import pytest
 from anpitch import ROOT, cli
 from anpitch.benches import dc, shared
 from anpitch.benches.dc import DcError
-from anpitch.layout.kit import KIT_NAME
+from stand_in import stand_in_ngspice
 
 CELL = "anp_secprot"
 PORTS = ["PAD", "Y", "VSS"]
@@ -315,23 +314,11 @@ def fake_ngspice(tmp_path, monkeypatch, code, message):
     leakage.write_text(leakage_text())
     cases = "".join(f"  *res_{section}*) echo 'v(pad) = 1e-01'; echo 'i(vy) = {current:e}' ;;\n"
                     for section, current in CURRENTS.items())
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text(f'#!/bin/sh\ncase "$(head -n 1 deck.sp)" in\n{cases}  *leakage*) cp {leakage} {dc.LEAKAGE} ;;\n'
-                       f"esac\necho '{message}'\nexit {code}\n")
-    program.chmod(0o755)
-    spiceinit = tmp_path / "pdk" / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("set ngbehavior=hsa\n")
+    body = (f'case "$(head -n 1 deck.sp)" in\n{cases}  *leakage*) cp {leakage} {dc.LEAKAGE} ;;\n'
+            f"esac\necho '{message}'\nexit {code}\n")
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
-    values = {"PATH": f"{program.parent}{os.pathsep}{os.environ['PATH']}", "PDK_ROOT": str(tmp_path / "pdk"),
-              "SIGNOFF_CORNER": "typical", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2",
-              "SIGNOFF_VDDIO": f"{VDDIO:g}", "SIGNOFF_RES": "typ", "SIGNOFF_HEADER": str(header),
-              "SIGNOFF_NETLIST": str(write_netlist(tmp_path)), "SIGNOFF_DIR": str(tmp_path / "signoff")}
-    for variable, value in values.items():
-        monkeypatch.setenv(variable, value)
-    return tmp_path / "signoff" / "runs" / "dc"
+    return stand_in_ngspice(tmp_path, monkeypatch, body, write_netlist(tmp_path), header, vddio=VDDIO) / "dc"
 
 
 def test_stand_in_ngspice_run_prints_the_figures(tmp_path, monkeypatch, capsys):

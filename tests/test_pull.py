@@ -1,4 +1,3 @@
-import os
 import re
 import tomllib
 
@@ -7,7 +6,7 @@ import pytest
 from anpitch import ROOT, cli
 from anpitch.benches import pull, shared
 from anpitch.benches.pull import Pull, PullError
-from anpitch.layout.kit import KIT_NAME
+from stand_in import stand_in_ngspice
 
 CELLS = ("anp_pullup33", "anp_pulldown33")
 PORTS = ["A", "VDDIO", "VSS"]
@@ -249,20 +248,8 @@ def fake_ngspice(tmp_path, monkeypatch, code, message):
     sweep = tmp_path / "healthy" / pull.SWEEP
     sweep.parent.mkdir()
     sweep.write_text(sweep_text())
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text(f"#!/bin/sh\ncp {sweep} {pull.SWEEP}\necho 'v(a_open) = 3.3'\necho '{message}'\nexit {code}\n")
-    program.chmod(0o755)
-    spiceinit = tmp_path / "pdk" / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("set ngbehavior=hsa\n")
-    values = {"PATH": f"{program.parent}{os.pathsep}{os.environ['PATH']}", "PDK_ROOT": str(tmp_path / "pdk"),
-              "SIGNOFF_CORNER": "typical", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2",
-              "SIGNOFF_VDDIO": f"{VDDIO:g}", "SIGNOFF_RES": "typ", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-              "SIGNOFF_NETLIST": str(write_netlist(tmp_path)), "SIGNOFF_DIR": str(tmp_path / "signoff")}
-    for variable, value in values.items():
-        monkeypatch.setenv(variable, value)
-    return tmp_path / "signoff" / "runs" / "pull"
+    body = f"cp {sweep} {pull.SWEEP}\necho 'v(a_open) = 3.3'\necho '{message}'\nexit {code}\n"
+    return stand_in_ngspice(tmp_path, monkeypatch, body, write_netlist(tmp_path), vddio=VDDIO) / "pull"
 
 
 def test_stand_in_ngspice_run_prints_the_figures(tmp_path, monkeypatch, capsys):

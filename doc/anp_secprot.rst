@@ -47,6 +47,18 @@ drives a gate other than VSS, so it needs no table of node drivers.
 Sizing
 ------
 
+The isolation-resistor example of the input receiver lesson (section on the
+secondary ESD protection) divides the voltage between the two stages as
+V_gate = V_primary - I_esd R_iso. With the primary clamp at 7 V, a gate limit
+of 3.5 V and 1.33 A of HBM current it asks for at least 2.63 Ohm, and 0.44 Ohm
+for 8 A of CDM current. It takes 200 to 500 Ohm as the usual value and notes
+that CDM needs a clamp close to the gate rather than a larger resistor. Any
+rppd that the rows allow meets such a lower bound, so the resistor is sized to
+the middle of the rows' 400 to 700 Ohm, where every resistor section and
+temperature stays inside with about 90 Ohm to spare on each side. With the
+whole 7 V across it, 550 Ohm passes at most about 13 mA, 6.4 mA per um of the
+2 um width.
+
 The locked rows ask for 400 to 700 Ohm from PAD to Y at each of res_bcs,
 res_typ and res_wcs, and for at most 1 nA into Y with Y at VDDIO and at 0 V.
 By hand, from the kit's rppd model, the resistance is

@@ -659,3 +659,16 @@ def test_resistor_in_no_row_is_refused(tmp_path):
     root = copy_cell(tmp_path, edit_recipe=lambda text: text.split("[[resistor]]")[0], cell=SECPROT)
     with pytest.raises(AnpitchError, match="resistor XR1 is in no resistor row of the recipe"):
         planner.Planner(SECPROT, root=root).plan()
+
+
+@pytest.mark.parametrize("cell", ["anp_pullup33", "anp_pulldown33"])
+def test_pull_cell_keeps_a_on_the_pad_track_in_one_piece(cell):
+    document = planner.Planner(cell).plan()
+    height = document["height"]
+    wires = [item["rect"] for item in document["primitives"] if item["type"] == "wire" and item["net"] == "A"
+             and item["layer"] == "Metal2" and item["rect"][0] <= 20.0 <= item["rect"][2]]
+    assert [0.0, height] in [[rect[1], rect[3]] for rect in wires]
+    pins = [item["rect"] for item in document["primitives"] if item["type"] == "pin" and item["net"] == "A"]
+    assert sorted(rect[1] for rect in pins) == [0.0, height - 1.0]
+    (device,) = [item for item in document["primitives"] if item["type"] == "mos"]
+    assert device["lengths"][0] >= 4.0 and device["hv"]

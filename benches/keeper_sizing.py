@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -168,17 +167,10 @@ def hand_currents(point, netlist=NETLIST, runs=RUNS):
 # report
 
 def read_limits(path=LIMITS):
-    try:
-        entries = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    found = {entry.get("name"): entry for entry in entries if isinstance(entry, dict)}
     limits = {}
     for name, bound in (("keeper33_sink", "min"), ("keeper33_source", "min"), ("keeper33_overdrive", "max")):
-        entry = found.get(name, {})
-        if bound not in entry or entry.get("unit") != "uA":
-            raise BenchError(f"{Path(path).name}: spec {name} has no {bound} in uA")
-        limits[name] = float(entry[bound]) * 1e-6
+        (limits[name],) = shared.spec_bounds(path, name, "uA", (bound,))
+        limits[name] *= 1e-6
     return limits
 
 

@@ -2,7 +2,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -211,14 +210,8 @@ def run_points(points, cell, netlist=None, runs=RUNS):
 # report
 
 def read_limits(row, path=LIMITS):
-    try:
-        entries = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    entry = next((entry for entry in entries if isinstance(entry, dict) and entry.get("name") == row), {})
-    if "min" not in entry or "max" not in entry or entry.get("unit") != "kOhm":
-        raise BenchError(f"{Path(path).name}: spec {row} has no min and max in kOhm")
-    return float(entry["min"]) * 1e3, float(entry["max"]) * 1e3
+    low, high = shared.spec_bounds(path, row, "kOhm", ("min", "max"))
+    return low * 1e3, high * 1e3
 
 
 def extremes(results):

@@ -2,7 +2,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -180,16 +179,9 @@ def resistor_deck(section, temp, sizes):
              "vy y 0 0",
              f"xr1 pad y 0 rppd w={resistor.w:g}u l={resistor.l:g}u",
              "",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "option numdgt=12",
-             f"dc vpad {PROBE_VOLTS[0]:g} {PROBE_VOLTS[1]:g} {PROBE_VOLTS[1] - PROBE_VOLTS[0]:g}",
-             "let current = i(vy)",
-             f"wrdata {RESISTANCE} current",
-             ".endc",
-             ".end"]
+             *shared.control([f"dc vpad {PROBE_VOLTS[0]:g} {PROBE_VOLTS[1]:g} {PROBE_VOLTS[1] - PROBE_VOLTS[0]:g}",
+                              "let current = i(vy)",
+                              f"wrdata {RESISTANCE} current"])]
     return "\n".join(lines) + "\n"
 
 
@@ -294,16 +286,9 @@ def clamp_deck(point, sizes, candidates, netlist=NETLIST):
 
     names = ["cell", "resistor", *[f"c{index}" for index in range(len(candidates))]]
     lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
-              f"dc vhold 0 {point.vddio:g} {point.vddio:g}",
-              *[f"let {name} = i(v{name})" for name in names],
-              f"wrdata {LEAKAGE} {' '.join(names)}",
-              ".endc",
-              ".end"]
+              *shared.control([f"dc vhold 0 {point.vddio:g} {point.vddio:g}",
+                               *[f"let {name} = i(v{name})" for name in names],
+                               f"wrdata {LEAKAGE} {' '.join(names)}"])]
     return "\n".join(lines) + "\n"
 
 
@@ -347,21 +332,10 @@ def label(point):
 
 
 def read_limits(path=LIMITS):
-    try:
-        entries = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    found = {entry.get("name"): entry for entry in entries if isinstance(entry, dict)}
-    limits = {}
-    for section in SECTIONS:
-        entry = found.get(f"secprot_resistance_{section}", {})
-        if entry.get("unit") != "Ohm" or "min" not in entry or "max" not in entry:
-            raise BenchError(f"{Path(path).name}: spec secprot_resistance_{section} has no min and max in Ohm")
-        limits[section] = (float(entry["min"]), float(entry["max"]))
-    entry = found.get("secprot_leakage", {})
-    if entry.get("unit") != "nA" or "max" not in entry:
-        raise BenchError(f"{Path(path).name}: spec secprot_leakage has no max in nA")
-    limits["leakage"] = float(entry["max"]) * 1e-9
+    limits = {section: shared.spec_bounds(path, f"secprot_resistance_{section}", "Ohm", ("min", "max"))
+              for section in SECTIONS}
+    (leakage,) = shared.spec_bounds(path, "secprot_leakage", "nA", ("max",))
+    limits["leakage"] = leakage * 1e-9
     return limits
 
 

@@ -93,3 +93,25 @@ def test_script_of_the_benches_folder_loads_as_a_module():
     assert shared.script("schmitt_dc").Point.__name__ == "Point"
     with pytest.raises(FileNotFoundError):
         shared.script("no_such_script")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "row"\nmin = 1\nmax = 2\nunit = "Ohm"\n', None),
+    ('[[spec]]\nname = "row"\nmin = 1\nunit = "Ohm"\n', "spec row has no min and max in Ohm"),
+    ('[[spec]]\nname = "row"\nmin = 1\nmax = 2\nunit = "kOhm"\n', "spec row has no min and max in Ohm"),
+    ('[[spec]]\nname = "other"\nmin = 1\nmax = 2\nunit = "Ohm"\n', "spec row has no min and max in Ohm"),
+    ('[[spec]\nname = "row"\n', "limits.toml"),
+])
+def test_spec_bounds_of_a_limits_file(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    if message is None:
+        assert shared.spec_bounds(path, "row", "Ohm", ("min", "max")) == (1.0, 2.0)
+        return
+    with pytest.raises(shared.BenchError, match=message):
+        shared.spec_bounds(path, "row", "Ohm", ("min", "max"))
+
+
+def test_spec_bounds_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(shared.BenchError, match="none.toml"):
+        shared.spec_bounds(tmp_path / "none.toml", "row", "Ohm", ("max",))

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
@@ -179,6 +180,18 @@ def bench_from_build(cell, corner_name, name, root=ROOT, signals=("A", "Y")):
         raise BenchError(f"no {netlist.relative_to(root)}, run 'signoff extract' first")
     return (load_bench(cell, corner, header(corner), netlist, root, signals),
             Path(root) / "build" / name / corner.name / cell)
+
+
+def spec_bounds(path, name, unit, keys):
+    """The bounds named by keys of one [[spec]] row of a limits file, which must give them in unit."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    entry = next((entry for entry in entries if isinstance(entry, dict) and entry.get("name") == name), {})
+    if entry.get("unit") != unit or not all(key in entry for key in keys):
+        raise BenchError(f"{Path(path).name}: spec {name} has no {' and '.join(keys)} in {unit}")
+    return tuple(float(entry[key]) for key in keys)
 
 
 def script(name):

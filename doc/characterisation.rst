@@ -52,9 +52,11 @@ max_capacitance             the last load, 50 fF
 ==========================  ==================================================
 
 The slews reach 10 ns because the input of a receiver slice is the pad node
-after the isolation resistor, whose edges are slow. The loads stop at 50 fF
-because an output drives the next slice of the stack on the chain track, a
-few gates and under 200 um of Metal2.
+after the isolation resistor, whose edges are slow. The loads stop at 50 fF,
+which covers an output that drives one slice of the stack on the chain track.
+In the demonstrator stack, Y of anp_schmitt33_x1 drives S of anp_keeper33 and
+A of anp_down33_x1, 58.5 fF of pins at typical, beyond the last load, so STA
+reports that net and extrapolates its arc.
 
 Leakage is an operating point (``op``) in each input state, and its power is
 the current from each supply times its voltage, one ``leakage_power`` group a

@@ -56,7 +56,8 @@ after the isolation resistor, whose edges are slow. The loads stop at 50 fF,
 which covers an output that drives one slice of the stack on the chain track.
 In the demonstrator stack, Y of anp_schmitt33_x1 drives S of anp_keeper33 and
 A of anp_down33_x1, 58.5 fF of pins at typical, beyond the last load, so STA
-reports that net and extrapolates its arc.
+reports that net and extrapolates its arc. The pin capacitances are those of
+the Liberty files committed at 985434b.
 
 Leakage is an operating point (``op``) in each input state, and its power is
 the current from each supply times its voltage, one ``leakage_power`` group a
